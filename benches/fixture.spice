@@ -4,7 +4,8 @@
 
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
-Iref vdd iref 50u
+* reference proportional to absolute temperature, 50 uA at 27 C
+Bref vdd iref i=50u*(temper+273.15)/300.15
 
 * code 32, search low
 Vd5 d5 0 {vdd}

@@ -5,7 +5,8 @@ flurx powerup: settling after power-up, and supply power
 * supply, reference and source common mode ramp from zero in 1 ns
 Vdd vdd 0 dc {vdd} pwl(0 0 1n {vdd})
 Vload vload 0 dc {vdd} pwl(0 0 1n {vdd})
-Iref vdd iref dc 50u pwl(0 0 1n 50u)
+Vramp ramp 0 dc 1 pwl(0 0 1n 1)
+Bref vdd iref i=50u*(temper+273.15)/300.15*v(ramp)
 Vcm cm 0 dc 0.8 pwl(0 0 1n 0.8)
 Rsp cm inp 50
 Rsn cm inn 50
@@ -26,8 +27,8 @@ Xload outp outn vload 0 slicer_load
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.dat v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xstage1.srcp) v(xdut.xstage1.srcn) v(xdut.xstage2.tailp) v(xdut.xstage2.tailn) v(xdut.nb1) v(xdut.pb1) v(xdut.nb2) v(xdut.nbd) v(xdut.vsw)
+wrdata op.dat v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xstage1.srcp) v(xdut.xstage1.srcn) v(xdut.xstage2.tailp) v(xdut.xstage2.tailn) v(xdut.nb1) v(xdut.pb1) v(xdut.nb2) v(xdut.nbd) v(xdut.vsw) v(xdut.vnw)
 tran 5p 40n
-wrdata powerup.dat v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xstage1.srcp) v(xdut.xstage1.srcn) v(xdut.xstage2.tailp) v(xdut.xstage2.tailn) v(xdut.nb1) v(xdut.pb1) v(xdut.nb2) v(xdut.nbd) v(xdut.vsw) i(vdd)
+wrdata powerup.dat v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xstage1.srcp) v(xdut.xstage1.srcn) v(xdut.xstage2.tailp) v(xdut.xstage2.tailn) v(xdut.nb1) v(xdut.pb1) v(xdut.nb2) v(xdut.nbd) v(xdut.vsw) v(xdut.vnw) i(vdd)
 .endc
 .end

@@ -1,6 +1,7 @@
 * Trim bench around the preamplifier, its pins moved by alter between operating points
 Vdd vdd 0 dc {vdd}
-Iref vdd iref dc 50u
+* reference proportional to absolute temperature, 50 uA at 27 C
+Bref vdd iref i=50u*(temper+273.15)/300.15
 
 * both inputs at the common mode, half of the gain step on each side
 Vcm cm 0 dc 0.8

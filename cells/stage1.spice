@@ -1,28 +1,39 @@
 * stage1: degenerated NMOS pair into PMOS active-inductor loads
-.subckt stage1 inp inn midp midn nb1 pb1 vdd vss
+.subckt stage1 inp inn midp midn nb1 pb1 vnw vdd vss
 
-* input pair, 10 uA/um keeps vgs near 0.59 V at slow so the tails keep 0.15 V
-XMpairp midn inp srcp vss sg13_lv_nmos w=150u l=0.13u ng=30
-XMpairn midp inn srcn vss sg13_lv_nmos w=150u l=0.13u ng=30
+* input pair, 9 uA/um at typical
+XMpairp midn inp srcp vss sg13_lv_nmos w=160u l=0.13u ng=32
+XMpairn midp inn srcn vss sg13_lv_nmos w=160u l=0.13u ng=32
 
-* degeneration, about 10 ohm with contacts, lifts stage1 to +1 dB while its THD stays near -36 dB
+* degeneration, about 10 ohm with contacts
 XRdeg srcp srcn vss rppd w=16u l=0.5u
 
-* split tails, 1.5 mA a side from nb1 (L 0.3 um at 6.67 uA/um, 5 um fingers as the diode)
-XMtailp srcp nb1 vss vss sg13_lv_nmos w=225u l=0.3u ng=45
-XMtailn srcn nb1 vss vss sg13_lv_nmos w=225u l=0.3u ng=45
+* split tails, 1.45 mA a side at typical, 3.6 uA/um for a low vdss
+XMtailp srcp tailgate vss vss sg13_lv_nmos w=400u l=0.3u ng=80
+XMtailn srcn tailgate vss vss sg13_lv_nmos w=400u l=0.3u ng=80
 
-* active inductors, 2.6 uA/um at slow holds the source-gate voltage near 0.57 V
-XMindn midn gaten vdd vdd sg13_lv_pmos w=240u l=0.13u ng=40
-XMindp midp gatep vdd vdd sg13_lv_pmos w=240u l=0.13u ng=40
+* The nb1 line current sets the tail gate through a replica at one eighth,
+* whose tail sits at the real tail's drain voltage, because L 0.3 um tails
+* follow their drain and the tail node moves with the input common mode.
+* XRshift lifts the replica's drain above the tail gate, so that the
+* replica pair stays saturated at fast, where the tail gate is below the
+* tail node. XMdiode carries the shift current.
+XMreplicap nb1 inp replica vss sg13_lv_nmos w=10u l=0.13u ng=2
+XMreplican nb1 inn replica vss sg13_lv_nmos w=10u l=0.13u ng=2
+XMreplicatail replica tailgate vss vss sg13_lv_nmos w=50u l=0.3u ng=10
+XRshift nb1 tailgate vss rppd w=1u l=52u                  $ about 13.6 kohm, 0.25 V at 18 uA
+XMdiode tailgate tailgate vss vss sg13_lv_nmos w=5u l=0.3u ng=1 $ a tenth of the replica tail
+
+* active inductors on the well bias
+XMindn midn gaten vdd vnw sg13_lv_pmos w=240u l=0.13u ng=40
+XMindp midp gatep vdd vnw sg13_lv_pmos w=240u l=0.13u ng=40
 
 * gate resistors, about 300 ohm, peaking placed against stage2's output pole
 XRgaten gaten midn vss rppd w=1u l=0.9u
 XRgatep gatep midp vss rppd w=1u l=0.9u
 
-* bleeds, 0.97 mA a side from pb1 (L 0.13 um at 5 uA/um in 4.2 um fingers as the pb1 diode)
-* They carry most of the DAC's common-mode current too, so the inductors stay near 0.84 mA.
-XMbleedn midn pb1 vdd vdd sg13_lv_pmos w=193.2u l=0.13u ng=46
-XMbleedp midp pb1 vdd vdd sg13_lv_pmos w=193.2u l=0.13u ng=46
+* bleeds, L 0.13 um at 5 uA/um in 4.2 um fingers as the pb1 diode
+XMbleedn midn pb1 vdd vnw sg13_lv_pmos w=193.2u l=0.13u ng=46
+XMbleedp midp pb1 vdd vnw sg13_lv_pmos w=193.2u l=0.13u ng=46
 
 .ends stage1

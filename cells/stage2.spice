@@ -1,13 +1,20 @@
 * flurx second gain stage
 .subckt stage2 midp midn outp outn nb2 vdd vss
 
-* input pair
-XMinp outn midp tailp vss sg13_lv_nmos w=170u l=0.15u ng=34 $ 12 uA/um, short and dense to keep midp's load near 150 fF
-XMinn outp midn tailn vss sg13_lv_nmos w=170u l=0.15u ng=34 $ as XMinp
+* input pair, L 0.2 um at 8 uA/um or more at slow
+XMinp outn midp tailp vss sg13_lv_nmos w=200u l=0.2u ng=40
+XMinn outp midn tailn vss sg13_lv_nmos w=200u l=0.2u ng=40
 
-* split tails
-XMtailp tailp nb2 vss vss sg13_lv_nmos w=400u l=0.3u ng=80 $ 2 mA a side from nb2 (L 0.3 um at 5 uA/um)
-XMtailn tailn nb2 vss vss sg13_lv_nmos w=400u l=0.3u ng=80 $ as XMtailp
+* split tails, 2 mA a side at typical, 3.3 uA/um for a low vdss
+XMtailp tailp tailgate vss vss sg13_lv_nmos w=600u l=0.3u ng=120
+XMtailn tailn tailgate vss vss sg13_lv_nmos w=600u l=0.3u ng=120
+
+* tail gate from a replica at one tenth, as in stage1
+XMreplicap nb2 midp replica vss sg13_lv_nmos w=10u l=0.2u ng=2
+XMreplican nb2 midn replica vss sg13_lv_nmos w=10u l=0.2u ng=2
+XMreplicatail replica tailgate vss vss sg13_lv_nmos w=60u l=0.3u ng=12
+XRshift nb2 tailgate vss rppd w=1u l=46u                  $ about 12 kohm, 0.25 V at 20 uA
+XMdiode tailgate tailgate vss vss sg13_lv_nmos w=5u l=0.3u ng=1 $ a twelfth of the replica tail
 
 * degeneration
 XRdeg tailp tailn vss rppd w=40u l=0.5u $ about 5 ohm, kept small because the stage has no gain to spare
@@ -17,6 +24,6 @@ XCneutp midp outp cap_cmim w=6u l=6u $ 54 fF, about 60 % of the pair's Cgd, more
 XCneutn midn outn cap_cmim w=6u l=6u $ as XCneutp
 
 * loads
-XRloadp outp vdd vss rppd w=4u l=3.8u $ 265 ohm, output common mode 0.86 V at slow and 0.74 V at fast
+XRloadp outp vdd vss rppd w=4u l=3.8u $ 265 ohm
 XRloadn outn vdd vss rppd w=4u l=3.8u $ as XRloadp
 .ends stage2

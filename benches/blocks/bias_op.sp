@@ -5,9 +5,10 @@ bias lines into their consumers, operating point and power-up
 
 * supply and reference ramp together from zero
 VDD vdd 0 dc {vdd} pwl(0 0 1n {vdd})
-IREF vdd iref dc 50u pwl(0 0 1n 50u)
+VRAMP ramp 0 dc 1 pwl(0 0 1n 1)
+BREF vdd iref i=50u*(temper+273.15)/300.15*v(ramp)
 
-XBIAS iref nb1 pb1 nb2 nbd vsw vdd 0 bias
+XBIAS iref nb1 pb1 nb2 nbd vsw vnw vdd 0 bias
 
 * Each consumer is the kit device of the planned size at its line's finger
 * width, with its drain held near the level it sees in its stage.

@@ -4,8 +4,8 @@ trim DAC output currents against code, midp and midn held
 .include ../../cells/trim_dac.spice
 
 VDD vdd 0 {vdd}
-IREF vdd iref 50u
-XBIAS iref nb1 pb1 nb2 nbd vsw vdd 0 bias
+BREF vdd iref i=50u*(temper+273.15)/300.15
+XBIAS iref nb1 pb1 nb2 nbd vsw vnw vdd 0 bias
 
 VD0 d0 0 0
 VD1 d1 0 0
