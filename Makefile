@@ -7,8 +7,15 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/flurx.toml
 BENCHES := powerup op ac noise thd
 PYTHON ?= python3
+CORNERS := typical slow fast
 
-.PHONY: bench trim test stimulus check
+# KLayout's Python: the machine's EDA Python has klayout.db, and .ci/run installs it into python3
+PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python3 $(PYTHON),\
+	$(shell $(python) -c "import klayout.db" >/dev/null 2>&1 && echo $(python))))
+
+.PHONY: bench trim test stimulus gds layout plot check
 
 # every bench runs, and the target fails afterwards if any of them missed or failed
 bench:
@@ -30,7 +37,25 @@ stimulus:
 	$(PYTHON) -m flurx.pam4 > build/pam4_stimulus.spice
 	cmp build/pam4_stimulus.spice benches/pam4_stimulus.spice
 
-check: stimulus test
+# the stage1 core, drawn from the sizes in cells/stage1.spice
+gds:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "no Python with the klayout module"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/stage1.py
+
+# DRC, LVS, extraction and the core's own row, then the whole amplifier's ac on the extracted core
+layout: gds
+	signoff run signoff/core.toml
+	@failed=""; \
+	for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) ac --corner $$corner || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "ac missed or failed at:$$failed"; exit 1; fi
+
+# doc/layout.png, redrawn by hand after a layout change
+plot: gds
+	$(KLAYOUT_PYTHON) layout/plot.py doc/layout.png
+
+check: stimulus test gds
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		signoff run $$config || exit 1; \
 	done

@@ -7,12 +7,6 @@ Xstage1 inp inn midp midn nb1 pb1 vnw vdd vss stage1
 Xdac d0 d1 d2 d3 d4 d5 search midp midn nbd vsw vdd vss trim_dac
 Xstage2 midp midn outp outn nb2 vdd vss stage2
 
-* wires inside the stage1 core, removed once the core is extracted
-Cw_core_inp inp vss 10f
-Cw_core_inn inn vss 10f
-Cw_core_midp midp vss 15f
-Cw_core_midn midn vss 15f
-
 * routes outside the core, kept after extraction
 * midp/midn run from the core to stage2 and along the DAC's 63 units
 Cw_route_inp inp vss 20f

@@ -74,17 +74,25 @@ def powerup(directory, supply_voltage, supply="vdd"):
 def op(directory, deck, dumps=("op_cm075.txt", "op_cm085.txt")):
     directory = Path(directory)
     exclusions = saturation.read_exclusions(deck)
+    cells = saturation.read_cells(deck)
     margins = []
     notes = []
     for dump in dumps:
-        devices = read_show(directory / dump, ("ids", "vds", "vdss"))
+        parameters = ("ids", "vds", "vdss", "vgs") if cells else ("ids", "vds", "vdss")
+        devices = read_show(directory / dump, parameters)
         try:
-            smallest = saturation.smallest_margin(devices, exclusions)
+            smallest = saturation.smallest_margin(devices, exclusions, cells)
         except DataError as error:
             raise DataError(f"{dump}: {error}") from None
         margins.append(smallest.margin * 1e3)
         notes.append(f"{dump}: {smallest.instance} sets the margin, "
                      f"vds {smallest.vds:.4f} V, vdss {smallest.vdss:.4f} V")
+        if cells:
+            checked = saturation.checked_devices(devices, exclusions, cells)
+            shorted = saturation.shorted_devices(devices)
+            notes.append(f"{dump}: {len(checked)} devices of "
+                         f"{', '.join(item.pattern for item in cells)} checked, "
+                         f"{len(shorted)} shorted left out ({', '.join(shorted) or 'none'})")
         for item in saturation.unused_exclusions(devices, exclusions):
             notes.append(f"{dump}: exclusion {item.pattern} matches no device")
     return {"sat_margin_mv": margins}, notes

@@ -8,7 +8,9 @@ from pathlib import Path
 from flurx.wrdata import DataError
 
 LEAST_BIAS_CURRENT = 1e-6
+SHORTED_VOLTAGE = 1e-6
 EXCLUDE = re.compile(r"^\*\s*saturation exclude:\s*(\S+)\s*(.*)$", re.IGNORECASE)
+CELL = re.compile(r"^\*\s*saturation cell:\s*(\S+)\s*(.*)$", re.IGNORECASE)
 
 
 @dataclass(frozen=True)
@@ -29,21 +31,30 @@ class DeviceOff(DataError):
     """A bias device that is not excluded carries almost no current."""
 
 
-def read_exclusions(deck):
-    """Patterns from `* saturation exclude: PATTERN  reason` lines of a deck."""
+def _read_patterns(deck, expression, what):
     deck = Path(deck)
     if not deck.is_file():
         raise DataError(f"{deck}: no such file")
-    exclusions = []
+    found = []
     for number, line in enumerate(deck.read_text().splitlines(), start=1):
-        match = EXCLUDE.match(line.strip())
+        match = expression.match(line.strip())
         if not match:
             continue
         pattern, reason = match.group(1).lower(), match.group(2).strip()
         if not reason:
-            raise DataError(f"{deck}:{number}: exclusion of {pattern} gives no reason")
-        exclusions.append(Exclusion(pattern, reason))
-    return exclusions
+            raise DataError(f"{deck}:{number}: {what} {pattern} gives no reason")
+        found.append(Exclusion(pattern, reason))
+    return found
+
+
+def read_exclusions(deck):
+    """Patterns from `* saturation exclude: PATTERN  reason` lines of a deck."""
+    return _read_patterns(deck, EXCLUDE, "exclusion of")
+
+
+def read_cells(deck):
+    """Patterns from `* saturation cell: PATTERN  reason` lines, the devices a margin must cover."""
+    return _read_patterns(deck, CELL, "cell")
 
 
 def instance_paths(instance):
@@ -59,14 +70,43 @@ def is_excluded(instance, exclusions):
     return any(matches(instance, item.pattern) for item in exclusions)
 
 
-def smallest_margin(devices, exclusions):
-    """Smallest |vds| - |vdss| over every biased MOS that is not excluded.
+def is_shorted(values):
+    """Drain, gate and source on one node, as a layout dummy is; needs vgs in the dump."""
+    return ("vgs" in values and abs(values["vds"]) < SHORTED_VOLTAGE
+            and abs(values["vgs"]) < SHORTED_VOLTAGE)
 
-    `devices` maps an instance to its ids, vds and vdss. A device that is
-    not excluded and carries under 1 uA raises DeviceOff.
+
+def shorted_devices(devices):
+    return sorted(name for name, values in devices.items() if is_shorted(values))
+
+
+def checked_devices(devices, exclusions, cells=()):
+    """The devices a margin is taken over: not excluded and not shorted.
+
+    With cell patterns, every such device must belong to one of the cells,
+    and at least one must.
     """
     checked = {name: values for name, values in devices.items()
-               if not is_excluded(name, exclusions)}
+               if not is_excluded(name, exclusions) and not is_shorted(values)}
+    if cells:
+        outside = sorted(name for name in checked if not is_excluded(name, cells))
+        if outside:
+            raise DataError("outside " + ", ".join(item.pattern for item in cells)
+                            + " and not excluded: " + ", ".join(outside))
+        if not checked:
+            raise DataError("no device of " + ", ".join(item.pattern for item in cells) + " to check")
+    return checked
+
+
+def smallest_margin(devices, exclusions, cells=()):
+    """Smallest |vds| - |vdss| over every biased MOS that is not excluded.
+
+    `devices` maps an instance to its ids, vds and vdss, and vgs where the
+    dump has it. A device whose drain, gate and source sit on one node is a
+    shorted dummy and is left out. A device that is not excluded and
+    carries under 1 uA raises DeviceOff.
+    """
+    checked = checked_devices(devices, exclusions, cells)
     off = sorted(name for name, values in checked.items()
                  if abs(values["ids"]) < LEAST_BIAS_CURRENT)
     if off:

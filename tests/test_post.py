@@ -195,6 +195,29 @@ def test_op_device_off_without_exclusion(monkeypatch, capsys, cases, tmp_path):
     assert "n.xmoff.nsg13_lv_nmos" in captured.err
 
 
+def cell_folder(cases, directory):
+    shutil.copy(cases / "op_cell_cm075.txt", directory / "op_cm075.txt")
+    shutil.copy(cases / "op_cell_cm085.txt", directory / "op_cm085.txt")
+    shutil.copy(cases / "op_cell.sp", directory / "op.sp")
+    return str(directory / "op.sp")
+
+
+def test_op_over_one_cell(monkeypatch, capsys, cases, tmp_path):
+    deck = cell_folder(cases, tmp_path)
+    status, figures, captured = run_post(monkeypatch, capsys, tmp_path, "op", "--deck", deck)
+    assert status == 0
+    assert figures["sat_margin_mv"] == [pytest.approx(533.449), pytest.approx(236.817)]
+    assert ("# op_cm075.txt: 1 devices of n.xcore.* checked, 1 shorted left out "
+            "(n.xcore.xmdummy.nsg13_lv_nmos)") in captured.out
+
+
+def test_op_over_one_cell_needs_vgs(monkeypatch, capsys, cases, tmp_path):
+    deck = cell_folder(cases, tmp_path)
+    shutil.copy(cases / "op_cm075.txt", tmp_path / "op_cm075.txt")
+    status, figures, captured = run_post(monkeypatch, capsys, tmp_path, "op", "--deck", deck)
+    assert status != 0 and not figures and "vgs" in captured.err
+
+
 def test_op_missing_dump(monkeypatch, capsys, cases, tmp_path):
     deck = op_folder(cases, tmp_path)
     (tmp_path / "op_cm085.txt").unlink()

@@ -1,7 +1,7 @@
 import pytest
 
-from flurx.saturation import (DeviceOff, Exclusion, read_exclusions, smallest_margin,
-                              unused_exclusions)
+from flurx.saturation import (DeviceOff, Exclusion, checked_devices, read_cells, read_exclusions,
+                              shorted_devices, smallest_margin, unused_exclusions)
 from flurx.wrdata import DataError, read_show
 
 PARAMETERS = ("ids", "vds", "vdss")
@@ -82,3 +82,80 @@ def test_pattern_on_either_path():
         assert margin.instance == "n.xdut.xm1.nsg13_lv_nmos"
     with pytest.raises(DeviceOff):
         smallest_margin(devices, [Exclusion("xdac.*", "not anchored at the top")])
+
+
+# margins over one cell, with shorted dummies
+
+CELL_PARAMETERS = ("ids", "vds", "vdss", "vgs")
+
+
+def biased(ids, vds, vdss, vgs):
+    return {"ids": ids, "vds": vds, "vdss": vdss, "vgs": vgs}
+
+
+def test_real_dumps_over_one_cell(cases):
+    deck = cases / "op_cell.sp"
+    exclusions, cells = read_exclusions(deck), read_cells(deck)
+    assert cells == [Exclusion("n.xcore.*", "the drawn core")]
+    for dump, margin in (("op_cell_cm075.txt", 0.802228 - 0.268779),
+                         ("op_cell_cm085.txt", 0.561459 - 0.324642)):
+        devices = read_show(cases / dump, CELL_PARAMETERS)
+        smallest = smallest_margin(devices, exclusions, cells)
+        assert smallest.instance == "n.xcore.xmamp.nsg13_lv_nmos"
+        assert smallest.margin == pytest.approx(margin)
+        assert shorted_devices(devices) == ["n.xcore.xmdummy.nsg13_lv_nmos"]
+        assert list(checked_devices(devices, exclusions, cells)) == ["n.xcore.xmamp.nsg13_lv_nmos"]
+
+
+def test_device_outside_the_cell_fails(cases):
+    devices = read_show(cases / "op_cell_cm075.txt", CELL_PARAMETERS)
+    with pytest.raises(DataError, match="outside n.xcore.* and not excluded: n.xbias.xmdiode"):
+        smallest_margin(devices, [], read_cells(cases / "op_cell.sp"))
+
+
+def test_cell_with_no_device_fails():
+    devices = {"n.xbias.xm1.nsg13_lv_nmos": biased(1e-4, 0.4, 0.2, 0.5),
+               "n.xstage1.x7.nsg13_lv_nmos": biased(0.0, 0.0, 0.1, 0.0)}
+    cells = [Exclusion("n.xstage1.*", "core")]
+    with pytest.raises(DataError, match="no device of n.xstage1.* to check"):
+        smallest_margin(devices, [Exclusion("n.xbias.*", "bias")], cells)
+    with pytest.raises(DataError, match="outside"):
+        smallest_margin(devices, [], [Exclusion("n.xstage2.*", "a cell that is not there")])
+
+
+@pytest.mark.parametrize("first, second", [((0.30, 0.10), (0.25, 0.20)),
+                                           ((0.25, 0.20), (0.30, 0.10))])
+def test_smallest_in_one_cell_either_order(first, second):
+    devices = {"n.xstage1.x1.nsg13_lv_nmos": biased(1e-4, *first, 0.5),
+               "n.xstage1.x2.nsg13_lv_nmos": biased(1e-4, *second, 0.5),
+               "n.xbias.xm1.nsg13_lv_nmos": biased(1e-4, 0.11, 0.10, 0.5)}
+    margin = smallest_margin(devices, [Exclusion("n.xbias.*", "bias")],
+                             [Exclusion("n.xstage1.*", "core")])
+    assert margin.margin == pytest.approx(0.05)
+    assert margin.instance == ("n.xstage1.x1.nsg13_lv_nmos" if first[1] == 0.20
+                               else "n.xstage1.x2.nsg13_lv_nmos")
+
+
+def test_only_a_fully_shorted_device_is_left_out():
+    dummy = biased(0.0, 0.0, 0.12, 0.0)
+    devices = {"n.xstage1.x1.nsg13_lv_nmos": biased(1e-4, 0.4, 0.2, 0.5),
+               "n.xstage1.x2.nsg13_lv_nmos": dummy}
+    assert smallest_margin(devices, []).margin == pytest.approx(0.2)
+
+    # drain on source but gate driven: a device in triode, which must set the margin
+    devices["n.xstage1.x2.nsg13_lv_nmos"] = biased(2e-5, 0.0, 0.12, 0.6)
+    assert smallest_margin(devices, []).margin == pytest.approx(-0.12)
+
+    # without vgs in the dump nothing counts as shorted
+    devices["n.xstage1.x2.nsg13_lv_nmos"] = {"ids": 0.0, "vds": 0.0, "vdss": 0.12}
+    with pytest.raises(DeviceOff, match="x2"):
+        smallest_margin(devices, [])
+
+
+def test_cell_line_needs_a_reason(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n* saturation cell: n.xstage1.*\n")
+    with pytest.raises(DataError, match="gives no reason"):
+        read_cells(deck)
+    with pytest.raises(DataError, match="no such file"):
+        read_cells(tmp_path / "missing.sp")
