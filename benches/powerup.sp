@@ -27,8 +27,8 @@ Xload outp outn vload 0 slicer_load
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.dat v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xstage1.srcp) v(xdut.xstage1.srcn) v(xdut.xstage2.tailp) v(xdut.xstage2.tailn) v(xdut.nb1) v(xdut.pb1) v(xdut.nb2) v(xdut.nbd) v(xdut.vsw) v(xdut.vnw)
+wrdata op.dat v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xstage1.srcp) v(xdut.xstage1.srcn) v(xdut.xstage2.tailp) v(xdut.xstage2.tailn) v(xdut.xstage1.tailgate) v(xdut.pb1) v(xdut.xstage2.tailgate) v(xdut.nbd) v(xdut.vsw) v(xdut.vnw)
 tran 5p 40n
-wrdata powerup.dat v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xstage1.srcp) v(xdut.xstage1.srcn) v(xdut.xstage2.tailp) v(xdut.xstage2.tailn) v(xdut.nb1) v(xdut.pb1) v(xdut.nb2) v(xdut.nbd) v(xdut.vsw) v(xdut.vnw) i(vdd)
+wrdata powerup.dat v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xstage1.srcp) v(xdut.xstage1.srcn) v(xdut.xstage2.tailp) v(xdut.xstage2.tailn) v(xdut.xstage1.tailgate) v(xdut.pb1) v(xdut.xstage2.tailgate) v(xdut.nbd) v(xdut.vsw) v(xdut.vnw) i(vdd)
 .endc
 .end

@@ -7,24 +7,24 @@
 
 * reference and sinks, 1 um fingers at 10 uA/um
 XMref iref iref vss vss sg13_lv_nmos w=5u l=2u ng=5   $ 50 uA, L 2 um for output resistance
-XMsinkm pm iref vss vss sg13_lv_nmos w=3u l=2u ng=3   $ 30 uA into the pmos master
+XMsinkm pm iref vss vss sg13_lv_nmos w=6u l=2u ng=6   $ 60 uA into the pmos master, for a fast pm
 XMsinkp pb1 iref vss vss sg13_lv_nmos w=4u l=2u ng=4  $ 40 uA, sets the pb1 charge rate
 XMsinkw wg iref vss vss sg13_lv_nmos w=2u l=2u ng=2   $ 20 uA through the well bias
 
-* pmos master, 2.38 um fingers, L 0.5 um because the lines see less vsd than the master at slow
-XMpm pm pm vdd vdd sg13_lv_pmos w=7.14u l=0.5u ng=3   $ 30 uA
+* pmos master, 1.43 um fingers at 7 uA/um
+XMpm pm pm vdd vdd sg13_lv_pmos w=8.58u l=0.3u ng=6   $ 60 uA, low vsg leaves room above vsw
 * The master gate is decoupled to vss, not to vdd. Otherwise pm rides up with
 * the supply at power-up and every line starts about 1.5 ns late.
 XCpm pm vss cap_cmim w=8u l=8u                        $ about 96 fF, near the point where pm holds its level
 
-* line sources, 2.38 um fingers as the master
-XMp1 nb1 pm vdd vdd sg13_lv_pmos w=47.6u l=0.5u ng=20 $ 200 uA, one eighth of a tail into the replica and its shift current
-XMp2 nb2 pm vdd vdd sg13_lv_pmos w=52.4u l=0.5u ng=22 $ 220 uA, one tenth of a tail into the replica and its shift current
-XMpd nbd pm vdd vdd sg13_lv_pmos w=23.8u l=0.5u ng=10 $ 100 uA nominal, sets the DAC unit and charges its 126 unit fingers
-XMpw vsw pm vdd vdd sg13_lv_pmos w=7.14u l=0.5u ng=3  $ 30 uA nominal, vsw charge rate
+* line sources, about 10 uA a finger
+XMp1 nb1 pm vdd vdd sg13_lv_pmos w=28.6u l=0.3u ng=20 $ 200 uA, one eighth of a tail into the replica and its shift current
+XMp2 nb2 pm vdd vdd sg13_lv_pmos w=31.5u l=0.3u ng=22 $ 220 uA, one tenth of a tail into the replica and its shift current
+XMpd nbd pm vdd vdd sg13_lv_pmos w=14.28u l=0.3u ng=10 $ 100 uA nominal, sets the DAC unit and charges its 126 unit fingers
+XMpw vsw pm vdd vdd sg13_lv_pmos w=4.29u l=0.3u ng=3  $ 30 uA nominal, vsw charge rate
 
 * line diodes, sized for their density at the typical current
-XMdp pb1 pb1 vdd vnw sg13_lv_pmos w=8.4u l=0.13u ng=2 $ 42 uA at 5 uA/um, 4.2 um fingers, on the bleeds' well bias
+XMdp pb1 pb1 vdd vnw sg13_lv_pmos w=4.2u l=0.13u ng=1 $ 42 uA at 5 uA/um, 4.2 um fingers, on the bleeds' well bias
 XMdd nbd nbd vss vss sg13_lv_nmos w=22u l=1.2u ng=22  $ 1 um fingers as the DAC, 4.5 uA a finger and 9 uA a unit at typical
 
 * switch level: a replica of the DAC switch standing on about 0.3 V
