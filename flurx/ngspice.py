@@ -46,12 +46,7 @@ class Simulator:
     def transact(self, commands):
         self.count += 1
         marker = f"@@flurx {self.count}"
-        try:
-            self.process.stdin.write("".join(f"{line}\n" for line in commands))
-            self.process.stdin.write(f"echo {marker}\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise SimulatorError(self._stopped("ngspice stopped before the commands were sent"))
+        self._send([*commands, f"echo {marker}"])
 
         lines = []
         for line in self.process.stdout:
@@ -67,6 +62,21 @@ class Simulator:
         if failures:
             raise SimulatorError("ngspice reports: " + " | ".join(failures[:5]))
         return lines
+
+    def _send(self, commands):
+        # A write can find the pipe closed when ngspice stops before reading every
+        # command. Its output is still read to the end, so an early stop fails as
+        # output that ends before its marker, whichever side sees the exit first.
+        if self.process.stdin.closed:
+            return
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in commands))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            try:
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
 
     def operating_point(self, alterations, vectors):
         """Alter sources, run op and return the printed values of `vectors`."""

@@ -227,6 +227,29 @@ def test_bad_ngspice_output_fails(tmp_path, root, fake_ngspice, mode, message):
                             command=(sys.executable, str(fake_ngspice), mode))
 
 
+HANGUP_NGSPICE = textwrap.dedent("""\
+    import os
+    import sys
+    print("Circuit: fake")
+    for line in sys.stdin:
+        if line.startswith("echo"):
+            break
+    # stdin closes before the first marker is echoed, so the next write meets a broken pipe
+    os.close(0)
+    print(line.split(None, 1)[1].strip())
+    print("Error: fake stop after the first marker")
+""")
+
+
+def test_stop_seen_by_the_writer(tmp_path, root):
+    script = tmp_path / "hangup_ngspice.py"
+    script.write_text(HANGUP_NGSPICE)
+    simulator = Simulator("deck.sp", tmp_path, (sys.executable, str(script)))
+    with pytest.raises(SimulatorError, match="ends before marker 2 .*fake stop"):
+        simulator.operating_point({"vd0": 1.2}, ("v(outp)",))
+    assert simulator.close() == 0
+
+
 def test_fake_ngspice_runs_through(tmp_path, root, fake_ngspice):
     # a constant negative output searches to full scale, so the carry check rejects it
     with pytest.raises(trim.DacRejected):
