@@ -8,7 +8,7 @@ CONFIG := signoff/flurx.toml
 BENCHES := powerup op ac noise thd
 PYTHON ?= python3
 
-.PHONY: bench trim test stimulus check
+.PHONY: bench trim thd-trim test stimulus check
 
 # every bench runs, and the target fails afterwards if any of them missed or failed
 bench:
@@ -20,6 +20,9 @@ bench:
 
 trim:
 	$(PYTHON) -m flurx.trim_bench --corner $(CORNER) --seed $(SEED)
+
+thd-trim:
+	$(PYTHON) -m flurx.thd_trim_bench --corner $(CORNER) --seed $(SEED)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -7,6 +7,7 @@ from pathlib import Path
 PROMPT = re.compile(r"^ngspice \d+ ->")
 FAILURE = re.compile(r"\berror\b|\baborted\b|not available|too small|no such", re.IGNORECASE)
 PRINTED = re.compile(r"^(\S+) = (\S+)$")
+DATA_ROWS = re.compile(r"^No\. of Data Rows : (\d+)$")
 OSDI_DIRECTORY = "ihp-sg13g2/libs.tech/ngspice/osdi"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -88,6 +89,15 @@ class Simulator:
         if any("Transient op started" in line for line in lines):
             self.transient_fallbacks += 1
         return self._printed(lines, vectors)
+
+    def transient(self, commands):
+        """Run commands that hold one tran, and return the number of time points."""
+        lines = self.transact(commands)
+        rows = [DATA_ROWS.match(line.strip()) for line in lines]
+        counts = [int(match.group(1)) for match in rows if match]
+        if len(counts) != 1 or counts[0] < 2:
+            raise SimulatorError("tran gave no data rows")
+        return counts[0]
 
     def _printed(self, lines, vectors):
         values = {}

@@ -69,8 +69,8 @@ def leaf_netlist(root):
     return "".join(read_file(path) for path in cells)
 
 
-def compose_deck(header, netlist, root):
-    parts = ["flurx trim bench\n", header, netlist,
+def compose_deck(header, netlist, root, title="flurx trim bench"):
+    parts = [f"{title}\n", header, netlist,
              read_file(Path(root) / TOP), read_file(Path(root) / CIRCUIT), ".end\n"]
     return "\n".join(part.rstrip("\n") + "\n" for part in parts)
 
@@ -126,19 +126,29 @@ class PinDriver:
         return values[OUTPUT]
 
 
-def run_trim(deck_text, directory, supply, root, pdk_root, command=("ngspice", "-p")):
+def open_simulator(deck_text, directory, root, pdk_root, command=("ngspice", "-p"),
+                   deck_name="trim.sp"):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     (directory / ".spiceinit").write_text(spiceinit(pdk_root, root))
-    (directory / "trim.sp").write_text(deck_text)
-    with Simulator("trim.sp", directory, command) as simulator:
+    (directory / deck_name).write_text(deck_text)
+    return Simulator(deck_name, directory, command)
+
+
+def run_trim(deck_text, directory, supply, root, pdk_root, command=("ngspice", "-p")):
+    with open_simulator(deck_text, directory, root, pdk_root, command) as simulator:
         driver = PinDriver(simulator, supply)
         result = trim.trim(driver)
     return result, driver.count, simulator.transient_fallbacks
 
 
+def ngspice_cpu():
+    """CPU seconds of the ngspice processes that have ended so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def report(result, count, fallbacks):
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     lines = [
         f"offset_mv = {result.offset * 1e3:.6g}",
         f"untrimmed_mv = {result.untrimmed * 1e3:.6g}",
@@ -146,7 +156,7 @@ def report(result, count, fallbacks):
         f"code = {result.code}",
         f"# DC gain {result.gain:.5g}, carry steps "
         + " ".join(f"{step * 1e3:.4g}" for step in result.carry_steps) + " mV at the output",
-        f"# {count} operating points, {cpu.ru_utime + cpu.ru_stime:.2f} s of ngspice CPU",
+        f"# {count} operating points, {ngspice_cpu():.2f} s of ngspice CPU",
     ]
     if fallbacks:
         lines.append(f"# {fallbacks} operating points were found by ngspice's transient fallback")
@@ -163,15 +173,24 @@ def signoff_setup():
     return header, netlist, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
 
 
-def standalone_setup(corner_name, seed, root, pdk_root):
+def standalone_setup(corner_name, seed, root, pdk_root, bench="trim"):
     corner = find_corner(Path(root) / LIMITS, corner_name)
     header = corner_header(corner, seed, pdk_root)
     folder = corner_name if seed is None else f"{corner_name}_sample{seed}"
-    return header, leaf_netlist(root), Path(root) / "build/trim" / folder, float(corner["vdd"])
+    return header, leaf_netlist(root), Path(root) / "build" / bench / folder, float(corner["vdd"])
 
 
-def parse_arguments(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m flurx.trim_bench")
+def bench_setup(arguments, root, pdk_root, bench="trim"):
+    """Header, cells, run folder and supply, from signoff or from --corner and --seed."""
+    if arguments.corner:
+        return standalone_setup(arguments.corner, arguments.seed, root, pdk_root, bench)
+    if arguments.seed is not None:
+        raise BenchError("--seed needs --corner")
+    return signoff_setup()
+
+
+def parse_arguments(argv, module="flurx.trim_bench"):
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}")
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--seed", type=int, help="mismatch sample, with --corner")
     return parser.parse_args(argv)
@@ -182,13 +201,7 @@ def main(argv=None):
     root = Path.cwd()
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     try:
-        if arguments.corner:
-            setup = standalone_setup(arguments.corner, arguments.seed, root, pdk_root)
-        elif arguments.seed is not None:
-            raise BenchError("--seed needs --corner")
-        else:
-            setup = signoff_setup()
-        header, netlist, directory, supply = setup
+        header, netlist, directory, supply = bench_setup(arguments, root, pdk_root)
         deck = compose_deck(header, netlist, root)
         result, count, fallbacks = run_trim(deck, directory, supply, root, pdk_root)
     except (BenchError, SimulatorError, trim.TrimError, KeyError, ValueError) as error:

@@ -1,0 +1,140 @@
+"""THD bench at the trimmed code, after one trim in the same ngspice process."""
+
+import os
+import sys
+from pathlib import Path
+
+from flurx import post, spectrum, trim, trim_bench
+from flurx.ngspice import SimulatorError
+from flurx.wrdata import DataError
+
+FREQUENCY = 1e9
+SOURCE_AMPLITUDE = 0.075
+PIN_SWING = 0.150
+# The source stays at 75 mV a side as in the thd deck, and the termination's rppd moves by
+# about 4 percent at the wcs and bcs corners, so the pins are allowed 5 percent.
+PIN_TOLERANCE = 0.05
+PERIODS = 8
+STEP = 2e-12
+PIN_STOP = 2e-9
+STOP = 13e-9
+PIN_DATA = "pins.dat"
+THD_DATA = "thd.dat"
+DECK = "thd_trim.sp"
+
+
+def set_trimmed_code(driver, result):
+    """Put the trimmed code on the pins with search low and check the residual again."""
+    # every pin is sent again, not only those that the last step of the trim changed
+    driver.levels = {}
+    output = driver(result.code, False)
+
+    residual = result.offset * result.gain
+    if abs(output - residual) > trim.REPEAT_TOLERANCE:
+        raise trim.SampleChanged(f"code {result.code} reads {output * 1e3:.6f} mV, "
+                                 f"the trim ended on {residual * 1e3:.6f} mV")
+    return output
+
+
+def sine_commands(amplitude=SOURCE_AMPLITUDE, frequency=FREQUENCY):
+    return [f"alter @vstepp[sin] = [ 0 {amplitude:g} {frequency:g} ]",
+            f"alter @vstepn[sin] = [ 0 {-amplitude:g} {frequency:g} ]"]
+
+
+def tran_command(stop):
+    return f"tran {STEP * 1e12:g}p {stop * 1e9:g}n 0 {STEP * 1e12:g}p"
+
+
+def pin_commands():
+    return ["save v(inp) v(inn)", tran_command(PIN_STOP), "set wr_singlescale",
+            "set wr_vecnames", f"wrdata {PIN_DATA} v(inp) v(inn)"]
+
+
+def thd_commands():
+    # drop the pins from the save list, so the THD run saves what the thd deck saves
+    return ["delete all", "save v(outp) v(outn)", tran_command(STOP),
+            f"wrdata {THD_DATA} v(outp) v(outn)"]
+
+
+def check_end(path, time, stop):
+    if abs(time[-1] - stop) > STEP / 2:
+        raise DataError(f"{path}: record ends at {time[-1] * 1e9:.4g} ns, "
+                        f"the transient runs to {stop * 1e9:.4g} ns")
+
+
+def pin_swing(path):
+    """Peak-to-peak differential fundamental at the input pins over the last period."""
+    record = post.read_transient(path, ("v(inp)", "v(inn)"))
+    check_end(path, record["time"], PIN_STOP)
+    samples = spectrum.last_periods(record["time"], record["v(inp)"] - record["v(inn)"],
+                                    FREQUENCY, 1)
+    return 2 * spectrum.harmonic_amplitudes(samples, 1, 1)[0]
+
+
+def check_pins(swing):
+    if abs(swing - PIN_SWING) > PIN_TOLERANCE * PIN_SWING:
+        raise SimulatorError(f"input pins swing {swing * 1e3:.4g} mVppd, "
+                             f"{PIN_SWING * 1e3:g} mVppd wanted")
+
+
+def output_thd(path):
+    time, output = post.differential_output(path)
+    check_end(path, time, STOP)
+    return spectrum.thd_db(time, output, FREQUENCY, PERIODS)
+
+
+def run_thd_trim(deck_text, directory, supply, root, pdk_root, command=("ngspice", "-p")):
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    # remove the data of an earlier run in this folder, so that it cannot stand in for this one
+    for name in (PIN_DATA, THD_DATA):
+        (directory / name).unlink(missing_ok=True)
+
+    with trim_bench.open_simulator(deck_text, directory, root, pdk_root, command,
+                                   DECK) as simulator:
+        driver = trim_bench.PinDriver(simulator, supply)
+        result = trim.trim(driver)
+        set_trimmed_code(driver, result)
+
+        simulator.transient(sine_commands() + pin_commands())
+        swing = pin_swing(directory / PIN_DATA)
+        check_pins(swing)
+
+        simulator.transient(thd_commands())
+        thd = output_thd(directory / THD_DATA)
+    return thd, swing, result, driver.count, simulator.transient_fallbacks
+
+
+def report(thd, swing, result, count, fallbacks):
+    figures = {"thd_db": thd, "code": result.code, "offset_mv": result.offset * 1e3}
+    post.check_finite(figures)
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    lines += [
+        f"# input pins {swing * 1e3:.4g} mVppd at {FREQUENCY / 1e9:g} GHz",
+        f"# {count} operating points and two transients, "
+        f"{trim_bench.ngspice_cpu():.2f} s of ngspice CPU",
+    ]
+    if fallbacks:
+        lines.append(f"# {fallbacks} operating points were found by ngspice's transient fallback")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    arguments = trim_bench.parse_arguments(argv, "flurx.thd_trim_bench")
+    root = Path.cwd()
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    try:
+        header, netlist, directory, supply = trim_bench.bench_setup(arguments, root, pdk_root,
+                                                                    "thd_trim")
+        deck = trim_bench.compose_deck(header, netlist, root, "flurx thd bench at the trimmed code")
+        text = report(*run_thd_trim(deck, directory, supply, root, pdk_root))
+    except (trim_bench.BenchError, SimulatorError, trim.TrimError, DataError, KeyError,
+            ValueError) as error:
+        print(f"flurx.thd_trim_bench: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -65,6 +65,7 @@ The project needs these tools, which come with the machine rather than from a pa
 |---|---|
 | make bench CORNER=... TEMP=... | runs the powerup, op, ac, noise and thd benches with `signoff sim` at one corner (default typical) and, if given, one temperature, then fails if any of them missed a row |
 | make trim SEED=3 CORNER=fast | draws one mismatch sample, runs the trim procedure on it and prints the code with the offset before and after |
+| make thd-trim SEED=3 CORNER=fast | trims one mismatch sample as make trim does, then prints THD for a 1 GHz, 150 mVppd input at the trimmed code with search low |
 | make test | pytest on the measurements, the trim procedure and the PAM4 stimulus |
 | make stimulus | regenerates benches/pam4_stimulus.spice and compares it with the committed file |
 | make check | stimulus, test, then `signoff run` on every configuration, then the pending list |
@@ -84,6 +85,7 @@ CPU time of one run at typical, from `signoff sim` at commit 47f2fdc (signoff's 
 | powerup | settle_ns, power_mw | 7.2 s | 30 s |
 | pam4 | eye_mv, rlm | 25 s | 90 s |
 | trim | offset_mv, untrimmed_mv, span_mv, code | 0.7 to 1.9 s (25 operating points) | 10 s |
+| thd_trim | thd_db, code, offset_mv | 11.8 s (26 operating points and two transients) | 70 s |
 
 The whole signoff run took 3 min 33 s of CPU and 45 s of wall time on 8 cores.
 
