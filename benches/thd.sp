@@ -1,15 +1,30 @@
 flurx thd: 1 GHz, 150 mVppd at the input pins
 .include fixture.spice
 
-* 75 mV a side at the source halves to 150 mVppd differential at the terminated pins
-Vsp sp 0 dc 0.8 sin(0.8 75m 1g)
-Vsn sn 0 dc 0.8 sin(0.8 -75m 1g)
+* Each source swings about 75 mV in antiphase, which the 50 ohm sources and the
+* termination halve to about 150 mVppd at the pins. The termination moves
+* with the corner, so the amplitude is set from a 1 GHz ac run below.
+Vsp sp 0 dc 0.8 ac 0.5 sin(0.8 75m 1g)
+Vsn sn 0 dc 0.8 ac -0.5 sin(0.8 -75m 1g)
 Rsp sp inp 50
 Rsn sn inn 50
 
 .control
-save v(outp) v(outn)
+ac lin 1 1g 1g
+let ratio = abs(v(inp)-v(inn))
+let amplitude = 0.0375/ratio
+echo "pin_ratio = $&ratio"
+alter @vsp[sin] = [ 0.8 $&amplitude 1e9 ]
+let negative = -amplitude
+alter @vsn[sin] = [ 0.8 $&negative 1e9 ]
+
+save v(outp) v(outn) v(inp) v(inn)
 tran 2p 13n 0 2p
+let pins = v(inp)-v(inn)
+meas tran pin_max max pins from=5n to=13n
+meas tran pin_min min pins from=5n to=13n
+let pin_mvpp = (pin_max-pin_min)*1e3
+echo "pin_mvpp = $&pin_mvpp"
 set wr_singlescale
 set wr_vecnames
 wrdata thd.dat v(outp) v(outn)

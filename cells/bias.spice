@@ -19,7 +19,7 @@ XCpm pm vss cap_cmim w=8u l=8u                        $ about 96 fF, near the po
 
 * line sources, about 10 uA a finger
 XMp1 nb1 pm vdd vdd sg13_lv_pmos w=28.6u l=0.3u ng=20 $ 200 uA, one eighth of a tail into the replica and its shift current
-XMp2 nb2 pm vdd vdd sg13_lv_pmos w=31.5u l=0.3u ng=22 $ 220 uA, one tenth of a tail into the replica and its shift current
+XMp2 nb2 pm vdd vdd sg13_lv_pmos w=34.3u l=0.3u ng=24 $ 240 uA, one tenth of a tail into the replica and its shift current
 XMpd nbd pm vdd vdd sg13_lv_pmos w=14.28u l=0.3u ng=10 $ 100 uA nominal, sets the DAC unit and charges its 126 unit fingers
 XMpw vsw pm vdd vdd sg13_lv_pmos w=4.29u l=0.3u ng=3  $ 30 uA nominal, vsw charge rate
 

@@ -22,7 +22,7 @@ XMreplicap nb1 inp replica vss sg13_lv_nmos w=10u l=0.13u ng=2
 XMreplican nb1 inn replica vss sg13_lv_nmos w=10u l=0.13u ng=2
 XMreplicatail replica tailgate vss vss sg13_lv_nmos w=50u l=0.3u ng=10
 XRshift nb1 tailgate vss rppd w=1u l=52u                  $ about 13.6 kohm, 0.25 V at 18 uA
-XMstart nb1 tailgate tailgate vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ conducts only while nb1 is far above the tail gate at power-up
+XMstart nb1 tailgate tailgate vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ conducts only while nb1 is far above the tail gate at power-up
 XMdiode tailgate tailgate vss vss sg13_lv_nmos w=5u l=0.3u ng=1 $ a tenth of the replica tail
 
 * active inductors on the well bias
