@@ -5,13 +5,13 @@
 * per um changes by tens of percent with its width in this kit. A consumer
 * must use the same L and finger width as its line's diode, and scales ng.
 
-* reference and sinks, 1 um fingers at 10 uA/um
-XMref iref iref vss vss sg13_lv_nmos w=5u l=2u ng=5   $ 50 uA, L 2 um for output resistance
-XMsinkm pm iref vss vss sg13_lv_nmos w=6u l=2u ng=6   $ 60 uA into the pmos master, for a fast pm
+* reference and sinks, 1 um fingers at 10 uA/um, L 2 um so that the line currents follow the reference within 2 %
+XMref iref iref vss vss sg13_lv_nmos w=5u l=2u ng=5   $ 50 uA at 27 C
+XMsinkm pm iref vss vss sg13_lv_nmos w=6u l=2u ng=6   $ 60 uA into the pmos master
 XMsinkp pb1 iref vss vss sg13_lv_nmos w=4u l=2u ng=4  $ 40 uA, sets the pb1 charge rate
 XMsinkw wg iref vss vss sg13_lv_nmos w=2u l=2u ng=2   $ 20 uA through the well bias
 
-* pmos master, 1.43 um fingers at 7 uA/um
+* pmos master, 1.43 um fingers at 7 uA/um, 60 uA so that pm settles fast
 XMpm pm pm vdd vdd sg13_lv_pmos w=8.58u l=0.3u ng=6   $ 60 uA, low vsg leaves room above vsw
 * The master gate is decoupled to vss, not to vdd. Otherwise pm rides up with
 * the supply at power-up and every line starts about 1.5 ns late.
@@ -20,12 +20,12 @@ XCpm pm vss cap_cmim w=8u l=8u                        $ about 96 fF, near the po
 * line sources, about 10 uA a finger
 XMp1 nb1 pm vdd vdd sg13_lv_pmos w=28.6u l=0.3u ng=20 $ 200 uA, one eighth of a tail into the replica and its shift current
 XMp2 nb2 pm vdd vdd sg13_lv_pmos w=34.3u l=0.3u ng=24 $ 240 uA, one tenth of a tail into the replica and its shift current
-XMpd nbd pm vdd vdd sg13_lv_pmos w=14.28u l=0.3u ng=10 $ 100 uA nominal, sets the DAC unit and charges its 126 unit fingers
+XMpd nbd pm vdd vdd sg13_lv_pmos w=18.56u l=0.3u ng=13 $ 130 uA nominal, sets the DAC unit and charges its 126 unit fingers
 XMpw vsw pm vdd vdd sg13_lv_pmos w=4.29u l=0.3u ng=3  $ 30 uA nominal, vsw charge rate
 
 * line diodes, sized for their density at the typical current
-XMdp pb1 pb1 vdd vnw sg13_lv_pmos w=4.2u l=0.13u ng=1 $ 42 uA at 5 uA/um, 4.2 um fingers, on the bleeds' well bias
-XMdd nbd nbd vss vss sg13_lv_nmos w=22u l=1.2u ng=22  $ 1 um fingers as the DAC, 4.5 uA a finger and 9 uA a unit at typical
+XMdp pb1 pb1 vdd vnw sg13_lv_pmos w=4.2u l=0.13u ng=1 $ 40 uA in one 4.2 um finger, on the bleeds' well bias
+XMdd nbd nbd vss vss sg13_lv_nmos w=22u l=1.2u ng=22  $ 1 um fingers as the DAC, about 6 uA a finger and 12 uA a unit at typical
 
 * switch level: a replica of the DAC switch standing on about 0.3 V
 XMrw vsw vsw swr vss sg13_lv_nmos w=2.7u l=0.3u ng=3  $ switch finger width, near the switch density

@@ -1,21 +1,21 @@
 * flurx second gain stage
 .subckt stage2 midp midn outp outn nb2 vdd vss
 
-* input pair, L 0.2 um at 8 uA/um or more at slow
-XMinp outn midp tailp vss sg13_lv_nmos w=170u l=0.15u ng=20
-XMinn outp midn tailn vss sg13_lv_nmos w=170u l=0.15u ng=20
+* input pair
+XMinp outn midp tailp vss sg13_lv_nmos w=170u l=0.15u ng=20 $ 10 uA/um at slow, short for fT and for gm/Id at fast
+XMinn outp midn tailn vss sg13_lv_nmos w=170u l=0.15u ng=20 $ as XMinp
 
-* split tails, 2 mA a side at typical, 3.3 uA/um for a low vdss
-XMtailp tailp tailgate vss vss sg13_lv_nmos w=600u l=0.3u ng=120
-XMtailn tailn tailgate vss vss sg13_lv_nmos w=600u l=0.3u ng=120
+* split tails
+XMtailp tailp tailgate vss vss sg13_lv_nmos w=600u l=0.3u ng=120 $ 2 mA a side at typical, 3.3 uA/um keeps vdss near 0.11 V
+XMtailn tailn tailgate vss vss sg13_lv_nmos w=600u l=0.3u ng=120 $ as XMtailp
 
 * tail gate from a replica at one tenth, as in stage1
-XMreplicap nb2 midp replica vss sg13_lv_nmos w=8.5u l=0.15u ng=1
-XMreplican nb2 midn replica vss sg13_lv_nmos w=8.5u l=0.15u ng=1
-XMreplicatail replica tailgate vss vss sg13_lv_nmos w=60u l=0.3u ng=12
-XRshift nb2 tailgate vss rppd w=1u l=37u                  $ about 9.6 kohm, 0.38 V at 40 uA
-XMstart nb2 tailgate tailgate vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ as in stage1
+XMreplicap nb2 midp replica vss sg13_lv_nmos w=8.5u l=0.15u ng=1 $ a tenth of a pair side, split over both gates
+XMreplican nb2 midn replica vss sg13_lv_nmos w=8.5u l=0.15u ng=1 $ as XMreplicap
+XMreplicatail replica tailgate vss vss sg13_lv_nmos w=60u l=0.3u ng=12 $ a tenth of a tail
+XRshift nb2 tailgate vss rppd w=1u l=37u $ about 9.7 kohm, 0.38 V at 40 uA, the replica pair needs more at fast than stage1's
 XMdiode tailgate tailgate vss vss sg13_lv_nmos w=10u l=0.3u ng=2 $ a sixth of the replica tail
+XMstart nb2 tailgate tailgate vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ as in stage1
 
 * degeneration
 XRdeg tailp tailn vss rppd w=40u l=0.5u $ about 5 ohm, kept small because the stage has no gain to spare
@@ -24,7 +24,8 @@ XRdeg tailp tailn vss rppd w=40u l=0.5u $ about 5 ohm, kept small because the st
 XCneutp midp outp cap_cmim w=6u l=6u $ 54 fF, about 60 % of the pair's Cgd, more only adds peaking
 XCneutn midn outn cap_cmim w=6u l=6u $ as XCneutp
 
-* loads
-XRloadp outp vdd vss rsil w=2u l=52u $ 265 ohm
+* The loads are rsil for its positive temperature coefficient: hot, where gm/Id
+* is lowest, the load is largest, and cold the gain and output pole are given back.
+XRloadp outp vdd vss rsil w=2u l=52u $ about 185 ohm, leaves the pair 120 mV above vdss at fast
 XRloadn outn vdd vss rsil w=2u l=52u $ as XRloadp
 .ends stage2
