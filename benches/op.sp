@@ -10,26 +10,27 @@ Rsn cm inn 50
 * saturation exclude: n.xdut.xdac.xmsph.*  search cell switch, off while search is low
 * saturation exclude: n.xdut.xstage[12].xmstart.*  start-up devices, off once the tail gates have settled
 * saturation exclude: n.xdut.xdac.xm[np][ab]*  static CMOS switch drivers, no bias current
-* tail currents are printed scaled to the 50 uA reference of 27 C
 * saturation exclude: n.xload.*  the slicer load belongs to the bench, and its clock tail is a switch held on
 
 .control
 set altshow
 op
 show all : ids vds vdss > op_cm075.txt
-let scale = 50u/@n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
-let tail = @n.xdut.xstage1.xmtailp.nsg13_lv_nmos[ids]*scale*1e3
-echo "stage1_tail_ma = $&tail"
-let tail = @n.xdut.xstage2.xmtailp.nsg13_lv_nmos[ids]*scale*1e3
-echo "stage2_tail_ma = $&tail"
-
 alter vcm dc=0.85
 op
 show all : ids vds vdss > op_cm085.txt
-let scale = 50u/@n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
-let tail = @n.xdut.xstage1.xmtailp.nsg13_lv_nmos[ids]*scale*1e3
-echo "stage1_tail_ma = $&tail"
-let tail = @n.xdut.xstage2.xmtailp.nsg13_lv_nmos[ids]*scale*1e3
-echo "stage2_tail_ma = $&tail"
+.endc
+
+* tail currents at both common modes, scaled to the 50 uA reference of 27 C
+.control
+foreach level 0.75 0.85
+  alter vcm dc=$level
+  op
+  let scale = 50u/@n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+  let tail = @n.xdut.xstage1.xmtailp.nsg13_lv_nmos[ids]*scale*1e3
+  echo "stage1_tail_ma = $&tail"
+  let tail = @n.xdut.xstage2.xmtailp.nsg13_lv_nmos[ids]*scale*1e3
+  echo "stage2_tail_ma = $&tail"
+end
 .endc
 .end

@@ -15,11 +15,18 @@ from flurx.wrdata import read_show
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 THD_CIRCUIT = """\
-thd block on an RC load
-Vsp sp 0 dc 0.8 sin(0.8 75m 1g)
-Vsn sn 0 dc 0.8 sin(0.8 -75m 1g)
-Rsp sp outp 50
-Rsn sn outn 50
+thd block on terminated pins, buffered to an RC load
+Vsp sp 0 dc 0.8 ac 0.5 sin(0.8 75m 1g)
+Vsn sn 0 dc 0.8 ac -0.5 sin(0.8 -75m 1g)
+Rsp sp inp 50
+Rsn sn inn 50
+Rtermp inp tap 60
+Rtermn inn tap 60
+Ctap tap 0 1p
+Ep bufp 0 inp 0 1
+En bufn 0 inn 0 1
+Rp bufp outp 100
+Rn bufn outn 100
 Cp outp 0 0.5p
 Cn outn 0 0.5p
 """
@@ -40,35 +47,28 @@ Cn outn 0 20f
 POWERUP_CIRCUIT = """\
 powerup block on dividers named as the preamplifier's nodes
 Vdd vdd 0 dc 1.2 pwl(0 0 1n 1.2)
+.subckt divider vdd node
+Rtop vdd node 1k
+Rbottom node 0 1k
+Cnode node 0 1p
+.ends divider
 .subckt pair vdd
-Rtopp vdd srcp 1k
-Rbottomp srcp 0 1k
-Cp srcp 0 1p
-Rtopn vdd srcn 1k
-Rbottomn srcn 0 1k
-Cn srcn 0 1p
+Xsrcp vdd srcp divider
+Xsrcn vdd srcn divider
+Xgate vdd tailgate divider
 .ends pair
 .subckt tails vdd
-Rtopp vdd tailp 1k
-Rbottomp tailp 0 1k
-Cp tailp 0 1p
-Rtopn vdd tailn 1k
-Rbottomn tailn 0 1k
-Cn tailn 0 1p
+Xtailp vdd tailp divider
+Xtailn vdd tailn divider
+Xgate vdd tailgate divider
 .ends tails
 .subckt amp vdd
 Xstage1 vdd pair
 Xstage2 vdd tails
-Rtop1 vdd nb1 1k
-Rbottom1 nb1 0 1k
-Rtop2 vdd pb1 1k
-Rbottom2 pb1 0 1k
-Rtop3 vdd nb2 1k
-Rbottom3 nb2 0 1k
-Rtop4 vdd nbd 1k
-Rbottom4 nbd 0 1k
-Rtop5 vdd vsw 1k
-Rbottom5 vsw 0 1k
+Xpb1 vdd pb1 divider
+Xnbd vdd nbd divider
+Xvsw vdd vsw divider
+Xvnw vdd vnw divider
 Rtopp vdd midp 1k
 Rbottomp midp 0 2k
 Cp midp 0 1p
@@ -77,12 +77,8 @@ Rbottomn midn 0 2k
 Cn midn 0 1p
 .ends amp
 Xdut vdd amp
-Rtopp vdd outp 1k
-Rbottomp outp 0 1k
-Cp outp 0 1p
-Rtopn vdd outn 1k
-Rbottomn outn 0 1k
-Cn outn 0 1p
+Xoutp vdd outp divider
+Xoutn vdd outn divider
 """
 
 
@@ -101,12 +97,24 @@ def run_deck(directory, circuit, block):
                             text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "error" not in (result.stdout + result.stderr).lower()
+    return result.stdout
+
+
+def printed(output, name):
+    values = re.findall(rf"^{name} = (\S+)$", output, re.MULTILINE)
+    assert values, f"no {name} printed"
+    return float(values[-1])
 
 
 def test_thd_block(tmp_path, root):
-    run_deck(tmp_path, THD_CIRCUIT, control_block(root, "thd"))
+    output = run_deck(tmp_path, THD_CIRCUIT, control_block(root, "thd"))
     figures, _ = post.thd(tmp_path)
     assert figures["thd_db"] < -60
+
+    # 120 ohm of termination against 100 ohm of sources gives 0.545 at the pins,
+    # and the sources are scaled so that the pins still see 150 mVppd
+    assert printed(output, "pin_ratio") == pytest.approx(120 / 220, rel=1e-3)
+    assert printed(output, "pin_mvpp") == pytest.approx(150, rel=2e-3)
 
 
 def test_pam4_block_and_stimulus_levels(tmp_path, root):
@@ -125,8 +133,8 @@ def test_pam4_block_runs_long_enough(root):
 def test_powerup_block(tmp_path, root):
     run_deck(tmp_path, POWERUP_CIRCUIT, control_block(root, "powerup"))
     figures, notes = post.powerup(tmp_path, 1.2)
-    # eleven 1k over 1k dividers and two 1k over 2k ones from 1.2 V
-    assert figures["power_mw"] == pytest.approx(11 * 0.72 + 2 * 0.48, rel=1e-3)
+    # twelve 1k over 1k dividers and two 1k over 2k ones from 1.2 V
+    assert figures["power_mw"] == pytest.approx(12 * 0.72 + 2 * 0.48, rel=1e-3)
     assert 1 < figures["settle_ns"] < 6
     assert len(notes) == 1 and "settles last" in notes[0]
 
