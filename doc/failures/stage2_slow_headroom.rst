@@ -14,7 +14,7 @@ The slow-corner stack of the plan closes with 0 to 40 mV only for a wide, low-de
 Fix
 ---
 
-None yet. The row stays on the pending list. The ways out change the plan, for example a higher midp at slow (a lower-threshold inductor load, or a bias whose stage2 current falls in the cold), or stage2 tails that carry less current at slow, and they need the same review as the plan.
+The plan was revised (well bias vnw, PTAT reference, replica tails), and the row was tried three more times. It stays pending, as the note "Saturation at slow, three attempts" records.
 
 Runs
 ----
