@@ -2,7 +2,10 @@ flurx ac: gain, bandwidth and peaking
 .include fixture.spice
 
 * 1 mV differential from 50 ohm a side at 0.80 V common mode
-Vcm cm 0 0.8
+* A row can move the common mode with at = {vcm = [...]}. signoff writes its
+* own .param lines after the deck, and ngspice keeps the last one.
+.param vcm = 0.8
+Vcm cm 0 {vcm}
 Vsp sp cm dc 0 ac 0.5m
 Vsn sn cm dc 0 ac -0.5m
 Rsp sp inp 50
