@@ -30,8 +30,8 @@ XMindn midn gaten vdd vnw sg13_lv_pmos w=180u l=0.13u ng=30 $ 3.2 uA/um at slow,
 XMindp midp gatep vdd vnw sg13_lv_pmos w=180u l=0.13u ng=30 $ as XMindn
 
 * gate resistors
-XRgaten gaten midn vss rppd w=1u l=1.25u $ about 390 ohm, peaking placed against stage2's output pole
-XRgatep gatep midp vss rppd w=1u l=1.25u $ as XRgaten
+XRgaten gaten midn vss rppd w=1u l=1.1u $ about 350 ohm, peaking placed against stage2's output pole, at most 1 dB with wcs passives at ff
+XRgatep gatep midp vss rppd w=1u l=1.1u $ as XRgaten
 
 * bleeds
 XMbleedn midn pb1 vdd vnw sg13_lv_pmos w=105u l=0.13u ng=25 $ 1 mA at typical, 4.2 um fingers at 9.5 uA/um as the pb1 diode

@@ -24,8 +24,7 @@ XRdeg tailp tailn vss rppd w=40u l=0.5u $ about 5 ohm, kept small because the st
 XCneutp midp outp cap_cmim w=6u l=6u $ 54 fF, about 60 % of the pair's Cgd, more only adds peaking
 XCneutn midn outn cap_cmim w=6u l=6u $ as XCneutp
 
-* The loads are rsil for its positive temperature coefficient: hot, where gm/Id
-* is lowest, the load is largest, and cold the gain and output pole are given back.
-XRloadp outp vdd vss rsil w=2u l=52u $ about 185 ohm, leaves the pair 120 mV above vdss at fast
-XRloadn outn vdd vss rsil w=2u l=52u $ as XRloadp
+* loads
+XRloadp outp vdd vss rppd w=4u l=2.75u $ about 196 ohm, sized at fast and at ff with wcs passives, where the drop is largest
+XRloadn outn vdd vss rppd w=4u l=2.75u $ as XRloadp
 .ends stage2
