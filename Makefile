@@ -15,7 +15,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python3 $(PYTHON),\
 	$(shell $(python) -c "import klayout.db" >/dev/null 2>&1 && echo $(python))))
 
-.PHONY: bench trim test stimulus gds layout plot check
+.PHONY: bench trim thd-trim test stimulus gds layout plot check
 
 # every bench runs, and the target fails afterwards if any of them missed or failed
 bench:
@@ -27,6 +27,9 @@ bench:
 
 trim:
 	$(PYTHON) -m flurx.trim_bench --corner $(CORNER) --seed $(SEED)
+
+thd-trim:
+	$(PYTHON) -m flurx.thd_trim_bench --corner $(CORNER) --seed $(SEED)
 
 test:
 	$(PYTHON) -m pytest -q tests
