@@ -8,7 +8,7 @@ Rsn cm inn 50
 * saturation exclude: n.xdut.xdac.xmsn[0-4].*  off steering switches at code 32, no current
 * saturation exclude: n.xdut.xdac.xmsp5.*  off steering switch at code 32, no current
 * saturation exclude: n.xdut.xdac.xmsph.*  search cell switch, off while search is low
-* saturation exclude: n.xdut.xstage[12].xmstart.*  start-up devices, off once the tail gates have settled
+* saturation exclude: n.xdut.xstage2.xmstart.*  start-up device, off once the tail gates have settled
 * saturation exclude: n.xdut.xdac.xm[np][ab]*  static CMOS switch drivers, no bias current
 * saturation exclude: n.xload.*  the slicer load belongs to the bench, and its clock tail is a switch held on
 

@@ -23,7 +23,6 @@ XMreplican nb1 inn replica vss sg13_lv_nmos w=10u l=0.13u ng=2 $ as XMreplicap
 XMreplicatail replica tailgate vss vss sg13_lv_nmos w=50u l=0.3u ng=10 $ an eighth of a tail
 XRshift nb1 tailgate vss rppd w=1u l=52u $ about 13.6 kohm, 0.25 V at 18 uA
 XMdiode tailgate tailgate vss vss sg13_lv_nmos w=5u l=0.3u ng=1 $ a tenth of the replica tail, so the replica sets most of the current
-XMstart nb1 tailgate tailgate vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ on only while nb1 is far above the tail gate at power-up
 
 * active inductors on the well bias
 XMindn midn gaten vdd vnw sg13_lv_pmos w=180u l=0.13u ng=30 $ 3.2 uA/um at slow, fT against midp's load
@@ -34,7 +33,7 @@ XRgaten gaten midn vss rppd w=1u l=1.1u $ about 350 ohm, peaking placed against 
 XRgatep gatep midp vss rppd w=1u l=1.1u $ as XRgaten
 
 * bleeds
-XMbleedn midn pb1 vdd vnw sg13_lv_pmos w=105u l=0.13u ng=25 $ 1 mA at typical, 4.2 um fingers at 9.5 uA/um as the pb1 diode
-XMbleedp midp pb1 vdd vnw sg13_lv_pmos w=105u l=0.13u ng=25 $ as XMbleedn
+XMbleedn midn pb1 vdd vnw sg13_lv_pmos w=109.2u l=0.13u ng=26 $ 1 mA at typical, 4.2 um fingers at 9.5 uA/um as the pb1 diode
+XMbleedp midp pb1 vdd vnw sg13_lv_pmos w=109.2u l=0.13u ng=26 $ as XMbleedn
 
 .ends stage1
