@@ -2,7 +2,7 @@
 
 flurx is a linear receive preamplifier for the 10 Gb/s PAM4 lanes (5 GBaud) of an optical-module retimer, built in IHP SG13G2 on sg13_lv devices. It takes a DC-coupled input at 0.75 to 0.85 V common mode, gives about 13.5 dB of gain and 3 GHz of bandwidth into a StrongARM slicer, and keeps its distortion low enough that the four PAM4 levels stay evenly spaced. A 6-bit trim DAC cancels the input offset, and its code is found once at production test. It runs from 1.14 to 1.26 V over -20 to 105 C.
 
-The first stage is an NMOS pair with split tails and an rppd degeneration resistor. Its loads are PMOS active inductors, each with an rppd gate resistor that carries no DC current. A PMOS bleed beside each inductor carries most of the pair's current, so the inductor stays near threshold and midp/midn sit high enough for the second stage. The second stage is a resistively loaded NMOS pair that supplies most of the gain.
+The first stage is an NMOS pair with split tails and an rppd degeneration resistor. Its loads are PMOS active inductors, each with an rppd gate resistor that carries no DC current. A PMOS bleed beside each inductor carries most of the pair's current, so the inductor stays near threshold and midp/midn sit high enough for the second stage. The inductors and bleeds sit in an n-well on vnw, which the bias block holds about 0.45 V below vdd at slow and cold and about 0.24 V below it at fast and hot, so the forward bias lifts midp where headroom binds. The second stage is a resistively loaded NMOS pair that supplies most of the gain. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over corners.
 
 ```
                          d5..d0, search
@@ -17,13 +17,13 @@ The first stage is an NMOS pair with split tails and an rppd degeneration resist
 | cell | ports | contents |
 |---|---|---|
 | termination | inp inn vss | two 50 ohm rppd legs, centre tap held by a 1 pF MIM |
-| bias | iref nb1 pb1 nb2 nbd vsw vdd vss | diode on the 50 uA reference, PMOS master and one mirror per line |
-| stage1 | inp inn midp midn nb1 pb1 vdd vss | pair, split tails, degeneration, active inductors, bleeds |
-| stage2 | midp midn outp outn nb2 vdd vss | pair, split tails, small degeneration, neutralising MIMs, rppd loads |
+| bias | iref nb1 pb1 nb2 nbd vsw vnw vdd vss | diode on the reference, PMOS master, one mirror per line, the well bias vnw |
+| stage1 | inp inn midp midn nb1 pb1 vnw vdd vss | pair, split tails with their replica, degeneration, active inductors, bleeds |
+| stage2 | midp midn outp outn nb2 vdd vss | pair, split tails with their replica, small degeneration, neutralising MIMs, rppd loads |
 | trim_dac | d0..d5 search midp midn nbd vsw vdd vss | binary-weighted unit sources, steering pairs, half-unit search cell, switch drivers |
 | preamp | inp inn outp outn d0..d5 search iref vdd vss | top level with the estimated wire loads |
 
-The bench sinks 50 uA from vdd into iref. Code pins are CMOS levels with d5 the MSB, and a higher code pushes outp above outn.
+The bench sinks the reference current from vdd into iref. It is proportional to absolute temperature, 50 uA at 27 C (42.2 uA at -20 C and 63.0 uA at 105 C), which every bench makes with a behavioural source on the simulator's temperature. Code pins are CMOS levels with d5 the MSB, and a higher code pushes outp above outn.
 
 ## Results
 
