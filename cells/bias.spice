@@ -29,7 +29,7 @@ XMdd nbd nbd vss vss sg13_lv_nmos w=22u l=1.2u ng=22  $ 1 um fingers as the DAC,
 
 * switch level: a replica of the DAC switch standing on about 0.3 V
 XMrw vsw vsw swr vss sg13_lv_nmos w=2.7u l=0.3u ng=3  $ switch finger width, near the switch density
-XRw swr vss vss rppd w=1u l=39.7u                     $ 10.3 kohm, puts the DAC sources 0.3 V above vss
+XRw swr vss vss rppd w=1u l=33u                       $ 8.6 kohm, puts the DAC sources 0.25 V above vss and leaves XMpw saturated at slow and hot
 
 * well bias of stage1's pmos loads: one source-gate voltage below vdd, less
 * the drop across XRwell. The diode sits in its own well at vdd, so the
