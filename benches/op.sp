@@ -21,16 +21,32 @@ op
 show all : ids vds vdss > op_cm085.txt
 .endc
 
-* tail currents at both common modes, scaled to the 50 uA reference of 27 C
+* Tail currents at both common modes, scaled to the 50 uA reference of 27 C.
+* The extracted core's devices are renumbered, so stage1's tails are found
+* from the supply current less every named consumer, and its well current
+* as the current of the well bias resistor less its diode's.
 .control
 foreach level 0.75 0.85
   alter vcm dc=$level
   op
-  let scale = 50u/@n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
-  let tail = @n.xdut.xstage1.xmtailp.nsg13_lv_nmos[ids]*scale*1e3
+  let reference = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+  let scale = 50u/reference
+  let stage2 = @n.xdut.xstage2.xmtailp.nsg13_lv_nmos[ids] + @n.xdut.xstage2.xmtailn.nsg13_lv_nmos[ids]
+  let lines = reference
+  foreach device xmpm xmp1 xmp2 xmpd xmpw xmdp xmwell
+    let lines = lines + abs(@n.xdut.xbias.{$device}.nsg13_lv_pmos[ids])
+  end
+  let dac = 0
+  foreach device xmu0 xmu1 xmu2 xmu3 xmu4 xmu5 xmuh
+    let dac = dac + @n.xdut.xdac.{$device}.nsg13_lv_nmos[ids]
+  end
+  let stage1 = -i(vdd) - lines - stage2 - dac
+  let tail = stage1/2*scale*1e3
   echo "stage1_tail_ma = $&tail"
-  let tail = @n.xdut.xstage2.xmtailp.nsg13_lv_nmos[ids]*scale*1e3
+  let tail = stage2/2*scale*1e3
   echo "stage2_tail_ma = $&tail"
+  let well = (@n.xdut.xbias.xmsinkw.nsg13_lv_nmos[ids] - abs(@n.xdut.xbias.xmwell.nsg13_lv_pmos[ids]))*1e9
+  echo "well_current_na = $&well"
 end
 .endc
 .end
