@@ -5,6 +5,8 @@ Vcm cm 0 0.75
 Rsp cm inp 50
 Rsn cm inn 50
 
+* The extracted core's shorted dummies are left out without an exclusion,
+* because their drain, gate and source share vss (vgs is dumped for that).
 * saturation exclude: n.xdut.xdac.xmsn[0-4].*  off steering switches at code 32, no current
 * saturation exclude: n.xdut.xdac.xmsp5.*  off steering switch at code 32, no current
 * saturation exclude: n.xdut.xdac.xmsph.*  search cell switch, off while search is low
@@ -14,9 +16,9 @@ Rsn cm inn 50
 .control
 set altshow
 op
-show all : ids vds vdss > op_cm075.txt
+show all : ids vds vdss vgs > op_cm075.txt
 alter vcm dc=0.85
 op
-show all : ids vds vdss > op_cm085.txt
+show all : ids vds vdss vgs > op_cm085.txt
 .endc
 .end

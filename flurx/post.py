@@ -78,8 +78,7 @@ def op(directory, deck, dumps=("op_cm075.txt", "op_cm085.txt")):
     margins = []
     notes = []
     for dump in dumps:
-        parameters = ("ids", "vds", "vdss", "vgs") if cells else ("ids", "vds", "vdss")
-        devices = read_show(directory / dump, parameters)
+        devices = read_show(directory / dump, ("ids", "vds", "vdss", "vgs"))
         try:
             smallest = saturation.smallest_margin(devices, exclusions, cells)
         except DataError as error:
@@ -87,12 +86,11 @@ def op(directory, deck, dumps=("op_cm075.txt", "op_cm085.txt")):
         margins.append(smallest.margin * 1e3)
         notes.append(f"{dump}: {smallest.instance} sets the margin, "
                      f"vds {smallest.vds:.4f} V, vdss {smallest.vdss:.4f} V")
-        if cells:
-            checked = saturation.checked_devices(devices, exclusions, cells)
-            shorted = saturation.shorted_devices(devices)
-            notes.append(f"{dump}: {len(checked)} devices of "
-                         f"{', '.join(item.pattern for item in cells)} checked, "
-                         f"{len(shorted)} shorted left out ({', '.join(shorted) or 'none'})")
+        checked = saturation.checked_devices(devices, exclusions, cells)
+        shorted = saturation.shorted_devices(devices)
+        scope = f" of {', '.join(item.pattern for item in cells)}" if cells else ""
+        notes.append(f"{dump}: {len(checked)} devices{scope} checked, "
+                     f"{len(shorted)} shorted left out ({', '.join(shorted) or 'none'})")
         for item in saturation.unused_exclusions(devices, exclusions):
             notes.append(f"{dump}: exclusion {item.pattern} matches no device")
     return {"sat_margin_mv": margins}, notes

@@ -71,7 +71,7 @@ def is_excluded(instance, exclusions):
 
 
 def is_shorted(values):
-    """Drain, gate and source on one node, as a layout dummy is; needs vgs in the dump."""
+    """Drain, gate and source on one node, as a layout dummy is; only where the dump has vgs."""
     return ("vgs" in values and abs(values["vds"]) < SHORTED_VOLTAGE
             and abs(values["vgs"]) < SHORTED_VOLTAGE)
 

@@ -9,7 +9,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "stage1.gds"
 PROPERTIES = Path(os.environ.get("KLAYOUT_PATH", "")) / "tech" / "sg13g2.lyp"
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0), (14, 0), (128, 0)}
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (128, 0)}
 
 
 def main(output, width=900, height=720):

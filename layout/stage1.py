@@ -320,11 +320,11 @@ def sd_tracks(fw, nets, height):
     return {net: (0.3 + index * pitch, 0.3 + index * pitch + height) for index, net in enumerate(nets)}
 
 
-def channel(y_start, direction, nets):
+def channel(y_start, direction, nets, pitch=TRACK_PITCH):
     """Gate tracks stacked away from a row's gate edge."""
     tracks = {}
     for index, net in enumerate(nets):
-        near = y_start + direction * index * TRACK_PITCH
+        near = y_start + direction * index * pitch
         tracks[net] = tuple(sorted((near, near + direction * TRACK)))
     return tracks
 
@@ -414,7 +414,8 @@ def draw(devices):
     high = Row(drawing, tails_high + replica_high, tail_start, y_high, -1, "vss")
     tie_mid = (y_high + RAIL_GAP, y_high + RAIL_GAP + 0.8)
     pair_row = Row(drawing, pair, grid(-row_width(pair) / 2), tie_mid[1] + RAIL_GAP, +1, "vss")
-    channel_pair = channel(pair_row.gate_edge(), +1, ["inp", "inn"])
+    # inp and inn run the pair's whole width, so they are kept further apart
+    channel_pair = channel(pair_row.gate_edge(), +1, ["inp", "inn"], pitch=2.0)
 
     low.connect(tail_tracks, channel_tail)
     high.connect(tail_tracks, channel_tail)

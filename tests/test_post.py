@@ -211,9 +211,11 @@ def test_op_over_one_cell(monkeypatch, capsys, cases, tmp_path):
             "(n.xcore.xmdummy.nsg13_lv_nmos)") in captured.out
 
 
-def test_op_over_one_cell_needs_vgs(monkeypatch, capsys, cases, tmp_path):
+def test_op_needs_vgs(monkeypatch, capsys, cases, tmp_path):
     deck = cell_folder(cases, tmp_path)
-    shutil.copy(cases / "op_cm075.txt", tmp_path / "op_cm075.txt")
+    dump = tmp_path / "op_cm075.txt"
+    dump.write_text("".join(line for line in dump.read_text().splitlines(keepends=True)
+                            if line.split()[:1] != ["vgs"]))
     status, figures, captured = run_post(monkeypatch, capsys, tmp_path, "op", "--deck", deck)
     assert status != 0 and not figures and "vgs" in captured.err
 

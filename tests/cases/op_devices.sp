@@ -13,9 +13,9 @@ XMoff vdd 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 .control
 set altshow
 op
-show all : ids vds vdss > op_cm075.txt
+show all : ids vds vdss vgs > op_cm075.txt
 alter vcm dc=0.85
 op
-show all : ids vds vdss > op_cm085.txt
+show all : ids vds vdss vgs > op_cm085.txt
 .endc
 .end

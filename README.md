@@ -17,8 +17,8 @@ The first stage is an NMOS pair with split tails and an rppd degeneration resist
 | cell | ports | contents |
 |---|---|---|
 | termination | inp inn vss | two 50 ohm rppd legs, centre tap held by a 1 pF MIM |
-| bias | iref nb1 pb1 nb2 nbd vsw vdd vss | diode on the 50 uA reference, PMOS master and one mirror per line |
-| stage1 | inp inn midp midn nb1 pb1 vdd vss | pair, split tails, degeneration, active inductors, bleeds |
+| bias | iref nb1 pb1 nb2 nbd vsw vnw vdd vss | diode on the 50 uA reference, PMOS master, one mirror per line and the well bias vnw |
+| stage1 | inp inn midp midn nb1 pb1 vnw vdd vss | pair, split tails, degeneration, active inductors, bleeds, their n-well on vnw; the drawn core |
 | stage2 | midp midn outp outn nb2 vdd vss | pair, split tails, small degeneration, neutralising MIMs, rppd loads |
 | trim_dac | d0..d5 search midp midn nbd vsw vdd vss | binary-weighted unit sources, steering pairs, half-unit search cell, switch drivers |
 | preamp | inp inn outp outn d0..d5 search iref vdd vss | top level with the estimated wire loads |
@@ -48,18 +48,21 @@ Every figure below comes from `signoff run signoff/flurx.toml` at commit 47f2fdc
 
 The slow corner is where the design review expected headroom and bandwidth to bind, and neither is closed. At slow the ac bench gives 13.03 dB and 3.16 GHz, and the op bench finds stage2's tails 88 mV out of saturation, because the short, dense stage2 pair needs 0.53 V of gate-source voltage from a 0.57 V midp. At fast the gain is 0.52 dB short. Both are on the pending list, with the plan's stack and budgets, which need a second look (doc/design_review.rst, cases R2, N1 and S1).
 
-What is not met or not built yet is listed in signoff/pending, which `make check` prints after the run. That list also names the parts still to come: the drawn and extracted core, the Verilog-A model and its bench, the planted faults, THD at the trimmed code of the worst sample, the corner crossings and the datasheet.
+What is not met or not built yet is listed in signoff/pending, which `make check` prints after the run. That list also names the parts still to come: the Verilog-A model and its bench, the planted faults, THD at the trimmed code of the worst sample, the corner crossings and the datasheet.
 
 ## Set-up
 
     make bench CORNER=slow TEMP=-20    # powerup, op, ac, noise and thd at one corner
+    make layout                        # draw the core, sign it off, ac on the extracted core
     make check                         # what CI runs
 
 The project needs these tools, which come with the machine rather than from a package registry:
 
 - `signoff`, the sign-off command. `make check` runs `signoff run` on each configuration in signoff/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with OSDI, and the IHP SG13G2 PDK under $PDK_ROOT/ihp-sg13g2.
+- KLayout, Magic and netgen, which signoff runs for DRC, LVS and extraction.
 - python3 with numpy, scipy and pytest, which .ci/run installs with pip, and make, which it installs with apt.
+- A Python with the klayout module for the layout script. The machine's EDA Python ($PYTHON_EXE, /opt/eda/bin/python3) has it, and .ci/run installs klayout and psutil into python3 with pip where they are missing. The Makefile takes the first of $PYTHON_EXE, /opt/eda/bin/python3 and python3 that imports klayout.db, and points KLAYOUT_PATH at the kit's klayout folder under $PDK_ROOT.
 
 | target | what it does |
 |---|---|
@@ -67,7 +70,10 @@ The project needs these tools, which come with the machine rather than from a pa
 | make trim SEED=3 CORNER=fast | draws one mismatch sample, runs the trim procedure on it and prints the code with the offset before and after |
 | make test | pytest on the measurements, the trim procedure and the PAM4 stimulus |
 | make stimulus | regenerates benches/pam4_stimulus.spice and compares it with the committed file |
-| make check | stimulus, test, then `signoff run` on every configuration, then the pending list |
+| make gds | draws build/gds/stage1.gds with layout/stage1.py from the sizes in cells/stage1.spice |
+| make layout | gds, then `signoff run signoff/core.toml` (DRC, LVS, extraction and the core's saturation row), then the ac bench at every corner on the extracted core |
+| make plot | redraws doc/layout.png from the GDS; CI does not run it |
+| make check | stimulus, test, gds, then `signoff run` on every configuration, then the pending list |
 
 ## Benches
 
@@ -98,9 +104,10 @@ The code is found once at production test with the inputs tied to the 0.80 V com
 | place | holds |
 |---|---|
 | cells/ | one subcircuit a block, and the top level |
-| benches/ | whole-amplifier decks, the slicer load, the shared fixture and the generated PAM4 stimulus |
+| benches/ | whole-amplifier decks, the core's stage1_op deck, the slicer load, the shared fixture and the generated PAM4 stimulus |
 | benches/blocks/ | block benches |
-| flurx/ | measurements, the PAM4 stimulus generator, the trim procedure and its bench |
-| signoff/ | flurx.toml, the copied flurx.limits.toml and the pending list |
+| flurx/ | measurements, the PAM4 stimulus generator, the trim procedure and its bench, and the wiring totals of an extracted netlist |
+| signoff/ | flurx.toml and core.toml, the copied limits files and the pending list |
 | tests/ | pytest, with cases/ for inputs written here |
-| doc/ | design review table, block figures, kit notes and design failure notes |
+| layout/ | the core's klayout.db script and the script that draws its picture |
+| doc/ | design review table, block figures, core layout, kit notes and design failure notes |
