@@ -26,7 +26,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - blocker
      - A wide stage2 loads midp with about 1 pF and the cascade lands under 2 GHz.
      - Confirmed on transistors with a 500 um stage2 pair (1.2 GHz, see N1). The pair is now 170 um at L 0.15 um with 54 fF neutralising capacitors, and stage1's peaking covers the rest of the roll-off.
-     - ac at every corner and stage2_ac (exist). The bandwidth row on the extracted core is not built yet and is listed.
+     - ac at every corner and stage2_ac (exist). The bandwidth row is now judged on the extracted core, where it is open (Core layout, Extracted capacitance).
    * - R4
      - major
      - The stage1 load noise was left out of the budget, and the total could reach 320 to 380 uVrms at 105 C.
@@ -85,5 +85,5 @@ The plan was reviewed before design work by readers who had only the specificati
    * - S3
      - major
      - Removing every wire estimate at extraction also removes the routes from the core to stage2 and the DAC.
-     - Held. preamp.spice keeps two groups: wires inside the core, which leave at extraction, and routes outside it (35 fF on midp and midn), which stay.
-     - ac with the extracted core, once the core is drawn (listed).
+     - Held. preamp.spice kept two groups: wires inside the core, which have left now that the core is extracted, and routes outside it (35 fF on midp and midn), which stay.
+     - ac with the extracted core (exists, the bandwidth row is open).

@@ -123,13 +123,15 @@ class Drawing:
         """A centred array of cuts inside the overlap of two metals."""
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
+
+        def fit(length, space):
+            return int((length - 2 * VIA_MARGIN - VIA + 1e-6) // (VIA + space)) + 1
+
         space = VIA_SPACE
-        for attempt in range(2):
-            columns = int((x1 - x0 - 2 * VIA_MARGIN - VIA + 1e-6) // (VIA + space)) + 1
-            rows = int((y1 - y0 - 2 * VIA_MARGIN - VIA + 1e-6) // (VIA + space)) + 1
-            if columns <= 3 or rows <= 3:
-                break
+        columns, rows = fit(x1 - x0, space), fit(y1 - y0, space)
+        if columns > 3 and rows > 3:
             space = 0.29  # V1.b1 and V2.b1 for arrays over 3 by 3
+            columns, rows = fit(x1 - x0, space), fit(y1 - y0, space)
         if columns < 1 or rows < 1:
             raise ValueError(f"no room for {layer} in ({x0:.3f}, {y0:.3f}; {x1:.3f}, {y1:.3f})")
         left = x0 + grid((x1 - x0 - columns * VIA - (columns - 1) * space) / 2)
@@ -287,6 +289,8 @@ class Row:
                     drawing.vias("Via1", middle - 0.145, self.y(v0), middle + 0.145, self.y(v1))
                     drawing.track(net, middle - 0.3, min(self.y(v0), self.y(v1)),
                                   middle + 0.3, max(self.y(v0), self.y(v1)))
+                elif net != gate:
+                    raise ValueError(f"{segment.device.name}: row has no track for {net}")
                 if net == gate or (gate == self.rail and index == 0):
                     self.box("Metal1", x0, fw, x1, fw + STRAP[1])
                     left, right = min(left, x0), max(right, x1)
@@ -316,7 +320,7 @@ def sd_tracks(fw, nets, height):
     height = grid(min(height, (fw - 0.6 - 0.45 * (len(nets) - 1)) / len(nets)))
     if height < 0.3:
         raise ValueError(f"{len(nets)} tracks do not fit a {fw} um finger")
-    pitch = grid((fw - 0.6 - height) / (len(nets) - 1))
+    pitch = grid((fw - 0.6 - height) / max(len(nets) - 1, 1))
     return {net: (0.3 + index * pitch, 0.3 + index * pitch + height) for index, net in enumerate(nets)}
 
 

@@ -1,0 +1,28 @@
+Extracted core: bandwidth below 3 GHz and no peaking
+====================================================
+
+What failed
+-----------
+
+With the drawn core extracted, the ac bench gives 2.46, 2.23 and 2.86 GHz at typical, slow and fast, with no peaking left (0.001, 0.0003 and 0.025 dB). The schematic of the same commit gives 2.77, 2.52 and 3.21 GHz with 0.23, 0.18 and 0.35 dB of peaking without the core's wire estimates, and 2.74, 2.49 and 3.17 GHz with them. The schematic already misses 3 GHz at typical and slow while the operating point is being revised, and the extraction takes another 10 to 11 percent.
+
+Cause
+-----
+
+There are two parts, of about equal weight at typical.
+
+The wiring. midp and midn carry 92 and 97 fF in the extracted netlist, against the 15 fF that the estimate allowed. Most of it is first metal inside the kit's multi-finger devices: each drain strip runs beside a source strip for the whole finger, which puts 49 to 53 fF from midp and midn to vdd in the bleeds and inductors and 19 to 20 fF to the pair's own sources. The device model holds none of that. With every wiring capacitor taken out of the extracted netlist, the bandwidth at typical rises from 2.46 to 2.60 GHz, and with only those on midp and midn taken out, to 2.65 GHz.
+
+The devices. Magic writes each finger as its own device with pre_layout=0, and for such a device the kit leaves out part of the overlap and fringe capacitance that it adds to a schematic device, on the view that the extraction finds it. The extraction finds much less. At typical and 0.5 V of source-gate voltage, one inductor device (240 um in 40 fingers) has 274 fF of gate capacitance on the schematic and 209 fF as 40 extracted fingers, while the wiring adds 20 fF to gatep. The active inductor's inductance is set by that capacitance and its gate resistor, so it falls, and the peaking that held the response flat is gone. Replacing only the inductors of the schematic core with their extracted fingers gives 2.62 GHz and no peaking at typical. The extracted netlist without its wiring but with pre_layout=1 gives 2.60 GHz with 0.36 dB of peaking.
+
+Fix
+---
+
+In the layout, the midp and midn tracks were moved to opposite edges of the actives in every row, in the pair row each beside the source that moves with it, which took their coupling from 11.1 to 4.2 fF, and the pair's inp and inn tracks were spread, from 6.6 to 3.1 fF. That moved the bandwidth at typical from 2.43 to 2.46 GHz. The rest of the drain-to-source strip capacitance comes with the devices, so the remedy lies in the sizes. The stage1 gate resistors and the inductor width must be tuned again on the extracted core, and the midp budget must count about 95 fF of core wiring. The bandwidth row stays on the pending list with these figures.
+
+midn carries 4.7 fF more than midp. In every ABBA row the outer device's track must run the whole row, while its partner's spans only the middle. Running both tracks the whole width balanced them but added 4 fF to midn and 11 fF to midp, so it was not kept.
+
+Runs
+----
+
+The extracted figures are from ``make layout`` at commit 170f51e, the schematic ones from ``signoff sim signoff/flurx.toml ac --corner CORNER --schematic`` at 170f51e (without the estimates) and at f1c9aab (with them), and the per-net wiring from ``python3 -m flurx.wiring build/extracted/stage1.spice``. The runs without wiring, with single devices replaced and with pre_layout=1 are scratch edits of a copy of the typical ac run folder, and the gate capacitance is from a scratch deck of one inductor device. None of these was kept. The layout changes and their figures are from ``signoff extract signoff/core.toml stage1`` and the ac bench on the uncommitted drafts before commit 7fb8c38 and 170f51e.

@@ -1,0 +1,105 @@
+Core layout
+===========
+
+The drawn core is stage1: the input pair, its split tails and degeneration, the active-inductor loads with their gate resistors, the bleeds and the small replica that sets the tail gate. layout/stage1.py draws it with the kit's PCells, placed one at a time, and with its own wires, rectangle by rectangle. It reads every W, L, ng and resistor size from cells/stage1.spice when it runs, and splits each device into segments by dividing its ng, so a size change in the netlist needs only ``make gds`` again. The core is 68.16 um wide and 54.59 um tall, 3720.9 um2 (stage1.area_um2).
+
+.. image:: layout.png
+
+Rows
+----
+
+The rows are stacked from the bottom up. A row that faces up has its sources on the rail below it and its gate straps above, and one that faces down is the mirror image.
+
+=====================  ==============================================  ===================================  ================================
+row                    devices, in order                               segment                              faces
+=====================  ==============================================  ===================================  ================================
+shift resistor         XRshift, lying along the bottom edge            52 um by 1 um                        nb1 at the right, tailgate left
+lower tail row         XMtailp, XMtailn, XMtailn, XMtailp, replica     20 fingers of 5 um at L 0.3 um,      up, onto the bottom tie
+                       tail                                            replica tail 10
+tail gate channel      tailgate, and inp and inn for the replica pair
+upper tail row         XMtailn, XMtailp, XMtailp, XMtailn, then        20 fingers, replica pair 2 each,     down, onto the middle tie
+                       XMreplicap, XMreplican, XMdiode                 diode 1
+pair row               dummy, then ABBAABBA of XMpairp (A) and         8 fingers of 5 um at L 0.13 um,      up, dummies on the middle tie
+                       XMpairn (B), then dummy                         dummies 1
+pair gate channel      inp, inn
+resistor row           XRgaten, XRdeg, XRgatep                         as in the netlist
+bleed row              XMbleedn, XMbleedp, XMbleedp, XMbleedn          23 fingers of 4.2 um                 down, gates onto pb1
+vdd rail               Metal1 between the two pmos rows
+inductor row           XMindn, XMindp, XMindp, XMindn                  20 fingers of 6 um                   up, gates onto gaten and gatep
+=====================  ==============================================  ===================================  ================================
+
+The three nmos rows sit in a ring of substrate ties on vss, with the pair on its top side. The two pmos rows sit in one n-well, inside a ring of well ties on vnw, so the well is biased apart from vdd as the schematic asks.
+
+First metal carries the PCells' strips, the gate straps, the ties and the vdd rail. Each row has one second-metal track a net across its actives, and a via on every strip of that net. Third-metal trunks run vertically between the rows: two for srcp and two for srcn inside the width of the degeneration resistor, one each for midp and midn, for gatep and gaten at the outer ends of the gate resistors, and four over the replica for inp, inn, replica and nb1. The tailgate trunk rises from the left end of the shift resistor.
+
+Ports
+-----
+
+Every port is labelled on its metal in the top cell.
+
+=========  =======  ======================================================
+port       layer    where
+=========  =======  ======================================================
+inp, inn   Metal2   left end of the pair's gate channel
+midp       Metal3   top edge, 10 um right of the axis
+midn       Metal3   top edge, 10 um left of the axis
+nb1        Metal2   drain track of the replica pair
+pb1        Metal2   left end of the bleeds' gate channel
+vnw        Metal1   well ring, lower left corner
+vdd        Metal1   rail between the bleed and inductor rows
+vss        Metal1   substrate ring, lower left corner
+=========  =======  ======================================================
+
+Matching
+--------
+
+The pair is split into four devices a side in ABBAABBA, so both sides share one centroid on the core's axis, and a shorted dummy of one finger closes each end. LVS drops the dummies, because their gate, source and drain are all on vss. The tails are split into four devices a side over two rows, ABBA below and BAAB above, which puts both centroids at the centre of the pair of rows. The bleeds and the inductors are ABBA rows of their own. Every row is centred on the same axis, and the srcp, srcn, midp, midn, gatep and gaten trunks are placed in mirror pairs about it, so midp and midn leave the core at the top edge at mirror positions, where stage2 and the DAC pick them up. The replica devices stand at the right end of the tail rows, beside the tails that they copy, with the same 5 um fingers.
+
+Extracted capacitance
+---------------------
+
+The extraction is capacitance only. The netlist holds 473.2 fF of wiring in all (stage1.wiring_fF). The table gives the wiring that each net sees, each coupling counted on both of its nets, against the estimate that has left preamp.spice.
+
+=======  =========  ========  ========================================
+net      extracted  estimate  largest couplings
+=======  =========  ========  ========================================
+inp      18.1 fF    10 fF     vss 8.3, inn 3.1, srcp 2.2 fF
+inn      18.7 fF    10 fF     vss 9.2, inp 3.1, midp 2.2 fF
+midp     92.5 fF    15 fF     vdd 49.1, srcn 19.0, gatep 4.8 fF
+midn     97.2 fF    15 fF     vdd 52.5, srcp 20.1, gaten 4.7 fF
+gatep    20.4 fF    none      vnw 7.9, midp 4.8, vdd 2.8 fF
+gaten    20.5 fF    none      vnw 7.9, midn 4.7, vdd 2.9 fF
+=======  =========  ========  ========================================
+
+midp and midn carry six times the estimate. Most of it is first metal inside the multi-finger devices, where every drain strip runs beside a source strip: to vdd in the bleeds and inductors, and to the pair's own sources. The midp and midn tracks lie at opposite edges of the actives, which keeps their coupling to 4.2 fF. midn carries 4.7 fF more than midp, because in ABBA the outer device's track must run the whole row. With the core extracted, the whole amplifier loses 10 to 11 percent of its bandwidth and all of its peaking, which the design failure note on the extracted core's bandwidth explains.
+
+============================  =======  =======  =======
+ac bench                      typical  slow     fast
+============================  =======  =======  =======
+gain, extracted core          14.20    15.35    9.18 dB
+bandwidth, extracted core     2.46     2.23     2.86 GHz
+peaking, extracted core       0.001    0.0003   0.025 dB
+bandwidth, schematic          2.77     2.52     3.21 GHz
+peaking, schematic            0.23     0.18     0.35 dB
+============================  =======  =======  =======
+
+Checks
+------
+
+=============================  ==================================================================
+check                          result
+=============================  ==================================================================
+DRC, kit KLayout deck          no errors; density and antenna rules are not run for this cell
+LVS, Magic and netgen          16 devices and 9 ports match, after the fingers are merged and the
+                               dummies dropped
+extraction                     473.2 fF of wiring, no resistance
+saturation at slow, stage1_op  37.8 mV at 0.75 V input and 124.9 mV at 0.85 V, set by a tail
+                               finger (vds 0.156 V, vdss 0.118 V)
+=============================  ==================================================================
+
+stage1_op drives the extracted core with the real bias block, the DAC at code 32 and stage2 with its slicer load, and takes the margin over the 411 biased fingers of stage1 alone. The margin equals the schematic's, as it must for a netlist that only adds capacitance. The whole ``signoff run signoff/core.toml`` takes 16.6 s of CPU (15.4 s user, 1.3 s system) and 10.7 s of wall time on two cores.
+
+Runs
+----
+
+The area, wiring, check results and saturation margins are from ``make layout`` (which runs ``signoff run signoff/core.toml``) at commit 170f51e, and the CPU time from the same command under ``time``. The per-net wiring is from ``python3 -m flurx.wiring build/extracted/stage1.spice`` after ``signoff extract signoff/core.toml stage1`` at 170f51e. The extracted ac figures are from ``make layout`` and the schematic ones from ``signoff sim signoff/flurx.toml ac --corner CORNER --schematic``, both at 170f51e. ``make plot`` draws layout.png with layout/plot.py, and CI does not redraw it.

@@ -50,6 +50,10 @@ The slow corner is where the design review expected headroom and bandwidth to bi
 
 What is not met or not built yet is listed in signoff/pending, which `make check` prints after the run. That list also names the parts still to come: the Verilog-A model and its bench, the planted faults, THD at the trimmed code of the worst sample, the corner crossings and the datasheet.
 
+## Core layout
+
+stage1 is drawn by layout/stage1.py from the sizes in cells/stage1.spice, and signoff/core.toml signs it off on its own: zero DRC errors in the kit's KLayout deck, an LVS match in Magic and netgen, and its saturation row at slow (37.8 mV). It is 3720.9 um2. Every whole-amplifier bench now simulates the extracted core, which carries about 95 fF of wiring on midp and midn, and the bandwidth row on it is open (2.23 GHz at slow). doc/layout.rst gives the rows, the matching and the extracted capacitance, with the commands and commit of each figure.
+
 ## Set-up
 
     make bench CORNER=slow TEMP=-20    # powerup, op, ac, noise and thd at one corner
