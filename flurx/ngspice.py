@@ -7,6 +7,7 @@ from pathlib import Path
 PROMPT = re.compile(r"^ngspice \d+ ->")
 FAILURE = re.compile(r"\berror\b|\baborted\b|not available|too small|no such", re.IGNORECASE)
 PRINTED = re.compile(r"^(\S+) = (\S+)$")
+DATA_ROWS = re.compile(r"^No\. of Data Rows : (\d+)$")
 OSDI_DIRECTORY = "ihp-sg13g2/libs.tech/ngspice/osdi"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -46,12 +47,7 @@ class Simulator:
     def transact(self, commands):
         self.count += 1
         marker = f"@@flurx {self.count}"
-        try:
-            self.process.stdin.write("".join(f"{line}\n" for line in commands))
-            self.process.stdin.write(f"echo {marker}\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise SimulatorError(self._stopped("ngspice stopped before the commands were sent"))
+        self._send([*commands, f"echo {marker}"])
 
         lines = []
         for line in self.process.stdout:
@@ -68,6 +64,21 @@ class Simulator:
             raise SimulatorError("ngspice reports: " + " | ".join(failures[:5]))
         return lines
 
+    def _send(self, commands):
+        # A write can find the pipe closed when ngspice stops before reading every
+        # command. Its output is still read to the end, so an early stop fails as
+        # output that ends before its marker, whichever side sees the exit first.
+        if self.process.stdin.closed:
+            return
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in commands))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            try:
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+
     def operating_point(self, alterations, vectors):
         """Alter sources, run op and return the printed values of `vectors`."""
         commands = [f"alter {source} dc={value:.9g}" for source, value in alterations.items()]
@@ -78,6 +89,15 @@ class Simulator:
         if any("Transient op started" in line for line in lines):
             self.transient_fallbacks += 1
         return self._printed(lines, vectors)
+
+    def transient(self, commands):
+        """Run commands that hold one tran, and return the number of time points."""
+        lines = self.transact(commands)
+        rows = [DATA_ROWS.match(line.strip()) for line in lines]
+        counts = [int(match.group(1)) for match in rows if match]
+        if len(counts) != 1 or counts[0] < 2:
+            raise SimulatorError("tran gave no data rows")
+        return counts[0]
 
     def _printed(self, lines, vectors):
         values = {}
