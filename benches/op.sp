@@ -23,16 +23,10 @@ op
 show all : ids vds vdss vgs > op_cm085.txt
 .endc
 
-* tail currents at both common modes, scaled to the 50 uA reference of 27 C
-.control
-foreach level 0.75 0.85
-  alter vcm dc=$level
-  op
-  let scale = 50u/@n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
-  let tail = @n.xdut.xstage1.xmtailp.nsg13_lv_nmos[ids]*scale*1e3
-  echo "stage1_tail_ma = $&tail"
-  let tail = @n.xdut.xstage2.xmtailp.nsg13_lv_nmos[ids]*scale*1e3
-  echo "stage2_tail_ma = $&tail"
-end
-.endc
+* Tail currents at both common modes, scaled to the 50 uA reference of 27 C.
+* flurx.post adds up every device of the subcircuit on the tail's drain, gate
+* and source nets, because the extracted core has no device named XMtailp.
+* tail current: stage1_tail_ma xdut.xstage1 stage1 srcp tailgate vss
+* tail current: stage2_tail_ma xdut.xstage2 stage2 tailp tailgate vss
+* tail reference: xdut.xbias.xmref 50e-6
 .end

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from flurx import eye, pam4, saturation, settling, spectrum
+from flurx import eye, pam4, saturation, settling, spectrum, tails
 from flurx.wrdata import DataError, check_scale, read_show, read_wrdata
 
 SETTLING_BAND = 5e-3
@@ -71,14 +71,25 @@ def powerup(directory, supply_voltage, supply="vdd"):
     return figures, [f"{slowest} settles last"]
 
 
-def op(directory, deck, dumps=("op_cm075.txt", "op_cm085.txt")):
+def op(directory, deck, dumps=("op_cm075.txt", "op_cm085.txt"), netlist="cells.spice"):
     directory = Path(directory)
     exclusions = saturation.read_exclusions(deck)
     cells = saturation.read_cells(deck)
+    tail_lines = tails.read_tails(deck)
+    reference = tails.read_reference(deck) if tail_lines else None
     margins = []
+    currents = {tail.figure: [] for tail in tail_lines}
     notes = []
     for dump in dumps:
         devices = read_show(directory / dump, ("ids", "vds", "vdss", "vgs"))
+        try:
+            for tail in tail_lines:
+                scale = reference.current / tails.device_current(devices, reference.path)
+                current, count = tails.tail_current(devices, directory / netlist, tail)
+                currents[tail.figure].append(abs(current * scale) * 1e3)
+                notes.append(f"{dump}: {tail.figure} adds {count} devices of {tail.subcircuit}")
+        except DataError as error:
+            raise DataError(f"{dump}: {error}") from None
         try:
             smallest = saturation.smallest_margin(devices, exclusions, cells)
         except DataError as error:
@@ -93,7 +104,7 @@ def op(directory, deck, dumps=("op_cm075.txt", "op_cm085.txt")):
                      f"{len(shorted)} shorted left out ({', '.join(shorted) or 'none'})")
         for item in saturation.unused_exclusions(devices, exclusions):
             notes.append(f"{dump}: exclusion {item.pattern} matches no device")
-    return {"sat_margin_mv": margins}, notes
+    return {"sat_margin_mv": margins, **currents}, notes
 
 
 def check_finite(figures):
@@ -128,7 +139,9 @@ def parse_arguments(argv):
     parser.add_argument("--supply", default="vdd", help="powerup: supply source name")
     parser.add_argument("--dumps", nargs="+", default=["op_cm075.txt", "op_cm085.txt"],
                         help="op: show dumps, one per operating point")
-    parser.add_argument("--deck", help="op: the bench deck in the project, for its exclusions")
+    parser.add_argument("--deck", help="op: the bench deck in the project, for its exclusions and tails")
+    parser.add_argument("--netlist", default="cells.spice",
+                        help="op: the run's netlist in the run folder, for the tails' devices")
     return parser.parse_args(argv)
 
 
@@ -144,7 +157,7 @@ def run(arguments):
         return powerup(directory, float(environment("SIGNOFF_VDD")), arguments.supply)
     if not arguments.deck:
         raise DataError("op needs --deck, because run.sp keeps none of the deck's comments")
-    return op(directory, arguments.deck, arguments.dumps)
+    return op(directory, arguments.deck, arguments.dumps, arguments.netlist)
 
 
 def main(argv=None):

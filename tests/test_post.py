@@ -211,6 +211,29 @@ def test_op_over_one_cell(monkeypatch, capsys, cases, tmp_path):
             "(n.xcore.xmdummy.nsg13_lv_nmos)") in captured.out
 
 
+def test_op_tail_currents_scaled_to_the_reference(monkeypatch, capsys, cases, tmp_path):
+    deck = cell_folder(cases, tmp_path)
+    with open(deck, "a") as text:
+        text.write("* tail current: amp_ma xcore core out in vss\n"
+                   "* tail reference: xbias.xmdiode 20e-6\n")
+    status, figures, captured = run_post(monkeypatch, capsys, tmp_path, "op", "--deck", deck,
+                                         "--netlist", deck)
+    assert status == 0
+    scale = 20e-6 / 1.99947e-05
+    assert figures["amp_ma"] == [pytest.approx(0.150718 * scale, rel=1e-5),
+                                 pytest.approx(0.241946 * scale, rel=1e-5)]
+    assert "# op_cm075.txt: amp_ma adds 1 devices of core" in captured.out
+
+
+def test_op_tail_without_netlist_fails(monkeypatch, capsys, cases, tmp_path):
+    deck = cell_folder(cases, tmp_path)
+    with open(deck, "a") as text:
+        text.write("* tail current: amp_ma xcore core out in vss\n"
+                   "* tail reference: xbias.xmdiode 20e-6\n")
+    status, figures, captured = run_post(monkeypatch, capsys, tmp_path, "op", "--deck", deck)
+    assert status != 0 and not figures and "cells.spice: no such file" in captured.err
+
+
 def test_op_needs_vgs(monkeypatch, capsys, cases, tmp_path):
     deck = cell_folder(cases, tmp_path)
     dump = tmp_path / "op_cm075.txt"

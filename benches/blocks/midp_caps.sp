@@ -1,6 +1,9 @@
 flurx midp capacitance by device at the operating point
 .include ../fixture.spice
 
+* The stage1 devices are probed by name, which the extracted core does not
+* keep, so this deck runs with --schematic.
+
 * 0.75 V input common mode, where the slow bandwidth is smallest
 Vcm cm 0 0.75
 Rsp cm inp 50
