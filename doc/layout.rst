@@ -23,9 +23,9 @@ pair row               dummy, then ABBAABBA of XMpairp (A) and         8 fingers
                        XMpairn (B), then dummy                         dummies 1
 pair gate channel      inp, inn
 resistor row           XRgaten, XRdeg, XRgatep                         as in the netlist
-bleed row              XMbleedn, XMbleedp, XMbleedp, XMbleedn          23 fingers of 4.2 um                 down, gates onto pb1
+bleed row              XMbleedn, XMbleedp, XMbleedp, XMbleedn          13 fingers of 4.2 um                 down, gates onto pb1
 vdd rail               Metal1 between the two pmos rows
-inductor row           XMindn, XMindp, XMindp, XMindn                  20 fingers of 6 um                   up, gates onto gaten and gatep
+inductor row           XMindn, XMindp, XMindp, XMindn                  15 fingers of 6 um                   up, gates onto gaten and gatep
 =====================  ==============================================  ===================================  ================================
 
 The three nmos rows sit in a ring of substrate ties on vss, with the pair on its top side. The two pmos rows sit in one n-well, inside a ring of well ties on vnw, so the well is biased apart from vdd as the schematic asks.
@@ -41,8 +41,8 @@ Every port is labelled on its metal in the top cell.
 port       layer    where
 =========  =======  ======================================================
 inp, inn   Metal2   left end of the pair's gate channel
-midp       Metal3   top edge, 10 um right of the axis
-midn       Metal3   top edge, 10 um left of the axis
+midp       Metal3   top edge, 2 um right of the degeneration resistor
+midn       Metal3   top edge, 2 um left of the degeneration resistor
 nb1        Metal2   drain track of the replica pair
 pb1        Metal2   left end of the bleeds' gate channel
 vnw        Metal1   well ring, lower left corner
@@ -58,29 +58,29 @@ The pair is split into four devices a side in ABBAABBA, so both sides share one 
 Extracted capacitance
 ---------------------
 
-The extraction is capacitance only. The netlist holds 473.2 fF of wiring in all (stage1.wiring_fF). The table gives the wiring that each net sees, each coupling counted on both of its nets, against the estimate that has left preamp.spice.
+The extraction is capacitance only. The netlist holds 427.2 fF of wiring in all (stage1.wiring_fF). The table gives the wiring that each net sees, each coupling counted on both of its nets, against the estimate that has left preamp.spice.
 
 =======  =========  ========  ========================================
 net      extracted  estimate  largest couplings
 =======  =========  ========  ========================================
-inp      18.1 fF    10 fF     vss 8.3, inn 3.1, srcp 2.2 fF
-inn      18.7 fF    10 fF     vss 9.2, inp 3.1, midp 2.2 fF
-midp     92.5 fF    15 fF     vdd 49.1, srcn 19.0, gatep 4.8 fF
-midn     97.2 fF    15 fF     vdd 52.5, srcp 20.1, gaten 4.7 fF
-gatep    20.4 fF    none      vnw 7.9, midp 4.8, vdd 2.8 fF
-gaten    20.5 fF    none      vnw 7.9, midn 4.7, vdd 2.9 fF
+inp      18.2 fF    10 fF     vss 8.2, inn 3.1, srcp 2.2 fF
+inn      18.6 fF    10 fF     vss 9.1, inp 3.1, midp 2.2 fF
+midp     75.9 fF    15 fF     vdd 33.9, srcn 19.0, srcp 4.7 fF
+midn     76.1 fF    15 fF     vdd 35.4, srcp 20.1, srcn 4.4 fF
+gatep    16.7 fF    none      vnw 6.4, midp 3.5, gaten 2.5 fF
+gaten    16.7 fF    none      vnw 6.2, midn 3.3, gatep 2.5 fF
 =======  =========  ========  ========================================
 
-midp and midn carry six times the estimate. Most of it is first metal inside the multi-finger devices, where every drain strip runs beside a source strip: to vdd in the bleeds and inductors, and to the pair's own sources. The midp and midn tracks lie at opposite edges of the actives, which keeps their coupling to 4.2 fF. midn carries 4.7 fF more than midp, because in ABBA the outer device's track must run the whole row. With the core extracted, the whole amplifier loses 10 to 11 percent of its bandwidth and all of its peaking, which the design failure note on the extracted core's bandwidth explains.
+midp and midn carry five times the estimate. Most of it is first metal inside the multi-finger devices, where every drain strip runs beside a source strip: to vdd in the bleeds and inductors, and to the pair's own sources. The midp and midn tracks lie at opposite edges of the actives, which keeps their coupling under 4 fF. With the core extracted, the whole amplifier loses about 12 percent of its bandwidth and most of its peaking, which the design failure note on the extracted core's bandwidth explains.
 
 ============================  =======  =======  =======
 ac bench                      typical  slow     fast
 ============================  =======  =======  =======
-gain, extracted core          14.20    15.35    9.18 dB
-bandwidth, extracted core     2.46     2.23     2.86 GHz
-peaking, extracted core       0.001    0.0003   0.025 dB
-bandwidth, schematic          2.77     2.52     3.21 GHz
-peaking, schematic            0.23     0.18     0.35 dB
+gain, extracted core          13.57    14.28    12.43 dB
+bandwidth, extracted core     3.13     2.79     3.54 GHz
+peaking, extracted core       0.059    0.030    0.090 dB
+bandwidth, schematic          3.56     3.18     4.01 GHz
+peaking, schematic            0.47     0.39     0.53 dB
 ============================  =======  =======  =======
 
 Checks
@@ -92,14 +92,14 @@ check                          result
 DRC, kit KLayout deck          no errors; density and antenna rules are not run for this cell
 LVS, Magic and netgen          16 devices and 9 ports match, after the fingers are merged and the
                                dummies dropped
-extraction                     473.2 fF of wiring, no resistance
-saturation at slow, stage1_op  37.8 mV at 0.75 V input and 124.9 mV at 0.85 V, set by a tail
-                               finger (vds 0.156 V, vdss 0.118 V)
+extraction                     427.2 fF of wiring, no resistance
+saturation at slow, stage1_op  38.7 mV at 0.75 V input and 125.6 mV at 0.85 V, set by a tail
+                               finger (vds 0.156 V, vdss 0.117 V)
 =============================  ==================================================================
 
-stage1_op drives the extracted core with the real bias block, the DAC at code 32 and stage2 with its slicer load, and takes the margin over the 411 biased fingers of stage1 alone. The margin equals the schematic's, as it must for a netlist that only adds capacitance. The whole ``signoff run signoff/core.toml`` takes 16.6 s of CPU (15.4 s user, 1.3 s system) and 10.7 s of wall time on two cores.
+stage1_op drives the extracted core with the real bias block, the DAC at code 32 and stage2 with its slicer load, and takes the margin over the 351 biased fingers of stage1 alone. The margin equals the schematic's, as it must for a netlist that only adds capacitance. The whole ``signoff run signoff/core.toml`` takes 15.2 s of CPU (13.9 s user, 1.2 s system) and 9.9 s of wall time on two cores.
 
 Runs
 ----
 
-The area, wiring, check results and saturation margins are from ``make layout`` (which runs ``signoff run signoff/core.toml``) at commit 170f51e, and the CPU time from the same command under ``time``. The per-net wiring is from ``python3 -m flurx.wiring build/extracted/stage1.spice`` after ``signoff extract signoff/core.toml stage1`` at 170f51e. The extracted ac figures are from ``make layout`` and the schematic ones from ``signoff sim signoff/flurx.toml ac --corner CORNER --schematic``, both at 170f51e. ``make plot`` draws layout.png with layout/plot.py, and CI does not redraw it.
+The area, wiring, check results and saturation margins are from ``make layout`` (which runs ``signoff run signoff/core.toml``) at commit 6affef7, and the CPU time from the same command under ``time``. The per-net wiring is from ``python3 -m flurx.wiring build/extracted/stage1.spice`` after ``signoff extract signoff/core.toml stage1`` at 6affef7. The extracted ac figures are from ``make layout`` and the schematic ones from ``signoff sim signoff/flurx.toml ac --corner CORNER --schematic``, both at 6affef7. ``make plot`` draws layout.png with layout/plot.py, and CI does not redraw it.
