@@ -1,9 +1,4 @@
-"""Tail currents from an operating-point dump, found by their connections in the netlist.
-
-An extracted cell has one device a finger under renumbered names, so a
-tail is found as every MOS of its subcircuit whose drain, gate and source
-sit on the tail's nets, and their currents are added.
-"""
+"""Tail currents from an operating-point dump, found by their connections in the netlist."""
 
 import re
 from dataclasses import dataclass
@@ -104,9 +99,11 @@ def device_current(devices, path):
 def tail_current(devices, netlist, tail):
     """Drain current summed over the MOS of the tail's subcircuit on its drain, gate and source nets.
 
-    An extractor may name a finger's drain and source either way round. The
-    kit's OSDI model reports ids in its own forward direction whichever way
-    it is named, so each finger adds its magnitude.
+    An extracted cell has one device a finger under renumbered names, so
+    the tail is every such finger. An extractor may name a finger's drain
+    and source either way round, and the kit's OSDI model reports ids in
+    its own forward direction whichever way it is named, so each finger
+    adds its magnitude.
     """
     total, count = 0.0, 0
     for name, nodes in subcircuit_devices(netlist, tail.subcircuit).items():
