@@ -76,11 +76,11 @@ midp and midn carry five times the estimate. Most of it is first metal inside th
 ============================  =======  =======  =======
 ac bench                      typical  slow     fast
 ============================  =======  =======  =======
-gain, extracted core          13.57    14.28    12.43 dB
-bandwidth, extracted core     3.13     2.79     3.54 GHz
-peaking, extracted core       0.059    0.030    0.090 dB
-bandwidth, schematic          3.56     3.18     4.01 GHz
-peaking, schematic            0.47     0.39     0.53 dB
+gain, extracted core          13.61    14.32    12.47 dB
+bandwidth, extracted core     3.11     2.78     3.52 GHz
+peaking, extracted core       0.039    0.014    0.061 dB
+bandwidth, schematic          3.54     3.17     3.99 GHz
+peaking, schematic            0.43     0.36     0.48 dB
 ============================  =======  =======  =======
 
 Checks
@@ -97,9 +97,9 @@ saturation at slow, stage1_op  38.7 mV at 0.75 V input and 125.6 mV at 0.85 V, s
                                finger (vds 0.156 V, vdss 0.117 V)
 =============================  ==================================================================
 
-stage1_op drives the extracted core with the real bias block, the DAC at code 32 and stage2 with its slicer load, and takes the margin over the 351 biased fingers of stage1 alone. The margin equals the schematic's, as it must for a netlist that only adds capacitance. The whole ``signoff run signoff/core.toml`` takes 15.2 s of CPU (13.9 s user, 1.2 s system) and 9.9 s of wall time on two cores.
+stage1_op drives the extracted core with the real bias block, the DAC at code 32 and stage2 with its slicer load, and takes the margin over the 351 biased fingers of stage1 alone. The margin equals the schematic's, as it must for a netlist that only adds capacitance. The whole ``signoff run signoff/core.toml`` takes 14.4 s of CPU (13.2 s user, 1.2 s system) and 9.9 s of wall time on two cores.
 
 Runs
 ----
 
-The area, wiring, check results and saturation margins are from ``make layout`` (which runs ``signoff run signoff/core.toml``) at commit 6affef7, and the CPU time from the same command under ``time``. The per-net wiring is from ``python3 -m flurx.wiring build/extracted/stage1.spice`` after ``signoff extract signoff/core.toml stage1`` at 6affef7. The extracted ac figures are from ``make layout`` and the schematic ones from ``signoff sim signoff/flurx.toml ac --corner CORNER --schematic``, both at 6affef7. ``make plot`` draws layout.png with layout/plot.py, and CI does not redraw it.
+The area, wiring, check results and saturation margins are from ``make layout`` (which runs ``signoff run signoff/core.toml``) at commit 7f59006, and the CPU time from the same command under ``time``. The per-net wiring is from ``python3 -m flurx.wiring build/extracted/stage1.spice`` after ``signoff extract signoff/core.toml stage1`` at 7f59006. The extracted ac figures are from ``make layout`` and the schematic ones from ``signoff sim signoff/flurx.toml ac --corner CORNER --schematic``, both at 7f59006. ``make plot`` draws layout.png with layout/plot.py, and CI does not redraw it.

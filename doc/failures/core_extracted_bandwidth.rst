@@ -6,7 +6,7 @@ What failed
 
 With the drawn core extracted, the ac bench gives 2.46, 2.23 and 2.86 GHz at typical, slow and fast, with no peaking left (0.001, 0.0003 and 0.025 dB). The schematic of the same commit gives 2.77, 2.52 and 3.21 GHz with 0.23, 0.18 and 0.35 dB of peaking without the core's wire estimates, and 2.74, 2.49 and 3.17 GHz with them. The schematic already misses 3 GHz at typical and slow while the operating point is being revised, and the extraction takes another 10 to 11 percent.
 
-With the revised sizes of the operating point (bleeds 109.2 um in 26 fingers, inductors 180 um in 30, degeneration 32 um wide, gate resistors 1.1 um long), the schematic without the estimates gives 3.56, 3.18 and 4.01 GHz, and the extracted core 3.13, 2.79 and 3.54 GHz with 0.059, 0.030 and 0.090 dB of peaking. The loss is the same 12 percent, and the row now misses at slow alone. midp and midn carry 75.9 and 76.1 fF.
+With the revised sizes of the operating point (bleeds 109.2 um in 26 fingers, inductors 180 um in 30, degeneration 32 um wide, gate resistors 1.1 um long), the schematic without the estimates gives 3.54, 3.17 and 3.99 GHz, and the extracted core 3.11, 2.78 and 3.52 GHz with 0.039, 0.014 and 0.061 dB of peaking. The loss is the same 12 percent, and the row now misses at slow alone. midp and midn carry 75.9 and 76.1 fF.
 
 Cause
 -----
@@ -27,4 +27,4 @@ midn carries 4.7 fF more than midp. In every ABBA row the outer device's track m
 Runs
 ----
 
-The figures for the revised sizes are from ``make layout`` and ``signoff sim signoff/flurx.toml ac --corner CORNER --schematic`` at commit 6affef7. The first extracted figures are from ``make layout`` at commit 170f51e, the schematic ones from ``signoff sim signoff/flurx.toml ac --corner CORNER --schematic`` at 170f51e (without the estimates) and at f1c9aab (with them), and the per-net wiring from ``python3 -m flurx.wiring build/extracted/stage1.spice``. The runs without wiring, with single devices replaced and with pre_layout=1 are scratch edits of a copy of the typical ac run folder, and the gate capacitance is from a scratch deck of one inductor device. None of these was kept. The layout changes and their figures are from ``signoff extract signoff/core.toml stage1`` and the ac bench on the uncommitted drafts before commit 7fb8c38 and 170f51e.
+The figures for the revised sizes are from ``make layout`` and ``signoff sim signoff/flurx.toml ac --corner CORNER --schematic`` at commit 7f59006. The first extracted figures are from ``make layout`` at commit 170f51e, the schematic ones from ``signoff sim signoff/flurx.toml ac --corner CORNER --schematic`` at 170f51e (without the estimates) and at f1c9aab (with them), and the per-net wiring from ``python3 -m flurx.wiring build/extracted/stage1.spice``. The runs without wiring, with single devices replaced and with pre_layout=1 are scratch edits of a copy of the typical ac run folder, and the gate capacitance is from a scratch deck of one inductor device. None of these was kept. The layout changes and their figures are from ``signoff extract signoff/core.toml stage1`` and the ac bench on the uncommitted drafts before commit 7fb8c38 and 170f51e.

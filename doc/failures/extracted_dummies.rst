@@ -19,4 +19,4 @@ Both op decks dump vgs as well, and flurx.saturation leaves out a device whose v
 Runs
 ----
 
-The failure and the fix are from the commands above. After the fix, stage1_op at slow at commit 170f51e reported 411 devices of n.xstage1.* checked and the two dummies left out, and its extracted figure equalled the schematic's (37.8 mV at 0.75 V input), as it should for a netlist that adds only capacitance. The op bench on the extracted core then stopped on its tail current print, which probed XMtailp by name, so flurx.post now finds the tails by their nets (commit 6affef7).
+The failure and the fix are from the commands above. After the fix, stage1_op at slow at commit 170f51e reported 411 devices of n.xstage1.* checked and the two dummies left out, and its extracted figure equalled the schematic's (37.8 mV at 0.75 V input), as it should for a netlist that adds only capacitance. The op bench on the extracted core then stopped on its tail current print, which probed XMtailp by name. It now takes stage1's tails from the supply current less every named consumer.

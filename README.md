@@ -52,7 +52,7 @@ What is not met or not built yet is listed in signoff/pending, which `make check
 
 ## Core layout
 
-stage1 is drawn by layout/stage1.py from the sizes in cells/stage1.spice, and signoff/core.toml signs it off on its own: zero DRC errors in the kit's KLayout deck, an LVS match in Magic and netgen, and its saturation row at slow (38.7 mV). It is 3720.9 um2. Every whole-amplifier bench now simulates the extracted core, which carries about 76 fF of wiring on midp and midn, and the bandwidth row on it is open at slow (2.79 GHz). doc/layout.rst gives the rows, the matching and the extracted capacitance, with the commands and commit of each figure.
+stage1 is drawn by layout/stage1.py from the sizes in cells/stage1.spice, and signoff/core.toml signs it off on its own: zero DRC errors in the kit's KLayout deck, an LVS match in Magic and netgen, and its saturation row at slow (38.7 mV). It is 3720.9 um2. Every whole-amplifier bench now simulates the extracted core, which carries about 76 fF of wiring on midp and midn, and the bandwidth row on it is open at slow (2.78 GHz). doc/layout.rst gives the rows, the matching and the extracted capacitance, with the commands and commit of each figure.
 
 ## Set-up
 
