@@ -123,13 +123,15 @@ class Drawing:
         """A centred array of cuts inside the overlap of two metals."""
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
+
+        def fit(length, space):
+            return int((length - 2 * VIA_MARGIN - VIA + 1e-6) // (VIA + space)) + 1
+
         space = VIA_SPACE
-        for attempt in range(2):
-            columns = int((x1 - x0 - 2 * VIA_MARGIN - VIA + 1e-6) // (VIA + space)) + 1
-            rows = int((y1 - y0 - 2 * VIA_MARGIN - VIA + 1e-6) // (VIA + space)) + 1
-            if columns <= 3 or rows <= 3:
-                break
+        columns, rows = fit(x1 - x0, space), fit(y1 - y0, space)
+        if columns > 3 and rows > 3:
             space = 0.29  # V1.b1 and V2.b1 for arrays over 3 by 3
+            columns, rows = fit(x1 - x0, space), fit(y1 - y0, space)
         if columns < 1 or rows < 1:
             raise ValueError(f"no room for {layer} in ({x0:.3f}, {y0:.3f}; {x1:.3f}, {y1:.3f})")
         left = x0 + grid((x1 - x0 - columns * VIA - (columns - 1) * space) / 2)
@@ -287,6 +289,8 @@ class Row:
                     drawing.vias("Via1", middle - 0.145, self.y(v0), middle + 0.145, self.y(v1))
                     drawing.track(net, middle - 0.3, min(self.y(v0), self.y(v1)),
                                   middle + 0.3, max(self.y(v0), self.y(v1)))
+                elif net != gate:
+                    raise ValueError(f"{segment.device.name}: row has no track for {net}")
                 if net == gate or (gate == self.rail and index == 0):
                     self.box("Metal1", x0, fw, x1, fw + STRAP[1])
                     left, right = min(left, x0), max(right, x1)
@@ -316,15 +320,15 @@ def sd_tracks(fw, nets, height):
     height = grid(min(height, (fw - 0.6 - 0.45 * (len(nets) - 1)) / len(nets)))
     if height < 0.3:
         raise ValueError(f"{len(nets)} tracks do not fit a {fw} um finger")
-    pitch = grid((fw - 0.6 - height) / (len(nets) - 1))
+    pitch = grid((fw - 0.6 - height) / max(len(nets) - 1, 1))
     return {net: (0.3 + index * pitch, 0.3 + index * pitch + height) for index, net in enumerate(nets)}
 
 
-def channel(y_start, direction, nets):
+def channel(y_start, direction, nets, pitch=TRACK_PITCH):
     """Gate tracks stacked away from a row's gate edge."""
     tracks = {}
     for index, net in enumerate(nets):
-        near = y_start + direction * index * TRACK_PITCH
+        near = y_start + direction * index * pitch
         tracks[net] = tuple(sorted((near, near + direction * TRACK)))
     return tracks
 
@@ -414,7 +418,8 @@ def draw(devices):
     high = Row(drawing, tails_high + replica_high, tail_start, y_high, -1, "vss")
     tie_mid = (y_high + RAIL_GAP, y_high + RAIL_GAP + 0.8)
     pair_row = Row(drawing, pair, grid(-row_width(pair) / 2), tie_mid[1] + RAIL_GAP, +1, "vss")
-    channel_pair = channel(pair_row.gate_edge(), +1, ["inp", "inn"])
+    # inp and inn run the pair's whole width, so they are kept further apart
+    channel_pair = channel(pair_row.gate_edge(), +1, ["inp", "inn"], pitch=2.0)
 
     low.connect(tail_tracks, channel_tail)
     high.connect(tail_tracks, channel_tail)
