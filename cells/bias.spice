@@ -8,7 +8,7 @@
 * reference and sinks, 1 um fingers at 10 uA/um, L 2 um so that the line currents follow the reference within 2 %
 XMref iref iref vss vss sg13_lv_nmos w=5u l=2u ng=5   $ 50 uA at 27 C
 XMsinkm pm iref vss vss sg13_lv_nmos w=6u l=2u ng=6   $ 60 uA into the pmos master
-XMsinkp pb1 iref vss vss sg13_lv_nmos w=4u l=2u ng=4  $ 40 uA, sets the pb1 charge rate
+XMsinkp pb1 iref vss vss sg13_lv_nmos w=8u l=2u ng=8  $ 80 uA, sets the bleeds' density and the pb1 charge rate
 XMsinkw wg iref vss vss sg13_lv_nmos w=2u l=2u ng=2   $ 20 uA through the well bias
 
 * pmos master, 1.43 um fingers at 7 uA/um, 60 uA so that pm settles fast
@@ -21,15 +21,15 @@ XCpm pm vss cap_cmim w=8u l=8u                        $ about 96 fF, near the po
 XMp1 nb1 pm vdd vdd sg13_lv_pmos w=28.6u l=0.3u ng=20 $ 200 uA, one eighth of a tail into the replica and its shift current
 XMp2 nb2 pm vdd vdd sg13_lv_pmos w=34.3u l=0.3u ng=24 $ 240 uA, one tenth of a tail into the replica and its shift current
 XMpd nbd pm vdd vdd sg13_lv_pmos w=18.56u l=0.3u ng=13 $ 130 uA nominal, sets the DAC unit and charges its 126 unit fingers
-XMpw vsw pm vdd vdd sg13_lv_pmos w=4.29u l=0.3u ng=3  $ 30 uA nominal, vsw charge rate
+XMpw vsw pm vdd vdd sg13_lv_pmos w=8.58u l=0.3u ng=6  $ 60 uA nominal, charges the on switches' gates within 10 ns
 
 * line diodes, sized for their density at the typical current
-XMdp pb1 pb1 vdd vnw sg13_lv_pmos w=4.2u l=0.13u ng=1 $ 40 uA in one 4.2 um finger, on the bleeds' well bias
+XMdp pb1 pb1 vdd vnw sg13_lv_pmos w=4.2u l=0.13u ng=1 $ 80 uA in one 4.2 um finger, on the bleeds' well bias
 XMdd nbd nbd vss vss sg13_lv_nmos w=22u l=1.2u ng=22  $ 1 um fingers as the DAC, about 6 uA a finger and 12 uA a unit at typical
 
 * switch level: a replica of the DAC switch standing on about 0.3 V
-XMrw vsw vsw swr vss sg13_lv_nmos w=2.7u l=0.3u ng=3  $ switch finger width, near the switch density
-XRw swr vss vss rppd w=1u l=33u                       $ 8.6 kohm, puts the DAC sources 0.25 V above vss and leaves XMpw saturated at slow and hot
+XMrw vsw vsw swr vss sg13_lv_nmos w=5.4u l=0.3u ng=6  $ switch finger width, near the switch density
+XRw swr vss vss rppd w=2u l=33u                       $ 4.3 kohm, puts the DAC sources 0.25 V above vss and leaves XMpw saturated at slow and hot
 
 * well bias of stage1's pmos loads: one source-gate voltage below vdd, less
 * the drop across XRwell. The diode sits in its own well at vdd, so the

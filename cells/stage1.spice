@@ -6,7 +6,7 @@ XMpairp midn inp srcp vss sg13_lv_nmos w=160u l=0.13u ng=32 $ 9 uA/um at typical
 XMpairn midp inn srcn vss sg13_lv_nmos w=160u l=0.13u ng=32 $ as XMpairp
 
 * degeneration
-XRdeg srcp srcn vss rppd w=32u l=0.5u $ about 5 ohm, stage1 near +1.5 dB with THD near -42 dB at fast
+XRdeg srcp srcn vss rppd w=40u l=0.5u $ about 4 ohm, stage1 near +2.5 dB, the gain that stage2 cannot give at fast
 
 * split tails
 XMtailp srcp tailgate vss vss sg13_lv_nmos w=400u l=0.3u ng=80 $ 1.45 mA a side at typical, 3.6 uA/um keeps vdss near 0.12 V
@@ -29,11 +29,11 @@ XMindn midn gaten vdd vnw sg13_lv_pmos w=180u l=0.13u ng=30 $ 3.2 uA/um at slow,
 XMindp midp gatep vdd vnw sg13_lv_pmos w=180u l=0.13u ng=30 $ as XMindn
 
 * gate resistors
-XRgaten gaten midn vss rppd w=1u l=1.1u $ about 350 ohm, peaking placed against stage2's output pole, at most 1 dB with wcs passives at ff
-XRgatep gatep midp vss rppd w=1u l=1.1u $ as XRgaten
+XRgaten gaten midn vss rppd w=1u l=1.2u $ about 370 ohm, peaking placed against stage2's output pole on the extracted core, under 1 dB at ff with wcs passives
+XRgatep gatep midp vss rppd w=1u l=1.2u $ as XRgaten
 
 * bleeds
-XMbleedn midn pb1 vdd vnw sg13_lv_pmos w=109.2u l=0.13u ng=26 $ 1 mA at typical, 4.2 um fingers at 9.5 uA/um as the pb1 diode
-XMbleedp midp pb1 vdd vnw sg13_lv_pmos w=109.2u l=0.13u ng=26 $ as XMbleedn
+XMbleedn midn pb1 vdd vnw sg13_lv_pmos w=50.4u l=0.13u ng=12 $ 0.96 mA at typical, 4.2 um fingers at 19 uA/um as the pb1 diode, dense to keep midp's load small
+XMbleedp midp pb1 vdd vnw sg13_lv_pmos w=50.4u l=0.13u ng=12 $ as XMbleedn
 
 .ends stage1

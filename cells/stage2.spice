@@ -21,10 +21,10 @@ XMstart nb2 tailgate tailgate vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ on only while
 XRdeg tailp tailn vss rppd w=40u l=0.5u $ about 5 ohm, kept small because the stage has no gain to spare
 
 * neutralisation
-XCneutp midp outp cap_cmim w=6u l=6u $ 54 fF, about 60 % of the pair's Cgd, more only adds peaking
-XCneutn midn outn cap_cmim w=6u l=6u $ as XCneutp
+XCneutp midp outp cap_cmim w=8u l=8u $ about 100 fF, above the pair's 65 fF of Cgd, so that it takes the Miller term and some of the gate off midp
+XCneutn midn outn cap_cmim w=8u l=8u $ as XCneutp
 
 * loads
-XRloadp outp vdd vss rppd w=4u l=2.75u $ about 196 ohm, sized at fast and at ff with wcs passives, where the drop is largest
-XRloadn outn vdd vss rppd w=4u l=2.75u $ as XRloadp
+XRloadp outp vdd vss rppd w=4u l=2.85u $ about 200 ohm, sized at fast for gain and at ff with wcs passives for THD, where the drop is largest
+XRloadn outn vdd vss rppd w=4u l=2.85u $ as XRloadp
 .ends stage2
