@@ -25,7 +25,7 @@ XMpw vsw pm vdd vdd sg13_lv_pmos w=8.58u l=0.3u ng=6  $ 60 uA nominal, charges t
 
 * line diodes, sized for their density at the typical current
 XMdp pb1 pb1 vdd vnw sg13_lv_pmos w=4.2u l=0.13u ng=1 $ 80 uA in one 4.2 um finger, on the bleeds' well bias
-XMdd nbd nbd vss vss sg13_lv_nmos w=22u l=1.2u ng=22  $ 1 um fingers as the DAC, about 6 uA a finger and 12 uA a unit at typical
+XMdd nbd nbd vss vss sg13_lv_nmos w=22u l=0.8u ng=22  $ 1 um fingers as the DAC, about 6 uA a finger and 12 uA a unit at typical
 
 * switch level: a replica of the DAC switch standing on about 0.3 V
 XMrw vsw vsw swr vss sg13_lv_nmos w=5.4u l=0.3u ng=6  $ switch finger width, near the switch density

@@ -2,16 +2,16 @@
 .subckt trim_dac d0 d1 d2 d3 d4 d5 search midp midn nbd vsw vdd vss
 
 * Bit k is one device of 2^k fingers, each finger the size of a unit. The
-* kit draws the length error once per device, and at L 1.2 um it stays small.
+* kit draws the length error once per device, and at L 0.8 um it stays small.
 
 * unit sources
-XMu0 x0 nbd vss vss sg13_lv_nmos w=2u l=1.2u ng=2    $ one unit is two 1 um fingers, 2.4 um2, about 2.3 % sigma
-XMu1 x1 nbd vss vss sg13_lv_nmos w=4u l=1.2u ng=4    $ 2 units
-XMu2 x2 nbd vss vss sg13_lv_nmos w=8u l=1.2u ng=8    $ 4 units
-XMu3 x3 nbd vss vss sg13_lv_nmos w=16u l=1.2u ng=16  $ 8 units
-XMu4 x4 nbd vss vss sg13_lv_nmos w=32u l=1.2u ng=32  $ 16 units
-XMu5 x5 nbd vss vss sg13_lv_nmos w=64u l=1.2u ng=64  $ 32 units
-XMuh xh nbd vss vss sg13_lv_nmos w=1u l=1.2u ng=1  $ half unit, one finger of 1.2 um2
+XMu0 x0 nbd vss vss sg13_lv_nmos w=2u l=0.8u ng=2    $ one unit is two 1 um fingers, 1.6 um2, about 2.8 % sigma, L 0.8 um for vdss at fast and hot
+XMu1 x1 nbd vss vss sg13_lv_nmos w=4u l=0.8u ng=4    $ 2 units
+XMu2 x2 nbd vss vss sg13_lv_nmos w=8u l=0.8u ng=8    $ 4 units
+XMu3 x3 nbd vss vss sg13_lv_nmos w=16u l=0.8u ng=16  $ 8 units
+XMu4 x4 nbd vss vss sg13_lv_nmos w=32u l=0.8u ng=32  $ 16 units
+XMu5 x5 nbd vss vss sg13_lv_nmos w=64u l=0.8u ng=64  $ 32 units
+XMuh xh nbd vss vss sg13_lv_nmos w=1u l=0.8u ng=1  $ half unit, one finger of 0.8 um2
 
 * steering pairs, 10 uA/um so the on side stays saturated with its source near 0.3 V
 XMsp0 midp b0 x0 vss sg13_lv_nmos w=0.9u l=0.3u ng=1   $ one unit
