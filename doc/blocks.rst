@@ -1,7 +1,7 @@
 Block figures
 =============
 
-These are the design runs of each block, made with ``signoff sim signoff/flurx.toml BENCH --corner CORNER`` on the schematic netlists. No row of the specification uses them. The whole-amplifier figures are in the README. The stage, bias, DAC and noise tables below are of the first cut at commit 47f2fdc and were not run again on the revised operating point. The midp capacitance table was run on both.
+These are the design runs of each block, made with ``signoff sim signoff/flurx.toml BENCH --corner CORNER`` on the schematic netlists. No row of the specification uses them. The whole-amplifier figures are in the README. The stage, bias, DAC and noise tables below are of the first cut at commit 47f2fdc and were not run again on the revised operating point. The midp capacitance table was run on both, with ``--schematic``, because the deck probes stage1 by device name.
 
 midp capacitance
 ----------------
@@ -9,20 +9,20 @@ midp capacitance
 midp_caps reads, at the operating point at slow and 0.75 V input common mode, the capacitance that each device puts on midp: the junction, gate overlap and intrinsic drain capacitance of each drain on midp, and the gate capacitance of stage2's pair with its gate-drain overlap given apart, because the neutralising capacitors cancel part of its Miller term. The inductor's overlap goes to its own gate, which its gate resistor ties back to midp, so its share is an upper bound.
 
 ==============================  ==================  ====================
-at slow, 0.75 V, fF             first cut, 056f561  revised, d513e4c
+at slow, 0.75 V, fF             first cut, 056f561  revised, c0ffee0
 ==============================  ==================  ====================
 stage1 pair drain               91.1                96.3
-inductor drain                  132.0               104.9
-bleed drain                     106.9               62.4
-DAC steering switches           35.7                35.1
-stage2 gate                     136.2               143.9
-stage2 gate-drain overlap       65.4                66.3
-wire estimates                  50                  50
-total without the overlap       551.9               492.5
-midp                            0.578 V             0.632 V
+inductor drain                  132.0               104.8
+bleed drain                     106.9               30.0
+DAC steering switches           35.7                35.0
+stage2 gate                     136.2               144.4
+stage2 gate-drain overlap       65.4                66.8
+wire estimates                  50                  35
+total without the overlap       551.9               445.5
+midp                            0.578 V             0.628 V
 ==============================  ==================  ====================
 
-The revision narrowed the inductors (240 to 180 um) and the bleeds (193 to 105 um, at a higher density), which saved about 70 fF, while stage2's pair kept the first cut's 170 um at L 0.15 um. A pair of the plan's 200 um at L 0.2 um put 234 fF on midp in its place, which lost the slow bandwidth (the note "Saturation at slow, three attempts").
+The revision narrowed the inductors (240 to 180 um) and the bleeds (193 to 50 um, at four times the density), which saved about 100 fF, while stage2's pair kept the first cut's 170 um at L 0.15 um. A pair of the plan's 200 um at L 0.2 um put 234 fF on midp in its place, which lost the slow bandwidth (the note "Saturation at slow, three attempts"). The revised column is a schematic run, in which only the 35 fF route estimate stands for wiring. The drawn core adds 68 fF of its own wiring on midp (doc/layout.rst), and the neutralising capacitors, now larger than the pair's gate-drain overlap, take the Miller term and part of the gate off midp.
 
 Stage1
 ------
