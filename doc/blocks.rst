@@ -9,7 +9,7 @@ midp capacitance
 midp_caps reads, at the operating point at slow and 0.75 V input common mode, the capacitance that each device puts on midp: the junction, gate overlap and intrinsic drain capacitance of each drain on midp, and the gate capacitance of stage2's pair with its gate-drain overlap given apart, because the neutralising capacitors cancel part of its Miller term. The inductor's overlap goes to its own gate, which its gate resistor ties back to midp, so its share is an upper bound.
 
 ==============================  ==================  ====================
-at slow, 0.75 V, fF             first cut, 056f561  revised, c0ffee0
+at slow, 0.75 V, fF             first cut, 056f561  revised, 0c641f8
 ==============================  ==================  ====================
 stage1 pair drain               91.1                96.3
 inductor drain                  132.0               104.8
@@ -44,14 +44,13 @@ Stage2
 
 stage2_ac and stage2_thd drive stage2 alone from 125 ohm rppd a side at the midp common mode of each corner, with nb2 from a copy of the bias block's diode at 150 uA and the slicer load on its own supply. THD is for 150 mVppd at the gates.
 
-=======  ======  =========  ===============  ===============  =======  ========  =======  ==========  ========
-corner   gain    bandwidth  bandwidth from   input, 1 GHz     output   current   out CM   tail        THD
-                 from 125 Ω the gates                         node                        margin
-=======  ======  =========  ===============  ===============  =======  ========  =======  ==========  ========
-typical  12.6 dB 2.63 GHz   5.13 GHz         336 fF           164 fF   3.98 mA   0.675 V  46 mV       -49.6 dB
-slow     12.1 dB 2.57 GHz   4.04 GHz         282 fF           165 fF   2.27 mA   0.814 V  -83 mV      -49.9 dB
-fast     10.8 dB 2.84 GHz   6.75 GHz         370 fF           162 fF   5.05 mA   0.650 V  200 mV      -35.3 dB
-=======  ======  =========  ===============  ===============  =======  ========  =======  ==========  ========
+=======  =======  ======================  ========================  ============  ===========  =======  =======  ===========  ========
+corner   gain     bandwidth from 125 ohm  bandwidth from the gates  input, 1 GHz  output node  current  out CM   tail margin  THD
+=======  =======  ======================  ========================  ============  ===========  =======  =======  ===========  ========
+typical  12.6 dB  2.63 GHz                5.13 GHz                  336 fF        164 fF       3.98 mA  0.675 V  46 mV        -49.6 dB
+slow     12.1 dB  2.57 GHz                4.04 GHz                  282 fF        165 fF       2.27 mA  0.814 V  -83 mV       -49.9 dB
+fast     10.8 dB  2.84 GHz                6.75 GHz                  370 fF        162 fF       5.05 mA  0.650 V  200 mV       -35.3 dB
+=======  =======  ======================  ========================  ============  ===========  =======  =======  ===========  ========
 
 The bandwidth from 125 ohm is set by the input capacitance against the source, which in the amplifier is stage1's inductive load. At slow the tails fall out of saturation and the current drops to 2.3 mA. At fast the pair sits 65 mV above saturation and the gain falls to 10.8 dB.
 

@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The three corners that signoff holds pair process with supply, temperature and passives the way the plan expects them to bind. Slow (ss, 1.14 V, -20 C, wcs passives) binds headroom and fast (ff, 1.26 V, 105 C, bcs passives) binds gain. The specification's ranges also allow the other pairings, and the crossings below were run outside CI on the schematic netlists with estimated wire loads. The first round, at commit f38fd96, found misses at three crossings, which led to the stage2 loads and gate resistors of commit 40692af. The second round ran on that commit, and its figures are the ones given here.
+The three locked corners pair process with supply, temperature and passives the way the plan expects them to bind. Slow (ss, 1.14 V, -20 C, wcs passives) binds headroom and fast (ff, 1.26 V, 105 C, bcs passives) binds gain. The specification's ranges also allow the other pairings, and the crossings below were run outside CI in three rounds. The first round, at commit f38fd96, found misses at three crossings, which led to the stage2 loads and gate resistors of commit 40692af, and the second round confirmed that commit. The third round ran on commit 67c2d3c, after the core was drawn and stage1 was tuned again on its extraction, and its figures are the ones given here. Every figure of the third round has stage1 extracted and the other blocks on the schematic with the route estimates.
 
 ==========================  =======  ======  ===========  ========
 crossing                    process  supply  temperature  passives
@@ -13,12 +13,12 @@ ss with bcs                 ss       1.14 V  -20 C        bcs
 ff with wcs                 ff       1.26 V  105 C        wcs
 ==========================  =======  ======  ===========  ========
 
-In the first round every crossing ran the whole-amplifier benches ac, op, thd and powerup, the trim bench, and the block benches stage1_ac and dac_dc. In the second round the block benches were not run again. The ac bench also ran at 0.75 and 0.85 V input common mode, because the rows of the project's own configuration add those two points. Passives here mean res, cap and hbt together.
+The two passive crossings are now corners of signoff/flurx.toml, named slow_bcs and fast_wcs, so every locked row without its own corner list runs there in CI. The other three are kept as rows of the project's own configuration where they once missed or bind: gain at fast and cold (gain_fast_cold), THD at slow and hot (thd_slow_hot) and THD at fast and 1.14 V (thd_fast_low_supply).
 
 How they were run
 -----------------
 
-The first three crossings are a locked corner with one value moved, so they ran as ``signoff sim`` with ``--corner`` and ``--at``. ``--at`` sets only vdd, temperature and deck parameters, and refuses res, cap or hbt because no deck uses them. The two passive crossings therefore ran from a scratch configuration, build/crossings.toml, which is not committed. It includes signoff/flurx.toml and adds two corners:
+The first three crossings are a locked corner with one value moved, so they ran as ``signoff sim`` with ``--corner`` and ``--at``. ``--at`` sets only vdd, temperature and deck parameters, and refuses res, cap or hbt because no deck uses them. In the first two rounds the two passive crossings therefore ran from a scratch configuration, build/crossings.toml, which was not committed. It included signoff/flurx.toml and added the two corners that signoff/flurx.toml now holds itself:
 
 .. code-block:: toml
 
@@ -49,31 +49,30 @@ In the first round the trim bench ran as ``signoff sim ... trim --samples 2``, w
 Results
 -------
 
-Figures of the second round at commit 40692af. Gain, bandwidth and peaking are at 0.80 V input common mode, with the smallest of 0.75 and 0.85 V in parentheses where it is lower. Saturation is the smaller of 0.75 and 0.85 V. Power has a row only at typical.
+Figures of the third round at commit 67c2d3c. The three crossings with ``--at`` come from ``signoff sim`` (commands below). The two passive ones come from the signoff run of the same commit, where they are corners, and their saturation, power and offset from ``signoff sim`` of op, powerup and trim at those corners, which no row runs there. Gain, bandwidth and peaking are at 0.80 V input common mode, with the smallest of 0.75 and 0.85 V in parentheses where it is lower. Saturation is the smaller of 0.75 and 0.85 V. Power has a row only at typical.
 
-===================  ============  ============  ============  ============  ============  ===========
-figure               slow and hot  fast and     fast and hot  ss with bcs   ff with wcs   limit
-                                   cold         at 1.14 V
-===================  ============  ============  ============  ============  ============  ===========
-gain, dB             13.95         12.61        12.23 (12.17) 12.98 (12.92) 12.71 (12.66) at least 12
-bandwidth, GHz       3.46 (3.42)   3.68 (3.65)  3.92 (3.89)   3.31 (3.27)   3.95 (3.92)   at least 3
-peaking, dB          0.50          0.48         0.48          0.17          0.95          at most 1
-saturation, mV       -44.0         64.3         6.2           -40.4         20.5          at least 0
-THD, dB              -37.0         -34.4        -35.0         -32.2         -29.3         at most -28
-settling, ns         13.9          11.4         10.6          17.4          10.7          at most 20
-power, mW            10.65         9.75         12.29         7.30          14.05
-DAC span, mV         47.4          36.5         47.4          33.0          48.6          at least 30
-offset after trim    -0.37         -0.29        -0.38         -0.26         -0.40         within 1.5
-===================  ============  ============  ============  ============  ============  ===========
+=====================  =============  =============  ====================  ===========  ===========  ===========
+figure                 slow and hot   fast and cold  fast and hot, 1.14 V  ss with bcs  ff with wcs  limit
+=====================  =============  =============  ====================  ===========  ===========  ===========
+gain, dB               13.85 (13.78)  12.63 (12.59)  12.13 (12.07)         12.99        12.54        at least 12
+bandwidth, GHz         3.55 (3.52)    3.75 (3.73)    4.01 (3.98)           3.37         4.02         at least 3
+peaking, dB            0.60           0.41           0.42                  0.16         0.94         at most 1
+saturation, mV         -45.7          48.0           10.0                  -44.1        20.5         at least 0
+THD, dB                -36.6          -33.9          -34.7                 -31.8        -28.7        at most -28
+settling, ns           16.6           12.4           10.9                  17.2         13.3         at most 20
+power, mW              10.69          9.80           12.37                 7.33         14.12
+DAC span, mV           45.9           35.0           46.2                  31.2         47.5         at least 30
+offset after trim, mV  -0.36          -0.28          -0.37                 -0.25        -0.39        within 1.5
+=====================  =============  =============  ====================  ===========  ===========  ===========
 
-Every row of the specification that holds at these conditions is met, except saturation. The specification holds saturation at slow, 1.14 V and -20 C, where it is pending (the note "Saturation at slow, three attempts"), and ss with bcs passives is that same case, set by the stage2 tails. At slow and hot the margin is set by XMpw, the vsw source of the bias block. Its PTAT current through XRw lifts vsw to 0.91 V, so that XMpw keeps 0.23 V where it needs 0.27 V. vsw only sets the high level of the DAC's switch drivers, and the DAC's unit and carry steps held at that crossing in the first round. This case is listed in signoff/pending as a project item.
+Every row of the specification that holds at these conditions is met, except saturation at slow and hot and at ss with bcs passives. At slow and hot it is set by the stage2 tails (0.124 V against a vdss of 0.170 V), and at ss with bcs by stage2's replica tail, which sits on the same node. The specification holds saturation only at slow, 1.14 V and -20 C, where the same tails miss by 42.9 mV and the row is pending (the note "Saturation at slow, three attempts"). The thinnest margins are at ff with wcs passives, where the load drop is largest: THD is 0.65 dB inside its limit and peaking 0.06 dB.
 
-The first round
----------------
+The earlier rounds
+------------------
 
 At commit f38fd96 stage2 had rsil loads, which spread by 14 percent either way between bcs and wcs and drift by +3100 ppm/K. Seen from its DC drop, the load was 136 ohm at -20 C with bcs passives and 261 ohm at 105 C with wcs, against 185 ohm at typical. The locked corners never combine the lowest load with cold, because slow takes wcs and fast is hot. The first round therefore missed the gain at fast and cold (10.79 dB) and at ss with bcs (11.01 dB), and at ff with wcs the 0.69 V load drop put the stage2 pair 22 mV out of saturation, with 11.54 dB of gain and -26.9 dB of THD. Peaking at ff with wcs was 1.20 dB, because the rppd gate resistors of stage1 are 10 percent high at wcs and raise the inductor's Q. The DAC span missed at fast and cold (28.3 mV) and at ss with bcs (25.6 mV), as at slow.
 
-The mend was rppd loads of about 196 ohm and gate resistors of 1.1 um (commit 40692af), together with the larger DAC unit of commit d513e4c. It costs bandwidth at slow, 3.18 GHz at 0.75 V input common mode against a target of 3.3 GHz on the schematic, and gain at fast, 12.26 dB against a target of 12.5 dB.
+The mend was rppd loads and shorter gate resistors (commit 40692af), together with the larger DAC unit of commit d513e4c, and the second round met every row but saturation on the schematic. In that round the vsw source XMpw of the bias block was 44 mV out of saturation at slow and hot, because its PTAT current through XRw lifted vsw to 0.91 V. XRw was shortened and the vsw line doubled, and the DAC units moved to L 0.8 um so that they keep their own margin at fast and 1.14 V (10 mV in the third round).
 
 Block benches not run
 ---------------------
@@ -83,14 +82,12 @@ bias_op and stage2_ac no longer fit the revised bias and were not run at the cro
 Commands and CPU time
 ---------------------
 
-The second round ran each of ac, op, thd and powerup as below, and trim with ``--samples 0``, on six cores.
+The third round ran each of ac, op, thd and powerup as below, and trim with ``--samples 0``, on eight cores.
 
 .. code-block:: text
 
    signoff sim --out build/xrun/slow_hot/BENCH signoff/flurx.toml BENCH --corner slow --at temp=105
    signoff sim --out build/xrun/fast_cold/BENCH signoff/flurx.toml BENCH --corner fast --at temp=-20
    signoff sim --out build/xrun/fast_low/BENCH signoff/flurx.toml BENCH --corner fast --at vdd=1.14
-   signoff sim --out build/xrun/slow_bcs/BENCH build/crossings.toml BENCH --corner slow_bcs
-   signoff sim --out build/xrun/fast_wcs/BENCH build/crossings.toml BENCH --corner fast_wcs
 
-The 25 runs took 5 min 0 s of CPU and 52 s of wall time. The first round's 45 runs, pinned to two cores with ``-j 2``, took 217 s of CPU.
+The 15 runs took 6 min 31 s of CPU and 54 s of wall time (the core's extraction included). The first round's 45 runs, pinned to two cores with ``-j 2``, took 217 s of CPU, and the second round's 25 runs 5 min 0 s.

@@ -23,7 +23,7 @@ pair row               dummy, then ABBAABBA of XMpairp (A) and         8 fingers
                        XMpairn (B), then dummy                         dummies 1
 pair gate channel      inp, inn
 resistor row           XRgaten, XRdeg, XRgatep                         as in the netlist
-bleed row              XMbleedn, XMbleedp, XMbleedp, XMbleedn          13 fingers of 4.2 um                 down, gates onto pb1
+bleed row              XMbleedn, XMbleedp, XMbleedp, XMbleedn          6 fingers of 4.2 um                  down, gates onto pb1
 vdd rail               Metal1 between the two pmos rows
 inductor row           XMindn, XMindp, XMindp, XMindn                  15 fingers of 6 um                   up, gates onto gaten and gatep
 =====================  ==============================================  ===================================  ================================
@@ -58,29 +58,27 @@ The pair is split into four devices a side in ABBAABBA, so both sides share one 
 Extracted capacitance
 ---------------------
 
-The extraction is capacitance only. The netlist holds 427.2 fF of wiring in all (stage1.wiring_fF). The table gives the wiring that each net sees, each coupling counted on both of its nets, against the estimate that has left preamp.spice.
+The extraction is capacitance only. The netlist holds 411.5 fF of wiring in all (stage1.wiring_fF). The table gives the wiring that each net sees, each coupling counted on both of its nets, against the estimate that has left preamp.spice.
 
 =======  =========  ========  ========================================
 net      extracted  estimate  largest couplings
 =======  =========  ========  ========================================
-inp      18.2 fF    10 fF     vss 8.2, inn 3.1, srcp 2.2 fF
-inn      18.6 fF    10 fF     vss 9.1, inp 3.1, midp 2.2 fF
-midp     75.9 fF    15 fF     vdd 33.9, srcn 19.0, srcp 4.7 fF
-midn     76.1 fF    15 fF     vdd 35.4, srcp 20.1, srcn 4.4 fF
-gatep    16.7 fF    none      vnw 6.4, midp 3.5, gaten 2.5 fF
-gaten    16.7 fF    none      vnw 6.2, midn 3.3, gatep 2.5 fF
+inp      18.1 fF    10 fF     vss 8.1, inn 3.1, srcp 2.3 fF
+inn      18.5 fF    10 fF     vss 9.0, inp 3.1, midp 2.2 fF
+midp     67.9 fF    15 fF     vdd 26.8, srcn 19.1, srcp 4.7 fF
+midn     67.9 fF    15 fF     vdd 28.1, srcp 20.0, srcn 4.4 fF
+gatep    16.9 fF    none      vnw 6.4, midp 3.5, gaten 2.5 fF
+gaten    16.8 fF    none      vnw 6.1, midn 3.1, gatep 2.5 fF
 =======  =========  ========  ========================================
 
-midp and midn carry five times the estimate. Most of it is first metal inside the multi-finger devices, where every drain strip runs beside a source strip: to vdd in the bleeds and inductors, and to the pair's own sources. The midp and midn tracks lie at opposite edges of the actives, which keeps their coupling under 4 fF. With the core extracted, the whole amplifier loses about 12 percent of its bandwidth and most of its peaking, which the design failure note on the extracted core's bandwidth explains.
+midp and midn carry four to five times the estimate. Most of it is first metal inside the multi-finger devices, where every drain strip runs beside a source strip: to vdd in the bleeds and inductors, and to the pair's own sources. The midp and midn tracks lie at opposite edges of the actives, which keeps their coupling under 4 fF. With the first sizes the extracted core lost about 12 percent of the schematic's bandwidth and most of its peaking, and stage1 and stage2 were then tuned on the extraction itself (the design failure note on the extracted core's bandwidth). The table gives the ac bench with the final sizes.
 
 ============================  =======  =======  =======
 ac bench                      typical  slow     fast
 ============================  =======  =======  =======
-gain, extracted core          13.61    14.32    12.47 dB
-bandwidth, extracted core     3.11     2.78     3.52 GHz
-peaking, extracted core       0.039    0.014    0.061 dB
-bandwidth, schematic          3.54     3.17     3.99 GHz
-peaking, schematic            0.43     0.36     0.48 dB
+gain, extracted core          13.36    14.03    12.17 dB
+bandwidth, extracted core     3.66     3.28     4.12 GHz
+peaking, extracted core       0.52     0.54     0.50 dB
 ============================  =======  =======  =======
 
 Checks
@@ -90,16 +88,16 @@ Checks
 check                          result
 =============================  ==================================================================
 DRC, kit KLayout deck          no errors; density and antenna rules are not run for this cell
-LVS, Magic and netgen          16 devices and 9 ports match, after the fingers are merged and the
-                               dummies dropped
-extraction                     427.2 fF of wiring, no resistance
-saturation at slow, stage1_op  38.7 mV at 0.75 V input and 125.6 mV at 0.85 V, set by a tail
+LVS, Magic and netgen          25 devices and 9 ports match uniquely, after the fingers are merged
+                               and the dummies dropped
+extraction                     411.5 fF of wiring, no resistance
+saturation at slow, stage1_op  38.3 mV at 0.75 V input and 125.2 mV at 0.85 V, set by a tail
                                finger (vds 0.156 V, vdss 0.117 V)
 =============================  ==================================================================
 
-stage1_op drives the extracted core with the real bias block, the DAC at code 32 and stage2 with its slicer load, and takes the margin over the 351 biased fingers of stage1 alone. The margin equals the schematic's, as it must for a netlist that only adds capacitance. The whole ``signoff run signoff/core.toml`` takes 14.4 s of CPU (13.2 s user, 1.2 s system) and 9.9 s of wall time on two cores.
+stage1_op drives the extracted core with the real bias block, the DAC at code 32 and stage2 with its slicer load, and takes the margin over the 323 biased fingers of stage1 alone, leaving out the two shorted dummies. The margin equals the schematic's, as it must for a netlist that only adds capacitance. The whole ``signoff run signoff/core.toml`` takes 14.5 s of CPU (13.1 s user, 1.4 s system) and 5.3 s of wall time on eight cores.
 
 Runs
 ----
 
-The area, wiring, check results and saturation margins are from ``make layout`` (which runs ``signoff run signoff/core.toml``) at commit 7f59006, and the CPU time from the same command under ``time``. The per-net wiring is from ``python3 -m flurx.wiring build/extracted/stage1.spice`` after ``signoff extract signoff/core.toml stage1`` at 7f59006. The extracted ac figures are from ``make layout`` and the schematic ones from ``signoff sim signoff/flurx.toml ac --corner CORNER --schematic``, both at 7f59006. ``make plot`` draws layout.png with layout/plot.py, and CI does not redraw it.
+The area, wiring, check results, saturation margins and CPU time are from ``signoff run signoff/core.toml`` under ``time`` at commit 0c641f8, after ``make gds``. The per-net wiring is from ``python3 -m flurx.wiring build/extracted/stage1.spice`` after ``signoff extract signoff/core.toml stage1`` at commit cbe473d, whose core is the same. The ac figures are from the signoff run at commit 67c2d3c, whose core is also the same. ``make plot`` draws layout.png with layout/plot.py, and CI does not redraw it.

@@ -20,11 +20,20 @@ The devices. Magic writes each finger as its own device with pre_layout=0, and f
 Fix
 ---
 
-In the layout, the midp and midn tracks were moved to opposite edges of the actives in every row, in the pair row each beside the source that moves with it, which took their coupling from 11.1 to 4.2 fF, and the pair's inp and inn tracks were spread, from 6.6 to 3.1 fF. That moved the bandwidth at typical from 2.43 to 2.46 GHz. The rest of the drain-to-source strip capacitance comes with the devices, so the remedy lies in the sizes. The stage1 gate resistors and the inductor width must be tuned again on the extracted core, and the midp budget must count about 95 fF of core wiring. The bandwidth row stays on the pending list with these figures.
+In the layout, the midp and midn tracks were moved to opposite edges of the actives in every row, in the pair row each beside the source that moves with it, which took their coupling from 11.1 to 4.2 fF, and the pair's inp and inn tracks were spread, from 6.6 to 3.1 fF. That moved the bandwidth at typical from 2.43 to 2.46 GHz. The rest of the drain-to-source strip capacitance comes with the devices, so the remedy lies in the sizes. The stage1 gate resistors and the inductor width must be tuned again on the extracted core, and the midp budget must count about 95 fF of core wiring.
+
+Stage1 and stage2 were then tuned on the extracted core itself (commit cbe473d), each step judged with ``make gds`` and the ac and thd benches at all five corners:
+
+- the bleeds carry the same current in 12 fingers at 19 uA/um instead of 26 at 9.5 uA/um, which took midp's share of bleed drain from 62 to 30 fF and the core's wiring on midp from 76 to 68 fF;
+- the neutralising capacitors grew from 54 to about 100 fF, above the stage2 pair's 65 fF of gate-drain overlap, so that they take the Miller term and part of the gate capacitance off midp;
+- the gate resistors went to 1.2 um, which brings back about 0.5 dB of peaking with the core extracted, and under 1 dB at ff with wcs passives;
+- stage1's degeneration is 40 um wide and stage2's loads 2.85 um long, which sets the gain at fast against THD at ff with wcs passives.
+
+The extracted core now gives 3.66, 3.28 and 4.12 GHz at typical, slow and fast, 3.25 GHz at slow with 0.75 V input common mode, and at most 0.94 dB of peaking (ff with wcs), and the bandwidth rows are met. On the schematic without the core's estimates the same sizes give 3.66 GHz at slow with 1.26 dB of peaking, so the design is now tuned for its extraction and not for its schematic.
 
 midn carries 4.7 fF more than midp. In every ABBA row the outer device's track must run the whole row, while its partner's spans only the middle. Running both tracks the whole width balanced them but added 4 fF to midn and 11 fF to midp, so it was not kept.
 
 Runs
 ----
 
-The figures for the revised sizes are from ``make layout`` and ``signoff sim signoff/flurx.toml ac --corner CORNER --schematic`` at commit 7f59006. The first extracted figures are from ``make layout`` at commit 170f51e, the schematic ones from ``signoff sim signoff/flurx.toml ac --corner CORNER --schematic`` at 170f51e (without the estimates) and at f1c9aab (with them), and the per-net wiring from ``python3 -m flurx.wiring build/extracted/stage1.spice``. The runs without wiring, with single devices replaced and with pre_layout=1 are scratch edits of a copy of the typical ac run folder, and the gate capacitance is from a scratch deck of one inductor device. None of these was kept. The layout changes and their figures are from ``signoff extract signoff/core.toml stage1`` and the ac bench on the uncommitted drafts before commit 7fb8c38 and 170f51e.
+The figures after the retune are from the signoff run at commit 67c2d3c and ``signoff sim signoff/flurx.toml ac --corner slow --schematic`` at commit cbe473d. The figures for the revised sizes are from ``make layout`` and ``signoff sim signoff/flurx.toml ac --corner CORNER --schematic`` at commit 7f59006. The first extracted figures are from ``make layout`` at commit 170f51e, the schematic ones from ``signoff sim signoff/flurx.toml ac --corner CORNER --schematic`` at 170f51e (without the estimates) and at f1c9aab (with them), and the per-net wiring from ``python3 -m flurx.wiring build/extracted/stage1.spice``. The runs without wiring, with single devices replaced and with pre_layout=1 are scratch edits of a copy of the typical ac run folder, and the gate capacitance is from a scratch deck of one inductor device. None of these was kept. The layout changes and their figures are from ``signoff extract signoff/core.toml stage1`` and the ac bench on the uncommitted drafts before commit 7fb8c38 and 170f51e.
