@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan. A second reading of the plan added cases S1 to S3, and the first transistor runs added N1. The revised operating point was reviewed in the same way, which added V1 to V5. Each row gives the failing case, its severity, what the design does about it, and the bench or run that covers it. "Open" means that the row is on the pending list, and the bench that shows it exists. Figures in rows R1 to S3 are from the signoff run and the block runs at commit 47f2fdc, on the schematic (README and doc/blocks.rst), except N1's 1.2 GHz, which is from stage2_ac on the uncommitted wide first cut. Figures in rows V1 to V5, and the updates marked "revised" in R2 and S1, are from ``signoff sim`` runs at commit d513e4c on the schematic.
+The plan was reviewed before design work by readers who had only the specification and the plan. A second reading of the plan added cases S1 to S3, and the first transistor runs added N1. The revised operating point was reviewed in the same way, which added V1 to V5. Each row gives the failing case, its severity, what the design does about it, and the bench or run that covers it. "Open" means that the row is on the pending list, and the bench that shows it exists. Figures in rows R1 to S3 are from the signoff run and the block runs at commit 47f2fdc, on the schematic (README and doc/blocks.rst), except N1's 1.2 GHz, which is from stage2_ac on the uncommitted wide first cut. Figures in rows V1 to V5, and the updates marked "revised" in R2 and S1, are from the signoff run at commit 67c2d3c, with stage1 extracted and the other blocks on the schematic, except where a row names a schematic run.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - R2
      - blocker
      - At slow the inductor sits well above threshold, so midp is lower than budgeted and stage2 is left with little overdrive.
-     - midp is 0.57 V at slow. Stage2's pair is short and dense to keep its capacitance down, which leaves its tails 85 mV out of saturation at slow. Open. Revised: the well bias lifts midp to 0.63 V and the margin is -38.5 mV, pending after three recorded attempts (the note "Saturation at slow, three attempts").
+     - midp is 0.57 V at slow. Stage2's pair is short and dense to keep its capacitance down, which leaves its tails 85 mV out of saturation at slow. Open. Revised: the well bias lifts midp to 0.63 V and the margin is -42.9 mV, pending after three recorded attempts (the note "Saturation at slow, three attempts").
      - op at slow (saturation row, open).
    * - R3
      - blocker
@@ -75,7 +75,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - S1
      - major
      - With a fixed reference current, stage2's gain falls at fast and hot, so the whole amplifier misses 12 dB there.
-     - Held. The ac bench gives 11.48 dB at fast. Open. Revised: 12.66 dB at fast with rsil loads and the PTAT reference, met.
+     - Held. The ac bench gives 11.48 dB at fast. Open. Revised: 12.17 dB at fast with the PTAT reference and the gain moved partly to stage1, met, and 12.13 dB at fast and 1.14 V.
      - ac at fast (gain row, open).
    * - S2
      - major
@@ -90,25 +90,25 @@ The plan was reviewed before design work by readers who had only the specificati
    * - V1
      - blocker
      - A stage2 wide enough for the slow headroom puts about 0.8 pF on midp and loses the slow bandwidth, already 3.02 GHz at 0.75 V input common mode.
-     - Held. Stage2 at 200 um and L 0.2 um put 234 fF of gate capacitance on midp and gave 2.46 GHz at slow. Stage2 is 170 um at L 0.15 um, and midp carries 493 fF in all at slow (midp_caps). The bandwidth at slow is 3.34 GHz at 0.75 V and 3.38 GHz at 0.85 V on the schematic.
-     - midp_caps at slow (exists), ac at slow at 0.75 and 0.85 V input common mode (rows of the project's own configuration), bandwidth on the extracted core.
+     - Held. Stage2 at 200 um and L 0.2 um put 234 fF of gate capacitance on midp and gave 2.46 GHz at slow on the schematic. Stage2 is 170 um at L 0.15 um, and its neutralising capacitors, larger than its gate-drain overlap, take the Miller term off midp. The bandwidth at slow is 3.28 GHz with the core extracted, and 3.25 and 3.31 GHz at 0.75 and 0.85 V input common mode.
+     - midp_caps at slow (schematic), ac at slow at 0.75 and 0.85 V input common mode (rows of the project's own configuration), bandwidth on the extracted core.
    * - V2
      - major
      - With accurate tails the inductor carries 0.64 mA at slow and the stack closes with 0 to 20 mV only with 0.45 V of well bias.
-     - Held. The tails are set by replicas at their own drain voltage and stay within 9 percent of typical at fast and within 8 percent in stage1 at slow, while stage2's tails, out of saturation at slow, carry 14 percent less. The well bias is 0.45 V at slow. The stack misses by 38.5 mV and is pending.
-     - op at every corner, which prints the tail currents scaled to the reference (exists).
+     - Held. The tails are set by replicas at their own drain voltage. Scaled to the reference, they stay within 9 percent of typical at fast, and stage1's within 8 percent at slow, while stage2's tails, out of saturation at slow, carry 15 percent less (op at typical run alone with signoff sim at the same commit). The well bias is 0.45 V at slow. The stack misses by 42.9 mV and is pending.
+     - op at every corner, which prints the tail currents scaled to the reference and the well current (exists).
    * - V3
      - major
      - A fixed well bias and a shorter stage2 push the pair into triode at the signal peak at fast, where THD was already -30.3 dB.
-     - Held. The well bias falls to 0.24 V at fast, stage2's loads are rsil so that they are largest hot, and the inductors are narrower. THD at fast is -31.7 dB with exactly 150 mVppd at the pins.
-     - thd and ac at fast (exist).
+     - Held. The well bias falls to 0.24 V at fast, the inductors are narrower and stage1 carries about 2.5 dB. THD at fast is -34.5 dB and at ff with wcs passives -28.7 dB, with exactly 150 mVppd at the pins.
+     - thd and ac at fast and at ff with wcs passives (exist).
    * - V4
      - major
      - Long weak-inversion tails put several picofarads on their lines, which a 127 uA line cannot charge inside 20 ns at -20 C.
-     - Held. The tails stay at L 0.3 um, each line carries 200 to 240 uA into its replica, and a start device bypasses the shift resistor at power-up. Settling is 15.6 ns at slow and -20 C, and power is 9.99 mW at typical.
+     - Held. The tails stay at L 0.3 um, each line carries 200 to 240 uA into its replica, and a start device bypasses stage2's shift resistor at power-up. Settling is 18.0 ns at slow and -20 C, and power is 10.04 mW at typical.
      - powerup at -20 C and 105 C at every corner (settling row).
    * - V5
      - major
      - Stage2's load drop at slow and hot, and at fast and 1.14 V, is larger than at the corners, and the pair's gate-to-drain voltage at the peak reaches its threshold.
-     - Held. THD at those two crossings is a row of the project's own configuration.
-     - thd at ss, 1.14 V, 105 C and at ff, 1.14 V, 105 C (rows of the project's own configuration).
+     - Held. THD is -36.6 dB at ss, 1.14 V, 105 C and -34.7 dB at ff, 1.14 V, 105 C, both rows of the project's own configuration. The largest drop turned out to be at ff with wcs passives, which is now a corner of the configuration.
+     - thd at ss, 1.14 V, 105 C and at ff, 1.14 V, 105 C (rows of the project's own configuration), thd at fast_wcs.

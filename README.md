@@ -27,32 +27,34 @@ The bench sinks the reference current from vdd into iref. It is proportional to 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/flurx.toml` at commit 47f2fdc, on the schematic netlists with estimated wire loads (no part is drawn yet). Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives) and fast (ff, 1.26 V, 105 C, bcs passives).
+Every figure below comes from `signoff run signoff/flurx.toml` at commit 67c2d3c. stage1 is simulated from its drawn and extracted layout, and the other blocks from their schematics with the estimated route loads. signoff's own table marks every figure "on the schematic", which is wrong for stage1 and is listed in signoff/pending as a tool row. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives), fast (ff, 1.26 V, 105 C, bcs passives), and two passive crossings that the project adds, slow with bcs passives and fast with wcs passives.
 
-| row | limit | typical | slow | fast | status |
-|---|---|---|---|---|---|
-| gain from the input pins at 100 MHz | at least 12 dB | 13.64 | 13.03 | 11.48 | missed at fast, pending |
-| -3 dB bandwidth (schematic, the row holds the extracted core) | at least 3 GHz | 3.49 | 3.16 | 3.87 | met on the schematic, extracted core pending |
-| peaking | at most 1 dB | 0.63 | 0.55 | 0.68 | met |
-| THD, 1 GHz, 150 mVppd | at most -28 dB | -36.9 | -34.4 | -30.3 | met |
-| offset after trim, 20 samples | within 1.5 mV | -0.51 to 0.48 | -0.42 to 0.41 | -0.57 to 0.59 | met |
-| offset before trim, one sigma of 20 samples | printed | 5.42 mV | 3.86 mV | 6.99 mV | |
-| DAC span, smaller side | at least 30 mV | 33.9 | 32.6 | 34.8 | met |
-| input-referred noise, 10 MHz to 5 GHz | at most 400 uVrms | 203 (27 C), 229 (105 C) | | | met |
-| supply power | at most 11 mW | 9.55 | | | met |
-| saturation margin, 0.75 and 0.85 V input | at least 0 mV | | -88 | 52 (own row) | missed at slow, pending |
-| settling after power-up, -20 and 105 C | at most 20 ns | 8.8, 9.4 | 10.2, 10.5 | 7.4, 8.2 | met |
-| smallest PAM4 eye, 5 GBaud PRBS7 | at least 100 mV | 216.9 | 214.8 | 144.7 | met |
-| level separation mismatch ratio, on transistors | printed | 0.964 | 0.960 | 0.897 | |
-| model gain against transistors | within 1 dB | | | | model not built, pending |
+| row | limit | typical | slow | fast | slow, bcs | fast, wcs | status |
+|---|---|---|---|---|---|---|---|
+| gain from the input pins at 100 MHz | at least 12 dB | 13.36 | 14.03 | 12.17 | 12.99 | 12.54 | met |
+| -3 dB bandwidth, core extracted | at least 3 GHz | 3.66 | 3.28 | 4.12 | 3.37 | 4.02 | met |
+| peaking | at most 1 dB | 0.52 | 0.54 | 0.50 | 0.16 | 0.94 | met |
+| THD, 1 GHz, 150 mVppd at the pins | at most -28 dB | -35.1 | -31.9 | -34.5 | -31.8 | -28.7 | met |
+| THD at the trimmed code, 20 samples (own row) | at most -28 dB | -34.5 worst | -30.6 worst | -34.5 worst | | | met |
+| offset after trim, 20 samples | within 1.5 mV | -0.51 to 0.63 | -0.45 to 0.47 | -0.84 to 0.66 | | | met |
+| offset before trim, one sigma of 20 samples | printed | 2.63 mV | 2.43 mV | 2.78 mV | | | |
+| DAC span, smaller side | at least 30 mV | 38.9 | 32.5 | 47.1 | 31.2 | 47.5 | met |
+| input-referred noise, 10 MHz to 5 GHz | at most 400 uVrms | 194 (27 C), 218 (105 C) | | | | | met |
+| supply power | at most 11 mW | 10.04 | | | | | met |
+| saturation margin, 0.75 and 0.85 V input | at least 0 mV | | -42.9 | 21.7 (own row) | | | missed at slow, pending |
+| settling after power-up, -20 and 105 C | at most 20 ns | 14.5, 11.6 | 18.0, 16.6 | 12.4, 10.5 | 17.2, 15.0 | 13.3, 10.7 | met |
+| smallest PAM4 eye, 5 GBaud PRBS7 | at least 100 mV | 210 | 227 | 176 | 193 | 173 | met |
+| model gain against transistors | within 1 dB | | | | | | model not built, pending |
 
-The slow corner is where the design review expected headroom and bandwidth to bind, and neither is closed. At slow the ac bench gives 13.03 dB and 3.16 GHz, and the op bench finds stage2's tails 88 mV out of saturation, because the short, dense stage2 pair needs 0.53 V of gate-source voltage from a 0.57 V midp. At fast the gain is 0.52 dB short. Both are on the pending list, with the plan's stack and budgets, which need a second look (doc/design_review.rst, cases R2, N1 and S1).
+The project's own rows add the slow corner at 0.75 and 0.85 V input common mode (gain 14.09 and 13.97 dB, bandwidth 3.25 and 3.31 GHz, peaking 0.52 and 0.55 dB), THD at ss, 1.14 V, 105 C (-36.6 dB) and at ff, 1.14 V, 105 C (-34.7 dB), and gain at ff, 1.26 V, -20 C (12.63 dB), all met. The stretch row for 3.5 GHz at typical is met at 3.66 GHz.
 
-What is not met or not built yet is listed in signoff/pending, which `make check` prints after the run. That list also names the parts still to come: the Verilog-A model and its bench, the planted faults, THD at the trimmed code of the worst sample, the corner crossings and the datasheet.
+Saturation at slow is the one row left. The stage2 tails sit at 0.077 V against a vdss of 0.118 V, because midp is one inductor source-gate voltage below 1.14 V and stage2's pair needs 0.55 V above its tails. Three recorded attempts closed the stack only by giving up the bandwidth target at slow and the gain target at fast (doc/failures, the note "Saturation at slow, three attempts"), so the design keeps gain and bandwidth first and the row stays pending with its figure. The thinnest margins elsewhere are at fast with wcs passives, where the load drop of stage2 is largest: 0.65 dB on THD and 0.06 dB on peaking. doc/crossings.rst gives the five crossings of the specification's ranges.
+
+What is not met or not built yet is listed in signoff/pending, which `make check` prints after the run. That list also names the parts still to come: the Verilog-A model and its bench, the planted faults and the datasheet.
 
 ## Core layout
 
-stage1 is drawn by layout/stage1.py from the sizes in cells/stage1.spice, and signoff/core.toml signs it off on its own: zero DRC errors in the kit's KLayout deck, an LVS match in Magic and netgen, and its saturation row at slow (38.7 mV). It is 3720.9 um2. Every whole-amplifier bench now simulates the extracted core, which carries about 76 fF of wiring on midp and midn, and the bandwidth row on it is open at slow (2.78 GHz). doc/layout.rst gives the rows, the matching and the extracted capacitance, with the commands and commit of each figure.
+stage1 is drawn by layout/stage1.py from the sizes in cells/stage1.spice, and signoff/core.toml signs it off on its own: zero DRC errors in the kit's KLayout deck, an LVS match in Magic and netgen, and its saturation row at slow (38.3 mV over stage1's own devices). It is 3720.9 um2 and carries 411.5 fF of wiring, 68 fF of it on each of midp and midn. Every whole-amplifier bench simulates the extracted core, and stage1 and stage2 are tuned on it. doc/layout.rst gives the rows, the matching and the extracted capacitance, with the commands and commit of each figure.
 
 ## Set-up
 
@@ -84,26 +86,26 @@ The project needs these tools, which come with the machine rather than from a pa
 
 The whole-amplifier benches are plain ngspice decks in benches/. They drive the inputs from 50 ohm a side at 0.80 V common mode and load the outputs with the slicer's input pair (benches/slicer_load.spice). Where `.meas` is not enough, a post script in flurx/ reads the data that the deck wrote. The trim bench is a command (`python3 -m flurx.trim_bench`) that runs one trim in one ngspice process.
 
-CPU time of one run at typical, from `signoff sim` at commit 47f2fdc (signoff's own overhead included):
+CPU time of one run at typical with the core extracted, from `signoff sim` at commit 0c641f8 (signoff's own overhead and the core's extraction included, divided by the runs that a command made):
 
 | bench | prints | CPU a run | budget |
 |---|---|---|---|
-| op | sat_margin_mv at 0.75 and 0.85 V | 1.9 s | 5 s |
-| ac | gain_db, bw_ghz, peaking_db | 1.7 s | 5 s |
-| noise | vn_in_uvrms | 1.0 s | 10 s |
-| thd | thd_db | 7.8 s | 60 s |
-| powerup | settle_ns, power_mw | 7.2 s | 30 s |
-| pam4 | eye_mv, rlm | 25 s | 90 s |
-| trim | offset_mv, untrimmed_mv, span_mv, code | 0.7 to 1.9 s (25 operating points) | 10 s |
-| thd_trim | thd_db, code, offset_mv | 11.8 s (26 operating points and two transients) | 70 s |
+| op | sat_margin_mv at 0.75 and 0.85 V, the tail currents scaled to the reference, the well current | 3.3 s | 5 s |
+| ac | gain_db, bw_ghz, peaking_db | 1.5 s | 5 s |
+| noise | vn_in_uvrms | 2.0 s | 10 s |
+| thd | thd_db, pin_ratio, pin_mvpp | 30 s | 60 s |
+| powerup | settle_ns, power_mw | 32 s | 30 s |
+| pam4 | eye_mv, rlm | 117 s | 90 s |
+| trim | offset_mv, untrimmed_mv, span_mv, code | 5.3 s (25 operating points) | 10 s |
+| thd_trim | thd_db, code, offset_mv | 41 s (26 operating points and two transients) | 70 s |
 
-The whole signoff run took 3 min 33 s of CPU and 45 s of wall time on 8 cores.
+powerup and pam4 are over their budgets, because the extracted core holds every finger as its own device (353 of them) where the schematic had 16. The whole signoff run at commit 67c2d3c took 63 min of CPU and 8 min 12 s of wall time on 8 cores, which is about 32 minutes on 2 cores, just over the aim of 30.
 
-The block benches in benches/blocks/ (stage1_ac, stage1_thd, stage2_ac, stage2_thd, bias_op, dac_dc, noise_terms) are for design work. No row uses them, so `signoff run` skips them, and they run with `signoff sim signoff/flurx.toml BENCH --corner CORNER`. Their figures are in doc/blocks.rst.
+The block benches in benches/blocks/ (stage1_ac, stage1_thd, stage2_ac, stage2_thd, bias_op, dac_dc, midp_caps, noise_terms) are for design work. No row uses them, so `signoff run` skips them, and they run with `signoff sim signoff/flurx.toml BENCH --corner CORNER`. midp_caps probes stage1 by device name and needs `--schematic`. bias_op and stage2_ac still drive the first cut's bias lines and do not fit the revised bias. Their figures are in doc/blocks.rst.
 
 ## Trim
 
-The code is found once at production test with the inputs tied to the 0.80 V common mode. With search high, the six carry steps (codes 0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 31 to 32) are measured, and the DAC is rejected if any is not positive. Six steps of successive approximation from the MSB keep a bit while the output is still negative. Search then returns low, which moves the output up by half an LSB, so the residual lies within half an LSB of zero. The offset is the residual divided by the DC gain from the input pins, measured in the same run with a small differential step of either sign. One trim takes 24 or 25 operating points. The code range is 0 to 63, and one LSB is about 1.1 mV at the input.
+The code is found once at production test with the inputs tied to the 0.80 V common mode. With search high, the six carry steps (codes 0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 31 to 32) are measured, and the DAC is rejected if any is not positive. Six steps of successive approximation from the MSB keep a bit while the output is still negative. Search then returns low, which moves the output up by half an LSB, so the residual lies within half an LSB of zero. The offset is the residual divided by the DC gain from the input pins, measured in the same run with a small differential step of either sign. One trim takes 24 or 25 operating points. The code range is 0 to 63, and one LSB is about 1.2 mV at the input at typical (the span of 38.9 mV over 31.5 steps), 1.0 mV at slow and 1.5 mV at fast.
 
 ## Repository
 
@@ -116,4 +118,4 @@ The code is found once at production test with the inputs tied to the 0.80 V com
 | signoff/ | flurx.toml and core.toml, the copied limits files and the pending list |
 | tests/ | pytest, with cases/ for inputs written here |
 | layout/ | the core's klayout.db script and the script that draws its picture |
-| doc/ | design review table, block figures, core layout, kit notes and design failure notes |
+| doc/ | design review table, block figures, core layout, corner crossings, kit notes and design failure notes |
