@@ -1,4 +1,8 @@
+import os
 import shutil
+import stat
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -29,3 +33,25 @@ def write_wrdata(path, columns):
 def need_ngspice():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
+
+
+def run_bench_command(tmp_path, root, fake_ngspice, mode, module):
+    """Run a command bench as signoff does, with a fake ngspice first on PATH."""
+    binaries = tmp_path / "bin"
+    binaries.mkdir()
+    wrapper = binaries / "ngspice"
+    wrapper.write_text(f"#!/bin/sh\nexec {sys.executable} {fake_ngspice} {mode} \"$@\"\n")
+    wrapper.chmod(wrapper.stat().st_mode | stat.S_IEXEC)
+    project = tmp_path / "project"
+    (project / "cells").mkdir(parents=True)
+    (project / "benches").mkdir()
+    (project / "cells/preamp.spice").write_text(".subckt preamp\n.ends\n")
+    (project / "benches/trim_circuit.spice").write_text("* circuit\n")
+    (tmp_path / "header.spice").write_text("* typical\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    environment = dict(os.environ, PATH=f"{binaries}:{os.environ['PATH']}",
+                       PYTHONPATH=str(root), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD="1.2")
+    return subprocess.run([sys.executable, "-m", module], cwd=project,
+                          env=environment, capture_output=True, text=True)

@@ -1,6 +1,5 @@
 import math
 import os
-import stat
 import subprocess
 import sys
 import textwrap
@@ -8,7 +7,7 @@ import textwrap
 import numpy as np
 import pytest
 
-from conftest import need_ngspice, write_wrdata
+from conftest import need_ngspice, run_bench_command, write_wrdata
 from flurx import thd_trim_bench, trim, trim_bench
 from flurx.ngspice import SimulatorError
 from flurx.wrdata import DataError
@@ -257,24 +256,7 @@ def test_residual_at_the_trimmed_code_is_checked():
 # the command as signoff runs it
 
 def project_with_fake(tmp_path, root, fake_ngspice, mode):
-    binaries = tmp_path / "bin"
-    binaries.mkdir()
-    wrapper = binaries / "ngspice"
-    wrapper.write_text(f"#!/bin/sh\nexec {sys.executable} {fake_ngspice} {mode} \"$@\"\n")
-    wrapper.chmod(wrapper.stat().st_mode | stat.S_IEXEC)
-    project = tmp_path / "project"
-    (project / "cells").mkdir(parents=True)
-    (project / "benches").mkdir()
-    (project / "cells/preamp.spice").write_text(".subckt preamp\n.ends\n")
-    (project / "benches/trim_circuit.spice").write_text("* circuit\n")
-    (tmp_path / "header.spice").write_text("* typical\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
-    environment = dict(os.environ, PATH=f"{binaries}:{os.environ['PATH']}",
-                       PYTHONPATH=str(root), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
-                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD="1.2")
-    return subprocess.run([sys.executable, "-m", "flurx.thd_trim_bench"], cwd=project,
-                          env=environment, capture_output=True, text=True)
+    return run_bench_command(tmp_path, root, fake_ngspice, mode, "flurx.thd_trim_bench")
 
 
 def test_command_prints_figures(tmp_path, root, fake_ngspice):

@@ -1,5 +1,4 @@
 import os
-import stat
 import subprocess
 import sys
 import textwrap
@@ -7,7 +6,7 @@ import time
 
 import pytest
 
-from conftest import need_ngspice
+from conftest import need_ngspice, run_bench_command
 from flurx import trim, trim_bench
 from flurx.ngspice import Simulator, SimulatorError, spiceinit
 
@@ -258,24 +257,7 @@ def test_fake_ngspice_runs_through(tmp_path, root, fake_ngspice):
 
 
 def test_command_exits_non_zero_on_truncated_run(tmp_path, root, fake_ngspice):
-    binaries = tmp_path / "bin"
-    binaries.mkdir()
-    wrapper = binaries / "ngspice"
-    wrapper.write_text(f"#!/bin/sh\nexec {sys.executable} {fake_ngspice} truncate \"$@\"\n")
-    wrapper.chmod(wrapper.stat().st_mode | stat.S_IEXEC)
-    project = tmp_path / "project"
-    (project / "cells").mkdir(parents=True)
-    (project / "benches").mkdir()
-    (project / "cells/preamp.spice").write_text(".subckt preamp\n.ends\n")
-    (project / "benches/trim_circuit.spice").write_text("* circuit\n")
-    (tmp_path / "header.spice").write_text("* typical\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
-    environment = dict(os.environ, PATH=f"{binaries}:{os.environ['PATH']}",
-                       PYTHONPATH=str(root), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
-                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD="1.2")
-    result = subprocess.run([sys.executable, "-m", "flurx.trim_bench"], cwd=project,
-                            env=environment, capture_output=True, text=True)
+    result = run_bench_command(tmp_path, root, fake_ngspice, "truncate", "flurx.trim_bench")
     assert result.returncode != 0
     assert "ends before marker" in result.stderr
     assert "offset_mv" not in result.stdout
