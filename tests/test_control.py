@@ -15,7 +15,8 @@ from flurx.wrdata import read_show
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 THD_CIRCUIT = """\
-thd block on terminated pins, buffered to an RC load
+thd block on terminated pins, buffered to an RC load, beside a static stage2 pair
+.lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 Vsp sp 0 dc 0.8 ac 0.5 sin(0.8 75m 1g)
 Vsn sn 0 dc 0.8 ac -0.5 sin(0.8 -75m 1g)
 Rsp sp inp 50
@@ -29,7 +30,30 @@ Rp bufp outp 100
 Rn bufn outn 100
 Cp outp 0 0.5p
 Cn outn 0 0.5p
+.subckt stage2 vdd gate drainp drainn
+XMinp drainp gate 0 0 sg13_lv_nmos w=2u l=0.15u ng=1
+XMinn drainn gate 0 0 sg13_lv_nmos w=2u l=0.15u ng=1
+.ends stage2
+.subckt amp
+Vdd vdd 0 1.2
+Vgate gate 0 0.6
+Vdrainp drainp 0 {drainp}
+Vdrainn drainn 0 {drainn}
+Xstage2 vdd gate drainp drainn stage2
+.ends amp
+Xdut amp
 """
+
+STATIC_MARGINS = """\
+.control
+op
+let marginp = @n.xdut.xstage2.xminp.nsg13_lv_nmos[vds] - @n.xdut.xstage2.xminp.nsg13_lv_nmos[vdss]
+let marginn = @n.xdut.xstage2.xminn.nsg13_lv_nmos[vds] - @n.xdut.xstage2.xminn.nsg13_lv_nmos[vdss]
+let marginp = marginp*1e3
+let marginn = marginn*1e3
+echo "static_p = $&marginp"
+echo "static_n = $&marginn"
+.endc"""
 
 PAM4_CIRCUIT = """\
 pam4 block on a terminated line
@@ -89,9 +113,10 @@ def control_block(root, bench):
     return match.group(0)
 
 
-def run_deck(directory, circuit, block):
+def run_deck(directory, circuit, block, root=None):
     need_ngspice()
-    (directory / ".spiceinit").write_text("set num_threads=1\n")
+    init = spiceinit(PDK_ROOT, root) if root else "set num_threads=1\n"
+    (directory / ".spiceinit").write_text(init)
     (directory / "deck.sp").write_text(circuit + block + "\n.end\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=directory, capture_output=True,
                             text=True)
@@ -106,8 +131,10 @@ def printed(output, name):
     return float(values[-1])
 
 
-def test_thd_block(tmp_path, root):
-    output = run_deck(tmp_path, THD_CIRCUIT, control_block(root, "thd"))
+@pytest.mark.parametrize("drainp, drainn", [(0.5, 0.35), (0.35, 0.5)])
+def test_thd_block(tmp_path, root, drainp, drainn):
+    circuit = THD_CIRCUIT.format(pdk=PDK_ROOT, drainp=drainp, drainn=drainn)
+    output = run_deck(tmp_path, circuit, control_block(root, "thd"), root)
     figures, _ = post.thd(tmp_path)
     assert figures["thd_db"] < -60
 
@@ -115,6 +142,14 @@ def test_thd_block(tmp_path, root):
     # and the sources are scaled so that the pins still see 150 mVppd
     assert printed(output, "pin_ratio") == pytest.approx(120 / 220, rel=1e-3)
     assert printed(output, "pin_mvpp") == pytest.approx(150, rel=2e-3)
+
+    # the pair is static here, so its smallest margin over the cycle is the
+    # smaller of the two static ones, whichever side has it
+    (tmp_path / "static").mkdir()
+    static = run_deck(tmp_path / "static", circuit, STATIC_MARGINS, root)
+    low = min(printed(static, "static_p"), printed(static, "static_n"))
+    assert printed(static, "static_p") != pytest.approx(printed(static, "static_n"), abs=10)
+    assert printed(output, "pair_margin_mv") == pytest.approx(low, abs=0.05)
 
 
 def test_pam4_block_and_stimulus_levels(tmp_path, root):

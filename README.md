@@ -93,7 +93,7 @@ CPU time of one run at typical with the core extracted, from `signoff sim` at co
 | op | sat_margin_mv at 0.75 and 0.85 V, the tail currents scaled to the reference, the well current | 3.3 s | 5 s |
 | ac | gain_db, bw_ghz, peaking_db | 1.5 s | 5 s |
 | noise | vn_in_uvrms | 2.0 s | 10 s |
-| thd | thd_db, pin_ratio, pin_mvpp | 30 s | 60 s |
+| thd | thd_db, pin_ratio, pin_mvpp, pair_margin_mv (stage2 pair's smallest vds - vdss over the cycle) | 30 s | 60 s |
 | powerup | settle_ns, power_mw | 32 s | 30 s |
 | pam4 | eye_mv, rlm | 117 s | 90 s |
 | trim | offset_mv, untrimmed_mv, span_mv, code | 5.3 s (25 operating points) | 10 s |
