@@ -100,7 +100,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - V3
      - major
      - A fixed well bias and a shorter stage2 push the pair into triode at the signal peak at fast, where THD was already -30.3 dB.
-     - Held. The well bias falls to 0.24 V at fast, the inductors are narrower and stage1 carries about 2.5 dB. THD at fast is -34.5 dB and at ff with wcs passives -28.7 dB, with exactly 150 mVppd at the pins.
+     - Held. The well bias falls to 0.24 V at fast, the inductors are narrower and stage1 carries about 2.5 dB. THD at fast is -34.5 dB and at ff with wcs passives -28.7 dB, with exactly 150 mVppd at the pins. The thd bench prints the stage2 pair's smallest vds minus vdss over the cycle: 200 mV at typical, 383 mV at slow, -17 mV at fast and -95 mV at ff with wcs passives, so the pair still touches triode at the peak at fast, and THD there holds its limit with 0.65 dB to spare (thd at 0d2324a, which adds the printout to the circuit of 67c2d3c).
      - thd and ac at fast and at ff with wcs passives (exist).
    * - V4
      - major
