@@ -48,7 +48,7 @@ Every figure below comes from `signoff run signoff/flurx.toml` at commit 67c2d3c
 
 The project's own rows add the slow corner at 0.75 and 0.85 V input common mode (gain 14.09 and 13.97 dB, bandwidth 3.25 and 3.31 GHz, peaking 0.52 and 0.55 dB), THD at ss, 1.14 V, 105 C (-36.6 dB) and at ff, 1.14 V, 105 C (-34.7 dB), and gain at ff, 1.26 V, -20 C (12.63 dB), all met. The stretch row for 3.5 GHz at typical is met at 3.66 GHz.
 
-Saturation at slow is the one row left. The stage2 tails sit at 0.077 V against a vdss of 0.118 V, because midp is one inductor source-gate voltage below 1.14 V and stage2's pair needs 0.55 V above its tails. Three recorded attempts closed the stack only by giving up the bandwidth target at slow and the gain target at fast (doc/failures, the note "Saturation at slow, three attempts"), so the design keeps gain and bandwidth first and the row stays pending with its figure. The thinnest margins elsewhere are at fast with wcs passives, where the load drop of stage2 is largest: 0.65 dB on THD and 0.06 dB on peaking. doc/crossings.rst gives the five crossings of the specification's ranges.
+Saturation at slow is the one row left. The stage2 tails sit at 0.077 V against a vdss of 0.118 V, because midp is one inductor source-gate voltage below 1.14 V and stage2's pair needs 0.55 V above its tails. Three recorded attempts closed the stack only by giving up the bandwidth target at slow and the gain target at fast (doc/failures, the note "Saturation at slow, three attempts"), so the design keeps gain and bandwidth first and the row stays pending with its figure. The thinnest margins elsewhere are at fast with wcs passives, where the load drop of stage2 is largest: 0.65 dB on THD and 0.06 dB on peaking. The plan's own targets inside the limits are missed there and at fast: gain 12.17 dB at fast against 12.5 dB, peaking 0.94 dB and THD -28.7 dB at ff with wcs passives against 0.8 dB and -31 dB, and the worst trimmed THD at slow, -30.6 dB (doc/failures, the note "The plan's targets that the final sizes miss"). doc/crossings.rst gives the five crossings of the specification's ranges.
 
 What is not met or not built yet is listed in signoff/pending, which `make check` prints after the run. That list also names the parts still to come: the Verilog-A model and its bench, the planted faults and the datasheet.
 
