@@ -39,8 +39,8 @@ echo "stage2_gate_ff = $&gate"
 echo "stage2_overlap_cgd_ff = $&miller"
 let total = total + gate
 
-* route estimate of preamp.spice; the core's own wiring is only in the extraction
-let wires = 35
+* route estimate, read from preamp.spice; the core's own wiring is only in the extraction
+let wires = @c.xdut.cw_route_midp[capacitance]*1e15
 echo "wires_ff = $&wires"
 let total = total + wires
 echo "static_total_ff = $&total"
