@@ -12,6 +12,8 @@ from flurx.wrdata import DataError, check_scale, read_show, read_wrdata
 SETTLING_BAND = 5e-3
 POWER_WINDOW = 5e-9
 LONGEST_EYE_STEP = pam4.UNIT_INTERVAL / 16
+CODE_STEP_WINDOW = 1e-9
+CODE_STEP_BAND = 0.1
 
 
 def read_transient(path, columns):
@@ -71,6 +73,19 @@ def powerup(directory, supply_voltage, supply="vdd"):
     return figures, [f"{slowest} settles last"]
 
 
+def code_step(directory, edges=(5e-9, 25e-9), end=45e-9):
+    """Output step of one LSB across the MSB and its settling to a tenth of it."""
+    time, output = differential_output(Path(directory) / "code_step.dat")
+    (up, up_time), (down, down_time) = settling.step_settling(
+        time, output, edges, end, CODE_STEP_WINDOW, CODE_STEP_BAND)
+    if up <= 0 or down >= 0:
+        raise DataError(f"code 31 to 32 moved the output by {up * 1e3:.4g} mV and back by "
+                        f"{down * 1e3:.4g} mV, a rise then a fall expected")
+    figures = {"lsb_out_mv": [up * 1e3, -down * 1e3],
+               "code_settle_ns": [up_time * 1e9, down_time * 1e9]}
+    return figures, ["code 31 to 32, then 32 to 31; settling to a tenth of the step"]
+
+
 def op(directory, deck, dumps=("op_cm075.txt", "op_cm085.txt")):
     directory = Path(directory)
     exclusions = saturation.read_exclusions(deck)
@@ -121,7 +136,7 @@ def environment(name):
 
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m flurx.post")
-    parser.add_argument("bench", choices=("thd", "pam4", "powerup", "op"))
+    parser.add_argument("bench", choices=("thd", "pam4", "powerup", "op", "code_step"))
     parser.add_argument("--dir", help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--freq", type=float, default=1e9, help="thd: fundamental in Hz")
     parser.add_argument("--periods", type=int, default=8, help="thd: whole periods at the end")
@@ -140,6 +155,8 @@ def run(arguments):
         return thd(directory, arguments.freq, arguments.periods)
     if arguments.bench == "pam4":
         return pam4_eye(directory)
+    if arguments.bench == "code_step":
+        return code_step(directory)
     if arguments.bench == "powerup":
         return powerup(directory, float(environment("SIGNOFF_VDD")), arguments.supply)
     if not arguments.deck:

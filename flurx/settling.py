@@ -34,3 +34,34 @@ def mean_power(time, supply_current, supply_voltage, window):
     span = np.concatenate(([start], time[inside]))
     current = np.concatenate(([edge], supply_current[inside]))
     return -np.trapezoid(current, span) / window * supply_voltage
+
+
+def step_settling(time, signal, edges, end, window, fraction):
+    """Step size and settling time after each edge of a stepped signal.
+
+    Each step is the mean over the last `window` before the next edge (or
+    `end`) less the mean over the `window` before its own edge. Its settling
+    time runs from the edge to the last exit from a band of `fraction` of
+    the step around its final value.
+    """
+    bounds = list(edges) + [end]
+    if any(later <= earlier for earlier, later in zip(bounds, bounds[1:])):
+        raise DataError("edges must rise and end after the last")
+    if bounds[0] - window < time[0] or end > time[-1]:
+        raise DataError(f"record {time[0] * 1e9:.3g} to {time[-1] * 1e9:.3g} ns "
+                        f"does not hold the edges and their windows")
+
+    def mean_before(moment):
+        inside = (time >= moment - window) & (time < moment)
+        if not inside.any():
+            raise DataError(f"no samples in the {window * 1e9:.3g} ns before {moment * 1e9:.3g} ns")
+        return signal[inside].mean()
+
+    results = []
+    for edge, following in zip(bounds, bounds[1:]):
+        final = mean_before(following)
+        step = final - mean_before(edge)
+        inside = (time >= edge) & (time <= following)
+        settled = settle_time(time[inside], signal[inside], final, fraction * abs(step))
+        results.append((step, settled - edge))
+    return results

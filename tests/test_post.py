@@ -261,3 +261,32 @@ def test_module_runs_from_project_root(root, tmp_path):
                             env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert result.returncode == 0
     assert result.stdout.startswith("thd_db = -27.9")
+
+
+# code step
+
+def code_step_file(directory, up=5.7e-3, down=-5.7e-3, tau=1e-9):
+    time = np.arange(0, 45e-9 + 1e-12, 5e-12)
+    rising = up * (1 - np.exp(-np.clip(time - 5e-9, 0, None) / tau))
+    falling = up + down * (1 - np.exp(-np.clip(time - 25e-9, 0, None) / (2 * tau)))
+    differential_file(directory / "code_step.dat", time, np.where(time < 25e-9, rising, falling))
+
+
+def test_code_step_figures(monkeypatch, capsys, tmp_path):
+    code_step_file(tmp_path)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "code_step")
+    assert status == 0
+    assert figures["lsb_out_mv"] == pytest.approx([5.7, 5.7], rel=2e-3)
+    assert figures["code_settle_ns"] == pytest.approx([np.log(10), 2 * np.log(10)], rel=3e-3)
+
+
+def test_code_step_wrong_sign_fails(monkeypatch, capsys, tmp_path):
+    code_step_file(tmp_path, up=-5.7e-3, down=5.7e-3)
+    status, _, captured = run_post(monkeypatch, capsys, tmp_path, "code_step")
+    assert status == 1
+    assert "rise then a fall" in captured.err
+
+
+def test_code_step_missing_file(monkeypatch, capsys, tmp_path):
+    status, _, _ = run_post(monkeypatch, capsys, tmp_path, "code_step")
+    assert status == 1

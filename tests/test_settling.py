@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from flurx.settling import mean_power, settle_time
+from flurx.settling import mean_power, settle_time, step_settling
 from flurx.wrdata import DataError
 
 BAND = 5e-3
@@ -68,3 +68,51 @@ def test_power_record_shorter_than_window():
     time = np.linspace(0, 4e-9, 11)
     with pytest.raises(DataError, match="shorter"):
         mean_power(time, -np.ones_like(time), 1.2, 5e-9)
+
+
+# steps of the code-step bench
+
+def two_steps(time, step, tau_up, tau_down, edges=(5e-9, 25e-9)):
+    """Up by `step` at the first edge, back down at the second."""
+    rising = approach(time, step, 0.0, tau_up, delay=edges[0])
+    return np.where(time < edges[1], rising, approach(time, 0.0, step, tau_down, delay=edges[1]))
+
+
+def test_step_sizes_and_times_in_order():
+    time = np.linspace(0, 45e-9, 45001)
+    signal = two_steps(time, 6e-3, 1e-9, 2e-9)
+    (up, up_time), (down, down_time) = step_settling(time, signal, (5e-9, 25e-9), 45e-9, 1e-9, 0.1)
+    assert up == pytest.approx(6e-3, rel=1e-3)
+    assert down == pytest.approx(-6e-3, rel=1e-3)
+    assert up_time == pytest.approx(1e-9 * np.log(10), rel=2e-3)
+    assert down_time == pytest.approx(2e-9 * np.log(10), rel=2e-3)
+
+
+def test_step_times_follow_their_edges_both_ways():
+    time = np.linspace(0, 45e-9, 45001)
+    signal = two_steps(time, -4e-3, 2e-9, 0.5e-9)
+    (up, up_time), (down, down_time) = step_settling(time, signal, (5e-9, 25e-9), 45e-9, 1e-9, 0.1)
+    assert up == pytest.approx(-4e-3, rel=1e-3)
+    assert up_time == pytest.approx(2e-9 * np.log(10), rel=2e-3)
+    assert down_time == pytest.approx(0.5e-9 * np.log(10), rel=2e-3)
+
+
+def test_step_band_scales_with_fraction():
+    time = np.linspace(0, 45e-9, 45001)
+    signal = two_steps(time, 6e-3, 1e-9, 1e-9)
+    (_, tenth), _ = step_settling(time, signal, (5e-9, 25e-9), 45e-9, 1e-9, 0.1)
+    (_, hundredth), _ = step_settling(time, signal, (5e-9, 25e-9), 45e-9, 1e-9, 0.01)
+    assert hundredth - tenth == pytest.approx(1e-9 * np.log(10), rel=2e-3)
+
+
+def test_step_record_too_short_fails():
+    time = np.linspace(0, 30e-9, 3001)
+    with pytest.raises(DataError, match="does not hold"):
+        step_settling(time, np.zeros_like(time), (5e-9, 25e-9), 45e-9, 1e-9, 0.1)
+
+
+def test_step_unsettled_fails():
+    time = np.linspace(0, 45e-9, 45001)
+    signal = two_steps(time, 6e-3, 1e-9, 30e-9)
+    with pytest.raises(DataError, match="not settled"):
+        step_settling(time, signal, (5e-9, 25e-9), 45e-9, 1e-9, 0.01)
