@@ -15,7 +15,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python3 $(PYTHON),\
 	$(shell $(python) -c "import klayout.db" >/dev/null 2>&1 && echo $(python))))
 
-.PHONY: bench trim thd-trim test stimulus gds layout plot check
+.PHONY: bench trim thd-trim test stimulus gds layout plot plots check
 
 # every bench runs, and the target fails afterwards if any of them missed or failed
 bench:
@@ -57,6 +57,11 @@ layout: gds
 # doc/layout.png, redrawn by hand after a layout change
 plot: gds
 	$(KLAYOUT_PYTHON) layout/plot.py doc/layout.png
+
+# doc/plots, drawn from fresh runs on the extracted core and not run by CI
+plots: plot
+	signoff extract signoff/core.toml stage1
+	$(PYTHON) -m flurx.datasheet_plots
 
 check: stimulus test gds
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
