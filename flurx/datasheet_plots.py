@@ -155,7 +155,7 @@ def response_control():
 
 
 def noise_control():
-    sweep = "dec 50 1e7 5e9"
+    sweep = "lin 500 1e7 5e9"
     return (".control\n" + WRDATA
             + f"ac {sweep}\n"
             + "let gain = mag((v(outp)-v(outn))/(v(inp)-v(inn)))\n"
@@ -314,7 +314,7 @@ def bandwidth(frequency, gain_db, reference=REFERENCE_FREQUENCY):
 def input_referred_density(frequency, output_density, gain_frequency, gain):
     """Output noise density over the gain from the input pins at each frequency.
 
-    ngspice spreads the ac and noise points of one decade sweep differently,
+    ngspice may spread the ac and noise points of one sweep differently,
     so the gain is interpolated on log frequency at the noise points.
     """
     frequency = np.asarray(frequency, dtype=float)
