@@ -15,7 +15,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python3 $(PYTHON),\
 	$(shell $(python) -c "import klayout.db" >/dev/null 2>&1 && echo $(python))))
 
-.PHONY: bench trim thd-trim test stimulus gds layout plot check
+.PHONY: bench trim thd-trim model test stimulus gds layout plot check
 
 # every bench runs, and the target fails afterwards if any of them missed or failed
 bench:
@@ -30,6 +30,10 @@ trim:
 
 thd-trim:
 	$(PYTHON) -m flurx.thd_trim_bench --corner $(CORNER) --seed $(SEED)
+
+# fit the Verilog-A model at one corner and compare it with the extracted amplifier
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -31,13 +31,13 @@ def level_mismatch_ratio(levels):
     return min(3 * es1, 3 * es2, 2 - 3 * es1, 2 - 3 * es2)
 
 
-def best_eye(time, differential):
+def best_eye(time, differential, pattern=pam4.PRBS7):
     """Sample once per symbol at every delay and keep the widest smallest eye.
 
     Returns the delay, the three eyes and the four mean levels there.
     """
-    indices = pam4.measured_symbols()
-    sequence = pam4.symbols(pam4.symbol_count())[indices]
+    indices = pam4.measured_symbols(pattern)
+    sequence = pam4.symbols(pam4.symbol_count(pattern), pattern)[indices]
     starts = indices * pam4.UNIT_INTERVAL
     grid = delays()
     if starts[-1] + grid[-1] > time[-1]:

@@ -35,8 +35,11 @@ def need_ngspice():
         pytest.fail("ngspice is not installed")
 
 
-def run_bench_command(tmp_path, root, fake_ngspice, mode, module):
-    """Run a command bench as signoff does, with a fake ngspice first on PATH."""
+def run_bench_command(tmp_path, root, fake_ngspice, mode, module, files=None):
+    """Run a command bench as signoff does, with a fake ngspice first on PATH.
+
+    `files` maps paths in the project to their text, over the few that every bench reads.
+    """
     binaries = tmp_path / "bin"
     binaries.mkdir()
     wrapper = binaries / "ngspice"
@@ -47,6 +50,9 @@ def run_bench_command(tmp_path, root, fake_ngspice, mode, module):
     (project / "benches").mkdir()
     (project / "cells/preamp.spice").write_text(".subckt preamp\n.ends\n")
     (project / "benches/trim_circuit.spice").write_text("* circuit\n")
+    for path, text in (files or {}).items():
+        (project / path).parent.mkdir(parents=True, exist_ok=True)
+        (project / path).write_text(text)
     (tmp_path / "header.spice").write_text("* typical\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
     environment = dict(os.environ, PATH=f"{binaries}:{os.environ['PATH']}",

@@ -76,3 +76,29 @@ def test_committed_stimulus_is_current(root):
     generated = subprocess.run([sys.executable, "-m", "flurx.pam4"], cwd=root,
                                capture_output=True, text=True, check=True).stdout
     assert (root / "benches/pam4_stimulus.spice").read_text() == generated
+
+
+def test_prbs13_period_recurrence_and_balance():
+    period = pam4.PRBS13.period
+    assert period == 8191
+    bits = pam4.prbs(2 * period + 20, pam4.PRBS13)
+    assert bits[:period] == bits[period:2 * period]
+    assert sum(bits[:period]) == 4096
+    # x^13 + x^12 + x^2 + x + 1, and 8191 is prime, so no shorter period can divide it
+    for index in range(13, len(bits)):
+        assert bits[index] == bits[index - 13] ^ bits[index - 12] ^ bits[index - 2] ^ bits[index - 1]
+    assert any(bits[index] != bits[index + 1] for index in range(period))
+
+
+def test_prbs13_symbols_hold_every_level():
+    period = pam4.PRBS13.period
+    sequence = pam4.symbols(2 * period, pam4.PRBS13)
+    assert list(sequence[:period]) == list(sequence[period:])
+    assert Counter(sequence[:period].tolist()) == {0: 2047, 1: 2048, 2: 2048, 3: 2048}
+    assert pam4.symbol_count(pam4.PRBS13) == pam4.WARMUP_SYMBOLS + period + pam4.DELAY_SPAN + 1
+
+
+def test_default_pattern_is_prbs7():
+    assert pam4.prbs7(300) == pam4.prbs(300, pam4.PRBS7)
+    assert pam4.PATTERN_SYMBOLS == 127
+    assert pam4.stimulus_deck() == pam4.stimulus_deck(pam4.PRBS7, "pam4_source")
