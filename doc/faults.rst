@@ -1,0 +1,49 @@
+Planted faults
+==============
+
+A planted fault is a slip that a designer could really make, kept as a patch in tests/faults/ with a header that marks it as a deliberate test bug. The faults check of ``signoff run`` applies each patch to a copy of the project, runs the entry's build command there if it has one, and then runs one check or one row. The fault is caught only if that item passes on the clean project and fails on the copy, and a crash does not count. We aim each fault at a short bench, because a spec row under a fault is run again at every corner of the row.
+
+========================  =============  ===========================================  ==================
+fault                     configuration  patch                                        caught by
+========================  =============  ===========================================  ==================
+neutralisation_same_side  flurx.toml     tests/faults/neutralisation_same_side.patch  spec row bandwidth
+dummy_gate_on_input       core.toml      tests/faults/dummy_gate_on_input.patch       lvs
+========================  =============  ===========================================  ==================
+
+Neutralisation on the same side
+-------------------------------
+
+stage2 cancels the Miller capacitance of its pair with two MIMs of about 100 fF that cross the pair, XCneutp from midp to outp and XCneutn from midn to outn. XMinp has its gate on midp and its drain on outn, so the current that XCneutp draws from midp is opposite to the one through the Cgd of XMinp. The patch connects each capacitor to the drain of the transistor on its own gate instead (midp to outn, midn to outp). This is an easy slip, because each capacitor looks as if it belongs to one transistor, and in the netlist it is one changed node name. The capacitors then sit in parallel with Cgd, and the gain of stage2 multiplies them on midp and midn.
+
+The gain at 100 MHz hardly moves, so the gain row does not see the fault. The locked bandwidth row does, because the bandwidth falls to about half at every corner and the peaking disappears. The ac bench takes about 2 s a run, and the row runs at the five corners.
+
+==========  ========================  ===================
+corner      bandwidth, clean / fault  gain, clean / fault
+==========  ========================  ===================
+typical     3.66 / 1.81 GHz           13.36 / 13.34 dB
+slow        3.28 / 1.49 GHz           14.03 / 14.00 dB
+fast        4.12 / 2.29 GHz           12.16 / 12.16 dB
+slow_bcs    3.37 / 1.75 GHz           12.99 / 12.97 dB
+fast_wcs    4.02 / 2.07 GHz           12.54 / 12.53 dB
+==========  ========================  ===================
+
+Dummy gates on the input
+------------------------
+
+The pair row of the core ends in a one-finger dummy at each side, with its drain, gate, source and body on vss, and LVS drops both because they are shorted. The patch gives the dummies inp as their gate, as if they were tied to the gate of the XMpairp finger next to them (the row is ABBAABBA, so both ends are A) to keep the same poly surroundings. layout/stage1.py accepts this without complaint, because the dummies then take a gate stub onto the inp track of the pair's channel like every other segment, and DRC still passes. Electrically the two extra fingers load inp and not inn, so the input is no longer balanced.
+
+LVS catches it. netgen finds 9 nmos devices in the layout against 8 in the schematic (parallel fingers counted as one), an extra nmos gate on port inp, and an extra nmos body and two source/drain ends on port vss. The core's saturation row also stops on the fault, because the op post script finds the two dummy fingers under 1 uA and not excluded. That is an error and not a figure, so the entry names lvs.
+
+Runs
+----
+
+Both faults were run at commit b8e97b9, after ``make gds``, with the two commands in the table below, and both were caught. The bandwidth and gain figures above come from the logs of the first command in build/signoff/flurx/faults/, where clean-spec holds the clean project and neutralisation_same_side the patched copy. The LVS counts are from the second. The DRC result of the dummy fault is from ``signoff run -j 2 signoff/core.toml`` on a copy of the same commit with the patch applied and ``make gds`` run again.
+
+=====================================================  ===========  ========
+command                                                wall time    CPU time
+=====================================================  ===========  ========
+``signoff run -j 2 signoff/flurx.toml --only faults``  33 min 25 s  67 min
+``signoff run -j 2 signoff/core.toml --only faults``   4.4 s        5.0 s
+=====================================================  ===========  ========
+
+Nearly all the time of the flurx.toml check goes to its clean run. With ``--only faults``, signoff first runs the whole spec check on the clean project, every row with pam4 and thd_trim included, and only then judges the fault. The patched copy runs the bandwidth row alone, five ac runs in 3.6 s. In a whole run of core.toml the faults check took 3 s and made no clean run of its own. A whole run of flurx.toml with the fault has not been timed.
