@@ -31,9 +31,9 @@ fast_wcs    4.02 / 2.07 GHz           12.54 / 12.53 dB
 stage2 on stage1's bias line
 ----------------------------
 
-The top level wires every block to its own bias line from the bias block. The patch gives stage2's instance nb1, stage1's line, in place of nb2, which is one changed name between two instance lines that look alike. stage2's replica then shares nb1 with stage1's replica, and both stages run away from their sized currents.
+The top level wires every block to its own bias line from the bias block. The patch gives stage2's instance nb1, stage1's line, in place of nb2, which is one changed name between two instance lines that look alike. stage2's replica then takes its current from nb1 together with stage1's replica, and nb2 is left unloaded.
 
-The model bench fits the model from its own block runs, which wire the leaf cells themselves, and compares it with the whole amplifier as cells/preamp.spice wires it. The slip therefore shows as disagreement between the model and the transistors at 1 GHz, and the locked model_gain row catches it. With the patch on a copy of commit 7d7aaf6, ``signoff sim signoff/flurx.toml model --corner C`` printed gain_err_db of 1.67 dB at typical, 1.74 dB at slow and 1.52 dB at fast, against -0.02, -0.03 and -0.01 dB on the clean project (doc/model.rst). The bandwidth row would fail too (1.67 GHz at typical on the same copy), but the entry names the model row, because only the model bench compares the top level with its blocks.
+The model bench fits the model from its own block runs, which wire the leaf cells themselves, and compares it with the whole amplifier as cells/preamp.spice wires it. The slip therefore shows as disagreement between the model and the transistors at 1 GHz, and the locked model_gain row catches it. With the patch on a copy of commit 7d7aaf6, ``signoff sim signoff/flurx.toml model --corner C`` printed gain_err_db of 1.67 dB at typical, 1.74 dB at slow and 1.52 dB at fast, against -0.02, -0.03 and -0.01 dB on the clean project (doc/model.rst). The bandwidth row would fail too (1.67 GHz at typical, ``signoff sim signoff/flurx.toml ac`` with the patch on a copy of commit 4184c98, whose cells are the same), but the entry names the model row, because only the model bench compares the top level with its blocks.
 
 Dummy gates on the input
 ------------------------
