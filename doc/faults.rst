@@ -33,7 +33,17 @@ stage2 on stage1's bias line
 
 The top level wires every block to its own bias line from the bias block. The patch gives stage2's instance nb1, stage1's line, in place of nb2, which is one changed name between two instance lines that look alike. stage2's replica then takes its current from nb1 together with stage1's replica, and nb2 is left unloaded.
 
-The model bench fits the model from its own block runs, which wire the leaf cells themselves, and compares it with the whole amplifier as cells/preamp.spice wires it. The slip therefore shows as disagreement between the model and the transistors at 1 GHz, and the locked model_gain row catches it. With the patch on a copy of commit 7d7aaf6, ``signoff sim signoff/flurx.toml model --corner C`` printed gain_err_db of 1.67 dB at typical, 1.74 dB at slow and 1.52 dB at fast, against -0.02, -0.03 and -0.01 dB on the clean project (doc/model.rst). The bandwidth row would fail too (1.67 GHz at typical, ``signoff sim signoff/flurx.toml ac`` with the patch on a copy of commit 4184c98, whose cells are the same), but the entry names the model row, because only the model bench compares the top level with its blocks.
+The model bench fits the model from its own block runs, which wire the leaf cells themselves, and compares it with the whole amplifier as cells/preamp.spice wires it. The slip therefore shows as disagreement between the model and the transistors at 1 GHz, and the locked model_gain row catches it at four of the five corners. The bandwidth row would fail too (1.67 GHz at typical, ``signoff sim signoff/flurx.toml ac`` with the patch on a copy of commit 4184c98, whose cells are the same), but the entry names the model row, because only the model bench compares the top level with its blocks. The figures come from the faults check of ``signoff run signoff/flurx.toml`` at commit e7be0fd.
+
+==========  ============================
+corner      gain_err_db, clean / fault
+==========  ============================
+typical     -0.02 / 1.67 dB
+slow        -0.03 / 1.74 dB
+fast        -0.01 / 1.52 dB
+slow_bcs    -0.01 / 1.94 dB
+fast_wcs    -0.04 / 0.89 dB
+==========  ============================
 
 Dummy gates on the input
 ------------------------
@@ -45,7 +55,7 @@ LVS catches it. netgen finds 9 nmos devices in the layout against 8 in the schem
 Runs
 ----
 
-Both faults were run at commit b8e97b9, after ``make gds``, with the two commands in the table below, and both were caught. The bandwidth and gain figures above come from the logs of the first command in build/signoff/flurx/faults/, where clean-spec holds the clean project and neutralisation_same_side the patched copy. The LVS counts are from the second. The DRC result of the dummy fault is from ``signoff run -j 2 signoff/core.toml`` on a copy of the same commit with the patch applied and ``make gds`` run again.
+The neutralisation and dummy faults were first run at commit b8e97b9, after ``make gds``, with the two commands in the table below, and both were caught. The bandwidth and gain figures above come from the logs of the first command in build/signoff/flurx/faults/, where clean-spec holds the clean project and neutralisation_same_side the patched copy. The LVS counts are from the second. The DRC result of the dummy fault is from ``signoff run -j 2 signoff/core.toml`` on a copy of the same commit with the patch applied and ``make gds`` run again.
 
 =====================================================  ===========  ========
 command                                                wall time    CPU time
@@ -54,4 +64,6 @@ command                                                wall time    CPU time
 ``signoff run -j 2 signoff/core.toml --only faults``   4.4 s        5.0 s
 =====================================================  ===========  ========
 
-Nearly all the time of the flurx.toml check goes to its clean run. With ``--only faults``, signoff first runs the whole spec check on the clean project, every row with pam4 and thd_trim included, and only then judges the fault. The patched copy runs the bandwidth row alone, five ac runs in 3.6 s. In a whole run of core.toml the faults check took 3 s and made no clean run of its own. A whole run of flurx.toml with the fault has not been timed.
+Nearly all the time of the flurx.toml check goes to its clean run. With ``--only faults``, signoff first runs the whole spec check on the clean project, every row with pam4 and thd_trim included, and only then judges the fault. The patched copy runs the bandwidth row alone, five ac runs in 3.6 s. In a whole run of core.toml the faults check took 3 s and made no clean run of its own.
+
+The whole ``signoff run signoff/flurx.toml`` at commit e7be0fd, with both entries of flurx.toml in place, took 12 min 41 s of wall time and 88 min of CPU on 8 cores, and its faults check passed both of its items in 111 s.

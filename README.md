@@ -66,8 +66,10 @@ The project needs these tools, which come with the machine rather than from a pa
 
 - `signoff`, the sign-off command. `make check` runs `signoff run` on each configuration in signoff/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with OSDI, and the IHP SG13G2 PDK under $PDK_ROOT/ihp-sg13g2.
+- OpenVAF (`openvaf`), which compiles the Verilog-A model in every run of the model bench.
 - KLayout, Magic and netgen, which signoff runs for DRC, LVS and extraction.
 - python3 with numpy, scipy and pytest, which .ci/run installs with pip, and make, which it installs with apt.
+- matplotlib, for `make plots` only, which CI does not run (`python3 -m pip install matplotlib`).
 - A Python with the klayout module for the layout script. The machine's EDA Python ($PYTHON_EXE, /opt/eda/bin/python3) has it, and .ci/run installs klayout and psutil into python3 with pip where they are missing. The Makefile takes the first of $PYTHON_EXE, /opt/eda/bin/python3 and python3 that imports klayout.db, and points KLAYOUT_PATH at the kit's klayout folder under $PDK_ROOT.
 
 | target | what it does |
@@ -75,11 +77,13 @@ The project needs these tools, which come with the machine rather than from a pa
 | make bench CORNER=... TEMP=... | runs the powerup, op, ac, noise and thd benches with `signoff sim` at one corner (default typical) and, if given, one temperature, then fails if any of them missed a row |
 | make trim SEED=3 CORNER=fast | draws one mismatch sample, runs the trim procedure on it and prints the code with the offset before and after |
 | make thd-trim SEED=3 CORNER=fast | trims one mismatch sample as make trim does, then prints THD for a 1 GHz, 150 mVppd input at the trimmed code with search low |
+| make model CORNER=slow | fits the Verilog-A model from stage1 and stage2 at that corner, with the core extracted, and prints its gain error at 1 GHz against the transistors and its PRBS13 level separation mismatch ratio |
 | make test | pytest on the measurements, the trim procedure and the PAM4 stimulus |
 | make stimulus | regenerates benches/pam4_stimulus.spice and compares it with the committed file |
 | make gds | draws build/gds/stage1.gds with layout/stage1.py from the sizes in cells/stage1.spice |
 | make layout | gds, then `signoff run signoff/core.toml` (DRC, LVS, extraction and the core's saturation row), then the ac bench at every corner on the extracted core |
 | make plot | redraws doc/layout.png from the GDS; CI does not run it |
+| make plots | redraws doc/layout.png and the datasheet's plots in doc/plots/ from fresh runs on the extracted core; CI does not run it |
 | make check | stimulus, test, gds, then `signoff run` on every configuration, then the pending list |
 
 ## Benches
@@ -114,8 +118,9 @@ The code is found once at production test with the inputs tied to the 0.80 V com
 | cells/ | one subcircuit a block, and the top level |
 | benches/ | whole-amplifier decks, the core's stage1_op deck, the slicer load, the shared fixture and the generated PAM4 stimulus |
 | benches/blocks/ | block benches |
-| flurx/ | measurements, the PAM4 stimulus generator, the trim procedure and its bench, and the wiring totals of an extracted netlist |
+| flurx/ | measurements, the PAM4 stimulus generator, the trim procedure and its bench, the model fit and its bench, the datasheet plots, and the wiring totals of an extracted netlist |
+| model/ | the Verilog-A model, preamp.va |
 | signoff/ | flurx.toml and core.toml, the copied limits files and the pending list |
-| tests/ | pytest, with cases/ for inputs written here |
+| tests/ | pytest, with cases/ for inputs written here and faults/ for the planted faults |
 | layout/ | the core's klayout.db script and the script that draws its picture |
-| doc/ | design review table, block figures, core layout, corner crossings, kit notes and design failure notes |
+| doc/ | datasheet and its plots, design review table, block figures, core layout, model, planted faults, corner crossings, kit notes and design failure notes |
