@@ -1,0 +1,199 @@
+flurx datasheet
+===============
+
+flurx is the linear preamplifier that sits between the input of a 10 Gb/s PAM4 lane (5 GBaud) and its slicers. It takes a DC-coupled differential signal of up to 150 mVppd at 0.75 to 0.85 V common mode, terminates it in 100 ohm, and gives about 13 dB of gain over 3 GHz into the input pair of a StrongARM slicer. Its distortion is low enough that the four PAM4 levels stay evenly spaced. A 6-bit trim DAC cancels the input offset, and its code is found once at production test and held on pins. flurx is built in IHP SG13G2 on sg13_lv devices and runs from one 1.14 to 1.26 V supply over -20 to 105 C.
+
+How it works
+------------
+
+The signal passes two stages. The first is an NMOS pair with split tails and an rppd degeneration resistor, loaded by PMOS active inductors. Each inductor's gate reaches its drain through an rppd resistor that carries no DC current, so the load looks like a resistor at low frequency and rises like an inductor towards the band edge, which extends the bandwidth of the pair. A PMOS bleed beside each inductor carries most of the pair's current. This keeps the inductor near threshold and midp/midn high enough for the second stage. The first stage runs near unity gain, isolates the input and takes the trim current.
+
+The second stage is a degenerated NMOS pair with rppd loads. It gives most of the gain and the output common mode that the slicer needs. Cross-coupled MIM capacitors cancel its gate-drain capacitance, so that the Miller term stays off midp, and a capacitor across its degeneration puts a zero near its output pole.
+
+Every bias comes from one reference current through the bias block. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over process and temperature. The n-well of the inductors and bleeds sits on vnw, which the bias block holds about 0.45 V below vdd at slow and cold and about 0.24 V below it at fast and hot. The forward bias lowers the inductors' threshold where headroom is tightest.
+
+The DAC steers 63 unit currents to midp or midn, so its differential current is (2 code - 63) units, and its common-mode part does not move with the code. A half-unit cell driven by search pulls the output down by half an LSB during the trim search.
+
+Pins
+----
+
+===========  =========  ==========================================================================================
+pin          direction  function
+===========  =========  ==========================================================================================
+inp, inn     input      differential input, 100 ohm between the pins, DC-coupled, common mode from the driver
+outp, outn   output     differential output into the slicer's input pair
+d5 to d0     input      trim code, CMOS levels, d5 the MSB; a higher code pushes outp above outn
+search       input      CMOS level, high only during the trim search, low in operation
+iref         input      reference current sunk into the pin from vdd (see below)
+vdd          supply     1.14 to 1.26 V
+vss          supply     ground
+===========  =========  ==========================================================================================
+
+Interface
+---------
+
+**Reference current.** flurx expects a current proportional to absolute temperature into iref: 50 uA at 27 C, that is 50 uA x T / 300.15 K (42.2 uA at -20 C, 63.0 uA at 105 C). Such a current comes from the chip's central bias generator. The transconductance of a device in moderate inversion follows its current over the thermal voltage, so a PTAT reference holds the gain nearly constant over temperature. iref is the drain and gate of an NMOS diode. With a reference that is constant over temperature, the gain would fall at fast and hot, where it is already lowest.
+
+**Code pins.** d5 to d0 and search are CMOS levels between vss and vdd. They drive static inverters and draw no current once settled. In operation search is low and the code is the one found at production test. Code 32 is the middle of the range, at which the DAC adds one unit of differential current.
+
+**Input.** The inputs are DC-coupled, because the stage ahead (a continuous-time equaliser) drives them directly. The input common mode must lie between 0.75 and 0.85 V. Each leg of the termination is 50 ohm to a centre tap that a 1 pF MIM capacitor holds at AC ground, so the termination sets no DC level of its own. The figures below are for a driver of 50 ohm a side.
+
+**Output and load.** The outputs are specified into the input pair of a StrongARM slicer: two sg13_lv_nmos of W 4 um and L 0.13 um over a tail that is on, as in benches/slicer_load.spice. The 20 fF route estimate on each output is included. A heavier load costs bandwidth directly, because the output pole of the second stage sets the band edge together with stage1's peaking.
+
+Operating conditions
+--------------------
+
+=================================  ==========================================
+condition                          range
+=================================  ==========================================
+supply vdd                         1.14 to 1.26 V
+junction temperature               -20 to 105 C
+reference current into iref        50 uA x T / 300.15 K
+input common mode                  0.75 to 0.85 V
+input swing                        up to 150 mVppd differential at the pins
+source impedance                   50 ohm a side
+load                               slicer input pair as above
+=================================  ==========================================
+
+The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives) and fast (ff, 1.26 V, 105 C, bcs passives). Two passive crossings are checked as well: slow with bcs passives and fast with wcs passives.
+
+Results
+-------
+
+All figures below come from one run, ``signoff run signoff/flurx.toml`` at commit e7be0fd, except where a row names another. The netlist column says what was simulated. "Extracted core" means that stage1 came from its drawn layout with its extracted wiring, while the termination, bias, stage2 and the DAC came from their schematics with the estimated route loads. Every whole-amplifier bench runs this way. signoff's own table labels every figure "on the schematic", which is wrong for these benches and for the model, and is kept as a tool row in signoff/pending. Mismatch rows use 20 fixed-seed samples a corner.
+
+==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ==============  ===========
+figure                                      limit           typical      slow         fast         slow, bcs    fast, wcs    netlist         status
+==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ==============  ===========
+gain from the pins at 100 MHz               >= 12 dB        13.36        14.03        12.16        12.99        12.54        extracted core  met
+-3 dB bandwidth                             >= 3 GHz        3.66         3.28         4.12         3.37         4.02         extracted core  met
+peaking above the 100 MHz gain              <= 1 dB         0.52         0.54         0.50         0.16         0.94         extracted core  met
+THD, 1 GHz, 150 mVppd at the pins           <= -28 dB       -35.1        -31.9        -34.5        -31.8        -28.7        extracted core  met
+THD at the trimmed code, worst of 20        <= -28 dB       -34.5        -30.6        -34.5                                  extracted core  met
+offset after trim, 20 samples               within 1.5 mV   -0.51, 0.62  -0.45, 0.47  -0.84, 0.66                            extracted core  met
+offset before trim, one sigma               printed         2.63 mV      2.43 mV      2.78 mV                                extracted core
+DAC span, smaller side, input-referred      >= 30 mV        38.9         32.5         47.1         31.2         47.5         extracted core  met
+noise, 10 MHz to 5 GHz, at 27 C and 105 C   <= 400 uVrms    195, 220                                                         extracted core  met
+supply power                                <= 11 mW        10.04                                                            extracted core  met
+settling after power-up, -20 C and 105 C    <= 20 ns        14.5, 11.6   18.0, 16.6   12.4, 10.5   17.2, 15.0   13.3, 10.7   extracted core  met
+smallest PAM4 eye, PRBS7, 150 mVppd         >= 100 mV       210          227          176          193          173          extracted core  met
+saturation margin, 0.75 and 0.85 V input    >= 0 mV                      -42.9        21.7                                   extracted core  missed at slow
+model gain less transistors' at 1 GHz       within 1 dB     -0.02        -0.03        -0.01        -0.01        -0.04        model           met
+level separation mismatch ratio, PRBS13     >= 0.95         0.964        0.936        0.945        0.951        0.865        model           stretch
+==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ==============  ===========
+
+The saturation row at fast (21.7 mV), the THD at the trimmed code and the passive crossings are rows that the project adds to the specification. It also holds the slow corner at both ends of the input common-mode range (gain 14.09 and 13.97 dB, bandwidth 3.25 and 3.31 GHz, peaking 0.52 and 0.55 dB at 0.75 and 0.85 V), THD at ss, 1.14 V, 105 C (-36.6 dB) and at ff, 1.14 V, 105 C (-34.7 dB), and gain at ff, 1.26 V, -20 C (12.63 dB), all met in the same run. The bandwidth at typical meets the stretch row of 3.5 GHz.
+
+At code 32 the operating levels are as follows, from the model bench's block runs in the same run. The outputs sit at 0.80 V at typical, 0.83 V at slow and 0.76 V at fast, and midp/midn at 0.75, 0.63 and 0.87 V. The stage2 output pole lies at 4.5, 3.7 and 5.6 GHz.
+
+Noise by device
+~~~~~~~~~~~~~~~
+
+Stage1's load makes most of the noise, because it injects straight into midp/midn, where only the first stage's transconductance refers it back to the input. The table gives each device's share at typical, referred to the input by the 100 MHz gain from the pins. It comes from ``signoff sim signoff/flurx.toml noise_terms --corner typical --schematic --at temp=T`` at commit 4184c98 and ``python3 -m flurx.noise_terms`` on its summary. This run is on the schematic, because the deck names stage1's devices, and it integrates to 4.79 GHz, so its totals (204 and 229 uVrms) differ from the noise row.
+
+==============================  ============  =============
+device, each of a pair          27 C, uVrms   105 C, uVrms
+==============================  ============  =============
+stage1 gate resistors           80.7          90.7
+stage1 inductors                59.7          66.9
+stage1 pair                     57.7          64.8
+stage1 bleeds                   51.1          57.2
+stage2 pair                     38.1          42.6
+50 ohm sources                  30.7          35.1
+termination legs                30.7          35.1
+stage1 degeneration (one)       22.6          25.9
+DAC MSB source (one)            20.7          22.2
+stage2 loads                    19.9          21.9
+stage2 degeneration (one)       15.6          18.2
+==============================  ============  =============
+
+
+Trim procedure
+--------------
+
+The offset is trimmed once at production test, at the corner where the part is tested. The code range is 0 to 63 and the DAC is monotonic by construction, because every step of a binary code equals one of six carry steps, which the procedure measures.
+
+1. Tie both inputs to the 0.80 V common mode through the driver's 50 ohm, with no differential signal.
+2. Read the differential output at code 32 with search low. This is the offset before trim.
+3. Set search high and read the output at codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31 and 32. Reject the part if any of the six carry steps (0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 31 to 32) is not positive.
+4. With search still high, run six steps of successive approximation from d5 down to d0. Set the bit under test, read the output, and keep the bit if the output is still negative.
+5. Set search low. The output moves up by half an LSB, so the residual lies within half an LSB (plus the DAC's nonlinearity) of zero. Read it.
+6. Apply a small differential step of either sign (2 mV at the pins) and read the output twice. The difference gives the DC gain, and the residual divided by the gain is the input-referred offset after trim.
+7. Store the code. It is applied on d5 to d0 with search low from then on.
+
+Simulation also reads codes 0 and 63 for the span and code 32 once more at the end, which must agree with the first read within 10 uV, so that a run that lost its mismatch sample is caught. One trim is then 24 operating points (25 when the gain step needs a second try to land 2 mV at the pins), all in one ngspice process. A tester needs only steps 2 to 6, that is 21 reads.
+
+The span and the LSB below are input-referred, from the DAC span row of the same run (the smaller of the two sides, divided by the 31.5 steps from code 32 to either end). The output LSB and the settling come from the code_step block bench, which steps the code from 31 to 32 and back with 100 ps edges at the tied inputs and times the output into a band of a tenth of the step (``signoff sim signoff/flurx.toml code_step --corner C`` at commit 4184c98, whose cells are those of the run above).
+
+=================================  ========  ========  ========  ==========  ==========
+figure                             typical   slow      fast      slow, bcs   fast, wcs
+=================================  ========  ========  ========  ==========  ==========
+span, smaller side                 38.9 mV   32.5 mV   47.1 mV   31.2 mV     47.5 mV
+LSB at the input                   1.24 mV   1.03 mV   1.49 mV   0.99 mV     1.51 mV
+LSB at the output                  5.73 mV   5.15 mV   6.11 mV
+settling of the 31 to 32 step      8.9 ns    13.7 ns   5.6 ns
+offset after trim, 20 samples      -0.51 to  -0.45 to  -0.84 to
+                                   0.62 mV   0.47 mV   0.66 mV
+=================================  ========  ========  ========  ==========  ==========
+
+The step from 31 to 32 moves every bit, so it is the slowest step of the code. On a tester each read therefore needs at least 14 ns of settling after the code or search changes, which we round up to 20 ns. The 21 reads of a trim then take 0.42 us of settling, and the test time is set by the tester's own DC measurement of each read. The residual after trim lies within half an LSB plus the DAC's nonlinearity, that is within 0.76 mV at fast with wcs passives, against the 1.5 mV limit.
+
+Model
+-----
+
+model/preamp.va is a behavioural model of the whole amplifier for system simulation, such as long PAM4 records that the transistors would take hours to run. It has the pins of flurx except iref, and describes each stage as a tanh transconductor into its load: the active inductor as R, L and C for stage1, and R and C behind a lead-lag for stage2's degeneration zero, with the termination, an input offset and the DAC's current. doc/model.rst gives its equations and the fit.
+
+``make model CORNER=slow`` fits the model at that corner from runs of stage1 and stage2 with the core extracted, compiles it with OpenVAF, and runs it beside the transistors. The fitted ``.model`` card is left in model.sp in the run folder (build/signoff/flurx.sim.model/spec/model/slow/). To use the model, compile it with ``openvaf model/preamp.va``, load the result with an ``osdi`` line in .spiceinit, and place it as ``N1 inp inn outp outn d0 d1 d2 d3 d4 d5 search vdd vss preamp_fit`` with that card. The main parameters from the run above are:
+
+=====================================  ========  ========  ========
+parameter                              typical   slow      fast
+=====================================  ========  ========  ========
+rterm, termination                     99.7 ohm  108 ohm   91.3 ohm
+gm1, stage1 transconductance           18.1 mS   16.7 mS   19.9 mS
+rs1 and l1, inductor branch            128 ohm,  126 ohm,  135 ohm,
+                                       7.81 nH   7.97 nH   8.09 nH
+rp1, inductor at high frequency        162 ohm   231 ohm   115 ohm
+c1, midp to ground                     561 fF    567 fF    561 fF
+unit, DAC unit current                 11.1 uA   8.54 uA   15.0 uA
+gm2, stage2 transconductance           22.6 mS   19.8 mS   25.2 mS
+r2 and c2, stage2 load                 159 ohm,  186 ohm,  131 ohm,
+                                       225 fF    233 fF    218 fF
+vmid and vocm, common modes            0.745,    0.626,    0.874,
+                                       0.801 V   0.827 V   0.759 V
+=====================================  ========  ========  ========
+
+The model's gain at 1 GHz agrees with the transistors within 0.04 dB at every corner. Its level separation mismatch ratio over the PRBS7 record of the pam4 bench lies within 0.008 of the transistors' own at every corner (0.962 against 0.954 at typical, 0.862 against 0.869 at fast with wcs passives), so the PRBS13 figures in the table above are those of the amplifier and not flattered by the model. Within +-100 mV at the pins stage1 shows no compression of its own, so v1 stays on its bound at typical and slow, and the model does not describe the hard clip of stage1's load beyond about +-100 mV at the pins, which a 150 mVppd input does not reach.
+
+Plots
+-----
+
+The plots are drawn by ``make plots`` (flurx/datasheet_plots.py) from fresh runs with the core extracted. doc/plots/README.rst lists the figures that each run read and the commit it ran at.
+
+.. image:: plots/frequency_response.png
+
+Gain from the 50 ohm sources at typical, slow and fast. The termination halves the source voltage, so the curves lie about 6 dB below the gain from the pins.
+
+.. image:: plots/eye.png
+
+The PAM4 eye at fast with wcs passives (ff, 1.26 V, 105 C), the corner with the smallest eye, on the PRBS7 record of the pam4 bench.
+
+.. image:: plots/offset_trim.png
+
+Input-referred offset of the 20 mismatch samples before and after trim at typical, slow and fast, from the runs of the offset row.
+
+.. image:: plots/noise_density.png
+
+Input-referred noise density at typical, 27 C and 105 C.
+
+.. image:: layout.png
+
+The drawn core, stage1 (doc/layout.rst).
+
+What is not met
+---------------
+
+The saturation row is missed at slow. stage2's tails sit 42.9 mV short of saturation at ss, 1.14 V and -20 C, because midp lies one inductor source-gate voltage below the supply and stage2's pair needs its gate voltage above its tails. Three recorded attempts met the row only by giving up the bandwidth target at slow and the gain target at fast (doc/failures, the note "Saturation at slow, three attempts"). The design keeps gain and bandwidth, which are what the product is for, and the row stays on the pending list with its figure. Every other row holds at that corner.
+
+The level separation mismatch ratio, a stretch row, is 0.936 at slow, 0.945 at fast and 0.865 at fast with wcs passives, under the 0.95 it aims at. The transistors give the same figures on the shorter PRBS7 record, so the shortfall belongs to the amplifier and not to the model. At fast with wcs passives stage2's load drop is largest, and THD (-28.7 dB) has its smallest margin there too.
+
+signoff/pending lists both, with the tool row on signoff's netlist label.
