@@ -16,7 +16,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - blocker
      - Stage1 at +3 dB swings its inductor current by about 0.8 of its bias at 150 mVppd, which alone gives THD near -25 dB. The stage THDs were also added in dB, not in amplitude.
      - Stage2 carries most of the gain. Stage1 came out at +0.6 to +1.5 dB over the corners, above the plan's -1 to 0 dB, because the load's expansion cancels most of the pair's compression (stage1_thd gives -38.0 dB at typical and -33.7 dB at slow). Harmonics are added in amplitude.
-     - stage1_thd and stage2_thd at typical, thd at every corner (exists). THD at the trimmed code of the worst mismatch sample is not built yet and is listed.
+     - stage1_thd and stage2_thd at typical, thd at every corner (exists). Revised: THD at the trimmed code of each of 20 samples is the row thd_trimmed, worst -30.6 dB at slow (signoff run at commit e7be0fd).
    * - R2
      - blocker
      - At slow the inductor sits well above threshold, so midp is lower than budgeted and stage2 is left with little overdrive.
@@ -26,12 +26,12 @@ The plan was reviewed before design work by readers who had only the specificati
      - blocker
      - A wide stage2 loads midp with about 1 pF and the cascade lands under 2 GHz.
      - Confirmed on transistors with a 500 um stage2 pair (1.2 GHz, see N1). The pair is now 170 um at L 0.15 um with 54 fF neutralising capacitors, and stage1's peaking covers the rest of the roll-off.
-     - ac at every corner and stage2_ac (exist). The bandwidth row is now judged on the extracted core, where it is open (Core layout, Extracted capacitance).
+     - ac at every corner and stage2_ac (exist). Revised: the bandwidth row is judged on the extracted core and met, 3.28 GHz at slow (signoff run at commit e7be0fd).
    * - R4
      - major
      - The stage1 load noise was left out of the budget, and the total could reach 320 to 380 uVrms at 105 C.
      - Every device is counted. The stage1 gate resistors, inductors, bleeds and pair are the largest terms (doc/blocks.rst gives the breakdown).
-     - noise at typical, 27 C and 105 C (exists), noise_terms for the device breakdown (exists).
+     - noise at typical, 27 C and 105 C (exists), noise_terms for the device breakdown (exists). Revised: the datasheet gives the breakdown of the final design at 27 C and 105 C (noise_terms at commit 4184c98).
    * - R5
      - major
      - At fast a bleed sized for 0.35 V of vdss sits in triode, and saturation was only held at slow.
