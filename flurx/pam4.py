@@ -36,7 +36,6 @@ class Pattern:
 
 PRBS7 = Pattern("PRBS7", 7, (7, 6))
 PRBS13 = Pattern("PRBS13", 13, (13, 12, 2, 1))
-PATTERN_SYMBOLS = PRBS7.period
 
 
 def prbs(count, pattern=PRBS7):
@@ -52,11 +51,6 @@ def prbs(count, pattern=PRBS7):
         state = ((state << 1) | bit) & mask
         bits.append(bit)
     return bits
-
-
-def prbs7(count):
-    """Bits of x^7 + x^6 + 1, seeded with all ones."""
-    return prbs(count, PRBS7)
 
 
 def symbols(count, pattern=PRBS7):

@@ -79,7 +79,7 @@ def test_worst_sample_sets_the_eye():
 
 
 def test_warm_up_and_tail_do_not_count():
-    tail = pam4.WARMUP_SYMBOLS + pam4.PATTERN_SYMBOLS
+    tail = pam4.WARMUP_SYMBOLS + pam4.PRBS7.period
     glitches = [(2, 0.2), (pam4.WARMUP_SYMBOLS - 1, -0.2), (tail, 0.2)]
     time, output = output_record(PIN_LEVELS, 0.0, glitches=glitches)
     assert eye.best_eye(time, output)[1] == pytest.approx([0.05, 0.05, 0.05])
@@ -92,7 +92,7 @@ def test_inverted_output_is_a_closed_eye():
 
 def test_record_too_short_for_the_latest_sample():
     time, output = output_record(PIN_LEVELS, 0.0)
-    latest = (pam4.WARMUP_SYMBOLS + pam4.PATTERN_SYMBOLS - 1) * UI + eye.delays()[-1]
+    latest = (pam4.WARMUP_SYMBOLS + pam4.PRBS7.period - 1) * UI + eye.delays()[-1]
     keep = time < latest - 1e-12
     assert eye.best_eye(time[time < latest + 2e-12], output[time < latest + 2e-12])
     with pytest.raises(DataError, match="record ends"):

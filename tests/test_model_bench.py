@@ -38,12 +38,18 @@ def test_gain_of_a_known_response():
         model_bench.gain_db(frequency, response, 5e10)
 
 
+def write_responses(directory, frequency, model_gain, transistor_gain):
+    """One-pole ac records at 3 GHz of the model and the transistors."""
+    records = ((model_bench.MODEL_AC, model_gain), (model_bench.TRANSISTOR_AC, transistor_gain))
+    for name, gain in records:
+        response = one_pole(frequency, gain, 3e9)
+        write_wrdata(directory / name, {"frequency": frequency, "gain_re": response.real,
+                                        "gain_im": response.imag})
+
+
 def test_gain_error_has_the_sign_of_the_model(tmp_path):
     frequency = grid()
-    for name, gain in ((model_bench.MODEL_AC, 2.2), (model_bench.TRANSISTOR_AC, 2.0)):
-        response = one_pole(frequency, gain, 3e9)
-        write_wrdata(tmp_path / name, {"frequency": frequency, "gain_re": response.real,
-                                       "gain_im": response.imag})
+    write_responses(tmp_path, frequency, 2.2, 2.0)
     model = model_bench.read_response(tmp_path / model_bench.MODEL_AC)
     transistors = model_bench.read_response(tmp_path / model_bench.TRANSISTOR_AC)
     error = model_bench.gain_db(*model, 1e9) - model_bench.gain_db(*transistors, 1e9)
@@ -109,10 +115,7 @@ def test_coarse_record_fails(tmp_path):
 
 def test_measure_reads_every_record(tmp_path):
     frequency = grid()
-    for name, gain in ((model_bench.MODEL_AC, 2.0), (model_bench.TRANSISTOR_AC, 2.0)):
-        response = one_pole(frequency, gain, 3e9)
-        write_wrdata(tmp_path / name, {"frequency": frequency, "gain_re": response.real,
-                                       "gain_im": response.imag})
+    write_responses(tmp_path, frequency, 2.0, 2.0)
     step = 10e-12
     time, long_record = four_levels(pam4.PRBS13, [-0.3, -0.1, 0.05, 0.3], 0.5 * UI, step)
     short = four_levels(pam4.PRBS7, [-0.3, -0.1, 0.1, 0.3], 0.5 * UI, step)[1]

@@ -9,7 +9,7 @@ from flurx import pam4
 
 
 def test_prbs7_period_and_balance():
-    bits = pam4.prbs7(254)
+    bits = pam4.prbs(254)
     assert bits[:127] == bits[127:]
     assert sum(bits[:127]) == 64
     for period in range(1, 127):
@@ -17,7 +17,7 @@ def test_prbs7_period_and_balance():
 
 
 def test_prbs7_recurrence_and_seed():
-    bits = pam4.prbs7(200)
+    bits = pam4.prbs(200)
     # all-ones seed: the first outputs are 1 xor 1 until the first zero reaches tap 6
     assert bits[:6] == [0] * 6
     assert bits[6] == 1
@@ -26,7 +26,7 @@ def test_prbs7_recurrence_and_seed():
 
 
 def test_gray_map_from_bit_pairs():
-    bits = pam4.prbs7(20)
+    bits = pam4.prbs(20)
     expected = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
     assert list(pam4.symbols(10)) == [expected[bits[2 * k], bits[2 * k + 1]] for k in range(10)]
 
@@ -99,6 +99,6 @@ def test_prbs13_symbols_hold_every_level():
 
 
 def test_default_pattern_is_prbs7():
-    assert pam4.prbs7(300) == pam4.prbs(300, pam4.PRBS7)
-    assert pam4.PATTERN_SYMBOLS == 127
+    assert pam4.prbs(300) == pam4.prbs(300, pam4.PRBS7)
+    assert pam4.PRBS7.period == 127
     assert pam4.stimulus_deck() == pam4.stimulus_deck(pam4.PRBS7, "pam4_source")
