@@ -13,6 +13,9 @@ Rsn cm inn 50
 * saturation exclude: n.xdut.xstage2.xmstart.*  start-up device, off once the tail gates have settled
 * saturation exclude: n.xdut.xdac.xm[np][ab]*  static CMOS switch drivers, no bias current
 * saturation exclude: n.xload.*  the slicer load belongs to the bench, and its clock tail is a switch held on
+* saturation exclude: n.xdut.xbias.xmsense*  well sense devices, off in the cold and switches held on when hot
+* saturation exclude: n.xdut.xbias.xmclamp.*  p-well clamp, off once the sense device holds vpw low
+* saturation exclude: n.xdut.xbias.xmwell.*  well bias diode, pushed into triode at fast and hot to drop vnw's forward bias
 
 .control
 set altshow
@@ -26,7 +29,7 @@ show all : ids vds vdss vgs > op_cm085.txt
 * Tail currents at both common modes, scaled to the 50 uA reference of 27 C.
 * The extracted core's devices are renumbered, so stage1's tails are found
 * from the supply current less every named consumer, and its well current
-* as the current of the well bias resistor less its diode's.
+* as the current of its diode less the two sinks below it.
 .control
 foreach level 0.75 0.85
   alter vcm dc=$level
@@ -47,7 +50,7 @@ foreach level 0.75 0.85
   echo "stage1_tail_ma = $&tail"
   let tail = stage2/2*scale*1e3
   echo "stage2_tail_ma = $&tail"
-  let well = (@n.xdut.xbias.xmsinkw.nsg13_lv_nmos[ids] - abs(@n.xdut.xbias.xmwell.nsg13_lv_pmos[ids]))*1e9
+  let well = (abs(@n.xdut.xbias.xmwell.nsg13_lv_pmos[ids]) - @n.xdut.xbias.xmsinkw.nsg13_lv_nmos[ids] - @n.xdut.xbias.xmsensew.nsg13_lv_nmos[ids])*1e9
   echo "well_current_na = $&well"
 end
 .endc

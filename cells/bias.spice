@@ -1,5 +1,5 @@
 * flurx bias lines, all mirrored from the 50 uA reference
-.subckt bias iref nb1 pb1 nb2 nbd vsw vnw vdd vss
+.subckt bias iref nb1 pb1 nb2 nbd vsw vnw vpw vdd vss
 
 * Every mirror is built from equal fingers, because an NMOS finger's current
 * per um changes by tens of percent with its width in this kit. A consumer
@@ -36,4 +36,18 @@ XRw swr vss vss rppd w=2u l=33u                       $ 4.3 kohm, puts the DAC s
 * forward bias follows its threshold and falls towards fast and hot.
 XMwell vnw wg vdd vdd sg13_lv_pmos w=8.4u l=0.13u ng=2 $ 2 uA/um at slow, near the inductors' density
 XRwell vnw wg vss rppd w=1u l=22u                      $ about 5.9 kohm, 0.1 V at slow leaves 0.45 V of forward bias
+
+* The sense gate follows the reference through rppd, so it turns on once the
+* NMOS threshold has fallen at fast or hot. It then pulls vpw towards vss and
+* adds well current, which takes vnw's forward bias to nearly zero, because
+* there the stage2 pair needs its margin at the signal peak, not headroom.
+XMps sense pm vdd vdd sg13_lv_pmos w=5.72u l=0.3u ng=4 $ 40 uA, four master fingers, so that the sense gate settles within 2 ns
+XRsense sense vss vss rppd w=0.5u l=17u                $ about 9.5 kohm, 0.32 V at slow and cold, 0.40 V at fast and hot
+XMsensew wg sense vss vss sg13_lv_nmos w=2u l=1u ng=1  $ extra well current at fast and hot, XMwell then in triode
+
+* p-well bias of stage2's pair: the clamp holds vpw near 0.59 V at slow and
+* cold, about 0.45 V of forward bias on the pair's sources
+XMpwu vpw pm vdd vdd sg13_lv_pmos w=2.86u l=0.3u ng=2  $ 20 uA, two master fingers
+XMclamp vpw vpw vss vss sg13_lv_nmos w=2u l=3u ng=1    $ long, so that its threshold sets the level
+XMsense vpw sense vss vss sg13_lv_nmos w=12u l=1u ng=3 $ off at slow and cold, pulls vpw to about 0.05 V at fast and hot within 15 ns of power-up
 .ends bias

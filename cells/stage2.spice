@@ -1,17 +1,20 @@
 * flurx second gain stage
-.subckt stage2 midp midn outp outn nb2 vdd vss
+.subckt stage2 midp midn outp outn nb2 vpw vdd vss
+
+* The pair and its replica sit in an isolated p-well on vpw. Its forward
+* bias at slow and cold lowers their gate-source voltage and lifts the tails.
 
 * input pair
-XMinp outn midp tailp vss sg13_lv_nmos w=170u l=0.15u ng=20 $ 10 uA/um at slow, short for fT and for gm/Id at fast
-XMinn outp midn tailn vss sg13_lv_nmos w=170u l=0.15u ng=20 $ as XMinp
+XMinp outn midp tailp vpw sg13_lv_nmos w=170u l=0.15u ng=20 $ 10 uA/um at slow, short for fT and for gm/Id at fast
+XMinn outp midn tailn vpw sg13_lv_nmos w=170u l=0.15u ng=20 $ as XMinp
 
 * split tails
 XMtailp tailp tailgate vss vss sg13_lv_nmos w=600u l=0.3u ng=120 $ 2 mA a side at typical, 3.3 uA/um keeps vdss near 0.11 V
 XMtailn tailn tailgate vss vss sg13_lv_nmos w=600u l=0.3u ng=120 $ as XMtailp
 
 * tail gate from a replica at one tenth, as in stage1
-XMreplicap nb2 midp replica vss sg13_lv_nmos w=8.5u l=0.15u ng=1 $ a tenth of a pair side, split over both gates
-XMreplican nb2 midn replica vss sg13_lv_nmos w=8.5u l=0.15u ng=1 $ as XMreplicap
+XMreplicap nb2 midp replica vpw sg13_lv_nmos w=8.5u l=0.15u ng=1 $ a tenth of a pair side, split over both gates
+XMreplican nb2 midn replica vpw sg13_lv_nmos w=8.5u l=0.15u ng=1 $ as XMreplicap
 XMreplicatail replica tailgate vss vss sg13_lv_nmos w=60u l=0.3u ng=12 $ a tenth of a tail
 XRshift nb2 tailgate vss rppd w=1u l=37u $ about 9.7 kohm, 0.38 V at 40 uA, the replica pair needs more at fast than stage1's
 XMdiode tailgate tailgate vss vss sg13_lv_nmos w=10u l=0.3u ng=2 $ a sixth of the replica tail
@@ -27,4 +30,7 @@ XCneutn midn outn cap_cmim w=8u l=8u $ as XCneutp
 * loads
 XRloadp outp vdd vss rppd w=4u l=2.85u $ about 200 ohm, sized at fast for gain and at ff with wcs passives for THD, where the drop is largest
 XRloadn outn vdd vss rppd w=4u l=2.85u $ as XRloadp
+
+* isolated p-well, n-well ring and buried layer on vdd
+Xwell vpw vdd vss isolbox w=14u l=40u $ the pair's row of 40 fingers with its dummies and the replica
 .ends stage2

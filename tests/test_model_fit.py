@@ -240,4 +240,4 @@ def test_block_circuit_takes_every_route_of_the_top_level(root):
         assert f"{name}_{node} {node} 0 {value}" in circuit
     # stage1's run is wired from the leaf cells, never through the top level
     assert "preamp" not in circuit
-    assert "Xstage2 midp midn outp outn nb2 vdd 0 stage2" in circuit
+    assert "Xstage2 midp midn outp outn nb2 vpw vdd 0 stage2" in circuit
