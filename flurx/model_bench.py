@@ -33,9 +33,9 @@ MODEL_PAM4 = "model_pam4.dat"
 GAIN_FREQUENCY = 1e9
 NOTE_FREQUENCIES = (1e8, 1e9)
 AC_COMMAND = "ac dec 50 1e7 2e10"
-# The pam4 bench steps by 1 ps. The transistor record here steps by 5 ps,
-# which keeps this bench inside its CPU budget and still gives the eye 40
-# points a symbol. The model runs at the same step.
+# The transistor record steps by 5 ps as the pam4 bench does, which keeps
+# this bench inside its CPU budget and still gives the eye 40 points a
+# symbol. The model runs at the same step.
 PAM4_STEP = 5e-12
 LONGEST_EYE_STEP = pam4.UNIT_INTERVAL / 16
 OPTIONS = ".option reltol=1e-4 method=gear"
