@@ -1,5 +1,6 @@
 """The .control blocks of the bench decks, run by ngspice on small circuits."""
 
+import math
 import os
 import re
 import shutil
@@ -68,6 +69,45 @@ Cp outp 0 20f
 Cn outn 0 20f
 """
 
+STAGE2_AC_CIRCUIT = """\
+stage2_ac block on a linear stage of gain 4 with known node capacitances
+.lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+Vcm cm 0 0.7
+Vinp drivep cm dc 0 ac 0.5
+Vinn driven cm dc 0 ac -0.5
+Rsourcep drivep sensep 125
+Rsourcen driven sensen 125
+Vsensep sensep midp 0
+Vsensen sensen midn 0
+Cinp midp 0 200f
+Cinn midn 0 200f
+Vout out 0 0.8
+Gp 0 outp midp cm 40m
+Gn 0 outn midn cm 40m
+Rloadp outp out 100
+Rloadn outn out 100
+Coutp outp 0 150f
+Coutn outn 0 150f
+Itestp 0 outp dc 0 ac 0
+Itestn 0 outn dc 0 ac 0
+Vdd vdd 0 1.2
+.subckt pair
+Vgate gate 0 0.6
+Vdrain drain 0 0.5
+Vtail tail 0 0.2
+XMinp drain gate tail 0 sg13_lv_nmos w=2u l=0.15u ng=1
+XMinn drain gate tail 0 sg13_lv_nmos w=2u l=0.15u ng=1
+XMtailp tail gate 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
+XMtailn tail gate 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
+.ends pair
+Xdut pair
+.save v(cm) v(midp) v(midn) v(outp) v(outn) i(Vsensep) i(Vdd)
+.save @n.xdut.xminp.nsg13_lv_nmos[vds] @n.xdut.xminp.nsg13_lv_nmos[vdss]
+.save @n.xdut.xminn.nsg13_lv_nmos[vds] @n.xdut.xminn.nsg13_lv_nmos[vdss]
+.save @n.xdut.xmtailp.nsg13_lv_nmos[vds] @n.xdut.xmtailp.nsg13_lv_nmos[vdss]
+.save @n.xdut.xmtailn.nsg13_lv_nmos[vds] @n.xdut.xmtailn.nsg13_lv_nmos[vdss]
+"""
+
 POWERUP_CIRCUIT = """\
 powerup block on dividers named as the preamplifier's nodes
 Vdd vdd 0 dc 1.2 pwl(0 0 1n 1.2)
@@ -126,7 +166,7 @@ def run_deck(directory, circuit, block, root=None):
 
 
 def printed(output, name):
-    values = re.findall(rf"^{name} = (\S+)$", output, re.MULTILINE)
+    values = re.findall(rf"^{name}\s+=\s+(\S+)", output, re.MULTILINE)
     assert values, f"no {name} printed"
     return float(values[-1])
 
@@ -172,6 +212,16 @@ def test_powerup_block(tmp_path, root):
     assert figures["power_mw"] == pytest.approx(12 * 0.72 + 2 * 0.48, rel=1e-3)
     assert 1 < figures["settle_ns"] < 6
     assert len(notes) == 1 and "settles last" in notes[0]
+
+
+def test_stage2_ac_block(tmp_path, root):
+    circuit = STAGE2_AC_CIRCUIT.format(pdk=PDK_ROOT)
+    output = run_deck(tmp_path, circuit, control_block(root, "blocks/stage2_ac"), root)
+    assert printed(output, "gain_db") == pytest.approx(20 * math.log10(4), abs=0.01)
+    assert printed(output, "cin_ff") == pytest.approx(200, rel=1e-3)
+    # the drive is off and the outputs see only their load, so the test
+    # current finds the 150 fF and not the input side
+    assert printed(output, "cout_ff") == pytest.approx(150, rel=1e-3)
 
 
 def test_op_block_made_the_committed_dumps(tmp_path, cases, root):

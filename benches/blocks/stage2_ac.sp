@@ -1,18 +1,20 @@
 stage2 ac response, node capacitance and operating point
+.include ../../cells/bias.spice
 .include ../../cells/stage2.spice
 .include ../slicer_load.spice
 
-* input common mode that stage1 delivers at each corner
-.param vcm = {vdd < 1.17 ? 0.59 : vdd < 1.23 ? 0.73 : 0.88}
+* input common mode that stage1 delivers at each corner, from stage1_ac on the extracted core
+.param vcm = {vdd < 1.17 ? 0.63 : vdd < 1.23 ? 0.75 : 0.87}
 
 * supplies
 Vdd vdd 0 {vdd}
 Vdds vdds 0 {vdd}
 Vddb vddb 0 {vdd}
 
-* nb2 line as the bias block makes it
-Ibias vddb nb2 150u
-XMdiode nb2 nb2 0 0 sg13_lv_nmos w=25u l=0.3u ng=5 $ the bias block's nb2 diode
+* nb2 from the bias block on the reference, 50 uA at 27 C
+* Only nb2 is loaded, and nb1 rises to vddb with no consumer on it.
+Bref vddb iref i=50u*(temper+273.15)/300.15
+Xbias iref nb1 pb1 nb2 nbd vsw vnw vddb 0 bias
 
 * stage1 stand-in, 125 ohm a side
 Vcm cm 0 {vcm}
@@ -26,14 +28,11 @@ Vsensen sensen midn 0
 Xdut midp midn outp outn nb2 vdd 0 stage2
 Xload outp outn vdds 0 slicer_load
 
-* second copy with its gates held at AC ground, for the output node capacitance
-Vdd2 vdd2 0 {vdd}
-Xheld cm cm heldp heldn nb2 vdd2 0 stage2
-Xheldload heldp heldn vdds 0 slicer_load
-Itestp 0 heldp dc 0 ac 0.5
-Itestn 0 heldn dc 0 ac -0.5
+* test current into the outputs, off until the output capacitance is taken
+Itestp 0 outp dc 0 ac 0
+Itestn 0 outn dc 0 ac 0
 
-.save v(cm) v(midp) v(midn) v(outp) v(outn) v(heldp) i(Vsensep) i(Vdd)
+.save v(cm) v(midp) v(midn) v(outp) v(outn) i(Vsensep) i(Vdd)
 .save @n.xdut.xminp.nsg13_lv_nmos[vds] @n.xdut.xminp.nsg13_lv_nmos[vdss]
 .save @n.xdut.xminn.nsg13_lv_nmos[vds] @n.xdut.xminn.nsg13_lv_nmos[vdss]
 .save @n.xdut.xmtailp.nsg13_lv_nmos[vds] @n.xdut.xmtailp.nsg13_lv_nmos[vdss]
@@ -86,13 +85,20 @@ meas ac bw_hz when gain=corner fall=1
 meas ac bw_gate_hz when gate=gate_corner fall=1
 let cin = imag(i(Vsensep)/v(midp))/(2*pi*frequency)*1e15
 meas ac cin_ff find cin at=1g
-let cheld = imag(0.5/v(heldp))/(2*pi*frequency)*1e15
-meas ac cout_ff find cheld at=1g
 let peaking = gain_max_db-gain_db
 let bw_ghz = bw_hz/1e9
 let bw_gate_ghz = bw_gate_hz/1e9
 echo "bw_ghz = $&bw_ghz"
 echo "bw_gate_ghz = $&bw_gate_ghz"
 echo "peaking_db = $&peaking"
+
+* output node capacitance, gates held at AC ground through the 125 ohm stand-in
+alter @Vinp[acmag] = 0
+alter @Vinn[acmag] = 0
+alter @Itestp[acmag] = 0.5
+alter @Itestn[acmag] = -0.5
+ac lin 1 1g 1g
+let cout = imag(0.5/v(outp))/(2*pi*frequency)*1e15
+echo "cout_ff = $&cout"
 .endc
 .end
