@@ -27,3 +27,46 @@ NMOS finger width moves the current per um
 ------------------------------------------
 
 At L 0.3 um, slow and a gate voltage of 0.42 V, a 10 um NMOS carries 30.3 uA as one finger and 11.3 uA as ten fingers. Every mirror in the design is therefore built from fingers of the same width as its diode (5 um for the tails, 1 um for the DAC units). PMOS devices move by 12 percent at most. This was measured in a scratch deck while the bias block was designed, and the deck was not kept.
+
+An NMOS in an isolated p-well passes LVS as sg13_lv_nmos
+---------------------------------------------------------
+
+We want the second stage's pair in its own p-well, so that a forward bias on the well can lower its gate-source voltage in the cold. Before a block is drawn around it, we checked on a small cell that signoff's Magic and netgen accept such a device. layout/kit/isolated_pwell.py draws the cell isolated_pwell. It holds one sg13_lv_nmos of w 2 um, l 0.15 um and two fingers, with a p-tap beside it, inside a 3.46 by 2.90 um hole in an n-well ring. nBuLay covers the hole and the ring out to the ring's outer edge. The ring carries an n-tap all round. The schematic is layout/kit/isolated_pwell.spice and the configuration, of kind analog with the three corners of the specification, is layout/kit/isolated_pwell.toml. It is kept out of signoff/ because CI does not need it.
+
+===== ============================================
+port  connection
+===== ============================================
+d     drain, on Metal2
+g     gate strap, on Metal1
+s     both sources, on Metal1
+vpw   p-tap in the hole, the device's bulk
+vdd   n-tap ring over the nBuLay
+===== ============================================
+
+The layers are Activ (1/0), pSD (14/0) on the p-tap only, NWell (31/0) as a ring with a hole, and nBuLay (32/0). The rules that bound the ring come from the kit's KLayout deck.
+
+======================================================== ====== =====
+rule                                                     kit    drawn
+======================================================== ====== =====
+nmosi.b, nBuLay enclosure of Activ in the p-well (um)     1.24   1.70
+nmosi.c, NWell space to Activ in the p-well (um)          0.39   0.50
+nmosi.d, width of the ring over nBuLay (um)               0.62   1.20
+NW.e, NWell enclosure of the n-tap (um)                   0.24   0.30
+pSD.d, pSD space to the device's N+ Activ (um)            0.18   0.47
+======================================================== ====== =====
+
+The cell is 5.86 by 5.30 um (31.06 um2). At commit 811ae6b, ``signoff extract layout/kit/isolated_pwell.toml isolated_pwell`` writes the netlist, and netgen ends with "Circuits match uniquely". Magic extracts each finger as sg13_lv_nmos (w 1 um, l 0.15 um), not as nmosi, with its bulk on the p-well's node, which the p-tap ties to vpw. A schematic with the bulk on vdd fails with "port vpw also has 1 sg13_lv_nmos body", so the bulk is compared. ``signoff run layout/kit/isolated_pwell.toml`` at the same commit gives zero errors in the kit's deck, including the nmosi rules, and ends with "SIGNOFF PASS isolated_pwell: 5 passed". The same deck does catch a ring that is too close or too thin (nmosi.b, nmosi.c and NW.e).
+
+Magic gives no diode for the p-well to n-well junction or for the n-well to the substrate, so the schematic holds the transistor alone. The kit's isolbox model of that junction is found only by KLayout's own LVS deck, from a diode marker. Note that LVS therefore does not check the ring's tie. With the ring's contacts removed, the match still passes and the n-well simply becomes a floating node of its own. The ring's tie to vdd has to be checked on the drawing, and the well's junction capacitance is missing from the extracted netlist, which holds 2.1 fF of wiring only. Magic takes the whole hole as one p-well node, so a p-tap 3 um from the device joins it as well as one at 0.5 um.
+
+The deck benches/kit/isolated_pwell.sp runs two extracted copies, diode-connected at 10 uA/um as the second stage's pair at slow, one with vpw on the source and one with vpw 0.3 V above it. It runs with ``signoff sim layout/kit/isolated_pwell.toml well_shift --corner CORNER``, and its row asks for a shift of at least 20 mV, which a bulk left off vpw could not give.
+
+========= ================ =============== ======== ====================
+corner    vgs, vpw 0 (mV)  vgs, vpw 0.3 V  shift    well current
+========= ================ =============== ======== ====================
+typical   527.1            486.2           41.0     0.07 pA
+slow      607.8            569.9           38.0     0.001 pA
+fast      426.6            380.8           45.8     65 pA
+========= ================ =============== ======== ====================
+
+A forward bias of 0.3 V takes about 38 mV off the pair's gate-source voltage at slow, where the second stage's headroom binds, and the well draws no current worth counting even at fast.
