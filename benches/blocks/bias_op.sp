@@ -20,9 +20,9 @@ VDAC ssd 0 0
 VWELL vnw well 0
 
 * bias and the blocks that consume its lines
-XBIAS iref nb1 pb1 nb2 nbd vsw vnw vddb 0 bias
+XBIAS iref nb1 pb1 nb2 nbd vsw vnw vpw vddb 0 bias
 XSTAGE1 cm cm midp midn nb1 pb1 well vdd ss1 stage1
-XSTAGE2 midp midn outp outn nb2 vdd ss2 stage2
+XSTAGE2 midp midn outp outn nb2 vpw vdd ss2 stage2
 
 * the trim DAC at code 32, search low
 XDAC zero zero zero zero zero one zero midp midn nbd vsw vdd ssd trim_dac
@@ -51,8 +51,12 @@ let line = abs(@n.xbias.xmpd.nsg13_lv_pmos[ids])*1e6
 echo "nbd_ua = $&line"
 let line = abs(@n.xbias.xmpw.nsg13_lv_pmos[ids])*1e6
 echo "vsw_ua = $&line"
-let line = @n.xbias.xmsinkw.nsg13_lv_nmos[ids]*1e6
+let line = (@n.xbias.xmsinkw.nsg13_lv_nmos[ids] + @n.xbias.xmsensew.nsg13_lv_nmos[ids])*1e6
 echo "vnw_ua = $&line"
+let line = abs(@n.xbias.xmpwu.nsg13_lv_pmos[ids])*1e6
+echo "vpw_ua = $&line"
+let line = abs(@n.xbias.xmps.nsg13_lv_pmos[ids])*1e6
+echo "sense_ua = $&line"
 let supply = (-i(vbias) + @n.xbias.xmref.nsg13_lv_nmos[ids])*1e6
 echo "supply_ua = $&supply"
 
@@ -63,6 +67,10 @@ let level = v(nb2)
 echo "nb2_v = $&level"
 let level = v(vnw)
 echo "vnw_v = $&level"
+let level = v(vpw)
+echo "vpw_v = $&level"
+let level = v(xbias.sense)
+echo "sense_v = $&level"
 let level = v(vsw)
 echo "vsw_v = $&level"
 let level = v(xdac.x5)
@@ -78,7 +86,8 @@ echo "dac_ma = $&load"
 let load = -i(vwell)*1e9
 echo "well_out_na = $&load"
 
-* saturation margin of every device in the block
+* saturation margin of every device in the block but the well switches
+* (xmsense, xmsensew, xmclamp), each off at one end of the corners
 set unit = _mv
 set satmin = 1e3
 foreach device xmref xmsinkm xmsinkp xmsinkw xmdd xmrw
@@ -88,7 +97,7 @@ foreach device xmref xmsinkm xmsinkp xmsinkw xmdd xmrw
     set satmin = $&margin
   end
 end
-foreach device xmpm xmp1 xmp2 xmpd xmpw xmdp xmwell
+foreach device xmpm xmp1 xmp2 xmpd xmpw xmdp xmwell xmps xmpwu
   let margin = (abs(@n.xbias.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xbias.{$device}.nsg13_lv_pmos[vdss]))*1e3
   echo "sat_$device$unit = $&margin"
   if margin < $satmin
@@ -108,7 +117,7 @@ echo "bleed_ma = $&load"
 tran 20p 40n 0 20p uic
 set unit = _settle_ns
 let step = vector(length(time))
-foreach node nb1 pb1 nb2 nbd vsw vnw
+foreach node nb1 pb1 nb2 nbd vsw vnw vpw
   let trace = v($node)
   let final = op1.$node
   let outside = abs(trace/final - 1) gt 0.01

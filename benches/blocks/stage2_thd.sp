@@ -1,18 +1,19 @@
 stage2 distortion at 1 GHz, 150 mVppd at the gates
+.include ../../cells/bias.spice
 .include ../../cells/stage2.spice
 .include ../slicer_load.spice
 
-* input common mode that stage1 delivers at each corner
-.param vcm = {vdd < 1.17 ? 0.59 : vdd < 1.23 ? 0.73 : 0.88}
+* input common mode that stage1 delivers at each corner, from stage1_ac on the extracted core
+.param vcm = {vdd < 1.17 ? 0.63 : vdd < 1.23 ? 0.75 : 0.87}
 
 * supplies
 Vdd vdd 0 {vdd}
 Vdds vdds 0 {vdd}
 Vddb vddb 0 {vdd}
 
-* nb2 line as the bias block makes it
-Ibias vddb nb2 150u
-XMdiode nb2 nb2 0 0 sg13_lv_nmos w=25u l=0.3u ng=5 $ the bias block's nb2 diode
+* nb2 and vpw from the bias block on the reference, 50 uA at 27 C
+Bref vddb iref i=50u*(temper+273.15)/300.15
+Xbias iref nb1 pb1 nb2 nbd vsw vnw vpw vddb 0 bias
 
 * stage1 stand-in, 125 ohm a side
 Vcm cm 0 {vcm}
@@ -21,7 +22,7 @@ Vinn driven cm dc 0 ac -0.5 sin(0 -37.5m 1g)
 XRsourcep drivep midp 0 rppd w=4u l=1.656u
 XRsourcen driven midn 0 rppd w=4u l=1.656u
 
-Xdut midp midn outp outn nb2 vdd 0 stage2
+Xdut midp midn outp outn nb2 vpw vdd 0 stage2
 Xload outp outn vdds 0 slicer_load
 
 .save v(midp) v(midn) v(outp) v(outn) v(drivep) v(driven)
