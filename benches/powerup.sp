@@ -24,13 +24,13 @@ Xdut inp inn outp outn d0 d1 d2 d3 d4 d5 search iref vdd 0 preamp
 Xload outp outn vload 0 slicer_load
 
 .control
-save v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xstage1.srcp) v(xdut.xstage1.srcn) v(xdut.xstage2.tailp) v(xdut.xstage2.tailn) v(xdut.xstage1.tailgate) v(xdut.pb1) v(xdut.xstage2.tailgate) v(xdut.nbd) v(xdut.vsw) v(xdut.vnw) i(vdd)
+save v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xstage1.srcp) v(xdut.xstage1.srcn) v(xdut.xstage2.tailp) v(xdut.xstage2.tailn) v(xdut.xstage1.tailgate) v(xdut.pb1) v(xdut.xstage2.tailgate) v(xdut.nbd) v(xdut.vsw) v(xdut.vnw) v(xdut.vpw) i(vdd)
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.dat v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xstage1.srcp) v(xdut.xstage1.srcn) v(xdut.xstage2.tailp) v(xdut.xstage2.tailn) v(xdut.xstage1.tailgate) v(xdut.pb1) v(xdut.xstage2.tailgate) v(xdut.nbd) v(xdut.vsw) v(xdut.vnw)
+wrdata op.dat v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xstage1.srcp) v(xdut.xstage1.srcn) v(xdut.xstage2.tailp) v(xdut.xstage2.tailn) v(xdut.xstage1.tailgate) v(xdut.pb1) v(xdut.xstage2.tailgate) v(xdut.nbd) v(xdut.vsw) v(xdut.vnw) v(xdut.vpw)
 * Steps of 20 ps move settle_ns by under 2 ps against 5 ps, at about a third of the CPU.
 tran 20p 40n
-wrdata powerup.dat v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xstage1.srcp) v(xdut.xstage1.srcn) v(xdut.xstage2.tailp) v(xdut.xstage2.tailn) v(xdut.xstage1.tailgate) v(xdut.pb1) v(xdut.xstage2.tailgate) v(xdut.nbd) v(xdut.vsw) v(xdut.vnw) i(vdd)
+wrdata powerup.dat v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xstage1.srcp) v(xdut.xstage1.srcn) v(xdut.xstage2.tailp) v(xdut.xstage2.tailn) v(xdut.xstage1.tailgate) v(xdut.pb1) v(xdut.xstage2.tailgate) v(xdut.nbd) v(xdut.vsw) v(xdut.vnw) v(xdut.vpw) i(vdd)
 .endc
 .end

@@ -21,8 +21,8 @@ XMtailn srcn tailgate vss vss sg13_lv_nmos w=400u l=0.3u ng=80 $ as XMtailp
 XMreplicap nb1 inp replica vss sg13_lv_nmos w=10u l=0.13u ng=2 $ an eighth of a pair side, split over both inputs
 XMreplican nb1 inn replica vss sg13_lv_nmos w=10u l=0.13u ng=2 $ as XMreplicap
 XMreplicatail replica tailgate vss vss sg13_lv_nmos w=50u l=0.3u ng=10 $ an eighth of a tail
-XRshift nb1 tailgate vss rppd w=1u l=52u $ about 13.6 kohm, 0.25 V at 18 uA
-XMdiode tailgate tailgate vss vss sg13_lv_nmos w=5u l=0.3u ng=1 $ a tenth of the replica tail, so the replica sets most of the current
+XRshift nb1 tailgate vss rppd w=1u l=26u $ about 6.8 kohm, 0.25 V at 36 uA, low so that the tail gate charges within 10 ns at -20 C
+XMdiode tailgate tailgate vss vss sg13_lv_nmos w=10u l=0.3u ng=2 $ a fifth of the replica tail, so the replica sets most of the current
 
 * active inductors on the well bias
 XMindn midn gaten vdd vnw sg13_lv_pmos w=180u l=0.13u ng=30 $ 3.2 uA/um at slow, fT against midp's load

@@ -16,9 +16,9 @@ XMtailn tailn tailgate vss vss sg13_lv_nmos w=600u l=0.3u ng=120 $ as XMtailp
 XMreplicap nb2 midp replica vpw sg13_lv_nmos w=8.5u l=0.15u ng=1 $ a tenth of a pair side, split over both gates
 XMreplican nb2 midn replica vpw sg13_lv_nmos w=8.5u l=0.15u ng=1 $ as XMreplicap
 XMreplicatail replica tailgate vss vss sg13_lv_nmos w=60u l=0.3u ng=12 $ a tenth of a tail
-XRshift nb2 tailgate vss rppd w=1u l=37u $ about 9.7 kohm, 0.38 V at 40 uA, the replica pair needs more at fast than stage1's
-XMdiode tailgate tailgate vss vss sg13_lv_nmos w=10u l=0.3u ng=2 $ a sixth of the replica tail
-XMstart nb2 tailgate tailgate vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ on only while nb2 is far above the tail gate at power-up
+XRshift nb2 tailgate vss rppd w=1u l=18.5u $ about 4.9 kohm, 0.38 V at 80 uA, the replica pair needs more at fast than stage1's
+XMdiode tailgate tailgate vss vss sg13_lv_nmos w=20u l=0.3u ng=4 $ a third of the replica tail, for the tail gate's charging current
+XMstart nb2 tailgate tailgate vdd sg13_lv_pmos w=12u l=0.13u ng=3 $ on only while nb2 is far above the tail gate at power-up
 
 * degeneration
 XRdeg tailp tailn vss rppd w=40u l=0.5u $ about 5 ohm, kept small because the stage has no gain to spare
