@@ -133,6 +133,7 @@ Xpb1 vdd pb1 divider
 Xnbd vdd nbd divider
 Xvsw vdd vsw divider
 Xvnw vdd vnw divider
+Xvpw vdd vpw divider
 Rtopp vdd midp 1k
 Rbottomp midp 0 2k
 Cp midp 0 1p
@@ -208,8 +209,8 @@ def test_pam4_block_runs_long_enough(root):
 def test_powerup_block(tmp_path, root):
     run_deck(tmp_path, POWERUP_CIRCUIT, control_block(root, "powerup"))
     figures, notes = post.powerup(tmp_path, 1.2)
-    # twelve 1k over 1k dividers and two 1k over 2k ones from 1.2 V
-    assert figures["power_mw"] == pytest.approx(12 * 0.72 + 2 * 0.48, rel=1e-3)
+    # thirteen 1k over 1k dividers and two 1k over 2k ones from 1.2 V
+    assert figures["power_mw"] == pytest.approx(13 * 0.72 + 2 * 0.48, rel=1e-3)
     assert 1 < figures["settle_ns"] < 6
     assert len(notes) == 1 and "settles last" in notes[0]
 
