@@ -8,9 +8,9 @@ How it works
 
 The signal passes two stages. The first is an NMOS pair with split tails and an rppd degeneration resistor, loaded by PMOS active inductors. Each inductor's gate reaches its drain through an rppd resistor that carries no DC current, so the load looks like a resistor at low frequency and rises like an inductor towards the band edge, which extends the bandwidth of the pair. A PMOS bleed beside each inductor carries most of the pair's current. This keeps the inductor near threshold and midp/midn high enough for the second stage. The first stage runs near unity gain, isolates the input and takes the trim current.
 
-The second stage is a degenerated NMOS pair with rppd loads. It gives most of the gain and the output common mode that the slicer needs. Cross-coupled MIM capacitors cancel its gate-drain capacitance, so that the Miller term stays off midp, and a capacitor across its degeneration puts a zero near its output pole.
+The second stage is an NMOS pair with rppd loads and a small rppd degeneration (about 5 ohm) between its split tails. It gives most of the gain and the output common mode that the slicer needs. Cross-coupled MIM capacitors cancel its gate-drain capacitance, so that the Miller term stays off midp. Nothing shapes its response beyond that, so its output pole, together with stage1's peaking, sets the band edge. The pair and its replica sit in an isolated p-well on the line vpw. At slow and cold the well is forward-biased by about 0.48 V against the pair's sources, which lowers the pair's gate-source voltage by about 60 mV and keeps the tails in saturation although midp sits lowest there.
 
-Every bias comes from one reference current through the bias block. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over process and temperature. The n-well of the inductors and bleeds sits on vnw, which the bias block holds about 0.45 V below vdd at slow and cold and about 0.24 V below it at fast and hot. The forward bias lowers the inductors' threshold where headroom is tightest.
+Every bias comes from one reference current through the bias block. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over process and temperature. The n-well of the inductors and bleeds sits on vnw, which the bias block holds about 0.45 V below vdd at slow and cold, where the forward bias lowers the inductors' threshold and lifts midp. Both well lines let go of their forward bias at fast and hot. There a short NMOS sense device, whose gate follows the reference through an rppd resistor, turns on once the threshold has fallen. It pulls vpw to about 0.04 V and draws more current through vnw's bias resistor, so vnw comes within about 0.1 V of vdd. midp then sits lower and the stage2 pair keeps its threshold high, which is what its drain needs at the signal peak, since the outputs sit lowest at fast and hot.
 
 The DAC steers 63 unit currents to midp or midn, so its differential current is (2 code - 63) units, and its common-mode part does not move with the code. A half-unit cell driven by search pulls the output down by half an LSB during the trim search.
 
@@ -141,7 +141,7 @@ The step from 31 to 32 moves every bit, so it is the slowest step of the code. O
 Model
 -----
 
-model/preamp.va is a behavioural model of the whole amplifier for system simulation, such as long PAM4 records that the transistors would take hours to run. It has the pins of flurx except iref, and describes each stage as a tanh transconductor into its load: the active inductor as R, L and C for stage1, and R and C behind a lead-lag for stage2's degeneration zero, with the termination, an input offset and the DAC's current. doc/model.rst gives its equations and the fit.
+model/preamp.va is a behavioural model of the whole amplifier for system simulation, such as long PAM4 records that the transistors would take hours to run. It has the pins of flurx except iref, and describes each stage as a tanh transconductor into its load: the active inductor as R, L and C for stage1, and R and C behind a fitted lead-lag for stage2, with the termination, an input offset and the DAC's current. doc/model.rst gives its equations and the fit.
 
 ``make model CORNER=slow`` fits the model at that corner from runs of stage1 and stage2 with the core extracted, compiles it with OpenVAF, and runs it beside the transistors. The fitted ``.model`` card is left in model.sp in the run folder (build/signoff/flurx.sim.model/spec/model/slow/). To use the model, compile it with ``openvaf model/preamp.va``, load the result with an ``osdi`` line in .spiceinit, and place it as ``N1 inp inn outp outn d0 d1 d2 d3 d4 d5 search vdd vss preamp_fit`` with that card. The main parameters from the run above are:
 

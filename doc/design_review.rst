@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan. A second reading of the plan added cases S1 to S3, and the first transistor runs added N1. The revised operating point was reviewed in the same way, which added V1 to V5. Each row gives the failing case, its severity, what the design does about it, and the bench or run that covers it. "Open" means that the row is on the pending list, and the bench that shows it exists. Figures in rows R1 to S3 are from the signoff run and the block runs at commit 47f2fdc, on the schematic (README and doc/blocks.rst), except N1's 1.2 GHz, which is from stage2_ac on the uncommitted wide first cut. Figures in rows V1 to V5, and the updates marked "revised" in R2 and S1, are from the signoff run at commit 67c2d3c, with stage1 extracted and the other blocks on the schematic, except where a row names a schematic run.
+The plan was reviewed before design work by readers who had only the specification and the plan. A second reading of the plan added cases S1 to S3, and the first transistor runs added N1. The revised operating point was reviewed in the same way, which added V1 to V5, and the second round's plan for the stack at both ends added W1 to W5. Each row gives the failing case, its severity, what the design does about it, and the bench or run that covers it. "Open" means that the row is on the pending list, and the bench that shows it exists. Figures in rows R1 to S3 are from the signoff run and the block runs at commit 47f2fdc, on the schematic (README and doc/blocks.rst), except N1's 1.2 GHz, which is from stage2_ac on the uncommitted wide first cut. Figures in rows V1 to V5, and the updates marked "revised" in R2 and S1, are from the signoff run at commit 67c2d3c, with stage1 extracted and the other blocks on the schematic, except where a row names a schematic run.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,28 @@ The plan was reviewed before design work by readers who had only the specificati
      - Stage2's load drop at slow and hot, and at fast and 1.14 V, is larger than at the corners, and the pair's gate-to-drain voltage at the peak reaches its threshold.
      - Held. THD is -36.6 dB at ss, 1.14 V, 105 C and -34.7 dB at ff, 1.14 V, 105 C, both rows of the project's own configuration. The largest drop turned out to be at ff with wcs passives, which is now a corner of the configuration.
      - thd at ss, 1.14 V, 105 C and at ff, 1.14 V, 105 C (rows of the project's own configuration), thd at fast_wcs.
+   * - W1
+     - blocker
+     - Halving the inductor's current to lower its source-gate voltage cuts it off at the 150 mVppd peak, where each side carries about 0.73 mA of signal against 0.62 mA of bias at slow, and the DAC takes up to 0.3 mA more at the code ends.
+     - Held. The inductor keeps its current (0.61 mA at slow). Doubling its width at the same current (lever 2) raised midp by 33 mV but cost 1.8 dB of gain, so it was not kept, and the stack is closed by stage2's p-well instead (the note "Saturation at slow, second round").
+     - thd at every corner, thd_trimmed on 20 samples at typical, slow and fast, and the trim's carry steps on 20 samples (signoff run at commit 90ec096).
+   * - W2
+     - major
+     - Tails in deeper weak inversion need three to six times the width, and a tail gate three times larger slews for 15 to 20 ns at -20 C.
+     - Held. Doubling stage2's tails (lever 4) gave 9.6 mV at slow and was not kept. The shift resistors of both stages were halved with twice the diode current instead, so stage1's tail gate settles in TG1 ns and stage2's in TG2 ns at slow and -20 C, and the whole amplifier in SETTLEMAX ns or less at every corner and temperature end.
+     - powerup at -20 C and 105 C at every corner (settling row), and the per-node times in the note above.
+   * - W3
+     - major
+     - In power-down vnw rises to vdd, and on wake-up the well line's small sink pulls the wells back too slowly.
+     - Belongs to the power-down mode, which is not built yet. For power-up the well sink is now 50 uA, and vnw settles in VNWT ns at slow and -20 C.
+     - the pd bench's wake_ns, once the power-down mode is built; powerup for now.
+   * - W4
+     - major
+     - The well bias lever was overstated: about 0.09 mV of margin per mV of forward bias at slow.
+     - Held. Every lever was run and its yield is given from the runs (lever 3 moved the slow margin by -1.1 mV and acts at fast, where it gives 1.1 dB of THD). The stack tables at slow and at ff with wcs passives are in the note "Saturation at slow, second round".
+     - the stack tables of that note, from op and thd at commit 90ec096.
+   * - W5
+     - major
+     - A forced reference current in power-down either keeps flowing or has no DC path.
+     - Belongs to the power-down mode, which is not built yet.
+     - the pd bench's pd_current_ua, once the power-down mode is built.
