@@ -15,7 +15,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python3 $(PYTHON),\
 	$(shell $(python) -c "import klayout.db" >/dev/null 2>&1 && echo $(python))))
 
-.PHONY: bench trim thd-trim model test stimulus gds layout plot plots check
+.PHONY: bench trim thd-trim model test stimulus gds layout kit-pwell plot plots check
 
 # every bench runs, and the target fails afterwards if any of them missed or failed
 bench:
@@ -57,6 +57,12 @@ layout: gds
 		signoff sim $(CONFIG) ac --corner $$corner || failed="$$failed $$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "ac missed or failed at:$$failed"; exit 1; fi
+
+# the kit's isolated p-well, which stage2's pair uses: a small cell through DRC, LVS and its shift row
+kit-pwell:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "no Python with the klayout module"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/kit/isolated_pwell.py
+	signoff run layout/kit/isolated_pwell.toml
 
 # doc/layout.png, redrawn by hand after a layout change
 plot: gds

@@ -20,7 +20,7 @@ XCpm pm vss cap_cmim w=8u l=8u                        $ about 96 fF, near the po
 * line sources, about 10 uA a finger
 XMp1 nb1 pm vdd vdd sg13_lv_pmos w=31.46u l=0.3u ng=22 $ 220 uA, one eighth of a tail into the replica and its shift current
 XMp2 nb2 pm vdd vdd sg13_lv_pmos w=40.04u l=0.3u ng=28 $ 280 uA, one tenth of a tail into the replica and its shift current
-XMpd nbd pm vdd vdd sg13_lv_pmos w=19.99u l=0.3u ng=14 $ 140 uA nominal, sets the DAC unit for 33 mV of span at slow with bcs passives and charges its 126 unit fingers
+XMpd nbd pm vdd vdd sg13_lv_pmos w=18.56u l=0.3u ng=13 $ 130 uA nominal, sets the DAC unit and charges its 126 unit fingers
 XMpw vsw pm vdd vdd sg13_lv_pmos w=11.44u l=0.3u ng=8  $ 80 uA nominal, charges the on switches' gates
 
 * line diodes, sized for their density at the typical current

@@ -1,8 +1,8 @@
 # flurx
 
-flurx is a linear receive preamplifier for the 10 Gb/s PAM4 lanes (5 GBaud) of an optical-module retimer, built in IHP SG13G2 on sg13_lv devices. It takes a DC-coupled input at 0.75 to 0.85 V common mode, gives about 13.5 dB of gain and 3 GHz of bandwidth into a StrongARM slicer, and keeps its distortion low enough that the four PAM4 levels stay evenly spaced. A 6-bit trim DAC cancels the input offset, and its code is found once at production test. It runs from 1.14 to 1.26 V over -20 to 105 C.
+flurx is a linear receive preamplifier for the 10 Gb/s PAM4 lanes (5 GBaud) of an optical-module retimer, built in IHP SG13G2 on sg13_lv devices. It takes a DC-coupled input at 0.75 to 0.85 V common mode, gives about 14 dB of gain and 3 GHz of bandwidth into a StrongARM slicer, and keeps its distortion low enough that the four PAM4 levels stay evenly spaced. A 6-bit trim DAC cancels the input offset, and its code is found once at production test. It runs from 1.14 to 1.26 V over -20 to 105 C.
 
-The first stage is an NMOS pair with split tails and an rppd degeneration resistor. Its loads are PMOS active inductors, each with an rppd gate resistor that carries no DC current. A PMOS bleed beside each inductor carries most of the pair's current, so the inductor stays near threshold and midp/midn sit high enough for the second stage. The inductors and bleeds sit in an n-well on vnw, which the bias block holds about 0.45 V below vdd at slow and cold and about 0.24 V below it at fast and hot, so the forward bias lifts midp where headroom binds. The second stage is a resistively loaded NMOS pair that supplies most of the gain. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over corners.
+The first stage is an NMOS pair with split tails and an rppd degeneration resistor. Its loads are PMOS active inductors, each with an rppd gate resistor that carries no DC current. A PMOS bleed beside each inductor carries most of the pair's current, so the inductor stays near threshold and midp/midn sit high enough for the second stage. The inductors and bleeds sit in an n-well on vnw, which the bias block holds about 0.45 V below vdd at slow and cold, so the forward bias lifts midp where headroom binds. The second stage is a resistively loaded NMOS pair that supplies most of the gain. Its pair and replica sit in an isolated p-well on vpw, which the bias block forward-biases by about 0.48 V at slow and cold, so their gate-source voltage falls by about 60 mV and the tails stay in saturation. At fast and hot a short sense device in the bias block pulls vpw to vss and takes most of vnw's forward bias away, because there the stage2 pair needs its threshold to keep its drain clear of the gate at the signal peak. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over corners.
 
 ```
                          d5..d0, search
@@ -17,9 +17,9 @@ The first stage is an NMOS pair with split tails and an rppd degeneration resist
 | cell | ports | contents |
 |---|---|---|
 | termination | inp inn vss | two 50 ohm rppd legs, centre tap held by a 1 pF MIM |
-| bias | iref nb1 pb1 nb2 nbd vsw vnw vdd vss | diode on the reference, PMOS master, one mirror per line, the well bias vnw |
+| bias | iref nb1 pb1 nb2 nbd vsw vnw vpw vdd vss | diode on the reference, PMOS master, one mirror per line, the well biases vnw and vpw with their temperature sense |
 | stage1 | inp inn midp midn nb1 pb1 vnw vdd vss | pair, split tails with their replica, degeneration, active inductors, bleeds; the drawn core |
-| stage2 | midp midn outp outn nb2 vdd vss | pair, split tails with their replica, small degeneration, neutralising MIMs, rppd loads |
+| stage2 | midp midn outp outn nb2 vpw vdd vss | pair and replica in an isolated p-well, split tails, small degeneration, neutralising MIMs, rppd loads |
 | trim_dac | d0..d5 search midp midn nbd vsw vdd vss | binary-weighted unit sources, steering pairs, half-unit search cell, switch drivers |
 | preamp | inp inn outp outn d0..d5 search iref vdd vss | top level with the estimated wire loads |
 
@@ -83,6 +83,7 @@ The project needs these tools, which come with the machine rather than from a pa
 | make stimulus | regenerates benches/pam4_stimulus.spice and compares it with the committed file |
 | make gds | draws build/gds/stage1.gds with layout/stage1.py from the sizes in cells/stage1.spice |
 | make layout | gds, then `signoff run signoff/core.toml` (DRC, LVS, extraction and the core's saturation row), then the ac bench at every corner on the extracted core |
+| make kit-pwell | draws a small cell with an sg13_lv_nmos in the kit's isolated p-well and runs `signoff run layout/kit/isolated_pwell.toml` on it (DRC, LVS and its forward-bias shift); CI does not run it |
 | make plot | redraws doc/layout.png from the GDS; CI does not run it |
 | make plots | redraws doc/layout.png and the datasheet's plots in doc/plots/ from fresh runs on the extracted core; CI does not run it |
 | make check | stimulus, test, gds, then `signoff run` on every configuration, then the pending list |
@@ -107,7 +108,7 @@ CPU time of one run at typical with the core extracted, from `signoff sim` at co
 
 powerup and pam4 are over their budgets, because the extracted core holds every finger as its own device (353 of them) where the schematic had 16. The whole signoff run at commit e7be0fd, with the model bench and the faults check, took 88 min of CPU and 12 min 41 s of wall time on 8 cores, which is about 45 minutes on 2 cores, over the aim of 30. The model bench's five runs and the faults check (111 s) are the additions since the run at commit 67c2d3c (63 min of CPU).
 
-The block benches in benches/blocks/ (stage1_ac, stage1_thd, stage2_ac, stage2_thd, bias_op, dac_dc, midp_caps, noise_terms, code_step) are for design work. No row uses them, so `signoff run` skips them, and they run with `signoff sim signoff/flurx.toml BENCH --corner CORNER`. midp_caps probes stage1 by device name and needs `--schematic`. bias_op and stage2_ac still drive the first cut's bias lines and do not fit the revised bias. Their figures are in doc/blocks.rst, and those of code_step, the output's settling after the trim code crosses the MSB, in the datasheet's trim section.
+The block benches in benches/blocks/ (stage1_ac, stage1_thd, stage2_ac, stage2_thd, bias_op, dac_dc, midp_caps, noise_terms, code_step) are for design work. No row uses them, so `signoff run` skips them, and they run with `signoff sim signoff/flurx.toml BENCH --corner CORNER`. midp_caps probes stage1 by device name and needs `--schematic`. bias_op loads every line with the real stage1, stage2 and DAC, and stage2_ac and stage2_thd take nb2 and vpw from the bias block. Their figures are in doc/blocks.rst, and those of code_step, the output's settling after the trim code crosses the MSB, in the datasheet's trim section.
 
 ## Trim
 
@@ -124,5 +125,5 @@ The code is found once at production test with the inputs tied to the 0.80 V com
 | model/ | the Verilog-A model, preamp.va |
 | signoff/ | flurx.toml and core.toml, the copied limits files and the pending list |
 | tests/ | pytest, with cases/ for inputs written here and faults/ for the planted faults |
-| layout/ | the core's klayout.db script and the script that draws its picture |
+| layout/ | the core's klayout.db script, the script that draws its picture, and in layout/kit/ the isolated p-well cell with its own configuration |
 | doc/ | datasheet and its plots, design review table, block figures, core layout, model, planted faults, corner crossings, kit notes and design failure notes |
