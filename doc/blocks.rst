@@ -1,28 +1,28 @@
 Block figures
 =============
 
-These are the design runs of each block, made with ``signoff sim signoff/flurx.toml BENCH --corner CORNER`` on the schematic netlists. No row of the specification uses them. The whole-amplifier figures are in the README. The stage, bias, DAC and noise tables below are of the first cut at commit 47f2fdc and were not run again on the revised operating point. The midp capacitance table was run on both, with ``--schematic``, because the deck probes stage1 by device name.
+These are the design runs of each block, made with ``signoff sim signoff/flurx.toml BENCH --corner CORNER`` on the schematic netlists. No row of the specification uses them. The whole-amplifier figures are in the README. The stage1, stage2, bias and noise tables below are of commit b90c232, whose circuits are the final ones, with the core extracted except where a table says schematic. The DAC table is of the first cut at commit 47f2fdc and was not run again. The midp capacitance table was run with ``--schematic``, because the deck probes stage1 by device name.
 
 midp capacitance
 ----------------
 
 midp_caps reads, at the operating point at slow and 0.75 V input common mode, the capacitance that each device puts on midp: the junction, gate overlap and intrinsic drain capacitance of each drain on midp, and the gate capacitance of stage2's pair with its gate-drain overlap given apart, because the neutralising capacitors cancel part of its Miller term. The inductor's overlap goes to its own gate, which its gate resistor ties back to midp, so its share is an upper bound.
 
-==============================  ==================  ====================
-at slow, 0.75 V, fF             first cut, 056f561  revised, 0c641f8
-==============================  ==================  ====================
-stage1 pair drain               91.1                96.3
-inductor drain                  132.0               104.8
-bleed drain                     106.9               30.0
-DAC steering switches           35.7                35.0
-stage2 gate                     136.2               144.4
-stage2 gate-drain overlap       65.4                66.8
-wire estimates                  50                  35
-total without the overlap       551.9               445.5
-midp                            0.578 V             0.628 V
-==============================  ==================  ====================
+==============================  ==================  ====================  ==================
+at slow, 0.75 V, fF             first cut, 056f561  revised, 0c641f8      p-well, b90c232
+==============================  ==================  ====================  ==================
+stage1 pair drain               91.1                96.3                  96.3
+inductor drain                  132.0               104.8                 104.8
+bleed drain                     106.9               30.0                  30.0
+DAC steering switches           35.7                35.0                  35.0
+stage2 gate                     136.2               144.4                 147.4
+stage2 gate-drain overlap       65.4                66.8                  67.0
+wire estimates                  50                  35                    35
+total without the overlap       551.9               445.5                 448.4
+midp                            0.578 V             0.628 V               0.629 V
+==============================  ==================  ====================  ==================
 
-The revision narrowed the inductors (240 to 180 um) and the bleeds (193 to 50 um, at four times the density), which saved about 100 fF, while stage2's pair kept the first cut's 170 um at L 0.15 um. A pair of the plan's 200 um at L 0.2 um put 234 fF on midp in its place, which lost the slow bandwidth (the note "Saturation at slow, three attempts"). The revised column is a schematic run, in which only the 35 fF route estimate stands for wiring. The drawn core adds 68 fF of its own wiring on midp (doc/layout.rst), and the neutralising capacitors, now larger than the pair's gate-drain overlap, take the Miller term and part of the gate off midp.
+The revision narrowed the inductors (240 to 180 um) and the bleeds (193 to 50 um, at four times the density), which saved about 100 fF, while stage2's pair kept the first cut's 170 um at L 0.15 um. A pair of the plan's 200 um at L 0.2 um put 234 fF on midp in its place, which lost the slow bandwidth (the note "Saturation at slow, three attempts"). The p-well's forward bias adds 3 fF of gate capacitance at slow, because the pair's channel forms at a lower gate-source voltage. The revised column is a schematic run, in which only the 35 fF route estimate stands for wiring. The drawn core adds 68 fF of its own wiring on midp (doc/layout.rst), and the neutralising capacitors, now larger than the pair's gate-drain overlap, take the Miller term and part of the gate off midp.
 
 Stage1
 ------
@@ -32,62 +32,72 @@ stage1_ac and stage1_thd measure stage1 inside the whole amplifier, so that it s
 =======  ========  =========  =========  ==========  =========  ===========
 corner   midp CM   gain       bandwidth  peaking     peak at    THD at mid
 =======  ========  =========  =========  ==========  =========  ===========
-typical  0.708 V   +1.03 dB   4.98 GHz   1.21 dB     1.78 GHz   -38.0 dB
-slow     0.573 V   +1.51 dB   4.82 GHz   1.37 dB     1.78 GHz   -33.7 dB
-fast     0.863 V   +0.62 dB   5.08 GHz   1.07 dB     1.82 GHz   -42.0 dB
+typical  0.741 V   +2.25 dB   5.24 GHz   1.22 dB     2.14 GHz   -36.1 dB
+slow     0.627 V   +2.73 dB   4.70 GHz   1.43 dB     2.00 GHz   -31.3 dB
+fast     0.847 V   +1.78 dB   5.87 GHz   1.02 dB     2.29 GHz   -40.4 dB
 =======  ========  =========  =========  ==========  =========  ===========
 
-Stage1 runs at about +1 dB, above the plan's -1 to 0 dB, because the inductor's expansion cancels most of the pair's compression. Its peaking sits near 1.8 GHz and holds the whole response flat against stage2's output pole.
+Stage1 runs at +1.8 to +2.7 dB, above the plan's -1 to 0 dB, because it carries part of the gain that stage2 cannot give at fast, and the inductor's expansion cancels most of the pair's compression. Its peaking sits near 2 GHz and holds the whole response flat against stage2's output pole. THD is ngspice's fourier over eight periods of midp - midn.
 
 Stage2
 ------
 
-stage2_ac and stage2_thd drive stage2 alone from 125 ohm rppd a side at the midp common mode of each corner, with nb2 from a copy of the bias block's diode at 150 uA and the slicer load on its own supply. THD is for 150 mVppd at the gates.
+stage2_ac and stage2_thd drive stage2 alone from 125 ohm rppd a side at the midp common mode of each corner (0.75, 0.63 and 0.87 V, from stage1_ac on the extracted core), with nb2 and vpw from the bias block on the PTAT reference and the slicer load on its own supply. THD is for 150 mVppd at the gates.
 
 =======  =======  ======================  ========================  ============  ===========  =======  =======  ===========  ========
 corner   gain     bandwidth from 125 ohm  bandwidth from the gates  input, 1 GHz  output node  current  out CM   tail margin  THD
 =======  =======  ======================  ========================  ============  ===========  =======  =======  ===========  ========
-typical  12.6 dB  2.63 GHz                5.13 GHz                  336 fF        164 fF       3.98 mA  0.675 V  46 mV        -49.6 dB
-slow     12.1 dB  2.57 GHz                4.04 GHz                  282 fF        165 fF       2.27 mA  0.814 V  -83 mV       -49.9 dB
-fast     10.8 dB  2.84 GHz                6.75 GHz                  370 fF        162 fF       5.05 mA  0.650 V  200 mV       -35.3 dB
+typical  11.6 dB  3.52 GHz                4.69 GHz                  229 fF        136 fF       4.03 mA  0.792 V  143 mV       -46.9 dB
+slow     12.0 dB  3.46 GHz                3.85 GHz                  180 fF        114 fF       2.94 mA  0.816 V  26 mV        -43.3 dB
+fast     10.4 dB  3.57 GHz                6.15 GHz                  286 fF        164 fF       5.56 mA  0.745 V  217 mV       -42.4 dB
 =======  =======  ======================  ========================  ============  ===========  =======  =======  ===========  ========
 
-The bandwidth from 125 ohm is set by the input capacitance against the source, which in the amplifier is stage1's inductive load. At slow the tails fall out of saturation and the current drops to 2.3 mA. At fast the pair sits 65 mV above saturation and the gain falls to 10.8 dB.
+The output node is taken in a second AC run of the same stage with the drive off and test currents into the outputs, so the gates stay on the 125 ohm stand-in. With vpw at 0.62 V the tails at slow sit 26 mV above their vdss, and 10 mV over a common-mode span of 20 mV either side. At fast vpw is at 0.04 V and the pair keeps 153 mV at its operating point.
 
 Bias and DAC
 ------------
 
-bias_op loads each line with its consumers as kit devices and ramps vdd and iref from zero in 1 ns. dac_dc holds midp and midn with sources at 0.58 V and 0.93 V and steps the code with alter.
+bias_op loads every line with the real stage1 (extracted), stage2 and the DAC at code 32, ramps vdd and iref from zero in 1 ns, and times each line into a band of 1 percent of its level. dac_dc holds midp and midn with sources at 0.58 V and 0.93 V and steps the code with alter.
 
-=======  ==========  ==========  =========  ==========  ================  ==========  ==========
-corner   nb1 line    nb2 line    nbd line   bias total  slowest line      DAC unit    search step
-=======  ==========  ==========  =========  ==========  ================  ==========  ==========
-typical  76.2 uA     150 uA      105 uA     483 uA      vsw, 8.5 ns       9.08 uA     0.500 LSB
-slow     71.0 uA     140 uA      98.1 uA    455 uA      vsw, 9.4 ns       8.26 uA     0.498 LSB
-fast     81.2 uA     159 uA      111 uA     509 uA      vsw, 7.9 ns       9.86 uA     0.501 LSB
-=======  ==========  ==========  =========  ==========  ================  ==========  ==========
+=======  ========  ========  ========  ========  ========  ======  ======  ==========  ================
+corner   nb1 line  nb2 line  nbd line  vsw line  vpw line  vnw     vpw     bias total  slowest line
+=======  ========  ========  ========  ========  ========  ======  ======  ==========  ================
+typical  219 uA    275 uA    134 uA    78 uA     81 uA     0.86 V  0.51 V  1085 uA     see below
+slow     175 uA    216 uA    108 uA    62 uA     65 uA     0.69 V  0.62 V  861 uA      vpw, 14.9 ns
+fast     286 uA    361 uA    172 uA    101 uA    109 uA    1.16 V  0.04 V  1517 uA     see below
+=======  ========  ========  ========  ========  ========  ======  ======  ==========  ================
 
-The carry steps of the DAC differ from two units by less than 1e-4 LSB at every corner without mismatch. The DAC's smallest saturation margin is 57 mV (fast, outputs at 0.58 V, a level that stage1 does not reach at fast). The capacitance that the DAC adds to midp and midn was 38.5 fF a node before the unit was doubled, and has not been measured again since.
+The bias total includes the reference. At slow the lines settle into 1 percent in 12.4 ns (nb1), 9.8 ns (vnw), 13.8 ns (nb2), 13.5 ns (nbd), 13.4 ns (vsw) and 14.9 ns (vpw). The 1 percent band of vpw is 0.4 mV at fast, far tighter than the 5 mV band of the powerup bench, so only the slow figures are given. Every device of the block is printed with its saturation margin except the three well switches (the two sense devices and the clamp), which are off at one end of the corners by design, and the smallest at slow is 148 mV (XMp2).
+
+=========  ==========  ==========
+corner     DAC unit    search step
+=========  ==========  ==========
+typical    9.08 uA     0.500 LSB
+slow       8.26 uA     0.498 LSB
+fast       9.86 uA     0.501 LSB
+=========  ==========  ==========
+
+The DAC table is of the first cut (commit 47f2fdc). The carry steps of the DAC differed from two units by less than 1e-4 LSB at every corner without mismatch. The capacitance that the DAC adds to midp and midn was 38.5 fF a node before the unit was doubled, and has not been measured again since.
 
 Noise by device
 ---------------
 
-noise_terms runs .noise over 10 MHz to 5 GHz on the whole amplifier at typical and prints every device's integrated output noise. ngspice's own total for an OSDI device does not equal its components, so ``python3 -m flurx.noise_terms`` adds each device's components in power and checks that the devices add up to onoise_total within 2 percent. The figures are referred to the input by the 100 MHz gain from the pins (4.81 at 27 C and 4.24 at 105 C).
+noise_terms runs .noise over 10 MHz to 5 GHz on the whole amplifier at typical and prints every device's integrated output noise. ngspice's own total for an OSDI device does not equal its components, so ``python3 -m flurx.noise_terms`` adds each device's components in power and checks that the devices add up to onoise_total within 2 percent. The figures are referred to the input by the 100 MHz gain from the pins (4.93 at 27 C and 4.47 at 105 C). The run is on the schematic, and its decade sweep ends at 4.79 GHz, so the totals differ a little from the noise row.
 
 ==============================  ============  =============
 device (each of the pair)       27 C, uVrms   105 C, uVrms
 ==============================  ============  =============
-stage1 gate resistors           76.9          86.0
-stage1 bleeds                   60.6          67.0
-stage1 inductors                58.7          67.5
-stage1 pair                     52.0          60.1
-stage2 pair                     39.7          46.5
-stage1 degeneration (one)       32.4          36.3
-termination legs                28.0          31.2
-50 ohm sources                  27.9          31.2
-stage2 loads                    18.4          22.0
-DAC MSB sources (one)           19.3          20.3
-total                           202.5         229.1
+stage1 gate resistors           78.5          89.0
+stage1 inductors                58.6          65.8
+stage1 pair                     56.6          63.8
+stage1 bleeds                   50.0          55.6
+stage2 pair                     36.3          42.7
+termination legs                30.2          34.8
+50 ohm sources                  30.1          34.7
+stage1 degeneration (one)       22.2          25.7
+DAC MSB source (one)            20.4          21.9
+stage2 loads                    19.1          21.9
+total                           199.3         225.6
 ==============================  ============  =============
 
 Stage1's load (gate resistors, bleeds and inductors) makes about two thirds of the noise power, as the design review expected.

@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The three locked corners pair process with supply, temperature and passives the way the plan expects them to bind. Slow (ss, 1.14 V, -20 C, wcs passives) binds headroom and fast (ff, 1.26 V, 105 C, bcs passives) binds gain. The specification's ranges also allow the other pairings, and the crossings below were run outside CI in three rounds. The first round, at commit f38fd96, found misses at three crossings, which led to the stage2 loads and gate resistors of commit 40692af, and the second round confirmed that commit. The third round ran on commit 67c2d3c, after the core was drawn and stage1 was tuned again on its extraction, and its figures are the ones given here. Every figure of the third round has stage1 extracted and the other blocks on the schematic with the route estimates.
+The three locked corners pair process with supply, temperature and passives the way the plan expects them to bind. Slow (ss, 1.14 V, -20 C, wcs passives) binds headroom and fast (ff, 1.26 V, 105 C, bcs passives) binds gain. The specification's ranges also allow the other pairings, and the crossings below were run outside CI in three rounds. The first round, at commit f38fd96, found misses at three crossings, which led to the stage2 loads and gate resistors of commit 40692af, and the second round confirmed that commit. The third round ran on commit 67c2d3c, after the core was drawn and stage1 was tuned again on its extraction. The fourth round ran on commit b90c232, after stage2's pair moved into its forward-biased p-well and the bias lines were made faster, and its figures are the ones given here. Every figure of the third and fourth rounds has stage1 extracted and the other blocks on the schematic with the route estimates.
 
 ==========================  =======  ======  ===========  ========
 crossing                    process  supply  temperature  passives
@@ -49,23 +49,40 @@ In the first round the trim bench ran as ``signoff sim ... trim --samples 2``, w
 Results
 -------
 
-Figures of the third round at commit 67c2d3c. The three crossings with ``--at`` come from ``signoff sim`` (commands below). The two passive ones come from the signoff run of the same commit, where they are corners, and their saturation, power and offset from ``signoff sim`` of op, powerup and trim at those corners, which no row runs there. Gain, bandwidth and peaking are at 0.80 V input common mode, with the smallest of 0.75 and 0.85 V in parentheses where it is lower. Saturation is the smaller of 0.75 and 0.85 V. Power has a row only at typical.
+Figures of the fourth round at commit b90c232, whose circuits and benches equal those of commit 90ec096. The three crossings with ``--at`` come from ``signoff sim`` with the commands below, each with its own ``--out``:
+
+.. code-block:: sh
+
+   for crossing in "slow temp=105" "fast temp=-20" "fast vdd=1.14"; do
+     set -- $crossing
+     for bench in ac op thd powerup; do
+       signoff sim signoff/flurx.toml $bench --corner $1 --at $2 --out build/cross/$bench-$1-$2
+     done
+     signoff sim signoff/flurx.toml trim --corner $1 --at $2 --samples 0 --out build/cross/trim-$1-$2
+   done
+
+The two passive crossings are corners of the configuration, so their gain, bandwidth, peaking and THD come from ``signoff run signoff/flurx.toml`` at commit 90ec096, and their saturation, settling, power and offset from ``signoff sim`` of op, powerup and trim (``--samples 0``) at those corners at commit b90c232. Gain, bandwidth and peaking are at 0.80 V input common mode, with the worst of 0.75 and 0.85 V in parentheses where it is worse. Saturation is the smaller of 0.75 and 0.85 V. Power has a row only at typical.
 
 =====================  =============  =============  ====================  ===========  ===========  ===========
 figure                 slow and hot   fast and cold  fast and hot, 1.14 V  ss with bcs  ff with wcs  limit
 =====================  =============  =============  ====================  ===========  ===========  ===========
-gain, dB               13.85 (13.78)  12.63 (12.59)  12.13 (12.07)         12.99        12.54        at least 12
-bandwidth, GHz         3.55 (3.52)    3.75 (3.73)    4.01 (3.98)           3.37         4.02         at least 3
-peaking, dB            0.60           0.41           0.42                  0.16         0.94         at most 1
-saturation, mV         -45.7          48.0           10.0                  -44.1        20.5         at least 0
-THD, dB                -36.6          -33.9          -34.7                 -31.8        -28.7        at most -28
-settling, ns           16.6           12.4           10.9                  17.2         13.3         at most 20
-power, mW              10.69          9.80           12.37                 7.33         14.12
-DAC span, mV           45.9           35.0           46.2                  31.2         47.5         at least 30
+gain, dB               13.81 (13.73)  13.15 (13.10)  12.23 (12.17)         13.61        12.73        at least 12
+bandwidth, GHz         3.53 (3.49)    3.69 (3.66)    4.02 (3.99)           3.26         4.05         at least 3
+peaking, dB            0.43 (0.44)    0.26 (0.27)    0.30                  0.05         0.79         at most 1
+saturation, mV         -56.6          48.5           15.8                  14.7         38.0         at least 0
+THD, dB                -36.9          -33.6          -35.3                 -30.8        -29.4        at most -28
+settling, ns           14.1           11.7           11.8                  17.0, 16.6   12.9, 12.2   at most 20
+power, mW              10.98          10.22          12.95                 7.58         14.99
+DAC span, mV           46.0           34.9           45.9                  31.4         47.4         at least 30
 offset after trim, mV  -0.36          -0.28          -0.37                 -0.25        -0.39        within 1.5
 =====================  =============  =============  ====================  ===========  ===========  ===========
 
-Every row of the specification that holds at these conditions is met, except saturation at slow and hot and at ss with bcs passives. At slow and hot it is set by the stage2 tails (0.124 V against a vdss of 0.170 V), and at ss with bcs by stage2's replica tail, which sits on the same node. The specification holds saturation only at slow, 1.14 V and -20 C, where the same tails miss by 42.9 mV and the row is pending (the note "Saturation at slow, three attempts"). The thinnest margins are at ff with wcs passives, where the load drop is largest: THD is 0.65 dB inside its limit and peaking 0.06 dB.
+The settling of the two passive crossings is given at -20 C and 105 C. Every row of the specification that holds at these conditions is met, except saturation at slow and hot. There stage2's tails sit 56.6 mV below their vdss (0.115 V against 0.170 V), because the sense device of the bias block pulls vpw to vss when hot, which is what the stage2 pair needs at fast and hot. The specification holds saturation only at slow, 1.14 V and -20 C, where the row is met at +22.3 mV, and the crossing stays on the pending list. At ss with bcs passives, where the replica tail missed by 44.1 mV in the third round, the margin is +14.7 mV, and the project's row saturation_slow_bcs holds it in CI. The thinnest margins are at fast and hot with 1.14 V, where the gain at 0.85 V input common mode is 0.17 dB above its limit and the stage2 pair's margin at the THD peak is -0.1 mV, and at ff with wcs passives, where THD is 1.4 dB inside its limit and peaking 0.21 dB.
+
+The third round
+---------------
+
+At commit 67c2d3c every row held at the crossings except saturation at slow and hot (-45.7 mV) and at ss with bcs passives (-44.1 mV), both set by stage2's tails on the same node. The thinnest margins were at ff with wcs passives, with THD 0.65 dB and peaking 0.06 dB inside their limits, and the gain at fast and hot with 1.14 V was 12.07 dB at 0.85 V input common mode.
 
 The earlier rounds
 ------------------
@@ -74,20 +91,7 @@ At commit f38fd96 stage2 had rsil loads, which spread by 14 percent either way b
 
 The mend was rppd loads and shorter gate resistors (commit 40692af), together with the larger DAC unit of commit d513e4c, and the second round met every row but saturation on the schematic. In that round the vsw source XMpw of the bias block was 44 mV out of saturation at slow and hot, because its PTAT current through XRw lifted vsw to 0.91 V. XRw was shortened and the vsw line doubled, and the DAC units moved to L 0.8 um so that they keep their own margin at fast and 1.14 V (10 mV in the third round).
 
-Block benches not run
----------------------
+Block benches
+-------------
 
-bias_op and stage2_ac no longer fit the revised bias and were not run at the crossings. bias_op still reads the nb1 and nb2 diodes that the bias block no longer has, so ngspice stops with an error at typical too. stage2_ac feeds nb2 from a 150 uA source into a diode, where the revised stage2 takes its line current into a replica pair. At the crossings the bias block is judged by the op bench (every biased device of the block is in its saturation margin) and by the powerup bench (pb1, nbd, vsw and vnw settle within the band), and stage2 by the ac, op and thd benches.
-
-Commands and CPU time
----------------------
-
-The third round ran each of ac, op, thd and powerup as below, and trim with ``--samples 0``, on eight cores.
-
-.. code-block:: text
-
-   signoff sim --out build/xrun/slow_hot/BENCH signoff/flurx.toml BENCH --corner slow --at temp=105
-   signoff sim --out build/xrun/fast_cold/BENCH signoff/flurx.toml BENCH --corner fast --at temp=-20
-   signoff sim --out build/xrun/fast_low/BENCH signoff/flurx.toml BENCH --corner fast --at vdd=1.14
-
-The 15 runs took 6 min 31 s of CPU and 54 s of wall time (the core's extraction included). The first round's 45 runs, pinned to two cores with ``-j 2``, took 217 s of CPU, and the second round's 25 runs 5 min 0 s.
+bias_op, stage2_ac and stage2_thd fit the blocks as they are since commit 585eba1, but they were not run at the crossings. At the crossings the bias block is judged by the op bench (every biased device of the block is in its saturation margin, except the well sense devices and clamp, which the deck names with their reasons) and by the powerup bench (pb1, nbd, vsw, vnw and vpw settle within the band), and stage2 by the ac, op and thd benches.

@@ -60,51 +60,59 @@ The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passive
 Results
 -------
 
-All figures below come from one run, ``signoff run signoff/flurx.toml`` at commit e7be0fd, except where a row names another. The netlist column says what was simulated. "Extracted core" means that stage1 came from its drawn layout with its extracted wiring, while the termination, bias, stage2 and the DAC came from their schematics with the estimated route loads. Every whole-amplifier bench runs this way. signoff's own table labels every figure "on the schematic", which is wrong for these benches and for the model, and is kept as a tool row in signoff/pending. Mismatch rows use 20 fixed-seed samples a corner.
+All figures below come from one run, ``signoff run signoff/flurx.toml`` at commit 90ec096, except where a row names another. The circuits and benches of that commit are the final ones. The netlist column says what was simulated. "Extracted core" means that stage1 came from its drawn layout with its extracted wiring, while the termination, bias, stage2 and the DAC came from their schematics with the estimated route loads. Every whole-amplifier bench runs this way. signoff's own table labels every figure "on the schematic", which is wrong for these benches and for the model, and is kept as a tool row in signoff/pending. Mismatch rows use 20 fixed-seed samples a corner.
 
 ==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ==============  ===========
 figure                                      limit           typical      slow         fast         slow, bcs    fast, wcs    netlist         status
 ==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ==============  ===========
-gain from the pins at 100 MHz               >= 12 dB        13.36        14.03        12.16        12.99        12.54        extracted core  met
--3 dB bandwidth                             >= 3 GHz        3.66         3.28         4.12         3.37         4.02         extracted core  met
-peaking above the 100 MHz gain              <= 1 dB         0.52         0.54         0.50         0.16         0.94         extracted core  met
-THD, 1 GHz, 150 mVppd at the pins           <= -28 dB       -35.1        -31.9        -34.5        -31.8        -28.7        extracted core  met
-THD at the trimmed code, worst of 20        <= -28 dB       -34.5        -30.6        -34.5                                  extracted core  met
-offset after trim, 20 samples               within 1.5 mV   -0.51, 0.62  -0.45, 0.47  -0.84, 0.66                            extracted core  met
-offset before trim, one sigma               printed         2.63 mV      2.43 mV      2.78 mV                                extracted core
-DAC span, smaller side, input-referred      >= 30 mV        38.9         32.5         47.1         31.2         47.5         extracted core  met
-noise, 10 MHz to 5 GHz, at 27 C and 105 C   <= 400 uVrms    195, 220                                                         extracted core  met
-supply power                                <= 11 mW        10.04                                                            extracted core  met
-settling after power-up, -20 C and 105 C    <= 20 ns        14.5, 11.6   18.0, 16.6   12.4, 10.5   17.2, 15.0   13.3, 10.7   extracted core  met
-smallest PAM4 eye, PRBS7, 150 mVppd         >= 100 mV       210          227          176          193          173          extracted core  met
-saturation margin, 0.75 and 0.85 V input    >= 0 mV                      -42.9        21.7                                   extracted core  missed at slow
-model gain less transistors' at 1 GHz       within 1 dB     -0.02        -0.03        -0.01        -0.01        -0.04        model           met
-level separation mismatch ratio, PRBS13     >= 0.95         0.964        0.936        0.945        0.951        0.865        model           stretch
+gain from the pins at 100 MHz               >= 12 dB        13.86        14.70        12.30        13.61        12.73        extracted core  met
+-3 dB bandwidth                             >= 3 GHz        3.60         3.20         4.14         3.26         4.05         extracted core  met
+peaking above the 100 MHz gain              <= 1 dB         0.35         0.36         0.37         0.05         0.79         extracted core  met
+THD, 1 GHz, 150 mVppd at the pins           <= -28 dB       -34.5        -30.8        -35.0        -30.8        -29.4        extracted core  met
+THD at the trimmed code, worst of 20        <= -28 dB       -33.6        -29.0        -34.6                                  extracted core  met
+offset after trim, 20 samples               within 1.5 mV   -0.73, 0.48  -0.56, 0.52  -0.73, 0.68                            extracted core  met
+offset before trim, one sigma               printed         2.28 mV      2.31 mV      2.14 mV                                extracted core
+DAC span, smaller side, input-referred      >= 30 mV        38.9         32.7         46.8         31.4         47.4         extracted core  met
+noise, 10 MHz to 5 GHz, at 27 C and 105 C   <= 400 uVrms    191, 217                                                         extracted core  met
+supply power                                <= 11 mW        10.43                                                            extracted core  met
+settling after power-up, -20 C and 105 C    <= 20 ns        13.6, 12.2   15.5, 14.1   11.7, 11.6   17.0, 16.6   12.9, 12.2   extracted core  met
+smallest PAM4 eye, PRBS7, 150 mVppd         >= 100 mV       222          243          180          204          183          extracted core  met
+saturation margin, 0.75 and 0.85 V input    >= 0 mV                      22.3         27.6         14.7                      extracted core  met
+model gain less transistors' at 1 GHz       within 1 dB     -0.02        -0.02        -0.01        -0.01        -0.03        model           met
+level separation mismatch ratio, PRBS13     >= 0.95         0.956        0.918        0.947        0.938        0.874        model           stretch
+level separation mismatch ratio, PRBS7      >= 0.95         0.948        0.914        0.950        0.936        0.880        extracted core  stretch
 ==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ==============  ===========
 
-The saturation row at fast (21.7 mV), the THD at the trimmed code and the passive crossings are rows that the project adds to the specification. It also holds the slow corner at both ends of the input common-mode range (gain 14.09 and 13.97 dB, bandwidth 3.25 and 3.31 GHz, peaking 0.52 and 0.55 dB at 0.75 and 0.85 V), THD at ss, 1.14 V, 105 C (-36.6 dB) and at ff, 1.14 V, 105 C (-34.7 dB), and gain at ff, 1.26 V, -20 C (12.63 dB), all met in the same run. The bandwidth at typical meets the stretch row of 3.5 GHz.
+The saturation rows at fast (27.6 mV) and at slow with bcs passives (14.7 mV), the THD at the trimmed code, the transistors' level ratio and the passive crossings are rows that the project adds to the specification. It also holds the slow corner at both ends of the input common-mode range (gain 14.78 and 14.63 dB, bandwidth 3.16 and 3.24 GHz, peaking 0.35 and 0.38 dB at 0.75 and 0.85 V), THD at ss, 1.14 V, 105 C (-36.9 dB) and at ff, 1.14 V, 105 C (-35.3 dB), and gain at ff, 1.26 V, -20 C (13.15 dB), all met in the same run. The bandwidth at typical meets the stretch row of 3.5 GHz.
 
-At code 32 the operating levels are as follows, from the model bench's block runs in the same run. The outputs sit at 0.80 V at typical, 0.83 V at slow and 0.76 V at fast, and midp/midn at 0.75, 0.63 and 0.87 V. The stage2 output pole lies at 4.5, 3.7 and 5.6 GHz.
+At code 32 the operating levels are as follows, from the model bench's block runs (``signoff sim signoff/flurx.toml model --corner C`` at commit b90c232, the same circuits). The outputs sit at 0.79 V at typical, 0.82 V at slow and 0.75 V at fast, and midp/midn at 0.74, 0.63 and 0.85 V. The stage2 output pole lies at 4.3, 3.5 and 5.6 GHz. The well lines sit as follows (bias_op at the same commit).
+
+===========================  ========  ========  ========  ==========  ==========
+line                         typical   slow      fast      slow, bcs   fast, wcs
+===========================  ========  ========  ========  ==========  ==========
+vdd - vnw, inductor wells    0.34 V    0.45 V    0.11 V    0.47 V      0.04 V
+vpw, stage2's p-well         0.51 V    0.62 V    0.04 V    0.62 V      0.02 V
+===========================  ========  ========  ========  ==========  ==========
 
 Noise by device
 ~~~~~~~~~~~~~~~
 
-Stage1's load makes most of the noise, because it injects straight into midp/midn, where only the first stage's transconductance refers it back to the input. The table gives each device's share at typical, referred to the input by the 100 MHz gain from the pins. It comes from ``signoff sim signoff/flurx.toml noise_terms --corner typical --schematic --at temp=T`` at commit 4184c98 and ``python3 -m flurx.noise_terms`` on its summary. This run is on the schematic, because the deck names stage1's devices, and it integrates to 4.79 GHz, so its totals (204 and 229 uVrms) differ from the noise row.
+Stage1's load makes most of the noise, because it injects straight into midp/midn, where only the first stage's transconductance refers it back to the input. The table gives each device's share at typical, referred to the input by the 100 MHz gain from the pins. It comes from ``signoff sim signoff/flurx.toml noise_terms --corner typical --schematic --at temp=T`` at commit b90c232 and ``python3 -m flurx.noise_terms`` on its summary. This run is on the schematic, because the deck names stage1's devices, and it integrates to 4.79 GHz, so its totals (199 and 226 uVrms) differ from the noise row.
 
 ==============================  ============  =============
 device, each of a pair          27 C, uVrms   105 C, uVrms
 ==============================  ============  =============
-stage1 gate resistors           80.7          90.7
-stage1 inductors                59.7          66.9
-stage1 pair                     57.7          64.8
-stage1 bleeds                   51.1          57.2
-stage2 pair                     38.1          42.6
-50 ohm sources                  30.7          35.1
-termination legs                30.7          35.1
-stage1 degeneration (one)       22.6          25.9
-DAC MSB source (one)            20.7          22.2
-stage2 loads                    19.9          21.9
-stage2 degeneration (one)       15.6          18.2
+stage1 gate resistors           78.5          89.0
+stage1 inductors                58.6          65.8
+stage1 pair                     56.6          63.8
+stage1 bleeds                   50.0          55.6
+stage2 pair                     36.3          42.7
+50 ohm sources                  30.1          34.7
+termination legs                30.2          34.8
+stage1 degeneration (one)       22.2          25.7
+DAC MSB source (one)            20.4          21.9
+stage2 loads                    19.1          21.9
+stage2 degeneration (one)       15.9          18.3
 ==============================  ============  =============
 
 
@@ -123,46 +131,46 @@ The offset is trimmed once at production test, at the corner where the part is t
 
 Simulation also reads codes 0 and 63 for the span and code 32 once more at the end, which must agree with the first read within 10 uV, so that a run that lost its mismatch sample is caught. One trim is then 24 operating points (25 when the gain step needs a second try to land 2 mV at the pins), all in one ngspice process. A tester needs only steps 2 to 6, that is 21 reads.
 
-The span and the LSB below are input-referred, from the DAC span row of the same run (the smaller of the two sides, divided by the 31.5 steps from code 32 to either end). The output LSB and the settling come from the code_step block bench, which steps the code from 31 to 32 and back with 100 ps edges at the tied inputs and times the output into a band of a tenth of the step (``signoff sim signoff/flurx.toml code_step --corner C`` at commit 4184c98, whose cells are those of the run above).
+The span and the LSB below are input-referred, from the DAC span row of the same run (the smaller of the two sides, divided by the 31.5 steps from code 32 to either end). The output LSB and the settling come from the code_step block bench, which steps the code from 31 to 32 and back with 100 ps edges at the tied inputs and times the output into a band of a tenth of the step (``signoff sim signoff/flurx.toml code_step --corner C`` at commit b90c232, whose circuits are those of the run above).
 
 =================================  ========  ========  ========  ==========  ==========
 figure                             typical   slow      fast      slow, bcs   fast, wcs
 =================================  ========  ========  ========  ==========  ==========
-span, smaller side                 38.9 mV   32.5 mV   47.1 mV   31.2 mV     47.5 mV
-LSB at the input                   1.24 mV   1.03 mV   1.49 mV   0.99 mV     1.51 mV
-LSB at the output                  5.73 mV   5.15 mV   6.11 mV
-settling of the 31 to 32 step      8.9 ns    13.7 ns   5.6 ns
-offset after trim, 20 samples      -0.51 to  -0.45 to  -0.84 to
-                                   0.62 mV   0.47 mV   0.66 mV
+span, smaller side                 38.9 mV   32.7 mV   46.8 mV   31.4 mV     47.4 mV
+LSB at the input                   1.23 mV   1.04 mV   1.49 mV   1.00 mV     1.50 mV
+LSB at the output                  6.07 mV   5.62 mV   6.16 mV
+settling of the 31 to 32 step      8.2 ns    12.8 ns   5.1 ns
+offset after trim, 20 samples      -0.73 to  -0.56 to  -0.73 to
+                                   0.48 mV   0.52 mV   0.68 mV
 =================================  ========  ========  ========  ==========  ==========
 
-The step from 31 to 32 moves every bit, so it is the slowest step of the code. On a tester each read therefore needs at least 14 ns of settling after the code or search changes, which we round up to 20 ns. The 21 reads of a trim then take 0.42 us of settling, and the test time is set by the tester's own DC measurement of each read. The residual after trim lies within half an LSB plus the DAC's nonlinearity, that is within 0.76 mV at fast with wcs passives, against the 1.5 mV limit.
+The step from 31 to 32 moves every bit, so it is the slowest step of the code. On a tester each read therefore needs at least 13 ns of settling after the code or search changes, which we round up to 20 ns. The 21 reads of a trim then take 0.42 us of settling, and the test time is set by the tester's own DC measurement of each read. The residual after trim lies within half an LSB plus the DAC's nonlinearity, that is within 0.75 mV at fast with wcs passives, against the 1.5 mV limit.
 
 Model
 -----
 
 model/preamp.va is a behavioural model of the whole amplifier for system simulation, such as long PAM4 records that the transistors would take hours to run. It has the pins of flurx except iref, and describes each stage as a tanh transconductor into its load: the active inductor as R, L and C for stage1, and R and C behind a fitted lead-lag for stage2, with the termination, an input offset and the DAC's current. doc/model.rst gives its equations and the fit.
 
-``make model CORNER=slow`` fits the model at that corner from runs of stage1 and stage2 with the core extracted, compiles it with OpenVAF, and runs it beside the transistors. The fitted ``.model`` card is left in model.sp in the run folder (build/signoff/flurx.sim.model/spec/model/slow/). To use the model, compile it with ``openvaf model/preamp.va``, load the result with an ``osdi`` line in .spiceinit, and place it as ``N1 inp inn outp outn d0 d1 d2 d3 d4 d5 search vdd vss preamp_fit`` with that card. The main parameters from the run above are:
+``make model CORNER=slow`` fits the model at that corner from runs of stage1 and stage2 with the core extracted, compiles it with OpenVAF, and runs it beside the transistors. The fitted ``.model`` card is left in model.sp in the run folder (build/signoff/flurx.sim.model/spec/model/slow/). To use the model, compile it with ``openvaf model/preamp.va``, load the result with an ``osdi`` line in .spiceinit, and place it as ``N1 inp inn outp outn d0 d1 d2 d3 d4 d5 search vdd vss preamp_fit`` with that card. The main parameters, from ``signoff sim signoff/flurx.toml model --corner C`` at commit b90c232 (the circuits of the run above), are:
 
 =====================================  ========  ========  ========
 parameter                              typical   slow      fast
 =====================================  ========  ========  ========
 rterm, termination                     99.7 ohm  108 ohm   91.3 ohm
-gm1, stage1 transconductance           18.1 mS   16.7 mS   19.9 mS
-rs1 and l1, inductor branch            128 ohm,  126 ohm,  135 ohm,
-                                       7.81 nH   7.97 nH   8.09 nH
-rp1, inductor at high frequency        162 ohm   231 ohm   115 ohm
-c1, midp to ground                     561 fF    567 fF    561 fF
+gm1, stage1 transconductance           18.0 mS   16.5 mS   20.1 mS
+rs1 and l1, inductor branch            127 ohm,  126 ohm,  133 ohm,
+                                       7.28 nH   7.50 nH   7.44 nH
+rp1, inductor at high frequency        164 ohm   242 ohm   113 ohm
+c1, midp to ground                     564 fF    571 fF    558 fF
 unit, DAC unit current                 11.1 uA   8.54 uA   15.0 uA
-gm2, stage2 transconductance           22.6 mS   19.8 mS   25.2 mS
-r2 and c2, stage2 load                 159 ohm,  186 ohm,  131 ohm,
-                                       225 fF    233 fF    218 fF
-vmid and vocm, common modes            0.745,    0.626,    0.874,
-                                       0.801 V   0.827 V   0.759 V
+gm2, stage2 transconductance           23.5 mS   21.0 mS   25.5 mS
+r2 and c2, stage2 load                 162 ohm,  189 ohm,  131 ohm,
+                                       229 fF    239 fF    218 fF
+vmid and vocm, common modes            0.741,    0.627,    0.847,
+                                       0.793 V   0.817 V   0.748 V
 =====================================  ========  ========  ========
 
-The model's gain at 1 GHz agrees with the transistors within 0.04 dB at every corner. Its level separation mismatch ratio over the PRBS7 record of the pam4 bench lies within 0.008 of the transistors' own at every corner (0.962 against 0.954 at typical, 0.862 against 0.869 at fast with wcs passives), so the PRBS13 figures in the table above are those of the amplifier and not flattered by the model. Within +-100 mV at the pins stage1 shows no compression of its own, so v1 stays on its bound at typical and slow, and the model does not describe the hard clip of stage1's load beyond about +-100 mV at the pins, which a 150 mVppd input does not reach.
+The model's gain at 1 GHz agrees with the transistors within 0.04 dB at every corner. Its level separation mismatch ratio over the PRBS7 record of the pam4 bench lies within 0.01 of the transistors' own at typical, slow and fast (0.955 against 0.948 at typical, 0.923 against 0.914 at slow, 0.946 against 0.950 at fast), so the PRBS13 figures in the table above are those of the amplifier and not flattered by the model. Within +-100 mV at the pins stage1 shows no compression of its own, so v1 stays on its bound at typical and slow, and the model does not describe the hard clip of stage1's load beyond about +-100 mV at the pins, which a 150 mVppd input does not reach.
 
 Plots
 -----
@@ -192,8 +200,10 @@ The drawn core, stage1 (doc/layout.rst).
 What is not met
 ---------------
 
-The saturation row is missed at slow. stage2's tails sit 42.9 mV short of saturation at ss, 1.14 V and -20 C, because midp lies one inductor source-gate voltage below the supply and stage2's pair needs its gate voltage above its tails. Three recorded attempts met the row only by giving up the bandwidth target at slow and the gain target at fast (doc/failures, the note "Saturation at slow, three attempts"). The design keeps gain and bandwidth, which are what the product is for, and the row stays on the pending list with its figure. Every other row holds at that corner.
+Every row of the specification is met. The saturation row at slow, missed by 42.9 mV in the first round, is met at +22.3 mV with stage2's pair in its forward-biased p-well (doc/failures, the note "Saturation at slow, second round").
 
-The level separation mismatch ratio, a stretch row, is 0.936 at slow, 0.945 at fast and 0.865 at fast with wcs passives, under the 0.95 it aims at. The transistors give the same figures on the shorter PRBS7 record, so the shortfall belongs to the amplifier and not to the model. At fast with wcs passives stage2's load drop is largest, and THD (-28.7 dB) has its smallest margin there too.
+At ss, 1.14 V and 105 C, a crossing where the specification holds no saturation row, stage2's tails sit 56.6 mV below their vdss. The bias drops the p-well's forward bias when hot, because the stage2 pair needs its threshold at fast and hot, and it has no sense of process that would keep the bias at slow and hot alone. The amplifier still meets its rows there (doc/crossings.rst).
 
-signoff/pending lists both, with the tool row on signoff's netlist label.
+The level separation mismatch ratio, a stretch row, is below 0.95 at four corners, on the model and on the transistors alike: 0.918 and 0.914 at slow, and 0.874 and 0.880 at fast with wcs passives. At slow stage2's larger gain swings the outputs further, and at fast with wcs passives its load drop is largest, which also gives THD its smallest margin (-29.4 dB).
+
+signoff/pending lists all three, with the tool row on signoff's netlist label.

@@ -20,8 +20,8 @@ The plan was reviewed before design work by readers who had only the specificati
    * - R2
      - blocker
      - At slow the inductor sits well above threshold, so midp is lower than budgeted and stage2 is left with little overdrive.
-     - midp is 0.57 V at slow. Stage2's pair is short and dense to keep its capacitance down, which leaves its tails 85 mV out of saturation at slow. Open. Revised: the well bias lifts midp to 0.63 V and the margin is -42.9 mV, pending after three recorded attempts (the note "Saturation at slow, three attempts").
-     - op at slow (saturation row, open).
+     - midp is 0.57 V at slow. Stage2's pair is short and dense to keep its capacitance down, which leaves its tails 85 mV out of saturation at slow. Open. Revised: the well bias lifts midp to 0.63 V and the margin is -42.9 mV, pending after three recorded attempts (the note "Saturation at slow, three attempts"). Second round: stage2's pair sits in an isolated p-well forward-biased by 0.48 V at slow, and the row is met at +22.3 mV (signoff run at commit 90ec096, the note "Saturation at slow, second round").
+     - op at slow (saturation row, met).
    * - R3
      - blocker
      - A wide stage2 loads midp with about 1 pF and the cascade lands under 2 GHz.
@@ -95,7 +95,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - V2
      - major
      - With accurate tails the inductor carries 0.64 mA at slow and the stack closes with 0 to 20 mV only with 0.45 V of well bias.
-     - Held. The tails are set by replicas at their own drain voltage. Scaled to the reference, they stay within 9 percent of typical at fast, and stage1's within 8 percent at slow, while stage2's tails, out of saturation at slow, carry 15 percent less (op at typical run alone with signoff sim at the same commit). The well bias is 0.45 V at slow. The stack misses by 42.9 mV and is pending.
+     - Held. The tails are set by replicas at their own drain voltage. Scaled to the reference, they stay within 9 percent of typical at fast, and stage1's within 8 percent at slow, while stage2's tails, out of saturation at slow, carry 15 percent less (op at typical run alone with signoff sim at the same commit). The well bias is 0.45 V at slow. The stack missed by 42.9 mV in the first round and is met at +22.3 mV in the second, with stage2's p-well (signoff run at commit 90ec096).
      - op at every corner, which prints the tail currents scaled to the reference and the well current (exists).
    * - V3
      - major
@@ -105,7 +105,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - V4
      - major
      - Long weak-inversion tails put several picofarads on their lines, which a 127 uA line cannot charge inside 20 ns at -20 C.
-     - Held. The tails stay at L 0.3 um, each line carries 200 to 240 uA into its replica, and a start device bypasses stage2's shift resistor at power-up. Settling is 18.0 ns at slow and -20 C, and power is 10.04 mW at typical.
+     - Held. The tails stay at L 0.3 um, each line carries 200 to 240 uA into its replica, and a start device bypasses stage2's shift resistor at power-up. Settling was 18.0 ns at slow and -20 C. In the second round both shift resistors were halved with twice the diode current, and settling is 15.5 ns at slow and -20 C and at most 16.95 ns anywhere, with 10.43 mW at typical (signoff run at commit 90ec096).
      - powerup at -20 C and 105 C at every corner (settling row).
    * - V5
      - major
@@ -120,12 +120,12 @@ The plan was reviewed before design work by readers who had only the specificati
    * - W2
      - major
      - Tails in deeper weak inversion need three to six times the width, and a tail gate three times larger slews for 15 to 20 ns at -20 C.
-     - Held. Doubling stage2's tails (lever 4) gave 9.6 mV at slow and was not kept. The shift resistors of both stages were halved with twice the diode current instead, so stage1's tail gate settles in TG1 ns and stage2's in TG2 ns at slow and -20 C, and the whole amplifier in SETTLEMAX ns or less at every corner and temperature end.
+     - Held. Doubling stage2's tails (lever 4) gave 9.6 mV at slow and was not kept. The shift resistors of both stages were halved with twice the diode current instead, so stage1's tail gate settles in 9.6 ns and stage2's in 11.5 ns at slow and -20 C (stage2's misses the plan's 10 ns by 1.5 ns), and the whole amplifier in 16.95 ns or less at every corner and temperature end (signoff run at commit 90ec096).
      - powerup at -20 C and 105 C at every corner (settling row), and the per-node times in the note above.
    * - W3
      - major
      - In power-down vnw rises to vdd, and on wake-up the well line's small sink pulls the wells back too slowly.
-     - Belongs to the power-down mode, which is not built yet. For power-up the well sink is now 50 uA, and vnw settles in VNWT ns at slow and -20 C.
+     - Belongs to the power-down mode, which is not built yet. For power-up the well sink is now 50 uA, and vnw settles in 10.1 ns at slow and -20 C (powerup at commit 90ec096).
      - the pd bench's wake_ns, once the power-down mode is built; powerup for now.
    * - W4
      - major

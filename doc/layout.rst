@@ -13,7 +13,7 @@ The rows are stacked from the bottom up. A row that faces up has its sources on 
 =====================  ==============================================  ===================================  ================================
 row                    devices, in order                               segment                              faces
 =====================  ==============================================  ===================================  ================================
-shift resistor         XRshift, lying along the bottom edge            52 um by 1 um                        nb1 at the right, tailgate left
+shift resistor         XRshift, lying along the bottom edge            26 um by 1 um                        nb1 at the right, tailgate left
 lower tail row         XMtailp, XMtailn, XMtailn, XMtailp, replica     20 fingers of 5 um at L 0.3 um,      up, onto the bottom tie
                        tail                                            replica tail 10
 tail gate channel      tailgate, and inp and inn for the replica pair
@@ -58,15 +58,15 @@ The pair is split into four devices a side in ABBAABBA, so both sides share one 
 Extracted capacitance
 ---------------------
 
-The extraction is capacitance only. The netlist holds 411.5 fF of wiring in all (stage1.wiring_fF). The table gives the wiring that each net sees, each coupling counted on both of its nets, against the estimate that has left preamp.spice.
+The extraction is capacitance only. The netlist holds 407.5 fF of wiring in all (stage1.wiring_fF). The table gives the wiring that each net sees, each coupling counted on both of its nets, against the estimate that has left preamp.spice.
 
 =======  =========  ========  ========================================
 net      extracted  estimate  largest couplings
 =======  =========  ========  ========================================
 inp      18.1 fF    10 fF     vss 8.1, inn 3.1, srcp 2.3 fF
 inn      18.5 fF    10 fF     vss 9.0, inp 3.1, midp 2.2 fF
-midp     67.9 fF    15 fF     vdd 26.8, srcn 19.1, srcp 4.7 fF
-midn     67.9 fF    15 fF     vdd 28.1, srcp 20.0, srcn 4.4 fF
+midp     68.0 fF    15 fF     vdd 26.8, srcn 19.1, srcp 4.7 fF
+midn     68.0 fF    15 fF     vdd 28.1, srcp 20.0, srcn 4.4 fF
 gatep    16.9 fF    none      vnw 6.4, midp 3.5, gaten 2.5 fF
 gaten    16.8 fF    none      vnw 6.1, midn 3.1, gatep 2.5 fF
 =======  =========  ========  ========================================
@@ -76,9 +76,9 @@ midp and midn carry four to five times the estimate. Most of it is first metal i
 ============================  =======  =======  =======
 ac bench                      typical  slow     fast
 ============================  =======  =======  =======
-gain, extracted core          13.36    14.03    12.17 dB
-bandwidth, extracted core     3.66     3.28     4.12 GHz
-peaking, extracted core       0.52     0.54     0.50 dB
+gain, extracted core          13.86    14.70    12.30 dB
+bandwidth, extracted core     3.60     3.20     4.14 GHz
+peaking, extracted core       0.35     0.36     0.37 dB
 ============================  =======  =======  =======
 
 Checks
@@ -90,14 +90,14 @@ check                          result
 DRC, kit KLayout deck          no errors; density and antenna rules are not run for this cell
 LVS, Magic and netgen          25 devices and 9 ports match uniquely, after the fingers are merged
                                and the dummies dropped
-extraction                     411.5 fF of wiring, no resistance
-saturation at slow, stage1_op  38.3 mV at 0.75 V input and 125.2 mV at 0.85 V, set by a tail
-                               finger (vds 0.156 V, vdss 0.117 V)
+extraction                     407.5 fF of wiring, no resistance
+saturation at slow, stage1_op  39.6 mV at 0.75 V input and 125.8 mV at 0.85 V, set by a tail
+                               finger (vds 0.157 V, vdss 0.117 V)
 =============================  ==================================================================
 
-stage1_op drives the extracted core with the real bias block, the DAC at code 32 and stage2 with its slicer load, and takes the margin over the 323 biased fingers of stage1 alone, leaving out the two shorted dummies. The margin equals the schematic's, as it must for a netlist that only adds capacitance. The whole ``signoff run signoff/core.toml`` takes 14.5 s of CPU (13.1 s user, 1.4 s system) and 5.3 s of wall time on eight cores.
+stage1_op drives the extracted core with the real bias block, the DAC at code 32 and stage2 with its slicer load, and takes the margin over the 324 biased fingers of stage1 alone, leaving out the two shorted dummies. The margin equals the schematic's, as it must for a netlist that only adds capacitance. The whole ``signoff run signoff/core.toml`` takes 14.5 s of CPU (13.1 s user, 1.4 s system) and 5.3 s of wall time on eight cores.
 
 Runs
 ----
 
-The area, wiring, check results, saturation margins and CPU time are from ``signoff run signoff/core.toml`` under ``time`` at commit 0c641f8, after ``make gds``. The per-net wiring is from ``python3 -m flurx.wiring build/extracted/stage1.spice`` after ``signoff extract signoff/core.toml stage1`` at commit cbe473d, whose core is the same. The ac figures are from the signoff run at commit 67c2d3c, whose core is also the same. ``make plot`` draws layout.png with layout/plot.py, and CI does not redraw it.
+The area, wiring, check results and saturation margins are from ``signoff run signoff/core.toml`` at commit 90ec096, after ``make gds``, and the CPU time from the same command at commit 0c641f8, before the shift resistor was halved and its diode doubled for the tail gate's charge time. The per-net wiring is from ``python3 -m flurx.wiring build/extracted/stage1.spice`` after ``signoff extract signoff/core.toml stage1`` at commit b90c232, whose core is that of 90ec096. The ac figures are from the signoff run at commit 90ec096. ``make plot`` draws layout.png with layout/plot.py, and CI does not redraw it; it was redrawn by ``make plots`` at commit b90c232.

@@ -4,6 +4,8 @@ The plan's targets that the final sizes miss
 What failed
 -----------
 
+This note records the first round. The second round's figures against the revised targets are in the note "Saturation at slow, second round".
+
 The plan's Budgets set design targets inside the specification's limits, so that the extracted core and the crossings keep a margin. With the final sizes every limit of the specification is met except saturation at slow (the note "Saturation at slow, three attempts"), but four of the plan's targets are not:
 
 =====================================  ===================  ==========================================  ===================
