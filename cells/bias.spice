@@ -43,7 +43,7 @@ XRwell vnw wg vss rppd w=1u l=8.8u                     $ about 2.4 kohm, 0.1 V a
 * there the stage2 pair needs its margin at the signal peak, not headroom.
 XMps sense pm vdd vdd sg13_lv_pmos w=5.72u l=0.3u ng=4 $ 40 uA, so that the sense gate settles within a few ns
 XRsense sense vss vss rppd w=0.5u l=22u                $ about 12 kohm, 0.42 V at slow and cold, 0.54 V at fast and hot
-XMsensew wg sense vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ short, so the halo keeps it off in the cold; at fast and hot XMwell goes into triode
+XMsensew wg sense vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ short, so that its halo threshold holds it off in the cold, and at fast and hot it drives XMwell into triode
 
 * p-well bias of stage2's pair: the clamp holds vpw near 0.62 V at slow and
 * cold, about 0.48 V of forward bias on the pair's sources. The pair's

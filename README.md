@@ -52,7 +52,7 @@ The project's own rows add the slow corner at 0.75 and 0.85 V input common mode 
 
 Every row of the specification is met. The saturation row at slow, pending after the first round, is met at +22.3 mV since stage2's pair and its replica moved into an isolated p-well, which the bias block forward-biases by about 0.48 V at slow and cold (doc/failures, the note "Saturation at slow, second round", which gives the stack at both ends and every lever's measured yield). At ss, 1.14 V and 105 C, a crossing where the specification holds no saturation row, stage2's tails sit 56.6 mV below their vdss, because the p-well bias is dropped when hot, where the fast corner needs it gone. That crossing is listed in signoff/pending. The plan's own targets missed inside the limits are the gain at fast (12.298 against 12.3 dB, and 12.17 dB at ff, 1.14 V, 105 C), THD at fast with wcs passives (-29.4 dB) and at the trimmed code of the worst slow sample (-29.0 dB) against -30 dB, the DAC span at slow with bcs passives (31.4 against 33 mV), and stage2's tail gate and vnw at slow and -20 C (11.5 and 10.1 ns against the 10 ns rule for every line). The level separation mismatch ratio, a stretch row that gates nothing, is below 0.95 at four corners on the model and on the transistors alike. doc/crossings.rst gives the five crossings of the specification's ranges.
 
-What is not met is listed in signoff/pending, which `make check` prints after the run.
+What is not met is listed in signoff/pending, which `make check` prints after the run. `signoff run signoff/flurx.toml --release` and `signoff run signoff/core.toml --release` at commit 3569902 end in SIGNOFF PASS flurx and SIGNOFF PASS core. The pending list still holds the saturation crossing at slow and hot, the two unmet stretch rows and the tool row, none of which is a row of the locked limits.
 
 ## Core layout
 
