@@ -85,7 +85,7 @@ level separation mismatch ratio, PRBS7      >= 0.95         0.948        0.914  
 
 The saturation rows at fast (27.6 mV) and at slow with bcs passives (14.7 mV), the THD at the trimmed code, the transistors' level ratio and the passive crossings are rows that the project adds to the specification. It also holds the slow corner at both ends of the input common-mode range (gain 14.78 and 14.63 dB, bandwidth 3.16 and 3.24 GHz, peaking 0.35 and 0.38 dB at 0.75 and 0.85 V), THD at ss, 1.14 V, 105 C (-36.9 dB) and at ff, 1.14 V, 105 C (-35.3 dB), and gain at ff, 1.26 V, -20 C (13.15 dB), all met in the same run. The bandwidth at typical meets the stretch row of 3.5 GHz.
 
-At code 32 the operating levels are as follows, from the model bench's block runs (``signoff sim signoff/flurx.toml model --corner C`` at commit b90c232, the same circuits). The outputs sit at 0.79 V at typical, 0.82 V at slow and 0.75 V at fast, and midp/midn at 0.74, 0.63 and 0.85 V. The stage2 output pole lies at 4.3, 3.5 and 5.6 GHz. The well lines sit as follows (bias_op at the same commit).
+At code 32 the operating levels are as follows, from the model bench's block runs (``signoff sim signoff/flurx.toml model --corner C`` at commit b90c232, the same circuits). The outputs sit at 0.79 V at typical, 0.82 V at slow and 0.75 V at fast, and midp/midn at 0.74, 0.63 and 0.85 V. The stage2 output pole lies at 4.3, 3.5 and 5.6 GHz. The well lines sit as follows (bias_op at commit b90c232 for typical, slow and fast, and at commit 98ac6d3 for the two passive crossings, all with the same circuits).
 
 ===========================  ========  ========  ========  ==========  ==========
 line                         typical   slow      fast      slow, bcs   fast, wcs

@@ -14,7 +14,7 @@ midp sits one inductor source-gate voltage below vdd, so it is lowest at slow an
 The stack at slow
 ~~~~~~~~~~~~~~~~~
 
-Figures from the op bench at slow (ss, 1.14 V, -20 C, wcs passives) and 0.75 V input common mode. The inductor's current and density come from ``signoff sim signoff/flurx.toml op --corner slow --schematic``, the other rows from the same bench with the core extracted.
+Figures from the op bench at slow (ss, 1.14 V, -20 C, wcs passives) and 0.75 V input common mode. The inductor's current and density come from ``signoff sim signoff/flurx.toml op --corner slow --schematic`` (at commit d18761a and at commit 98ac6d3), the other rows from the same bench with the core extracted.
 
 ==========================================  ==================  ==================  ==============
 element at slow, -20 C                      first round         second round        plan target
@@ -127,7 +127,7 @@ stage2's tail gate at slow, -20 C                               within 10 ns    
 vnw at slow, -20 C                                              within 10 ns        10.1 ns
 ==========================================  ==================  ==================  ==================
 
-Every limit of the specification is met. Four of the plan's targets are missed inside their limits. The gain at fast lands 0.002 dB under 12.3 dB, and at the crossing ff, 1.14 V, 105 C it is 12.17 dB at 0.85 V input common mode (doc/crossings.rst). THD at fast_wcs and at the trimmed code of the worst slow sample stay above -30 dB, because stage2's pair still touches triode at the peak at fast_wcs and its larger gain at slow (14.7 dB) swings the outputs further. The DAC span at slow_bcs is 31.4 mV, and line 11 shows what the target would cost. stage2's tail gate and vnw settle in 11.5 and 10.1 ns at slow and -20 C (vpw in 15.5 ns, the DAC's lines nbd and vsw in 13.4 and 14.3 ns) against the plan's 10 ns rule for every line, and the whole amplifier settles within 17 ns. The per-node times come from the powerup run at slow, -20 C, read node by node with flurx.settling.
+Every limit of the specification is met. Four of the plan's targets are missed inside their limits. The gain at fast lands 0.002 dB under 12.3 dB, and at the crossing ff, 1.14 V, 105 C it is 12.17 dB at 0.85 V input common mode (doc/crossings.rst). THD at fast_wcs and at the trimmed code of the worst slow sample stay above -30 dB, because stage2's pair still touches triode at the peak at fast_wcs and its larger gain at slow (14.7 dB) swings the outputs further. The DAC span at slow_bcs is 31.4 mV, and line 11 shows what the target would cost. stage2's tail gate and vnw settle in 11.5 and 10.1 ns at slow and -20 C (vpw in 15.5 ns, the DAC's lines nbd and vsw in 13.4 and 14.3 ns) against the plan's 10 ns rule for every line, and the whole amplifier settles within 17 ns. The per-node times come from ``signoff sim signoff/flurx.toml powerup --corner slow`` at commit 98ac6d3 (the circuits of 90ec096), its -20 C run read node by node with flurx.settling.
 
 Saturation at ss, 1.14 V and 105 C, a crossing where the specification holds no saturation row, is now -56.6 mV (op with ``--at temp=105``, commit b90c232, whose circuits are those of 90ec096). The sense device drops the p-well bias when hot, which is what the stage2 pair needs at fast and hot, and the bias has no sense of process that would keep the forward bias at slow and hot alone. It stays on the pending list.
 
@@ -136,5 +136,5 @@ Runs
 
 - First round: ``signoff run signoff/flurx.toml`` at commit e7be0fd and the op, ac and thd benches at commit d18761a (the same circuits).
 - Lines 1 to 10: ``signoff sim`` as above, each in a copy of the project with the change applied. Lines 7 and 10 are the committed circuits of commits 86e9380 and 90ec096.
-- Second round: ``signoff run signoff/flurx.toml`` at commit 90ec096, powerup at slow and -20 C from the same run, and op at fast_wcs and at slow with ``--at temp=105`` with ``signoff sim`` at commit b90c232, whose circuits and benches equal those of 90ec096.
+- Second round: ``signoff run signoff/flurx.toml`` at commit 90ec096, powerup at slow and op at slow with ``--schematic`` at commit 98ac6d3, and op at fast_wcs and at slow with ``--at temp=105`` with ``signoff sim`` at commit b90c232, whose circuits and benches equal those of 90ec096.
 - Line 11: ``signoff run signoff/flurx.toml`` at commit 8381d39.
