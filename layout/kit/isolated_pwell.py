@@ -15,6 +15,9 @@ sys.path += [str(KLAYOUT_PATH / "python"), str(KLAYOUT_PATH / "python/pycell4kla
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
+sys.path.insert(0, str(ROOT / "layout"))
+from stage1 import ring, tap  # noqa: E402  the core's tie drawing
+
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "nBuLay": (32, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Metal1.pin": (8, 2), "Metal2.pin": (10, 2),
@@ -59,30 +62,6 @@ class Drawing:
                                    for item in cell.begin_shapes_rec(self.layers[layer]) if item.shape().is_box()
                                    for box in [item.shape().dbox.transformed(item.dtrans())]})
         return found["Metal1"], found["GatPoly"]
-
-
-def tap(drawing, x0, y0, x1, y1, well):
-    """A p-well tie (pSD) or an n-well tie, with one line of contacts under Metal1."""
-    drawing.box("Activ", x0, y0, x1, y1)
-    if not well:
-        drawing.box("pSD", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
-    drawing.box("Metal1", x0, y0, x1, y1)
-    along_x = (x1 - x0) > (y1 - y0)
-    start, stop = (x0, x1) if along_x else (y0, y1)
-    middle = (y0 + y1) / 2 if along_x else (x0 + x1) / 2
-    count = int((stop - start - 0.3) // 0.5) + 1
-    first = (start + stop - (count - 1) * 0.5) / 2
-    for i in range(count):
-        c = first + i * 0.5
-        x, y = (c, middle) if along_x else (middle, c)
-        drawing.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-
-def ring(drawing, x0, y0, x1, y1, width):
-    tap(drawing, x0, y0, x1, y0 + width, True)
-    tap(drawing, x0, y1 - width, x1, y1, True)
-    tap(drawing, x0, y0 + width, x0 + width, y1 - width, True)
-    tap(drawing, x1 - width, y0 + width, x1, y1 - width, True)
 
 
 def draw():
@@ -132,7 +111,7 @@ def draw():
     drawing.top.shapes(drawing.layers["NWell"]).insert(well)
     drawing.box("nBuLay", *outer)
     inset = (RING - TAP) / 2
-    ring(drawing, outer[0] + inset, outer[1] + inset, outer[2] - inset, outer[3] - inset, TAP)
+    ring(drawing, outer[0] + inset, outer[1] + inset, outer[2] - inset, outer[3] - inset, TAP, well=True)
     drawing.label("Metal1", "vdd", outer[0] + inset, outer[1] + inset, outer[0] + inset + TAP, outer[1] + inset + TAP)
     return drawing
 
