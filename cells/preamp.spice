@@ -2,10 +2,10 @@
 .subckt preamp inp inn outp outn d0 d1 d2 d3 d4 d5 search iref vdd vss
 
 Xtermination inp inn vss termination
-Xbias iref nb1 pb1 nb2 nbd vsw vnw vpw vdd vss bias
+Xbias iref nb1 pb1 nb2 nbd vsw vnw vpw hr vdd vss bias
 Xstage1 inp inn midp midn nb1 pb1 vnw vdd vss stage1
 Xdac d0 d1 d2 d3 d4 d5 search midp midn nbd vsw vdd vss trim_dac
-Xstage2 midp midn outp outn nb2 vpw vdd vss stage2
+Xstage2 midp midn outp outn nb2 vpw hr vdd vss stage2
 
 * routes outside the core, kept after extraction
 * midp/midn run from the core to stage2 and along the DAC's 63 units
@@ -19,5 +19,13 @@ Cw_route_nb1 nb1 vss 20f
 Cw_route_pb1 pb1 vss 20f
 Cw_route_nb2 nb2 vss 20f
 Cw_route_vpw vpw vss 20f
+
+
+* stage2's own wiring until it is drawn: drain strips and the neutralising
+* cross-connections on the outputs, and the cross-connections' far ends on midp/midn
+Cw_stage2_outp outp vss 25f
+Cw_stage2_outn outn vss 25f
+Cw_stage2_midp midp vss 10f
+Cw_stage2_midn midn vss 10f
 
 .ends preamp

@@ -1,5 +1,5 @@
 * flurx second gain stage
-.subckt stage2 midp midn outp outn nb2 vpw vdd vss
+.subckt stage2 midp midn outp outn nb2 vpw hr vdd vss
 
 * The pair and its replica sit in an isolated p-well on vpw. Its forward
 * bias at slow and cold lowers their gate-source voltage and lifts the tails.
@@ -13,12 +13,16 @@ XMtailp tailp tailgate vss vss sg13_lv_nmos w=600u l=0.3u ng=120 $ 2 mA a side a
 XMtailn tailn tailgate vss vss sg13_lv_nmos w=600u l=0.3u ng=120 $ as XMtailp
 
 * tail gate from a replica at one tenth, as in stage1
-XMreplicap nb2 midp replica vpw sg13_lv_nmos w=8.5u l=0.15u ng=1 $ a tenth of a pair side, split over both gates
-XMreplican nb2 midn replica vpw sg13_lv_nmos w=8.5u l=0.15u ng=1 $ as XMreplicap
-XMreplicatail replica tailgate vss vss sg13_lv_nmos w=60u l=0.3u ng=12 $ a tenth of a tail
+XMreplicap nb2 midp hr vpw sg13_lv_nmos w=8.5u l=0.15u ng=1 $ a tenth of a pair side, split over both gates
+XMreplican nb2 midn hr vpw sg13_lv_nmos w=8.5u l=0.15u ng=1 $ as XMreplicap
+XMreplicatail hr tailgate vss vss sg13_lv_nmos w=60u l=0.3u ng=12 $ a tenth of a tail
 XRshift nb2 tailgate vss rppd w=1u l=18.5u $ about 4.9 kohm, 0.38 V at 80 uA, the replica pair needs more at fast than stage1's
 XMdiode tailgate tailgate vss vss sg13_lv_nmos w=20u l=0.3u ng=4 $ a third of the replica tail, for the tail gate's charging current
 XMstart nb2 tailgate tailgate vdd sg13_lv_pmos w=12u l=0.13u ng=3 $ on only while nb2 is far above the tail gate at power-up
+
+* tail wiring until stage2 is drawn, the pair's sources to the tails' drains
+Cw_tailp tailp vss 15f
+Cw_tailn tailn vss 15f
 
 * degeneration
 XRdeg tailp tailn vss rppd w=40u l=0.5u $ about 5 ohm, kept small because the stage has no gain to spare

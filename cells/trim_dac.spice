@@ -27,8 +27,8 @@ XMsn4 midn t4 x4 vss sg13_lv_nmos w=14.4u l=0.3u ng=16    $ 16 units
 XMsp5 midp b5 x5 vss sg13_lv_nmos w=28.8u l=0.3u ng=32  $ 32 units
 XMsn5 midn t5 x5 vss sg13_lv_nmos w=28.8u l=0.3u ng=32  $ 32 units
 * The search cell is wired the other way round: search high sinks from midp.
-XMsph midp sh xh vss sg13_lv_nmos w=0.45u l=0.3u ng=1  $ half unit
-XMsnh midn sb xh vss sg13_lv_nmos w=0.45u l=0.3u ng=1  $ half unit
+XMsph midp sh xh vss sg13_lv_nmos w=0.9u l=0.3u ng=1  $ TUNE a unit wide at half the current
+XMsnh midn sb xh vss sg13_lv_nmos w=0.9u l=0.3u ng=1  $ as XMsph
 
 * switch drivers on vsw
 XMna0 b0 d0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static, minimum
