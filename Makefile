@@ -4,6 +4,7 @@ CORNER ?= typical
 TEMP ?=
 SEED ?= 3
 CONFIGS := $(wildcard signoff/*.toml)
+# flurx.toml simulates stage1 from build/gds/stage1.gds, so every target that runs it depends on gds
 CONFIG := signoff/flurx.toml
 BENCHES := powerup op ac noise thd
 PYTHON ?= python3
@@ -18,13 +19,14 @@ KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python3
 .PHONY: bench trim thd-trim model test stimulus gds layout kit-pwell plot plots check
 
 # every bench runs, and the target fails afterwards if any of them missed or failed
-bench:
+bench: gds
 	@failed=""; \
 	for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) || failed="$$failed $$bench"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "missed or failed:$$failed"; exit 1; fi
 
+# with --corner these run outside signoff on stage1's schematic, so they need no drawing
 trim:
 	$(PYTHON) -m flurx.trim_bench --corner $(CORNER) --seed $(SEED)
 
@@ -32,7 +34,7 @@ thd-trim:
 	$(PYTHON) -m flurx.thd_trim_bench --corner $(CORNER) --seed $(SEED)
 
 # fit the Verilog-A model at one corner and compare it with the extracted amplifier
-model:
+model: gds
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 test:

@@ -76,10 +76,10 @@ The project needs these tools, which come with the machine rather than from a pa
 
 | target | what it does |
 |---|---|
-| make bench CORNER=... TEMP=... | runs the powerup, op, ac, noise and thd benches with `signoff sim` at one corner (default typical) and, if given, one temperature, then fails if any of them missed a row |
+| make bench CORNER=... TEMP=... | draws the core as make gds does, then runs the powerup, op, ac, noise and thd benches with `signoff sim` at one corner (default typical) and, if given, one temperature, then fails if any of them missed a row |
 | make trim SEED=3 CORNER=fast | draws one mismatch sample, runs the trim procedure on it and prints the code with the offset before and after |
 | make thd-trim SEED=3 CORNER=fast | trims one mismatch sample as make trim does, then prints THD for a 1 GHz, 150 mVppd input at the trimmed code with search low |
-| make model CORNER=slow | fits the Verilog-A model from stage1 and stage2 at that corner, with the core extracted, and prints its gain error at 1 GHz against the transistors and its PRBS13 level separation mismatch ratio |
+| make model CORNER=slow | draws the core as make gds does, then fits the Verilog-A model from stage1 and stage2 at that corner, with the core extracted, and prints its gain error at 1 GHz against the transistors and its PRBS13 level separation mismatch ratio |
 | make test | pytest on the measurements, the trim procedure and the PAM4 stimulus |
 | make stimulus | regenerates benches/pam4_stimulus.spice and compares it with the committed file |
 | make gds | draws build/gds/stage1.gds with layout/stage1.py from the sizes in cells/stage1.spice |
