@@ -29,7 +29,9 @@ show all : ids vds vdss vgs > op_cm085.txt
 * Tail currents at both common modes, scaled to the 50 uA reference of 27 C.
 * The extracted core's devices are renumbered, so stage1's tails are found
 * from the supply current less every named consumer, and its well current
-* as the current of its diode less the two sinks below it.
+* as the current of its diode less the two sinks below it. vpw's current is
+* its pull-up's less the clamp's and the sense device's, which is what the
+* stage2 pair's forward-biased junctions take.
 .control
 foreach level 0.75 0.85
   alter vcm dc=$level
@@ -52,6 +54,8 @@ foreach level 0.75 0.85
   echo "stage2_tail_ma = $&tail"
   let well = (abs(@n.xdut.xbias.xmwell.nsg13_lv_pmos[ids]) - @n.xdut.xbias.xmsinkw.nsg13_lv_nmos[ids] - @n.xdut.xbias.xmsensew.nsg13_lv_nmos[ids])*1e9
   echo "well_current_na = $&well"
+  let well = (abs(@n.xdut.xbias.xmpwu.nsg13_lv_pmos[ids]) - @n.xdut.xbias.xmclamp.nsg13_lv_nmos[ids] - @n.xdut.xbias.xmsense.nsg13_lv_nmos[ids])*1e6
+  echo "vpw_current_ua = $&well"
 end
 .endc
 .end

@@ -29,8 +29,8 @@ XMindn midn gaten vdd vnw sg13_lv_pmos w=180u l=0.13u ng=30 $ 3.2 uA/um at slow,
 XMindp midp gatep vdd vnw sg13_lv_pmos w=180u l=0.13u ng=30 $ as XMindn
 
 * gate resistors
-XRgaten gaten midn vss rppd w=1u l=1.1u $ about 340 ohm, peaking placed against stage2's output pole on the extracted core, under 0.8 dB at ff with wcs passives
-XRgatep gatep midp vss rppd w=1u l=1.1u $ as XRgaten
+XRgaten gaten midn vss rppd w=1u l=1.2u $ about 340 ohm, peaking placed against stage2's output pole on the extracted core, under 0.8 dB at ff with wcs passives
+XRgatep gatep midp vss rppd w=1u l=1.2u $ as XRgaten
 
 * bleeds
 XMbleedn midn pb1 vdd vnw sg13_lv_pmos w=50.4u l=0.13u ng=12 $ 0.96 mA at typical, 4.2 um fingers at 19 uA/um as the pb1 diode, dense to keep midp's load small
