@@ -31,27 +31,26 @@ XMrw vsw vsw swr vss sg13_lv_nmos w=7.2u l=0.3u ng=8  $ switch finger width, nea
 XRw swr vss vss rppd w=2u l=25.75u                     $ 3.2 kohm, puts the DAC sources 0.25 V above vss and leaves XMpw saturated at slow and hot
 
 * headroom target, a PTAT current through rppd
-XMpt target pm vdd vdd sg13_lv_pmos w=2.86u l=0.3u ng=1 $ 10 uA, one master finger
-XRt target vss vss rppd w=0.5u l=39u                  $ TUNE
-XCt target vdd cap_cmim w=10u l=10u $ TUNE start high
+XMpt target pm vdd vdd sg13_lv_pmos w=2.86u l=0.3u ng=1 $ 10 uA
+XRt target vss vss rppd w=0.5u l=38u                  $ TUNE
 
 * headroom comparator
-XMct ctail pm vdd vdd sg13_lv_pmos w=11.44u l=0.3u ng=4 $ 40 uA
-XMcd down target ctail vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ target side
-XMch vss hr ctail vdd sg13_lv_pmos w=4u l=0.5u ng=1   $ headroom side
-XMdn down down vss vss sg13_lv_nmos w=2u l=1u ng=1 $ diode
-XMmir ctrl down vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 2x
-XMsrc ctrl pm vdd vdd sg13_lv_pmos w=11.44u l=0.3u ng=4 $ 40 uA
-XCctrl ctrl vss cap_cmim w=12u l=12u $ TUNE dominant pole
+XMct ctail pm vdd vdd sg13_lv_pmos w=22.88u l=0.3u ng=8 $ 80 uA
+XMcd down target ctail vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ target side
+XMch vss hr ctail vdd sg13_lv_pmos w=48u l=0.5u ng=12   $ headroom side
+XMdn down down vss vss sg13_lv_nmos w=4u l=0.5u ng=4 $ diode
+XMmir ctrl down vss vss sg13_lv_nmos w=8u l=0.5u ng=8 $ 2x
+XMsrc ctrl pm vdd vdd sg13_lv_pmos w=22.88u l=0.3u ng=8 $ 80 uA
 
 * p-well follower
-XMf vdd ctrl vpw vpw sg13_lv_nmos w=48u l=0.3u ng=12 $ TUNE follower in its own p-well
-XMfs vpw iref vss vss sg13_lv_nmos w=8u l=2u ng=8   $ 80 uA
+XMf vdd ctrl vpw vpw sg13_lv_nmos w=96u l=0.3u ng=24 $ TUNE follower in its own p-well
+XMfs vpw iref vss vss sg13_lv_nmos w=4u l=0.5u ng=4 $ TUNE follower bias
+XMoff vpw down vss vss sg13_lv_nmos w=8u l=0.5u ng=8 $ 2x target side
 XMclamp vpw vpw vss vss sg13_lv_nmos w=4u l=1u ng=2    $ TUNE clamp
 
 * well bias of stage1's pmos loads
-XRwell vdd vnw vss rppd w=1u l=19u $ TUNE
-XMwell vnw vnw vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ TUNE clamp
-XMwn vnw vpw ws vss sg13_lv_nmos w=16u l=0.3u ng=8 $ TUNE follows vpw
-XMsinkw ws iref vss vss sg13_lv_nmos w=16u l=2u ng=16   $ 160 uA
+XRwell vdd vnw vss rppd w=2u l=19u $ TUNE 2.5k
+XMwell vnw vnw vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24 $ TUNE clamp
+XMwn vnw ctrl ws vss sg13_lv_nmos w=16u l=0.3u ng=4 $ TUNE follows ctrl
+XRws ws vss vss rppd w=2u l=15u $ TUNE 2k
 .ends bias
