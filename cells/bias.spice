@@ -39,8 +39,8 @@ XMct ctail pm vdd vdd sg13_lv_pmos w=22.88u l=0.3u ng=8 $ 80 uA
 XMcd down target ctail vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ target side
 XMch vss hr ctail vdd sg13_lv_pmos w=48u l=0.5u ng=12   $ headroom side
 XMdn down down vss vss sg13_lv_nmos w=4u l=0.5u ng=4 $ diode
-XMmir ctrl down vss vss sg13_lv_nmos w=8u l=0.5u ng=8 $ 2x
-XMsrc ctrl pm vdd vdd sg13_lv_pmos w=22.88u l=0.3u ng=8 $ 80 uA
+XMmir ctrl down vss vss sg13_lv_nmos w=16u l=0.5u ng=16 $ 4x
+XMsrc ctrl pm vdd vdd sg13_lv_pmos w=45.76u l=0.3u ng=16 $ 160 uA
 
 * p-well follower
 XMf vdd ctrl vpw vpw sg13_lv_nmos w=96u l=0.3u ng=24 $ TUNE follower in its own p-well
