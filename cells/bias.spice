@@ -10,7 +10,8 @@ XMref iref iref vss vss sg13_lv_nmos w=5u l=2u ng=5   $ 50 uA at 27 C
 XMsinkm pm iref vss vss sg13_lv_nmos w=6u l=2u ng=6   $ 60 uA into the pmos master
 XMsinkp pb1 iref vss vss sg13_lv_nmos w=8u l=2u ng=8  $ 80 uA, sets the bleeds' density and the pb1 charge rate
 
-* pmos master, 1.43 um fingers at 7 uA/um, 60 uA so that pm settles fast
+* pmos master, 2.86 um fingers at 3.5 uA/um. The low density keeps XMpw
+* saturated above vsw at slow and hot, and 60 uA lets pm settle fast.
 XMpm pm pm vdd vdd sg13_lv_pmos w=17.16u l=0.3u ng=6   $ 60 uA, low vsg leaves room above vsw
 * The master gate is decoupled to vss, not to vdd. Otherwise pm rides up with
 * the supply at power-up and every line starts about 1.5 ns late.
@@ -28,29 +29,38 @@ XMdd nbd nbd vss vss sg13_lv_nmos w=22u l=0.8u ng=22  $ 1 um fingers as the DAC,
 
 * switch level: a replica of the DAC switch standing on about 0.3 V
 XMrw vsw vsw swr vss sg13_lv_nmos w=7.2u l=0.3u ng=8  $ switch finger width, near the switch density
-XRw swr vss vss rppd w=2u l=25.75u                     $ 3.2 kohm, puts the DAC sources 0.25 V above vss and leaves XMpw saturated at slow and hot
+XRw swr vss vss rppd w=2u l=25.75u                     $ about 3.3 kohm, puts the DAC sources 0.25 V above vss and leaves XMpw saturated at slow and hot
 
-* headroom target, a PTAT current through rppd
-XMpt target pm vdd vdd sg13_lv_pmos w=2.86u l=0.3u ng=1 $ 10 uA
-XRt target vss vss rppd w=0.5u l=38u                  $ TUNE
+* Headroom servo. hr is stage2's replica tail node, which sits at the real
+* tail node. The comparator sets both well lines from hr against a PTAT
+* target near the tails' vdss plus 40 mV: full forward bias wherever stage2
+* lacks headroom, none where it has plenty. It is one amplifying stage with
+* its pole on ctrl, and vpw is driven by a follower, so the loop has no
+* second slow node. The target's PTAT current follows the tails' vdss, which
+* grows by about 1.5 from -20 to 105 C.
 
-* headroom comparator
+* target
+XMpt target pm vdd vdd sg13_lv_pmos w=2.86u l=0.3u ng=1 $ 10 uA, one master finger
+XRt target vss vss rppd w=0.5u l=38u                  $ about 19 kohm, 0.19 V at slow and cold, 0.16 V with bcs passives
+
+* comparator
 XMct ctail pm vdd vdd sg13_lv_pmos w=22.88u l=0.3u ng=8 $ 80 uA
-XMcd down target ctail vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ target side
-XMch vss hr ctail vdd sg13_lv_pmos w=48u l=0.5u ng=12   $ headroom side
-XMdn down down vss vss sg13_lv_nmos w=4u l=0.5u ng=4 $ diode
-XMmir ctrl down vss vss sg13_lv_nmos w=16u l=0.5u ng=16 $ 4x
-XMsrc ctrl pm vdd vdd sg13_lv_pmos w=45.76u l=0.3u ng=16 $ 160 uA
+XMcd down target ctail vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ weak inversion, so that about 60 mV steers the tail
+XMch vss hr ctail vdd sg13_lv_pmos w=48u l=0.5u ng=12  $ as XMcd
+XMdn down down vss vss sg13_lv_nmos w=4u l=0.5u ng=4  $ target side's current
+XMmir ctrl down vss vss sg13_lv_nmos w=16u l=0.5u ng=16 $ four times XMdn, so ctrl balances with the tail split evenly
+XMsrc ctrl pm vdd vdd sg13_lv_pmos w=45.76u l=0.3u ng=16 $ 160 uA, slews ctrl within 2 ns once hr is valid at power-up
 
-* p-well follower
-XMf vdd ctrl vpw vpw sg13_lv_nmos w=96u l=0.3u ng=24 $ TUNE follower in its own p-well
-XMfs vpw iref vss vss sg13_lv_nmos w=4u l=0.5u ng=4 $ TUNE follower bias
-XMoff vpw down vss vss sg13_lv_nmos w=8u l=0.5u ng=8 $ 2x target side
-XMclamp vpw vpw vss vss sg13_lv_nmos w=4u l=1u ng=2    $ TUNE clamp
+* p-well line
+XMf vdd ctrl vpw vpw sg13_lv_nmos w=96u l=0.3u ng=24  $ follower in an isolated p-well of its own, so vpw reaches 0.6 V from ctrl
+Xfwell vpw vdd vss isolbox w=12u l=22u                $ the follower's well
+XMfs vpw iref vss vss sg13_lv_nmos w=4u l=0.5u ng=4   $ short fingers, 65 uA at typical and 150 uA hot, keep the follower's output fast
+XMoff vpw down vss vss sg13_lv_nmos w=8u l=0.5u ng=8  $ twice the target side's current, pulls vpw to vss where stage2 has headroom
+XMclamp vpw vpw vss vss sg13_lv_nmos w=4u l=1u ng=2   $ holds the forward bias near 0.5 V at slow and hot
 
-* well bias of stage1's pmos loads
-XRwell vdd vnw vss rppd w=2u l=19u $ TUNE 2.5k
-XMwell vnw vnw vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24 $ TUNE clamp
-XMwn vnw ctrl ws vss sg13_lv_nmos w=16u l=0.3u ng=4 $ TUNE follows ctrl
-XRws ws vss vss rppd w=2u l=15u $ TUNE 2k
+* n-well line of stage1's loads
+XRwell vdd vnw vss rppd w=2u l=19u                    $ about 2.5 kohm, so vnw settles within 2 ns
+XMwell vnw vnw vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24 $ clamp, 0.45 to 0.5 V of forward bias at slow
+XMwn vnw ctrl ws vss sg13_lv_nmos w=16u l=0.3u ng=4   $ sink from ctrl, about 210 uA at slow and none at fast
+XRws ws vss vss rppd w=2u l=15u                       $ about 2 kohm, keeps the sink in proportion to ctrl
 .ends bias

@@ -27,7 +27,7 @@ XMsn4 midn t4 x4 vss sg13_lv_nmos w=14.4u l=0.3u ng=16    $ 16 units
 XMsp5 midp b5 x5 vss sg13_lv_nmos w=28.8u l=0.3u ng=32  $ 32 units
 XMsn5 midn t5 x5 vss sg13_lv_nmos w=28.8u l=0.3u ng=32  $ 32 units
 * The search cell is wired the other way round: search high sinks from midp.
-XMsph midp sh xh vss sg13_lv_nmos w=0.9u l=0.3u ng=1  $ TUNE a unit wide at half the current
+XMsph midp sh xh vss sg13_lv_nmos w=0.9u l=0.3u ng=1  $ a unit's width at half the current, so the half unit's source sits no lower than a unit's
 XMsnh midn sb xh vss sg13_lv_nmos w=0.9u l=0.3u ng=1  $ as XMsph
 
 * switch drivers on vsw

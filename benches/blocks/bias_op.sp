@@ -20,9 +20,9 @@ VDAC ssd 0 0
 VWELL vnw well 0
 
 * bias and the blocks that consume its lines
-XBIAS iref nb1 pb1 nb2 nbd vsw vnw vpw vddb 0 bias
+XBIAS iref nb1 pb1 nb2 nbd vsw vnw vpw hr vddb 0 bias
 XSTAGE1 cm cm midp midn nb1 pb1 well vdd ss1 stage1
-XSTAGE2 midp midn outp outn nb2 vpw vdd ss2 stage2
+XSTAGE2 midp midn outp outn nb2 vpw hr vdd ss2 stage2
 
 * the trim DAC at code 32, search low
 XDAC zero zero zero zero zero one zero midp midn nbd vsw vdd ssd trim_dac
@@ -51,12 +51,12 @@ let line = abs(@n.xbias.xmpd.nsg13_lv_pmos[ids])*1e6
 echo "nbd_ua = $&line"
 let line = abs(@n.xbias.xmpw.nsg13_lv_pmos[ids])*1e6
 echo "vsw_ua = $&line"
-let line = (@n.xbias.xmsinkw.nsg13_lv_nmos[ids] + @n.xbias.xmsensew.nsg13_lv_nmos[ids])*1e6
+let line = @n.xbias.xmwn.nsg13_lv_nmos[ids]*1e6
 echo "vnw_ua = $&line"
-let line = abs(@n.xbias.xmpwu.nsg13_lv_pmos[ids])*1e6
+let line = @n.xbias.xmf.nsg13_lv_nmos[ids]*1e6
 echo "vpw_ua = $&line"
-let line = abs(@n.xbias.xmps.nsg13_lv_pmos[ids])*1e6
-echo "sense_ua = $&line"
+let line = (abs(@n.xbias.xmct.nsg13_lv_pmos[ids]) + abs(@n.xbias.xmsrc.nsg13_lv_pmos[ids]) + abs(@n.xbias.xmpt.nsg13_lv_pmos[ids]))*1e6
+echo "servo_ua = $&line"
 let supply = (-i(vbias) + @n.xbias.xmref.nsg13_lv_nmos[ids])*1e6
 echo "supply_ua = $&supply"
 
@@ -69,8 +69,10 @@ let level = v(vnw)
 echo "vnw_v = $&level"
 let level = v(vpw)
 echo "vpw_v = $&level"
-let level = v(xbias.sense)
-echo "sense_v = $&level"
+let level = v(hr)
+echo "hr_v = $&level"
+let level = v(xbias.target)
+echo "target_v = $&level"
 let level = v(vsw)
 echo "vsw_v = $&level"
 let level = v(xdac.x5)
@@ -86,18 +88,18 @@ echo "dac_ma = $&load"
 let load = -i(vwell)*1e9
 echo "well_out_na = $&load"
 
-* saturation margin of every device in the block but the well switches
-* (xmsense, xmsensew, xmclamp), each off at one end of the corners
+* saturation margin of every mirror and line device of the block; the
+* servo's comparator and well drivers sit at a rail at one end of the corners
 set unit = _mv
 set satmin = 1e3
-foreach device xmref xmsinkm xmsinkp xmsinkw xmdd xmrw
+foreach device xmref xmsinkm xmsinkp xmdd xmrw
   let margin = (abs(@n.xbias.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xbias.{$device}.nsg13_lv_nmos[vdss]))*1e3
   echo "sat_$device$unit = $&margin"
   if margin < $satmin
     set satmin = $&margin
   end
 end
-foreach device xmpm xmp1 xmp2 xmpd xmpw xmdp xmwell xmps xmpwu
+foreach device xmpm xmp1 xmp2 xmpd xmpw xmdp xmpt xmct
   let margin = (abs(@n.xbias.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xbias.{$device}.nsg13_lv_pmos[vdss]))*1e3
   echo "sat_$device$unit = $&margin"
   if margin < $satmin

@@ -5,7 +5,9 @@ trim DAC output currents against code, midp and midn held
 
 VDD vdd 0 {vdd}
 BREF vdd iref i=50u*(temper+273.15)/300.15
-XBIAS iref nb1 pb1 nb2 nbd vsw vnw vpw vdd 0 bias
+XBIAS iref nb1 pb1 nb2 nbd vsw vnw vpw hr vdd 0 bias
+* headroom input held high, so the well lines sit off; the DAC does not use them
+VHR hr 0 0.35
 
 VD0 d0 0 0
 VD1 d1 0 0

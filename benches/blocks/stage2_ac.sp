@@ -14,7 +14,7 @@ Vddb vddb 0 {vdd}
 * nb2 from the bias block on the reference, 50 uA at 27 C
 * Only nb2 is loaded, and nb1 rises to vddb with no consumer on it.
 Bref vddb iref i=50u*(temper+273.15)/300.15
-Xbias iref nb1 pb1 nb2 nbd vsw vnw vpw vddb 0 bias
+Xbias iref nb1 pb1 nb2 nbd vsw vnw vpw hr vddb 0 bias
 
 * stage1 stand-in, 125 ohm a side
 Vcm cm 0 {vcm}
@@ -25,7 +25,7 @@ XRsourcen driven sensen 0 rppd w=4u l=1.656u
 Vsensep sensep midp 0
 Vsensen sensen midn 0
 
-Xdut midp midn outp outn nb2 vpw vdd 0 stage2
+Xdut midp midn outp outn nb2 vpw hr vdd 0 stage2
 Xload outp outn vdds 0 slicer_load
 
 * test current into the outputs, off until the output capacitance is taken

@@ -13,7 +13,7 @@ Vddb vddb 0 {vdd}
 
 * nb2 and vpw from the bias block on the reference, 50 uA at 27 C
 Bref vddb iref i=50u*(temper+273.15)/300.15
-Xbias iref nb1 pb1 nb2 nbd vsw vnw vpw vddb 0 bias
+Xbias iref nb1 pb1 nb2 nbd vsw vnw vpw hr vddb 0 bias
 
 * stage1 stand-in, 125 ohm a side
 Vcm cm 0 {vcm}
@@ -22,7 +22,7 @@ Vinn driven cm dc 0 ac -0.5 sin(0 -37.5m 1g)
 XRsourcep drivep midp 0 rppd w=4u l=1.656u
 XRsourcen driven midn 0 rppd w=4u l=1.656u
 
-Xdut midp midn outp outn nb2 vpw vdd 0 stage2
+Xdut midp midn outp outn nb2 vpw hr vdd 0 stage2
 Xload outp outn vdds 0 slicer_load
 
 .save v(midp) v(midn) v(outp) v(outn) v(drivep) v(driven)
