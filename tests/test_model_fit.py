@@ -234,10 +234,10 @@ def test_route_capacitors_only_on_the_run_nets():
 def test_block_circuit_takes_every_route_of_the_top_level(root):
     top = (root / model_fit.TOP).read_text()
     circuit = model_fit.block_circuit(top, "slicer.spice")
-    routes = [line for line in top.splitlines() if line.startswith("Cw_route")]
+    routes = [line for line in top.splitlines() if line.startswith("Cw_")]
     for line in routes:
         name, node, _, value = line.split()
         assert f"{name}_{node} {node} 0 {value}" in circuit
     # stage1's run is wired from the leaf cells, never through the top level
     assert "preamp" not in circuit
-    assert "Xstage2 midp midn outp outn nb2 vpw vdd 0 stage2" in circuit
+    assert "Xstage2 midp midn outp outn nb2 vpw hr vdd 0 stage2" in circuit
