@@ -57,17 +57,19 @@ The output node is taken in a second AC run of the same stage with the drive off
 Bias and DAC
 ------------
 
-bias_op loads every line with the real stage1 (extracted), stage2 and the DAC at code 32, ramps vdd and iref from zero in 1 ns, and times each line into a band of 1 percent of its level. dac_dc holds midp and midn with sources at 0.58 V and 0.93 V and steps the code with alter.
+bias_op loads every line with the real stage1 (extracted), stage2 and the DAC at code 32, ramps vdd and iref from zero in 1 ns, and times each line into a band of 1 percent of its level. dac_dc holds midp and midn with sources at 0.58 V and 0.93 V and steps the code with alter, with hr held at 0.35 V, so that the well lines sit off. The figures below are from ``signoff sim signoff/flurx.toml bias_op --corner C`` at commit 111be12.
 
-=======  ========  ========  ========  ========  ========  ======  ======  ==========  ================
-corner   nb1 line  nb2 line  nbd line  vsw line  vpw line  vnw     vpw     bias total  slowest line
-=======  ========  ========  ========  ========  ========  ======  ======  ==========  ================
-typical  219 uA    275 uA    134 uA    78 uA     81 uA     0.86 V  0.51 V  1085 uA     see below
-slow     175 uA    216 uA    108 uA    62 uA     65 uA     0.69 V  0.62 V  861 uA      vpw, 14.9 ns
-fast     286 uA    361 uA    172 uA    101 uA    109 uA    1.16 V  0.04 V  1517 uA     see below
-=======  ========  ========  ========  ========  ========  ======  ======  ==========  ================
+=========  ========  ========  ========  ========  ===========  ===========  =======  ======  ======  ==========
+corner     nb1 line  nb2 line  nbd line  vsw line  vpw line     vnw line     servo    vnw     vpw     bias total
+=========  ========  ========  ========  ========  ===========  ===========  =======  ======  ======  ==========
+typical    224 uA    279 uA    137 uA    79 uA     163 uA       79 uA        257 uA   1.00 V  0.24 V  1409 uA
+slow       178 uA    219 uA    111 uA    63 uA     195 uA       210 uA       164 uA   0.65 V  0.64 V  1299 uA
+fast       293 uA    370 uA    177 uA    103 uA    42 uA        8 uA         342 uA   1.24 V  0.02 V  1577 uA
+slow, bcs  180 uA    223 uA    111 uA    64 uA     174 uA       221 uA       185 uA   0.68 V  0.58 V  1317 uA
+fast, wcs  290 uA    368 uA    177 uA    102 uA    74 uA        14 uA        340 uA   1.22 V  0.04 V  1608 uA
+=========  ========  ========  ========  ========  ===========  ===========  =======  ======  ======  ==========
 
-The bias total includes the reference. At slow the lines settle into 1 percent in 12.4 ns (nb1), 9.8 ns (vnw), 13.8 ns (nb2), 13.5 ns (nbd), 13.4 ns (vsw) and 14.9 ns (vpw). The 1 percent band of vpw is 0.4 mV at fast, far tighter than the 5 mV band of the powerup bench, so only the slow figures are given. Every device of the block is printed with its saturation margin except the three well switches (the two sense devices and the clamp), which are off at one end of the corners by design, and the smallest at slow is 148 mV (XMp2).
+The vpw line is the follower's current and the vnw line the n-well sink's. The servo column is the target current, the comparator's tail and ctrl's source. The bias total includes the reference. At slow the lines settle into 1 percent in 13.0 ns (nb1), 16.6 ns (nb2), 10.3 ns (nbd), 15.9 ns (vsw), 14.7 ns (vnw) and 14.9 ns (vpw), and at typical vpw takes 19.0 ns, because there the servo regulates. Every mirror and line device of the block is printed with its saturation margin, and the smallest at slow is 178 mV (XMp2). The servo's comparator and well drivers are left out, because each sits at a rail at one end of the corners.
 
 =========  ==========  ==========
 corner     DAC unit    search step

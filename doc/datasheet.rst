@@ -10,7 +10,7 @@ The signal passes two stages. The first is an NMOS pair with split tails and an 
 
 The second stage is an NMOS pair with rppd loads and a small rppd degeneration (about 5 ohm) between its split tails. It gives most of the gain and the output common mode that the slicer needs. Cross-coupled MIM capacitors cancel its gate-drain capacitance, so that the Miller term stays off midp. Nothing shapes its response beyond that, so its output pole, together with stage1's peaking, sets the band edge. The pair and its replica sit in an isolated p-well on the line vpw. At slow and cold the well is forward-biased by about 0.48 V against the pair's sources, which lowers the pair's gate-source voltage by about 60 mV and keeps the tails in saturation although midp sits lowest there.
 
-Every bias comes from one reference current through the bias block. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over process and temperature. The n-well of the inductors and bleeds sits on vnw, which the bias block holds about 0.45 V below vdd at slow and cold, where the forward bias lowers the inductors' threshold and lifts midp. Both well lines let go of their forward bias at fast and hot. There a short NMOS sense device, whose gate follows the reference through an rppd resistor, turns on once the threshold has fallen. It pulls vpw to about 0.04 V and draws more current through vnw's bias resistor, so vnw comes within about 0.1 V of vdd. midp then sits lower and the stage2 pair keeps its threshold high, which is what its drain needs at the signal peak, since the outputs sit lowest at fast and hot.
+Every bias comes from one reference current through the bias block. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over process and temperature. The n-well of the inductors and bleeds sits on vnw, and a forward bias there lowers the inductors' threshold and lifts midp. Both well lines follow stage2's headroom. stage2 brings out hr, its replica's tail node, and the bias block compares it with a target, a PTAT current through rppd, about 40 mV above the tails' vdss at slow and cold. Where stage2 lacks headroom, at slow and at every temperature, the comparator drives both wells to their full forward bias, about 0.5 V on each, limited by a clamp. Where it has plenty, at fast and at every temperature, it takes both away, so midp sits lower and the stage2 pair keeps its threshold high, which is what its drain needs at the signal peak. At typical hr sits near the target, and the loop regulates it there with part of the bias (vpw 0.21 to 0.30 V). vpw is driven by a follower and vnw through a 2.5 kohm line, so the only slow node of the loop is the comparator's output.
 
 The DAC steers 63 unit currents to midp or midn, so its differential current is (2 code - 63) units, and its common-mode part does not move with the code. A half-unit cell driven by search pulls the output down by half an LSB during the trim search.
 

@@ -72,3 +72,8 @@ fast      426.6            380.8           45.8     65 pA
 A forward bias of 0.3 V takes about 38 mV off the pair's gate-source voltage at slow, where the second stage's headroom binds, and the well draws no current worth counting even at fast.
 
 stage2's schematic uses this well for its pair and replica, with the kit's isolbox model (w 14 um, l 40 um) standing for the well's junctions to the ring and the buried layer, so that vpw sees their capacitance in simulation. Because Magic extracts no such diode, stage2's own LVS will have to match the schematic without it, once stage2 is drawn.
+
+The vertical NPN under a forward-biased p-well is not modelled
+----------------------------------------------------------------
+
+Every n+ source in an isolated p-well forms a vertical NPN with the well as its base and the buried layer (on vdd) as its collector. When the well is forward-biased against a source, as vpw is at slow, the source junction's forward current is that transistor's base current, and its collector current, up to the transistor's gain times that current, flows from vdd through the buried layer. The PSP model of sg13_lv_nmos carries the source and drain junctions' forward current, which the op bench prints as vpw_current_ua (at most 0.73 uA at ss, 1.14 V, 105 C, signoff run at commit 111be12), but the kit has no model of the vertical NPN, and neither the isolbox model nor the extraction adds it. The collector current is therefore missing from the simulated supply current and from the well line's load. The bias block holds the forward bias near 0.5 V at 105 C, where the junctions' own current stays under a microamp, so the missing collector current is at most the transistor's gain times that figure. The follower that drives vpw in the bias block sits in an isolated p-well tied to its own source, so its junctions carry no forward bias.

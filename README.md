@@ -2,7 +2,7 @@
 
 flurx is a linear receive preamplifier for the 10 Gb/s PAM4 lanes (5 GBaud) of an optical-module retimer, built in IHP SG13G2 on sg13_lv devices. It takes a DC-coupled input at 0.75 to 0.85 V common mode, gives about 14 dB of gain and 3 GHz of bandwidth into a StrongARM slicer, and keeps its distortion low enough that the four PAM4 levels stay evenly spaced. A 6-bit trim DAC cancels the input offset, and its code is found once at production test. It runs from 1.14 to 1.26 V over -20 to 105 C.
 
-The first stage is an NMOS pair with split tails and an rppd degeneration resistor. Its loads are PMOS active inductors, each with an rppd gate resistor that carries no DC current. A PMOS bleed beside each inductor carries most of the pair's current, so the inductor stays near threshold and midp/midn sit high enough for the second stage. The inductors and bleeds sit in an n-well on vnw, which the bias block holds about 0.45 V below vdd at slow and cold, so the forward bias lifts midp where headroom binds. The second stage is a resistively loaded NMOS pair that supplies most of the gain. Its pair and replica sit in an isolated p-well on vpw, which the bias block forward-biases by about 0.48 V at slow and cold, so their gate-source voltage falls by about 60 mV and the tails stay in saturation. At fast and hot a short sense device in the bias block pulls vpw to vss and takes most of vnw's forward bias away, because there the stage2 pair needs its threshold to keep its drain clear of the gate at the signal peak. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over corners.
+The first stage is an NMOS pair with split tails and an rppd degeneration resistor. Its loads are PMOS active inductors, each with an rppd gate resistor that carries no DC current. A PMOS bleed beside each inductor carries most of the pair's current, so the inductor stays near threshold and midp/midn sit high enough for the second stage. The inductors and bleeds sit in an n-well on vnw, which the bias block holds about 0.45 V below vdd at slow and cold, so the forward bias lifts midp where headroom binds. The second stage is a resistively loaded NMOS pair that supplies most of the gain. Its pair and replica sit in an isolated p-well on vpw, which the bias block forward-biases by about 0.48 V at slow and cold, so their gate-source voltage falls by about 60 mV and the tails stay in saturation. Both well lines follow stage2's headroom. stage2 brings out hr, its replica's tail node, and a comparator in the bias block sets the wells from hr against a PTAT target about 40 mV above the tails' vdss: full forward bias wherever stage2 lacks headroom (slow, at every temperature), none where it has plenty (fast, where the stage2 pair needs its threshold to keep its drain clear of the gate at the signal peak), and in between it regulates hr onto the target. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over corners.
 
 ```
                          d5..d0, search
@@ -17,11 +17,11 @@ The first stage is an NMOS pair with split tails and an rppd degeneration resist
 | cell | ports | contents |
 |---|---|---|
 | termination | inp inn vss | two 50 ohm rppd legs, centre tap held by a 1 pF MIM |
-| bias | iref nb1 pb1 nb2 nbd vsw vnw vpw vdd vss | diode on the reference, PMOS master, one mirror per line, the well biases vnw and vpw with their temperature sense |
+| bias | iref nb1 pb1 nb2 nbd vsw vnw vpw hr vdd vss | diode on the reference, PMOS master, one mirror per line, the well lines vnw and vpw with the headroom servo that reads hr |
 | stage1 | inp inn midp midn nb1 pb1 vnw vdd vss | pair, split tails with their replica, degeneration, active inductors, bleeds; the drawn core |
-| stage2 | midp midn outp outn nb2 vpw vdd vss | pair and replica in an isolated p-well, split tails, small degeneration, neutralising MIMs, rppd loads |
+| stage2 | midp midn outp outn nb2 vpw hr vdd vss | pair and replica in an isolated p-well, split tails, small degeneration, neutralising MIMs, rppd loads; hr is the replica's tail node |
 | trim_dac | d0..d5 search midp midn nbd vsw vdd vss | binary-weighted unit sources, steering pairs, half-unit search cell, switch drivers |
-| preamp | inp inn outp outn d0..d5 search iref vdd vss | top level with the estimated wire loads |
+| preamp | inp inn outp outn d0..d5 search iref vdd vss | top level with the estimated wire loads, stage2's own wiring among them until it is drawn |
 
 The bench sinks the reference current from vdd into iref. It is proportional to absolute temperature, 50 uA at 27 C (42.2 uA at -20 C and 63.0 uA at 105 C), which every bench makes with a behavioural source on the simulator's temperature. Code pins are CMOS levels with d5 the MSB, and a higher code pushes outp above outn.
 
