@@ -77,7 +77,7 @@ DAC span, mV           46.0           34.9           45.9                  31.4 
 offset after trim, mV  -0.36          -0.28          -0.37                 -0.25        -0.39        within 1.5
 =====================  =============  =============  ====================  ===========  ===========  ===========
 
-The settling of the two passive crossings is given at -20 C and 105 C. Every row of the specification that holds at these conditions is met, except saturation at slow and hot. There stage2's tails sit 56.6 mV below their vdss (0.115 V against 0.170 V), because the sense device of the bias block pulls vpw to vss when hot, which is what the stage2 pair needs at fast and hot. The specification holds saturation only at slow, 1.14 V and -20 C, where the row is met at +22.3 mV, and the crossing stays on the pending list. At ss with bcs passives, where the replica tail missed by 44.1 mV in the third round, the margin is +14.7 mV, and the project's row saturation_slow_bcs holds it in CI. The thinnest margins are at fast and hot with 1.14 V, where the gain at 0.85 V input common mode is 0.17 dB above its limit and the stage2 pair's margin at the THD peak is -0.1 mV, and at ff with wcs passives, where THD is 1.4 dB inside its limit and peaking 0.21 dB.
+The settling of the two passive crossings is given at -20 C and 105 C. Every row of the specification that holds at these conditions is met, except saturation at slow and hot. There stage2's tails sit 56.6 mV below their vdss (0.115 V against 0.170 V), because the sense device of the bias block pulls vpw to vss when hot, which is what the stage2 pair needs at fast and hot. The specification holds saturation only at slow, 1.14 V and -20 C, where the row is met at +22.3 mV, and the crossing was kept on the pending list until the fifth round, where it is met at +19.1 mV. At ss with bcs passives, where the replica tail missed by 44.1 mV in the third round, the margin is +14.7 mV, and the project's row saturation_slow_bcs holds it in CI. The thinnest margins are at fast and hot with 1.14 V, where the gain at 0.85 V input common mode is 0.17 dB above its limit and the stage2 pair's margin at the THD peak is -0.1 mV, and at ff with wcs passives, where THD is 1.4 dB inside its limit and peaking 0.21 dB.
 
 Over temperature
 ----------------
@@ -238,4 +238,4 @@ The mend was rppd loads and shorter gate resistors (commit 40692af), together wi
 Block benches
 -------------
 
-bias_op, stage2_ac and stage2_thd fit the blocks as they are since commit 585eba1, but they were not run at the crossings. At the crossings the bias block is judged by the op bench (every biased device of the block is in its saturation margin, except the well sense devices and clamp, which the deck names with their reasons) and by the powerup bench (pb1, nbd, vsw, vnw and vpw settle within the band), and stage2 by the ac, op and thd benches.
+bias_op, stage2_ac and stage2_thd fit the blocks as they are since commit 585eba1, but they were not run at the crossings. At the crossings the bias block is judged by the op bench (every biased device of the block is in its saturation margin, except the servo's comparator, well drivers and clamps, which the deck names with their reasons) and by the powerup bench (pb1, nbd, vsw, vnw and vpw settle within the band), and stage2 by the ac, op and thd benches.

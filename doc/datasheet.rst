@@ -60,44 +60,52 @@ The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passive
 Results
 -------
 
-All figures below come from one run, ``signoff run signoff/flurx.toml`` at commit 90ec096, except where a row names another. The circuits and benches of that commit are the final ones. The netlist column says what was simulated. "Extracted core" means that stage1 came from its drawn layout with its extracted wiring, while the termination, bias, stage2 and the DAC came from their schematics with the estimated route loads. Every whole-amplifier bench runs this way. signoff's own table labels every figure "on the schematic", which is wrong for these benches and for the model, and is kept as a tool row in signoff/pending. Mismatch rows use 20 fixed-seed samples a corner.
+All figures below come from one run, ``signoff run signoff/flurx.toml --release`` at commit 111be12, except where a row names another. The netlist column says what was simulated. "Extracted core" means that stage1 came from its drawn layout with its extracted wiring, while the termination, bias, stage2 and the DAC came from their schematics with the estimated route loads, stage2's own wiring among them. Every whole-amplifier bench runs this way. signoff's own table labels every figure "on the schematic", which is wrong for these benches and for the model, and is kept as a tool row in signoff/pending. Mismatch rows use 20 fixed-seed samples a corner.
 
 ==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ==============  ===========
 figure                                      limit           typical      slow         fast         slow, bcs    fast, wcs    netlist         status
 ==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ==============  ===========
-gain from the pins at 100 MHz               >= 12 dB        13.86        14.70        12.30        13.61        12.73        extracted core  met
--3 dB bandwidth                             >= 3 GHz        3.60         3.20         4.14         3.26         4.05         extracted core  met
-peaking above the 100 MHz gain              <= 1 dB         0.35         0.36         0.37         0.05         0.79         extracted core  met
-THD, 1 GHz, 150 mVppd at the pins           <= -28 dB       -34.5        -30.8        -35.0        -30.8        -29.4        extracted core  met
-THD at the trimmed code, worst of 20        <= -28 dB       -33.6        -29.0        -34.6                                  extracted core  met
-offset after trim, 20 samples               within 1.5 mV   -0.73, 0.48  -0.56, 0.52  -0.73, 0.68                            extracted core  met
-offset before trim, one sigma               printed         2.28 mV      2.31 mV      2.14 mV                                extracted core
-DAC span, smaller side, input-referred      >= 30 mV        38.9         32.7         46.8         31.4         47.4         extracted core  met
-noise, 10 MHz to 5 GHz, at 27 C and 105 C   <= 400 uVrms    191, 217                                                         extracted core  met
-supply power                                <= 11 mW        10.43                                                            extracted core  met
-settling after power-up, -20 C and 105 C    <= 20 ns        13.6, 12.2   15.5, 14.1   11.7, 11.6   17.0, 16.6   12.9, 12.2   extracted core  met
-smallest PAM4 eye, PRBS7, 150 mVppd         >= 100 mV       222          243          180          204          183          extracted core  met
-saturation margin, 0.75 and 0.85 V input    >= 0 mV                      22.3         27.6         14.7                      extracted core  met
+gain from the pins at 100 MHz               >= 12 dB        13.53        14.69        12.29        13.51        12.63        extracted core  met
+-3 dB bandwidth                             >= 3 GHz        3.55         3.09         4.06         3.19         3.95         extracted core  met
+peaking above the 100 MHz gain              <= 1 dB         0.46         0.43         0.48         0.10         0.90         extracted core  met
+THD, 1 GHz, 150 mVppd at the pins           <= -28 dB       -35.4        -31.3        -35.6        -31.3        -29.1        extracted core  met
+THD at the trimmed code, worst of 20        <= -28 dB       -34.7        -30.0        -35.3                                  extracted core  met
+offset after trim, 20 samples               within 1.5 mV   -0.56, 0.65  -1.28, 0.45  -0.66, 0.72                            extracted core  met
+offset before trim, one sigma               printed         2.37 mV      2.34 mV      2.35 mV                                extracted core
+DAC span, smaller side, input-referred      >= 30 mV        39.5         33.3         47.6         31.9         48.0         extracted core  met
+noise, 10 MHz to 5 GHz, at 27 C and 105 C   <= 400 uVrms    193, 217                                                         extracted core  met
+supply power                                <= 11 mW        10.90                                                            extracted core  met
+settling after power-up, -20 C and 105 C    <= 20 ns        19.5, 15.2   16.7, 18.0   11.6, 11.7   19.1, 16.2   10.8, 15.0   extracted core  met
+smallest PAM4 eye, PRBS7, 150 mVppd         >= 100 mV       212          238          178          200          173          extracted core  met
+saturation margin, -20 C and 105 C          >= 0 mV                      27.2, 19.1   56.1, 37.7   12.3, 16.8                extracted core  met
 model gain less transistors' at 1 GHz       within 1 dB     -0.02        -0.02        -0.01        -0.01        -0.03        model           met
-level separation mismatch ratio, PRBS13     >= 0.95         0.956        0.918        0.947        0.938        0.874        model           stretch
-level separation mismatch ratio, PRBS7      >= 0.95         0.948        0.914        0.950        0.936        0.880        extracted core  stretch
+level separation mismatch ratio, PRBS13     >= 0.95         0.957        0.914        0.947        0.929        0.864        model           stretch
+level separation mismatch ratio, PRBS7      >= 0.95         0.953        0.915        0.952        0.938        0.870        extracted core  stretch
 ==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ==============  ===========
 
-The saturation rows at fast (27.6 mV) and at slow with bcs passives (14.7 mV), the THD at the trimmed code, the transistors' level ratio and the passive crossings are rows that the project adds to the specification. It also holds the slow corner at both ends of the input common-mode range (gain 14.78 and 14.63 dB, bandwidth 3.16 and 3.24 GHz, peaking 0.35 and 0.38 dB at 0.75 and 0.85 V), THD at ss, 1.14 V, 105 C (-36.9 dB) and at ff, 1.14 V, 105 C (-35.3 dB), and gain at ff, 1.26 V, -20 C (13.15 dB), all met in the same run. The bandwidth at typical meets the stretch row of 3.5 GHz.
+Saturation at slow over the whole temperature range is a row of its own (saturation_slow_temperature), the smaller of the margins at 0.75 and 0.85 V input common mode:
 
-At code 32 the operating levels are as follows, from the model bench's block runs (``signoff sim signoff/flurx.toml model --corner C`` at commit b90c232, the same circuits). The outputs sit at 0.79 V at typical, 0.82 V at slow and 0.75 V at fast, and midp/midn at 0.74, 0.63 and 0.85 V. The stage2 output pole lies at 4.3, 3.5 and 5.6 GHz. The well lines sit as follows (bias_op at commit b90c232 for typical, slow and fast, and at commit 98ac6d3 for the two passive crossings, all with the same circuits).
+=====================  =======  =======  =======  =======  =======  =======  =======
+slow, 1.14 V, wcs      -20 C    0 C      20 C     40 C     60 C     80 C     105 C
+=====================  =======  =======  =======  =======  =======  =======  =======
+saturation margin, mV  27.2     27.8     28.7     29.0     25.9     22.9     19.1
+=====================  =======  =======  =======  =======  =======  =======  =======
+
+The saturation rows other than slow at -20 C, the THD at the trimmed code, the transistors' level ratio and the passive crossings are rows that the project adds to the specification. It also holds the slow corner at both ends of the input common-mode range (gain 14.77 and 14.63 dB, bandwidth 3.06 and 3.13 GHz, peaking 0.42 and 0.44 dB at 0.75 and 0.85 V), THD at ss, 1.14 V, 105 C (-34.3 dB) and at ff, 1.14 V, 105 C (-35.4 dB), and gain at ff, 1.26 V, -20 C (12.59 dB), all met in the same run. The bandwidth at typical meets the stretch row of 3.5 GHz. The worst trimmed offset, -1.28 mV at slow, is sample 12, whose MSB carry step is 10.2 mV at the output against 5.9 to 6.2 mV for the other five, so its successive approximation lands a larger residual.
+
+At code 32 the operating levels are as follows, from the model bench's block runs in the same run. The outputs sit at 0.79 V at typical, 0.81 V at slow and 0.74 V at fast, and midp/midn at 0.71, 0.63 and 0.83 V. The stage2 output pole lies at 3.9, 3.2 and 5.0 GHz. The well lines sit as follows (``signoff sim signoff/flurx.toml bias_op --corner C`` at commit 111be12).
 
 ===========================  ========  ========  ========  ==========  ==========
 line                         typical   slow      fast      slow, bcs   fast, wcs
 ===========================  ========  ========  ========  ==========  ==========
-vdd - vnw, inductor wells    0.34 V    0.45 V    0.11 V    0.47 V      0.04 V
-vpw, stage2's p-well         0.51 V    0.62 V    0.04 V    0.62 V      0.02 V
+vdd - vnw, inductor wells    0.20 V    0.49 V    0.02 V    0.46 V      0.04 V
+vpw, stage2's p-well         0.24 V    0.64 V    0.02 V    0.58 V      0.04 V
 ===========================  ========  ========  ========  ==========  ==========
 
 Noise by device
 ~~~~~~~~~~~~~~~
 
-Stage1's load makes most of the noise, because it injects straight into midp/midn, where only the first stage's transconductance refers it back to the input. The table gives each device's share at typical, referred to the input by the 100 MHz gain from the pins. It comes from ``signoff sim signoff/flurx.toml noise_terms --corner typical --schematic --at temp=T`` at commit b90c232 and ``python3 -m flurx.noise_terms`` on its summary. This run is on the schematic, because the deck names stage1's devices, and it integrates to 4.79 GHz, so its totals (199 and 226 uVrms) differ from the noise row.
+Stage1's load makes most of the noise, because it injects straight into midp/midn, where only the first stage's transconductance refers it back to the input. The table gives each device's share at typical, referred to the input by the 100 MHz gain from the pins. It comes from ``signoff sim signoff/flurx.toml noise_terms --corner typical --schematic --at temp=T`` at commit b90c232, before the well lines followed stage2's headroom, and ``python3 -m flurx.noise_terms`` on its summary. This run is on the schematic, because the deck names stage1's devices, and it integrates to 4.79 GHz, so its totals (199 and 226 uVrms) differ from the noise row.
 
 ==============================  ============  =============
 device, each of a pair          27 C, uVrms   105 C, uVrms
@@ -131,46 +139,46 @@ The offset is trimmed once at production test, at the corner where the part is t
 
 Simulation also reads codes 0 and 63 for the span and code 32 once more at the end, which must agree with the first read within 10 uV, so that a run that lost its mismatch sample is caught. One trim is then 24 operating points (25 when the gain step needs a second try to land 2 mV at the pins), all in one ngspice process. A tester needs only steps 2 to 6, that is 21 reads.
 
-The span and the LSB below are input-referred, from the DAC span row of the same run (the smaller of the two sides, divided by the 31.5 steps from code 32 to either end). The output LSB and the settling come from the code_step block bench, which steps the code from 31 to 32 and back with 100 ps edges at the tied inputs and times the output into a band of a tenth of the step (``signoff sim signoff/flurx.toml code_step --corner C`` at commit b90c232, whose circuits are those of the run above).
+The span and the LSB below are input-referred, from the DAC span row of the same run (the smaller of the two sides, divided by the 31.5 steps from code 32 to either end). The output LSB and the settling come from the code_step block bench, which steps the code from 31 to 32 and back with 100 ps edges at the tied inputs and times the output into a band of a tenth of the step (``signoff sim signoff/flurx.toml code_step --corner C`` at commit 111be12).
 
 =================================  ========  ========  ========  ==========  ==========
 figure                             typical   slow      fast      slow, bcs   fast, wcs
 =================================  ========  ========  ========  ==========  ==========
-span, smaller side                 38.9 mV   32.7 mV   46.8 mV   31.4 mV     47.4 mV
-LSB at the input                   1.23 mV   1.04 mV   1.49 mV   1.00 mV     1.50 mV
-LSB at the output                  6.07 mV   5.62 mV   6.16 mV
-settling of the 31 to 32 step      8.2 ns    12.8 ns   5.1 ns
-offset after trim, 20 samples      -0.73 to  -0.56 to  -0.73 to
-                                   0.48 mV   0.52 mV   0.68 mV
+span, smaller side                 39.5 mV   33.3 mV   47.6 mV   31.9 mV     48.0 mV
+LSB at the input                   1.25 mV   1.06 mV   1.51 mV   1.01 mV     1.52 mV
+LSB at the output                  5.95 mV   5.72 mV   6.26 mV
+settling of the 31 to 32 step      7.5 ns    11.5 ns   4.7 ns
+offset after trim, 20 samples      -0.56 to  -1.28 to  -0.66 to
+                                   0.65 mV   0.45 mV   0.72 mV
 =================================  ========  ========  ========  ==========  ==========
 
-The step from 31 to 32 moves every bit, so it is the slowest step of the code. On a tester each read therefore needs at least 13 ns of settling after the code or search changes, which we round up to 20 ns. The 21 reads of a trim then take 0.42 us of settling, and the test time is set by the tester's own DC measurement of each read. The residual after trim lies within half an LSB plus the DAC's nonlinearity, that is within 0.75 mV at fast with wcs passives, against the 1.5 mV limit.
+The step from 31 to 32 moves every bit, so it is the slowest step of the code. On a tester each read therefore needs at least 12 ns of settling after the code or search changes, which we round up to 20 ns. The 21 reads of a trim then take 0.42 us of settling, and the test time is set by the tester's own DC measurement of each read. The residual after trim lies within half an LSB plus the DAC's nonlinearity. The worst of the 60 samples is -1.28 mV at slow, sample 12, whose MSB carry step is 1.7 times the other carry steps, against the 1.5 mV limit.
 
 Model
 -----
 
 model/preamp.va is a behavioural model of the whole amplifier for system simulation, such as long PAM4 records that the transistors would take hours to run. It has the pins of flurx except iref, and describes each stage as a tanh transconductor into its load: the active inductor as R, L and C for stage1, and R and C behind a fitted lead-lag for stage2, with the termination, an input offset and the DAC's current. doc/model.rst gives its equations and the fit.
 
-``make model CORNER=slow`` fits the model at that corner from runs of stage1 and stage2 with the core extracted, compiles it with OpenVAF, and runs it beside the transistors. The fitted ``.model`` card is left in model.sp in the run folder (build/signoff/flurx.sim.model/spec/model/slow/). To use the model, compile it with ``openvaf model/preamp.va``, load the result with an ``osdi`` line in .spiceinit, and place it as ``N1 inp inn outp outn d0 d1 d2 d3 d4 d5 search vdd vss preamp_fit`` with that card. The main parameters, from ``signoff sim signoff/flurx.toml model --corner C`` at commit b90c232 (the circuits of the run above), are:
+``make model CORNER=slow`` fits the model at that corner from runs of stage1 and stage2 with the core extracted, compiles it with OpenVAF, and runs it beside the transistors. The fitted ``.model`` card is left in model.sp in the run folder (build/signoff/flurx.sim.model/spec/model/slow/). To use the model, compile it with ``openvaf model/preamp.va``, load the result with an ``osdi`` line in .spiceinit, and place it as ``N1 inp inn outp outn d0 d1 d2 d3 d4 d5 search vdd vss preamp_fit`` with that card. The main parameters, from the model bench in the run above, are:
 
 =====================================  ========  ========  ========
 parameter                              typical   slow      fast
 =====================================  ========  ========  ========
 rterm, termination                     99.7 ohm  108 ohm   91.3 ohm
-gm1, stage1 transconductance           18.0 mS   16.5 mS   20.1 mS
-rs1 and l1, inductor branch            127 ohm,  126 ohm,  133 ohm,
-                                       7.28 nH   7.50 nH   7.44 nH
-rp1, inductor at high frequency        164 ohm   242 ohm   113 ohm
-c1, midp to ground                     564 fF    571 fF    558 fF
-unit, DAC unit current                 11.1 uA   8.54 uA   15.0 uA
-gm2, stage2 transconductance           23.5 mS   21.0 mS   25.5 mS
-r2 and c2, stage2 load                 162 ohm,  189 ohm,  131 ohm,
-                                       229 fF    239 fF    218 fF
-vmid and vocm, common modes            0.741,    0.627,    0.847,
-                                       0.793 V   0.817 V   0.748 V
+gm1, stage1 transconductance           18.3 mS   16.7 mS   20.4 mS
+rs1 and l1, inductor branch            125 ohm,  126 ohm,  128 ohm,
+                                       7.83 nH   8.28 nH   7.80 nH
+rp1, inductor at high frequency        155 ohm   227 ohm   111 ohm
+c1, midp to ground                     570 fF    583 fF    567 fF
+unit, DAC unit current                 11.5 uA   8.81 uA   15.5 uA
+gm2, stage2 transconductance           23.2 mS   21.2 mS   25.8 mS
+r2 and c2, stage2 load                 161 ohm,  189 ohm,  132 ohm,
+                                       251 fF    264 fF    243 fF
+vmid and vocm, common modes            0.713,    0.631,    0.828,
+                                       0.794 V   0.811 V   0.738 V
 =====================================  ========  ========  ========
 
-The model's gain at 1 GHz agrees with the transistors within 0.04 dB at every corner. Its level separation mismatch ratio over the PRBS7 record of the pam4 bench lies within 0.01 of the transistors' own at typical, slow and fast (0.955 against 0.948 at typical, 0.923 against 0.914 at slow, 0.946 against 0.950 at fast), so the PRBS13 figures in the table above are those of the amplifier and not flattered by the model. Within +-100 mV at the pins stage1 shows no compression of its own, so v1 stays on its bound at typical and slow, and the model does not describe the hard clip of stage1's load beyond about +-100 mV at the pins, which a 150 mVppd input does not reach.
+The model's gain at 1 GHz agrees with the transistors within 0.03 dB at every corner. Its level separation mismatch ratio over the PRBS7 record of the pam4 bench lies within 0.01 of the transistors' own at typical, slow and fast (0.955 against 0.953 at typical, 0.914 against 0.915 at slow, 0.946 against 0.952 at fast), so the PRBS13 figures in the table above are those of the amplifier and not flattered by the model. Within +-100 mV at the pins stage1 shows no compression of its own, so v1 stays on its bound at typical and slow, and the model does not describe the hard clip of stage1's load beyond about +-100 mV at the pins, which a 150 mVppd input does not reach.
 
 Plots
 -----
@@ -200,10 +208,10 @@ The drawn core, stage1 (doc/layout.rst).
 What is not met
 ---------------
 
-Every row of the specification is met. The saturation row at slow, missed by 42.9 mV in the first round, is met at +22.3 mV with stage2's pair in its forward-biased p-well (doc/failures, the note "Saturation at slow, second round").
+Every row of the specification is met, and saturation holds at slow over the whole temperature range, with +19.1 mV at 105 C where the release before the headroom servo had -56.6 mV (doc/failures, the note "Saturation at slow and hot").
 
-At ss, 1.14 V and 105 C, a crossing where the specification holds no saturation row, stage2's tails sit 56.6 mV below their vdss. The bias drops the p-well's forward bias when hot, because the stage2 pair needs its threshold at fast and hot, and it has no sense of process that would keep the bias at slow and hot alone. The amplifier still meets its rows there (doc/crossings.rst).
+THD at ff with wcs passives, 1.14 V and 105 C, a crossing that no row of the configuration runs, is -27.69 dB, 0.31 dB over the specification's limit (doc/crossings.rst, the fifth round). The stage2 pair's drain falls into triode at the signal peak there, as it does by less at fast with wcs passives and 1.26 V (-29.1 dB).
 
-The level separation mismatch ratio, a stretch row, is below 0.95 at four corners, on the model and on the transistors alike: 0.918 and 0.914 at slow, and 0.874 and 0.880 at fast with wcs passives. At slow stage2's larger gain swings the outputs further, and at fast with wcs passives its load drop is largest, which also gives THD its smallest margin (-29.4 dB).
+The level separation mismatch ratio, a stretch row, is below 0.95 at slow, slow with bcs passives and fast with wcs passives on the model and on the transistors alike (0.914, 0.929 and 0.864 on the model), and at fast on the model only (0.947 against 0.952 on the transistors). At slow stage2's larger gain swings the outputs further, and at fast with wcs passives its load drop is largest, which also gives THD its smallest margin.
 
-signoff/pending lists all three, with the tool row on signoff's netlist label.
+signoff/pending lists these, with the tool row on signoff's netlist label.

@@ -58,7 +58,7 @@ The pair is split into four devices a side in ABBAABBA, so both sides share one 
 Extracted capacitance
 ---------------------
 
-The extraction is capacitance only. The netlist holds 407.5 fF of wiring in all (stage1.wiring_fF). The table gives the wiring that each net sees, each coupling counted on both of its nets, against the estimate that has left preamp.spice.
+The extraction is capacitance only. The netlist holds 407.3 fF of wiring in all (stage1.wiring_fF). The table gives the wiring that each net sees, each coupling counted on both of its nets, against the estimate that has left preamp.spice.
 
 =======  =========  ========  ========================================
 net      extracted  estimate  largest couplings
@@ -90,9 +90,9 @@ check                          result
 DRC, kit KLayout deck          no errors; density and antenna rules are not run for this cell
 LVS, Magic and netgen          25 devices and 9 ports match uniquely, after the fingers are merged
                                and the dummies dropped
-extraction                     407.5 fF of wiring, no resistance
-saturation at slow, stage1_op  39.6 mV at 0.75 V input and 125.8 mV at 0.85 V, set by a tail
-                               finger (vds 0.157 V, vdss 0.117 V)
+extraction                     407.3 fF of wiring, no resistance
+saturation at slow, stage1_op  38.6 mV at 0.75 V input and 124.7 mV at 0.85 V, set by a tail
+                               finger (vds 0.156 V, vdss 0.117 V)
 =============================  ==================================================================
 
 stage1_op drives the extracted core with the real bias block, the DAC at code 32 and stage2 with its slicer load, and takes the margin over the 324 biased fingers of stage1 alone, leaving out the two shorted dummies. The margin equals the schematic's, as it must for a netlist that only adds capacitance. The whole ``signoff run signoff/core.toml`` takes 14.5 s of CPU (13.1 s user, 1.4 s system) and 5.3 s of wall time on eight cores.
@@ -100,4 +100,4 @@ stage1_op drives the extracted core with the real bias block, the DAC at code 32
 Runs
 ----
 
-The area, wiring, check results and saturation margins are from ``signoff run signoff/core.toml`` at commit 90ec096, after ``make gds``, and the CPU time from the same command at commit 0c641f8, before the shift resistor was halved and its diode doubled for the tail gate's charge time. The per-net wiring is from ``python3 -m flurx.wiring build/extracted/stage1.spice`` after ``signoff extract signoff/core.toml stage1`` at commit b90c232, whose core is that of 90ec096. The ac figures are from the signoff run at commit 90ec096. ``make plot`` draws layout.png with layout/plot.py, and CI does not redraw it; it was redrawn by ``make plots`` at commit b90c232.
+The area, check results and saturation margins are from ``signoff run signoff/core.toml --release`` at commit 111be12, after ``make gds``, with stage1's gate resistors at 1.2 um, and the CPU time from the same command at commit 0c641f8, before the shift resistor was halved and its diode doubled for the tail gate's charge time. The wiring is from ``python3 -m flurx.wiring build/extracted/stage1.spice`` after ``signoff extract signoff/core.toml stage1`` at commit 111be12, where the per-net figures moved by under 0.2 fF against the 1.1 um resistors of commit b90c232. The ac figures are from the signoff run at commit 90ec096. ``make plot`` draws layout.png with layout/plot.py, and CI does not redraw it; it was redrawn by ``make plots`` at commit b90c232.

@@ -27,36 +27,38 @@ The bench sinks the reference current from vdd into iref. It is proportional to 
 
 ## Results
 
-doc/datasheet.rst is the datasheet: pins, interface, operating conditions, every figure at every corner, the trim procedure with its test time, the model and the plots. The table below is the same as the datasheet's, from `signoff run signoff/flurx.toml` at commit 90ec096, whose circuits and benches the later commits keep. stage1 is simulated from its drawn and extracted layout, and the other blocks from their schematics with the estimated route loads. The model rows come from the Verilog-A model. signoff's own table marks every figure "on the schematic", which is wrong for stage1 and for the model, and is listed in signoff/pending as a tool row. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives), fast (ff, 1.26 V, 105 C, bcs passives), and two passive crossings that the project adds, slow with bcs passives and fast with wcs passives.
+doc/datasheet.rst is the datasheet: pins, interface, operating conditions, every figure at every corner, the trim procedure with its test time, the model and the plots. The table below is the same as the datasheet's, from `signoff run signoff/flurx.toml --release` at commit 111be12, whose circuits and benches the later commits keep. stage1 is simulated from its drawn and extracted layout, and the other blocks from their schematics with the estimated route loads, stage2's own wiring among them. The model rows come from the Verilog-A model. signoff's own table marks every figure "on the schematic", which is wrong for stage1 and for the model, and is listed in signoff/pending as a tool row. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives), fast (ff, 1.26 V, 105 C, bcs passives), and two passive crossings that the project adds, slow with bcs passives and fast with wcs passives.
 
 | row | limit | typical | slow | fast | slow, bcs | fast, wcs | status |
 |---|---|---|---|---|---|---|---|
-| gain from the input pins at 100 MHz | at least 12 dB | 13.86 | 14.70 | 12.30 | 13.61 | 12.73 | met |
-| -3 dB bandwidth, core extracted | at least 3 GHz | 3.60 | 3.20 | 4.14 | 3.26 | 4.05 | met |
-| peaking | at most 1 dB | 0.35 | 0.36 | 0.37 | 0.05 | 0.79 | met |
-| THD, 1 GHz, 150 mVppd at the pins | at most -28 dB | -34.5 | -30.8 | -35.0 | -30.8 | -29.4 | met |
-| THD at the trimmed code, 20 samples (own row) | at most -28 dB | -33.6 worst | -29.0 worst | -34.6 worst | | | met |
-| offset after trim, 20 samples | within 1.5 mV | -0.73 to 0.48 | -0.56 to 0.52 | -0.73 to 0.68 | | | met |
-| offset before trim, one sigma of 20 samples | printed | 2.28 mV | 2.31 mV | 2.14 mV | | | |
-| DAC span, smaller side | at least 30 mV | 38.9 | 32.7 | 46.8 | 31.4 | 47.4 | met |
-| input-referred noise, 10 MHz to 5 GHz | at most 400 uVrms | 191 (27 C), 217 (105 C) | | | | | met |
-| supply power | at most 11 mW | 10.43 | | | | | met |
-| saturation margin, 0.75 and 0.85 V input | at least 0 mV | | 22.3 | 27.6 (own row) | 14.7 (own row) | | met |
-| settling after power-up, -20 and 105 C | at most 20 ns | 13.6, 12.2 | 15.5, 14.1 | 11.7, 11.6 | 17.0, 16.6 | 12.9, 12.2 | met |
-| smallest PAM4 eye, 5 GBaud PRBS7 | at least 100 mV | 222 | 243 | 180 | 204 | 183 | met |
+| gain from the input pins at 100 MHz | at least 12 dB | 13.53 | 14.69 | 12.29 | 13.51 | 12.63 | met |
+| -3 dB bandwidth, core extracted | at least 3 GHz | 3.55 | 3.09 | 4.06 | 3.19 | 3.95 | met |
+| peaking | at most 1 dB | 0.46 | 0.43 | 0.48 | 0.10 | 0.90 | met |
+| THD, 1 GHz, 150 mVppd at the pins | at most -28 dB | -35.4 | -31.3 | -35.6 | -31.3 | -29.1 | met |
+| THD at the trimmed code, 20 samples (own row) | at most -28 dB | -34.7 worst | -30.0 worst | -35.3 worst | | | met |
+| offset after trim, 20 samples | within 1.5 mV | -0.56 to 0.65 | -1.28 to 0.45 | -0.66 to 0.72 | | | met |
+| offset before trim, one sigma of 20 samples | printed | 2.37 mV | 2.34 mV | 2.35 mV | | | |
+| DAC span, smaller side | at least 30 mV | 39.5 | 33.3 | 47.6 | 31.9 | 48.0 | met |
+| input-referred noise, 10 MHz to 5 GHz | at most 400 uVrms | 193 (27 C), 217 (105 C) | | | | | met |
+| supply power | at most 11 mW | 10.90 | | | | | met |
+| saturation margin, 0.75 and 0.85 V input, -20 and 105 C | at least 0 mV | | 27.2, 19.1 | 56.1, 37.7 (own row) | 12.3, 16.8 (own row) | | met |
+| settling after power-up, -20 and 105 C | at most 20 ns | 19.5, 15.2 | 16.7, 18.0 | 11.6, 11.7 | 19.1, 16.2 | 10.8, 15.0 | met |
+| smallest PAM4 eye, 5 GBaud PRBS7 | at least 100 mV | 212 | 238 | 178 | 200 | 173 | met |
 | model gain less the transistors' at 1 GHz, model | within 1 dB | -0.02 | -0.02 | -0.01 | -0.01 | -0.03 | met |
-| level separation mismatch ratio, PRBS13, model (stretch) | at least 0.95 | 0.956 | 0.918 | 0.947 | 0.938 | 0.874 | missed at four corners, printed |
-| level separation mismatch ratio, PRBS7, transistors (stretch, own row) | at least 0.95 | 0.948 | 0.914 | 0.950 | 0.936 | 0.880 | missed at four corners, printed |
+| level separation mismatch ratio, PRBS13, model (stretch) | at least 0.95 | 0.957 | 0.914 | 0.947 | 0.929 | 0.864 | missed at four corners, printed |
+| level separation mismatch ratio, PRBS7, transistors (stretch, own row) | at least 0.95 | 0.953 | 0.915 | 0.952 | 0.938 | 0.870 | missed at three corners, printed |
 
-The project's own rows add the slow corner at 0.75 and 0.85 V input common mode (gain 14.78 and 14.63 dB, bandwidth 3.16 and 3.24 GHz, peaking 0.35 and 0.38 dB), THD at ss, 1.14 V, 105 C (-36.9 dB) and at ff, 1.14 V, 105 C (-35.3 dB), and gain at ff, 1.26 V, -20 C (13.15 dB), all met. The stretch row for 3.5 GHz at typical is met at 3.60 GHz. The two planted faults of flurx.toml are caught in the same run (doc/faults.rst): the neutralisation slip by the bandwidth row and the bias-line slip by the model row. The dummy-gate slip is caught by LVS in `signoff run signoff/core.toml`.
+Saturation at slow over temperature (own row saturation_slow_temperature, the smaller margin of 0.75 and 0.85 V input, same run): 27.2, 27.8, 28.7, 29.0, 25.9, 22.9 and 19.1 mV at -20, 0, 20, 40, 60, 80 and 105 C.
 
-Every row of the specification is met. The saturation row at slow, pending after the first round, is met at +22.3 mV since stage2's pair and its replica moved into an isolated p-well, which the bias block forward-biases by about 0.48 V at slow and cold (doc/failures, the note "Saturation at slow, second round", which gives the stack at both ends and every lever's measured yield). At ss, 1.14 V and 105 C, a crossing where the specification holds no saturation row, stage2's tails sit 56.6 mV below their vdss, because the p-well bias is dropped when hot, where the fast corner needs it gone. That crossing is listed in signoff/pending. The plan's own targets missed inside the limits are the gain at fast (12.298 against 12.3 dB, and 12.17 dB at ff, 1.14 V, 105 C), THD at fast with wcs passives (-29.4 dB) and at the trimmed code of the worst slow sample (-29.0 dB) against -30 dB, the DAC span at slow with bcs passives (31.4 against 33 mV), and stage2's tail gate and vnw at slow and -20 C (11.5 and 10.1 ns against the 10 ns rule for every line). The level separation mismatch ratio, a stretch row that gates nothing, is below 0.95 at four corners on the model and on the transistors alike. doc/crossings.rst gives the five crossings of the specification's ranges.
+The project's own rows add the slow corner at 0.75 and 0.85 V input common mode (gain 14.77 and 14.63 dB, bandwidth 3.06 and 3.13 GHz, peaking 0.42 and 0.44 dB), THD at ss, 1.14 V, 105 C (-34.3 dB) and at ff, 1.14 V, 105 C (-35.4 dB), and gain at ff, 1.26 V, -20 C (12.59 dB), all met. The stretch row for 3.5 GHz at typical is met at 3.55 GHz. The two planted faults of flurx.toml are caught in the same run (doc/faults.rst): the neutralisation slip by the bandwidth row and the bias-line slip by the model row. The dummy-gate slip is caught by LVS in `signoff run signoff/core.toml`.
 
-What is not met is listed in signoff/pending, which `make check` prints after the run. `signoff run signoff/flurx.toml --release` and `signoff run signoff/core.toml --release` at commit 3569902 end in SIGNOFF PASS flurx and SIGNOFF PASS core. The pending list still holds the saturation crossing at slow and hot, the two unmet stretch rows and the tool row, none of which is a row of the locked limits.
+Every row of the specification is met. The well lines follow stage2's headroom, so saturation holds at slow from -20 to 105 C, where the release before had -56.6 mV at 105 C (doc/failures, the note "Saturation at slow and hot", which records the attempts). The plan's own targets missed inside the limits are the settling after power-up (19.5 ns against 17 ns), the power at typical (10.90 against 10.6 mW), the gain at fast (12.29 against 12.3 dB), THD at fast with wcs passives (-29.1 dB) and at the trimmed code of the worst slow sample (-30.0 dB) against -30 dB, the peaking at fast with wcs passives (0.90 against 0.8 dB), the bandwidth at slow and 0.75 V (3.06 against 3.1 GHz), and the DAC span at slow with bcs passives (31.9 against 33 mV). The level separation mismatch ratio, a stretch row that gates nothing, is below 0.95 at four corners on the model and three on the transistors. doc/crossings.rst gives the crossings of the specification's ranges, and its fifth round runs the amplifier over temperature. There THD at ff with wcs passives, 1.14 V and 105 C is -27.69 dB, over the -28 dB limit, at a crossing that no row runs, and it is listed in signoff/pending.
+
+What is not met is listed in signoff/pending, which `make check` prints after the run. `signoff run signoff/flurx.toml --release` and `signoff run signoff/core.toml --release` at commit 111be12 end in SIGNOFF PASS flurx and SIGNOFF PASS core. The pending list holds the THD crossing above, the two unmet stretch rows and the tool row, none of which is a row of the locked limits.
 
 ## Core layout
 
-stage1 is drawn by layout/stage1.py from the sizes in cells/stage1.spice, and signoff/core.toml signs it off on its own: zero DRC errors in the kit's KLayout deck, an LVS match in Magic and netgen, and its saturation row at slow (39.6 mV over stage1's own devices, signoff run signoff/core.toml at commit 90ec096). It is 3720.9 um2 and carries 407.5 fF of wiring, 68 fF of it on each of midp and midn. Every whole-amplifier bench simulates the extracted core, and stage1 and stage2 are tuned on it. doc/layout.rst gives the rows, the matching and the extracted capacitance, with the commands and commit of each figure.
+stage1 is drawn by layout/stage1.py from the sizes in cells/stage1.spice, and signoff/core.toml signs it off on its own: zero DRC errors in the kit's KLayout deck, an LVS match in Magic and netgen, and its saturation row at slow (38.6 mV over stage1's own devices, signoff run signoff/core.toml --release at commit 111be12). It is 3720.9 um2 and carries 407.3 fF of wiring, 68 fF of it on each of midp and midn. Every whole-amplifier bench simulates the extracted core, and stage1 and stage2 are tuned on it. doc/layout.rst gives the rows, the matching and the extracted capacitance, with the commands and commit of each figure.
 
 ## Set-up
 
@@ -93,21 +95,21 @@ The project needs these tools, which come with the machine rather than from a pa
 
 The whole-amplifier benches are plain ngspice decks in benches/. They drive the inputs from 50 ohm a side at 0.80 V common mode and load the outputs with the slicer's input pair (benches/slicer_load.spice). Where `.meas` is not enough, a post script in flurx/ reads the data that the deck wrote. The trim bench is a command (`python3 -m flurx.trim_bench`) that runs one trim in one ngspice process. The model bench (`python3 -m flurx.model_bench`) runs stage1 and stage2 alone, fits model/preamp.va to them, compiles it with OpenVAF, and runs it beside the whole amplifier (doc/model.rst).
 
-CPU time of one run at typical with the core extracted, from `signoff sim` at commit b90c232, whose benches and circuits equal those of 90ec096 (user and system time of the command, signoff's own overhead and the core's extraction included, divided by the runs that the command made; `--samples 0` for trim and thd_trim). Two ngspice runs of `make plots` shared the machine during these measurements.
+CPU time of one run at typical with the core extracted, from `signoff sim` (user and system time of the command, signoff's own overhead and the core's extraction included, divided by the runs that the command made; `--samples 0` for trim and thd_trim). op, powerup, trim and model were measured at commit 111be12, with the headroom servo, and the others at commit b90c232, before it. The servo's high-gain nodes cost the operating points more iterations, so trim and model are now over their budgets.
 
 | bench | prints | CPU a run | budget |
 |---|---|---|---|
-| op | sat_margin_mv at 0.75 and 0.85 V, the tail currents scaled to the reference, the well current | 4.8 s | 5 s |
+| op | sat_margin_mv at 0.75 and 0.85 V, the tail currents scaled to the reference, the junction currents of vnw and vpw | 7.4 s (8 runs) | 5 s |
 | ac | gain_db, bw_ghz, peaking_db | 2.5 s (4 runs) | 5 s |
 | noise | vn_in_uvrms | 3.4 s (2 runs) | 10 s |
 | thd | thd_db, pin_ratio, pin_mvpp, pair_margin_mv (stage2 pair's smallest vds - vdss over the cycle) | 51.6 s (3 runs) | 60 s |
-| powerup | settle_ns, power_mw | 16.3 s (3 runs) | 30 s |
+| powerup | settle_ns, power_mw | 25.0 s (3 runs) | 30 s |
 | pam4 | eye_mv, rlm | 48.5 s | 90 s |
-| trim | offset_mv, untrimmed_mv, span_mv, code | 9.5 s (25 operating points) | 10 s |
+| trim | offset_mv, untrimmed_mv, span_mv, code | 18.0 s (25 operating points) | 10 s |
 | thd_trim | thd_db, code, offset_mv | 70.0 s (26 operating points and two transients) | 70 s |
-| model | gain_err_db, rlm, and the fitted parameters as notes | 82.7 s at typical, 99.8 s at slow, 87.4 s at fast (the bench's own count) | 120 s |
+| model | gain_err_db, rlm, and the fitted parameters as notes | 129.7 s at typical, 137.0 s at slow, 133.7 s at fast (the bench's own count, in the release run on a loaded machine) | 120 s |
 
-pam4 steps by 5 ps and powerup by 20 ps, and powerup saves only the nodes that its figures read. Both were over their budgets with a 1 ps and a 5 ps step, because the extracted core holds every finger as its own device. The eye and its level ratio moved by at most 0.13 mV and 1.1e-4, and the settling times by at most 1.5 ps, when the steps were changed (commit d5a4431). The whole signoff run at commit 90ec096, with the model bench and the faults check, took 99.5 min of CPU and 14 min 57 s of wall time on 8 cores, which is about 50 minutes on 2 cores, over the aim of 30.
+pam4 steps by 5 ps and powerup by 20 ps, and powerup saves only the nodes that its figures read. Both were over their budgets with a 1 ps and a 5 ps step, because the extracted core holds every finger as its own device. The eye and its level ratio moved by at most 0.13 mV and 1.1e-4, and the settling times by at most 1.5 ps, when the steps were changed (commit d5a4431). The whole signoff run at commit 90ec096, with the model bench and the faults check, took 99.5 min of CPU and 14 min 57 s of wall time on 8 cores, which is about 50 minutes on 2 cores, over the aim of 30. With the servo and the rows over temperature, `signoff run signoff/flurx.toml --release` at commit 111be12 took 35 min 26 s of wall time (1905 s for the rows and 226 s for the faults) while a second job used two of the eight cores.
 
 The block benches in benches/blocks/ (stage1_ac, stage1_thd, stage2_ac, stage2_thd, bias_op, dac_dc, midp_caps, noise_terms, code_step) are for design work. No row uses them, so `signoff run` skips them, and they run with `signoff sim signoff/flurx.toml BENCH --corner CORNER`. midp_caps probes stage1 by device name and needs `--schematic`. bias_op loads every line with the real stage1, stage2 and DAC, and stage2_ac and stage2_thd take nb2 and vpw from the bias block. Their figures are in doc/blocks.rst, and those of code_step, the output's settling after the trim code crosses the MSB, in the datasheet's trim section.
 
