@@ -140,12 +140,12 @@ The plan was reviewed before design work by readers who had only the specificati
    * - H1
      - major
      - A servo on vpw alone cannot give +10 mV at slow and 105 C. The tail node must rise by 67 mV, and the clamp's cold level leaves about 0.44 V of forward bias, which lifts it by about 61 mV.
-     - Held. vnw follows the servo as well as vpw: the n-well sink hangs off the comparator's output, and a PMOS clamp limits the forward bias to 0.45 to 0.5 V. The p-well clamp holds vpw's forward bias near 0.49 V at slow and 105 C. Saturation at slow is RESULT_SAT_SLOW over -20 to 105 C and THD at slow and 105 C is RESULT_THD_SH (signoff run at commit 111be12, the note "Saturation at slow and hot").
+     - Held. vnw follows the servo as well as vpw: the n-well sink hangs off the comparator's output, and a PMOS clamp limits the forward bias to 0.45 to 0.5 V. The p-well clamp holds vpw's forward bias near 0.49 V at slow and 105 C. Saturation at slow is +19.1 mV (105 C) over -20 to 105 C and THD at slow and 105 C is -34.3 dB (signoff run at commit 111be12, the note "Saturation at slow and hot").
      - op at slow at seven temperatures (row saturation_slow_temperature), op at slow with bcs passives and at fast at -20 and 105 C, thd at slow and 105 C (row thd_slow_hot).
    * - H2
      - major
      - At power-up hr sits high until stage2's replica tail conducts, so a servo that reads it pulls vpw to vss and lets it rise only after the tails, about 5 ns later.
-     - Held in another way. The pull-down does not take its current from stage2's tail gate line: nb2 passes 0.7 V at 6 ns at slow, well before hr is valid at about 11 ns, and a pull-down fed from a copy of the line settled later than the kept design (21.9 ns at typical and -20 C). vpw does fall to vss while hr is not valid, but a follower drives it from the comparator's output, which carries 160 uA, so vpw is back within about 2 ns once hr is valid. Settling is at most RESULT_SETTLE over every corner at -20 and 105 C (signoff run at commit 111be12), inside the limit and over the plan's 17 ns.
+     - Held in another way. The pull-down does not take its current from stage2's tail gate line: nb2 passes 0.7 V at 6 ns at slow, well before hr is valid at about 11 ns, and a pull-down fed from a copy of the line settled later than the kept design (21.9 ns at typical and -20 C). vpw does fall to vss while hr is not valid, but a follower drives it from the comparator's output, which carries 160 uA, so vpw is back within about 2 ns once hr is valid. Settling is at most 19.5 ns over every corner at -20 and 105 C (signoff run at commit 111be12), inside the limit and over the plan's 17 ns.
      - powerup at -20 and 105 C at every corner (settling row), with vpw and vnw among its nodes.
    * - H3
      - major
@@ -160,5 +160,5 @@ The plan was reviewed before design work by readers who had only the specificati
    * - H5
      - major
      - The bandwidth at slow and 0.75 V carried no estimate of stage2's own wiring, and drawing stage2 would take it near 3 GHz.
-     - Held. cells/preamp.spice estimates 25 fF on each output and 10 fF on midp and midn, and stage2's schematic 15 fF on each tail, until stage2 is drawn. With the release's bias the bandwidth at slow and 0.75 V fell to 2.99 GHz, under the limit. stage1's gate resistors went back to 1.2 um, which gives RESULT_BW075 with the servo (signoff run at commit 111be12), and peaking at fast with wcs passives RESULT_PEAK. The gain at slow was not traded, because the gain at fast has no room.
+     - Held. cells/preamp.spice estimates 25 fF on each output and 10 fF on midp and midn, and stage2's schematic 15 fF on each tail, until stage2 is drawn. With the release's bias the bandwidth at slow and 0.75 V fell to 2.99 GHz, under the limit. stage1's gate resistors went back to 1.2 um, which gives 3.06 GHz with the servo (signoff run at commit 111be12), and peaking at fast with wcs passives 0.90 dB. The gain at slow was not traded, because the gain at fast has no room.
      - ac at slow at 0.75 and 0.85 V input common mode (rows bandwidth_input_cm and peaking), then ac with stage2 extracted.
