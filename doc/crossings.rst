@@ -82,7 +82,7 @@ The settling of the two passive crossings is given at -20 C and 105 C. Every row
 Over temperature
 ----------------
 
-The fifth round ran at commit 111be12. Since that commit the bias block sets stage2's p-well line vpw and stage1's n-well line vnw from stage2's headroom. A comparator holds stage2's replica tail node hr against a PTAT target, and its output drives the p-well follower and the n-well sink. Before that commit a sense device switched the wells on temperature, and in the fourth round slow and hot (ss, 1.14 V, 105 C) missed saturation by 56.6 mV. We therefore ran the whole amplifier from -20 to 105 C at the three locked corners and at the two passive crossings, each corner keeping its process, supply and passives. As in the third and fourth rounds, stage1 is extracted and the bias block, stage2, the DAC and the termination are on the schematic with the route estimates.
+The fifth round ran at commit 111be12. Since that commit the bias block sets stage2's p-well line vpw and stage1's n-well line vnw from stage2's headroom. A comparator holds stage2's replica tail node hr against a PTAT target, and its output drives the p-well follower and the n-well sink. Before that commit a sense device switched the wells on temperature, and in the fourth round slow and hot (ss, 1.14 V, 105 C) missed saturation by 56.6 mV. The fifth round therefore runs the whole amplifier from -20 to 105 C at the three locked corners and at the two passive crossings, each corner keeping its process, supply and passives. As in the third and fourth rounds, stage1 is extracted and the bias block, stage2, the DAC and the termination are on the schematic with the route estimates.
 
 The runs went one after another from the project's root, after ``make gds``:
 

@@ -152,7 +152,7 @@ offset after trim, 20 samples      -0.56 to  -1.28 to  -0.66 to
                                    0.65 mV   0.45 mV   0.72 mV
 =================================  ========  ========  ========  ==========  ==========
 
-The step from 31 to 32 moves every bit, so it is the slowest step of the code. On a tester each read therefore needs at least 12 ns of settling after the code or search changes, which we round up to 20 ns. The 21 reads of a trim then take 0.42 us of settling, and the test time is set by the tester's own DC measurement of each read. The residual after trim lies within half an LSB plus the DAC's nonlinearity. The worst of the 60 samples is -1.28 mV at slow, sample 12, whose MSB carry step is 1.7 times the other carry steps, against the 1.5 mV limit.
+The step from 31 to 32 moves every bit, so it is the slowest step of the code. On a tester each read therefore needs at least 12 ns of settling after the code or search changes, rounded up to 20 ns. The 21 reads of a trim then take 0.42 us of settling, and the test time is set by the tester's own DC measurement of each read. The residual after trim lies within half an LSB plus the DAC's nonlinearity. The worst of the 60 samples is -1.28 mV at slow, sample 12, whose MSB carry step is 1.7 times the other carry steps, against the 1.5 mV limit.
 
 Model
 -----

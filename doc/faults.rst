@@ -1,7 +1,7 @@
 Planted faults
 ==============
 
-A planted fault is a slip that a designer could really make, kept as a patch in tests/faults/ with a header that marks it as a deliberate test bug. The faults check of ``signoff run`` applies each patch to a copy of the project, runs the entry's build command there if it has one, and then runs one check or one row. The fault is caught only if that item passes on the clean project and fails on the copy, and a crash does not count. We aim each fault at a short bench, because a spec row under a fault is run again at every corner of the row.
+A planted fault is a slip that a designer could really make, kept as a patch in tests/faults/ with a header that marks it as a deliberate test bug. The faults check of ``signoff run`` applies each patch to a copy of the project, runs the entry's build command there if it has one, and then runs one check or one row. The fault is caught only if that item passes on the clean project and fails on the copy, and a crash does not count. Each fault is aimed at a short bench, because a spec row under a fault is run again at every corner of the row.
 
 ========================  =============  ===========================================  ==================
 fault                     configuration  patch                                        caught by

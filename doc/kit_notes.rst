@@ -31,7 +31,7 @@ At L 0.3 um, slow and a gate voltage of 0.42 V, a 10 um NMOS carries 30.3 uA as 
 An NMOS in an isolated p-well passes LVS as sg13_lv_nmos
 ---------------------------------------------------------
 
-We want the second stage's pair in its own p-well, so that a forward bias on the well can lower its gate-source voltage in the cold. Before a block is drawn around it, we checked on a small cell that signoff's Magic and netgen accept such a device. layout/kit/isolated_pwell.py draws the cell isolated_pwell. It holds one sg13_lv_nmos of w 2 um, l 0.15 um and two fingers, with a p-tap beside it, inside a 3.46 by 2.90 um hole in an n-well ring. nBuLay covers the hole and the ring out to the ring's outer edge. The ring carries an n-tap all round. The schematic is layout/kit/isolated_pwell.spice and the configuration, of kind analog with the three corners of the specification, is layout/kit/isolated_pwell.toml. It is kept out of signoff/ because CI does not need it.
+The second stage's pair sits in its own p-well, so that a forward bias on the well can lower its gate-source voltage. Before a block was drawn around it, a small cell was run through signoff's Magic and netgen to see that they accept such a device. layout/kit/isolated_pwell.py draws the cell isolated_pwell. It holds one sg13_lv_nmos of w 2 um, l 0.15 um and two fingers, with a p-tap beside it, inside a 3.46 by 2.90 um hole in an n-well ring. nBuLay covers the hole and the ring out to the ring's outer edge. The ring carries an n-tap all round. The schematic is layout/kit/isolated_pwell.spice and the configuration, of kind analog with the three corners of the specification, is layout/kit/isolated_pwell.toml. It is kept out of signoff/ because CI does not need it.
 
 ===== ============================================
 port  connection
