@@ -37,7 +37,7 @@ XRw swr vss vss rppd w=2u l=25.75u                     $ about 3.3 kohm, puts th
 * lacks headroom, none where it has plenty. It is one amplifying stage with
 * its pole on ctrl, and vpw is driven by a follower, so the loop has no
 * second slow node. The target's PTAT current follows the tails' vdss, which
-* grows by about 1.5 from -20 to 105 C.
+* grows by a factor of about 1.5 from -20 to 105 C.
 
 * target
 XMpt target pm vdd vdd sg13_lv_pmos w=2.86u l=0.3u ng=1 $ 10 uA, one master finger
