@@ -95,21 +95,21 @@ The project needs these tools, which come with the machine rather than from a pa
 
 The whole-amplifier benches are plain ngspice decks in benches/. They drive the inputs from 50 ohm a side at 0.80 V common mode and load the outputs with the slicer's input pair (benches/slicer_load.spice). Where `.meas` is not enough, a post script in flurx/ reads the data that the deck wrote. The trim bench is a command (`python3 -m flurx.trim_bench`) that runs one trim in one ngspice process. The model bench (`python3 -m flurx.model_bench`) runs stage1 and stage2 alone, fits model/preamp.va to them, compiles it with OpenVAF, and runs it beside the whole amplifier (doc/model.rst).
 
-CPU time of one run at typical with the core extracted, from `signoff sim` (user and system time of the command, signoff's own overhead and the core's extraction included, divided by the runs that the command made; `--samples 0` for trim and thd_trim). op, powerup, trim and model were measured at commit 111be12, with the headroom servo, and the others at commit b90c232, before it. The servo's high-gain nodes cost the operating points more iterations, so trim and model are now over their budgets.
+CPU time of one run at typical with the core extracted, from `signoff sim` at commit 05429e0, whose circuits and benches are those of 111be12 (user and system time of the command, signoff's own overhead and the core's extraction included, divided by the runs that the command made; `--samples 0` for trim and thd_trim). The model's figure is the bench's own count. Each command ran alone on an idle machine. The same commands on a machine loaded with two other signoff runs, at commit 111be12, took two to three times as long (op 7.4 s, powerup 25.0 s, trim 18.0 s, model 129.7 s), so a figure taken under load does not compare with a budget.
 
 | bench | prints | CPU a run | budget |
 |---|---|---|---|
-| op | sat_margin_mv at 0.75 and 0.85 V, the tail currents scaled to the reference, the junction currents of vnw and vpw | 7.4 s (8 runs) | 5 s |
-| ac | gain_db, bw_ghz, peaking_db | 2.5 s (4 runs) | 5 s |
-| noise | vn_in_uvrms | 3.4 s (2 runs) | 10 s |
-| thd | thd_db, pin_ratio, pin_mvpp, pair_margin_mv (stage2 pair's smallest vds - vdss over the cycle) | 51.6 s (3 runs) | 60 s |
-| powerup | settle_ns, power_mw | 25.0 s (3 runs) | 30 s |
-| pam4 | eye_mv, rlm | 48.5 s | 90 s |
-| trim | offset_mv, untrimmed_mv, span_mv, code | 18.0 s (25 operating points) | 10 s |
-| thd_trim | thd_db, code, offset_mv | 70.0 s (26 operating points and two transients) | 70 s |
-| model | gain_err_db, rlm, and the fitted parameters as notes | 129.7 s at typical, 137.0 s at slow, 133.7 s at fast (the bench's own count, in the release run on a loaded machine) | 120 s |
+| op | sat_margin_mv at 0.75 and 0.85 V, the tail currents scaled to the reference, the junction currents of vnw and vpw | 2.5 s (8 runs) | 5 s |
+| ac | gain_db, bw_ghz, peaking_db | 1.5 s (4 runs) | 5 s |
+| noise | vn_in_uvrms | 2.4 s (2 runs) | 10 s |
+| thd | thd_db, pin_ratio, pin_mvpp, pair_margin_mv (stage2 pair's smallest vds - vdss over the cycle) | 28.9 s (3 runs) | 60 s |
+| powerup | settle_ns, power_mw | 9.1 s (3 runs) | 30 s |
+| pam4 | eye_mv, rlm | 28.8 s | 90 s |
+| trim | offset_mv, untrimmed_mv, span_mv, code | 5.9 s (25 operating points) | 10 s |
+| thd_trim | thd_db, code, offset_mv | 41.6 s (26 operating points and two transients) | 70 s |
+| model | gain_err_db, rlm, and the fitted parameters as notes | 38.8 s at typical, 51.2 s at slow, 44.1 s at fast | 120 s |
 
-pam4 steps by 5 ps and powerup by 20 ps, and powerup saves only the nodes that its figures read. Both were over their budgets with a 1 ps and a 5 ps step, because the extracted core holds every finger as its own device. The eye and its level ratio moved by at most 0.13 mV and 1.1e-4, and the settling times by at most 1.5 ps, when the steps were changed (commit d5a4431). The whole signoff run at commit 90ec096, with the model bench and the faults check, took 99.5 min of CPU and 14 min 57 s of wall time on 8 cores, which is about 50 minutes on 2 cores, over the aim of 30. With the servo and the rows over temperature, `signoff run signoff/flurx.toml --release` at commit 111be12 took 35 min 26 s of wall time (1905 s for the rows and 226 s for the faults) while a second job used two of the eight cores.
+pam4 steps by 5 ps and powerup by 20 ps, and powerup saves only the nodes that its figures read. Both were over their budgets with a 1 ps and a 5 ps step, because the extracted core holds every finger as its own device. The eye and its level ratio moved by at most 0.13 mV and 1.1e-4, and the settling times by at most 1.5 ps, when the steps were changed (commit d5a4431). The whole signoff run at commit 90ec096, with the model bench and the faults check, took 99.5 min of CPU and 14 min 57 s of wall time on 8 cores, which is about 50 minutes on 2 cores, over the aim of 30. With the servo and the rows over temperature, `signoff run signoff/flurx.toml --release` at commit 111be12 took 35 min 26 s of wall time (1905 s for the rows and 226 s for the faults) while a second job used two of the eight cores. `bash .ci/run` at commit 05429e0, with two such runs in fresh clones at once on the eight cores, took 29 min 16 s and 28 min 54 s of wall time.
 
 The block benches in benches/blocks/ (stage1_ac, stage1_thd, stage2_ac, stage2_thd, bias_op, dac_dc, midp_caps, noise_terms, code_step) are for design work. No row uses them, so `signoff run` skips them, and they run with `signoff sim signoff/flurx.toml BENCH --corner CORNER`. midp_caps probes stage1 by device name and needs `--schematic`. bias_op loads every line with the real stage1, stage2 and DAC, and stage2_ac and stage2_thd take nb2 and vpw from the bias block. Their figures are in doc/blocks.rst, and those of code_step, the output's settling after the trim code crosses the MSB, in the datasheet's trim section.
 
