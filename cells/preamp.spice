@@ -7,6 +7,10 @@ Xstage1 inp inn midp midn nb1 pb1 vnw vdd vss stage1
 Xdac d0 d1 d2 d3 d4 d5 search midp midn nbd vsw vdd vss trim_dac
 Xstage2 midp midn outp outn nb2 vpw hr vdd vss stage2
 
+* Magic extracts no diode for stage2's isolated p-well, so its junctions to
+* the n-well ring and the buried layer stay here, beside the extracted block.
+Xwell_stage2 vpw vdd vss isolbox w=14u l=40u $ the pair's row of 40 fingers with its dummies and the replica
+
 * routes outside the core, kept after extraction
 * midp/midn run from the core to stage2 and along the DAC's 63 units
 Cw_route_inp inp vss 20f

@@ -34,7 +34,4 @@ XCneutn midn outn cap_cmim w=8u l=8u $ as XCneutp
 * loads
 XRloadp outp vdd vss rppd w=4u l=2.85u $ about 200 ohm, sized at fast for gain and at ff with wcs passives for THD, where the drop is largest
 XRloadn outn vdd vss rppd w=4u l=2.85u $ as XRloadp
-
-* isolated p-well, n-well ring and buried layer on vdd
-Xwell vpw vdd vss isolbox w=14u l=40u $ the pair's row of 40 fingers with its dummies and the replica
 .ends stage2

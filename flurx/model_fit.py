@@ -48,16 +48,17 @@ class FitError(Exception):
 
 # block-run deck
 
-def route_capacitors(top_text, nodes):
-    """Lines of the route capacitors of the top level on `nodes`, renamed.
+def top_level_loads(top_text, nodes):
+    """Lines of the top level's route capacitors and well diodes on `nodes`, renamed.
 
     `nodes` maps a net of preamp.spice to the net of the run. Only capacitors
-    from such a net to vss are taken.
+    from such a net to vss are taken, and isolbox instances whose well is such
+    a net, since the extracted stage2 carries no diode for its well.
     """
     lines = []
     inside = False
     for line in top_text.splitlines():
-        words = line.split()
+        words = line.split("$")[0].split()
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
@@ -69,6 +70,10 @@ def route_capacitors(top_text, nodes):
             name, node, _, value = words
             if node in nodes:
                 lines.append(f"{name}_{nodes[node]} {nodes[node]} 0 {value}")
+        elif inside and keyword.startswith("x") and len(words) > 4 and words[4] == "isolbox":
+            name, well, supply, ground = words[:4]
+            if well in nodes and ground == "vss":
+                lines.append(" ".join([f"{name}_{nodes[well]}", nodes[well], supply, "0", *words[4:]]))
     if not lines:
         raise FitError(f"{TOP}: no route capacitor on {', '.join(nodes)}")
     return lines
@@ -113,7 +118,7 @@ def block_circuit(top_text, slicer_path):
         "Xdac d0 d1 d2 d3 d4 d5 search dacp dacn nbd vsw vdd 0 trim_dac",
         "Xstage2 midp midn outp outn nb2 vpw hr vdd 0 stage2",
         "Xload outp outn vload 0 slicer_load",
-        *route_capacitors(top_text, {name: name for name in stage1_nets}),
+        *top_level_loads(top_text, {name: name for name in stage1_nets}),
         "",
         "* stage1's load: a copy with its inputs held at the common mode and 1 A into midp/midn",
         f"Bref_held vdd iref_held {reference}",
@@ -124,7 +129,7 @@ def block_circuit(top_text, slicer_path):
         "Xload_held outp_held outn_held vload 0 slicer_load",
         "Iheldp 0 midp_held dc 0 ac 0.5",
         "Iheldn 0 midn_held dc 0 ac -0.5",
-        *route_capacitors(top_text, renamed("_held", held_nets)),
+        *top_level_loads(top_text, renamed("_held", held_nets)),
         "",
         "* stage2 run: gates at stage1's common mode, which the bench sets after the first op",
         f"Bref_stage2 vdd iref_stage2 {reference}",
@@ -135,7 +140,7 @@ def block_circuit(top_text, slicer_path):
         "Egn gn gate gp gate -1",
         "Xstage2_alone gp gn outp_stage2 outn_stage2 nb2_stage2 vpw_stage2 hr_stage2 vdd 0 stage2",
         "Xload_stage2 outp_stage2 outn_stage2 vload 0 slicer_load",
-        *route_capacitors(top_text, renamed("_stage2", stage2_nets)),
+        *top_level_loads(top_text, renamed("_stage2", stage2_nets)),
         "",
         "* stage2's load: gates held, 1 A into its outputs",
         f"Bref_stage2held vdd iref_stage2held {reference}",
@@ -145,7 +150,7 @@ def block_circuit(top_text, slicer_path):
         "Xload_stage2held outp_stage2held outn_stage2held vload 0 slicer_load",
         "Iloadp 0 outp_stage2held dc 0 ac 0.5",
         "Iloadn 0 outn_stage2held dc 0 ac -0.5",
-        *route_capacitors(top_text, renamed("_stage2held", stage2_nets)),
+        *top_level_loads(top_text, renamed("_stage2held", stage2_nets)),
     ]
     return "\n".join(lines) + "\n"
 

@@ -218,17 +218,20 @@ Xstage1 inp inn midp midn nb1 pb1 vnw vdd vss stage1
 Cw_route_midp midp vss 35f
 Cw_route_outp outp vss 20f
 Cw_route_nb1 nb1 vss 20f
+Xwell_stage2 vpw vdd vss isolbox w=14u l=40u $ the well's junctions
 .ends preamp
 Cstray midp vss 1p
 """
 
 
-def test_route_capacitors_only_on_the_run_nets():
-    lines = model_fit.route_capacitors(TOP, {"midp": "midp_held", "outp": "outp_held"})
+def test_top_level_loads_only_on_the_run_nets():
+    lines = model_fit.top_level_loads(TOP, {"midp": "midp_held", "outp": "outp_held"})
     assert lines == ["Cw_route_midp_midp_held midp_held 0 35f",
                      "Cw_route_outp_outp_held outp_held 0 20f"]
+    lines = model_fit.top_level_loads(TOP, {"vpw": "vpw_stage2"})
+    assert lines == ["Xwell_stage2_vpw_stage2 vpw_stage2 vdd 0 isolbox w=14u l=40u"]
     with pytest.raises(FitError, match="no route capacitor"):
-        model_fit.route_capacitors(TOP, {"inp": "inp"})
+        model_fit.top_level_loads(TOP, {"inp": "inp"})
 
 
 def test_block_circuit_takes_every_route_of_the_top_level(root):
@@ -238,6 +241,8 @@ def test_block_circuit_takes_every_route_of_the_top_level(root):
     for line in routes:
         name, node, _, value = line.split()
         assert f"{name}_{node} {node} 0 {value}" in circuit
+    # every stage2 of the runs keeps the well's junctions that its extraction lacks
+    assert circuit.count(" isolbox ") == 4
     # stage1's run is wired from the leaf cells, never through the top level
     assert "preamp" not in circuit
     assert "Xstage2 midp midn outp outn nb2 vpw hr vdd 0 stage2" in circuit
