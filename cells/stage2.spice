@@ -20,10 +20,6 @@ XRshift nb2 tailgate vss rppd w=1u l=18.5u $ about 4.9 kohm, 0.38 V at 80 uA, th
 XMdiode tailgate tailgate vss vss sg13_lv_nmos w=20u l=0.3u ng=4 $ a third of the replica tail, for the tail gate's charging current
 XMstart nb2 tailgate tailgate vdd sg13_lv_pmos w=12u l=0.13u ng=3 $ on only while nb2 is far above the tail gate at power-up
 
-* tail wiring until stage2 is drawn, from the pair's sources to the tails' drains
-Cw_tailp tailp vss 15f
-Cw_tailn tailn vss 15f
-
 * degeneration
 XRdeg tailp tailn vss rppd w=40u l=0.5u $ about 5 ohm, kept small because the stage has no gain to spare
 
