@@ -32,7 +32,7 @@ Xload outp outn vload 0 slicer_load
 
 * The margin is taken over stage2 alone, one extracted finger at a time
 * (n.xstage2.x12.nsg13_lv_nmos). The start-up device is the block's only
-* pmos and carries no current once the tail gate has settled.
+* pmos and is off once the tail gate has settled.
 * saturation cell: n.xstage2.*  the drawn second stage
 * saturation exclude: n.xstage2.*.nsg13_lv_pmos  start-up device, off once the tail gate has settled
 * saturation exclude: n.xbias.*  bias block, outside stage2; the whole-amplifier op bench holds it

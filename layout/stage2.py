@@ -56,6 +56,8 @@ def neutralising(drawing, device, side, plate_x, bottom_x, top_x, y):
 
     side is +1 for a capacitor right of the axis; the left one is its mirror image.
     """
+    if abs(device.w - device.l) > 1e-6:
+        raise ValueError(f"{device.name}: the plates are placed as squares, not {device.w} by {device.l} um")
     size = device.w
     left = plate_x if side > 0 else -plate_x - size
     cell = drawing.layout.create_cell("cmim", "SG13_dev", {"w": um(device.w), "l": um(device.l)})
@@ -63,9 +65,9 @@ def neutralising(drawing, device, side, plate_x, bottom_x, top_x, y):
     middle = y + size / 2
 
     # bottom plate tab onto its trunk
-    near = left - 0.6 if side > 0 else left + size + 0.6
+    plate_edge = left - 0.6 if side > 0 else left + size + 0.6
     stack(drawing, bottom_x - TRUNK / 2, middle - 0.5, bottom_x + TRUNK / 2, middle + 0.5)
-    drawing.box("Metal5", bottom_x, middle - 0.5, near, middle + 0.5)
+    drawing.box("Metal5", bottom_x, middle - 0.5, plate_edge, middle + 0.5)
 
     # top plate out past the bottom plate, down through TopVia1
     inner = left + size - 0.22 if side > 0 else left + 0.22
@@ -86,30 +88,34 @@ def draw(devices):
     dummy = Segment(Device("dummy", ["vpw"] * 4, pair_p.finger, pair_p.l, 1), 1, "nmos")
     pair = [dummy] + interleave(pair_p, pair_n, ["ABBAABBA"], "nmos")[0] + [dummy]
     replica_pair = [Segment(devices[name], devices[name].ng, "nmos") for name in ("xmreplicap", "xmreplican")]
-    tails_low, tails_high = interleave(tail_p, tail_n, ["ABBA", "BAAB"], "nmos")
-    replica_low = [Segment(devices["xmreplicatail"], devices["xmreplicatail"].ng, "nmos")]
-    replica_high = [Segment(devices["xmdiode"], devices["xmdiode"].ng, "nmos")]
+    tail_rows = interleave(tail_p, tail_n, ["ABBA", "BAAB", "BAAB", "ABBA"], "nmos")
+    extras = [[Segment(devices["xmreplicatail"], devices["xmreplicatail"].ng, "nmos")],
+              [Segment(devices["xmdiode"], devices["xmdiode"].ng, "nmos")], [], []]
 
-    # tail rows facing each other across the tailgate channel, as in stage1
+    # tail rows in two pairs, each facing across its own tailgate channel as in stage1
     fw_tail = tail_p.finger
-    tail_start = grid(-row_width(tails_low) / 2)
-    tie_low = (0.0, 0.8)
-    low = Row(drawing, tails_low + replica_low, tail_start, tie_low[1] + RAIL_GAP, +1, "vss")
-    channel_tail = channel(low.gate_edge(), +1, ["tailgate"])
-    y_high = max(channel_tail["tailgate"]) + CHANNEL_START + fw_tail
-    high = Row(drawing, tails_high + replica_high, tail_start, y_high, -1, "vss")
-    tie_mid = (y_high + RAIL_GAP, y_high + RAIL_GAP + 0.8)
+    tail_start = grid(-row_width(tail_rows[0]) / 2)
     tail_tracks = sd_tracks(fw_tail, ["tailp", "tailn", "hr"], 0.76)
-    low.connect(tail_tracks, channel_tail)
-    high.connect(tail_tracks, channel_tail)
+    ties = [(0.0, 0.8)]
+    rows, channels_tail = [], []
+    for index in (0, 2):
+        low = Row(drawing, tail_rows[index] + extras[index], tail_start, ties[-1][1] + RAIL_GAP, +1, "vss")
+        channels_tail.append(channel(low.gate_edge(), +1, ["tailgate"]))
+        y_high = max(channels_tail[-1]["tailgate"]) + CHANNEL_START + fw_tail
+        high = Row(drawing, tail_rows[index + 1] + extras[index + 1], tail_start, y_high, -1, "vss")
+        ties.append((y_high + RAIL_GAP, y_high + RAIL_GAP + 0.8))
+        for row in (low, high):
+            row.connect(tail_tracks, channels_tail[-1])
+        rows += [low, high]
 
-    nmos_left = min(low.x0, high.x0) - 1.5
-    nmos_right = max(low.x1, high.x1) + 1.5
-    ring(drawing, nmos_left, tie_low[0], nmos_right, tie_mid[1], 0.8, well=False)
-    drawing.label("Metal1", "vss", nmos_left, tie_low[0], nmos_left + 0.8, tie_low[1])
+    nmos_left = min(row.x0 for row in rows) - 1.5
+    nmos_right = max(row.x1 for row in rows) + 1.5
+    ring(drawing, nmos_left, ties[0][0], nmos_right, ties[-1][1], 0.8, well=False)
+    tap(drawing, nmos_left + 0.8, ties[1][0], nmos_right - 0.8, ties[1][1], well=False)
+    drawing.label("Metal1", "vss", nmos_left, ties[0][0], nmos_left + 0.8, ties[0][1])
 
     # degeneration between the tail rows and the well
-    deg_low, deg_high = resistor(drawing, deg, db.DTrans.R0, 0, 0, tie_mid[1] + 1.0)
+    deg_low, deg_high = resistor(drawing, deg, db.DTrans.R0, 0, 0, ties[-1][1] + 1.0)
     pad(drawing, "tailp", deg_low, 0)
     pad(drawing, "tailn", deg_high, 0)
 
@@ -143,6 +149,7 @@ def draw(devices):
     halves = {name: Device(device.name, device.nodes, device.w / 2, device.l, 1)
               for name, device in (("outp", load_p), ("outn", load_n))}
     pitch = halves["outp"].w + LOAD_GAP
+    # the rppd's pSD reaches 0.33 um below the middle of its terminal; it is kept 1 um off the n-well
     y_load = outer[3] + 1.0 + 0.33
     load_tops = []
     for index, net in enumerate(["outp", "outn", "outn", "outp"]):
@@ -161,8 +168,7 @@ def draw(devices):
         drawing.vias("Via1", middle - 0.15, y0, middle + 0.15, y1)
         drawing.track(net, middle - 0.3, y0, middle + 0.3, y1)
 
-    # start-up device in a tongue of the ring's n-well, its drain track level with the replica's nb2
-    nb2_band = pair_row.y(pair_tracks["nb2"][0]), pair_row.y(pair_tracks["nb2"][1])
+    # trunk columns: replica nets over the replica pair, outputs and capacitors in mirror pairs
     replica_strips = [strips for _, strips, _ in pair_row.placed[len(pair):]]
     hr_x = grid((replica_strips[0][0][0] + replica_strips[0][0][2]) / 2)
     nb2_x = grid((replica_strips[1][1][0] + replica_strips[1][1][2]) / 2)
@@ -172,6 +178,9 @@ def draw(devices):
     capacitor_p = devices["xcneutp"]
     mid_x = grid(plate_x + capacitor_p.w + 1.6)
 
+    # start-up device in a tongue of the ring's n-well, which the ring's n-tap ties to vdd.
+    # Its drain track lies level with the replica's nb2 track, so the two join into one.
+    nb2_band = pair_row.y(pair_tracks["nb2"][0]), pair_row.y(pair_tracks["nb2"][1])
     start_x = grid(max(outer[2] + 1.2, mid_x + 1.6))
     start_edge = nb2_band[0] - 1.5
     start_row = Row(drawing, [Segment(start, start.ng, "pmos")], start_x, start_edge, +1, "vdd")
@@ -180,24 +189,24 @@ def draw(devices):
     drawing.box("NWell", outer[2] - 0.2, start_edge - 1.0, start_row.x1 + 1.0, start_edge + start_row.fw + 1.0)
 
     # shift resistor under the bottom tie, nb2 end below the replica pair
-    shift_ends = resistor(drawing, shift, db.DTrans.R90, 0, nb2_x, tie_low[0] - 1.7)
+    shift_ends = resistor(drawing, shift, db.DTrans.R90, 0, nb2_x, ties[0][0] - 1.7)
     pad(drawing, "nb2", shift_ends[0], 0.25)
     pad(drawing, "tailgate", shift_ends[1], 0.25)
     drawing.join_tracks()
 
-    # trunks: tail nodes inside the degeneration's width, replica nets over the replica pair
+    # trunks, the tail nodes inside the degeneration's width
     inner_x = max(0.125 * deg.w, 0.7)
     outer_x = min(0.375 * deg.w, hr_x - 1.6)
     for net, x in (("tailp", -outer_x), ("tailp", outer_x), ("tailn", -inner_x), ("tailn", inner_x),
                    ("hr", hr_x), ("nb2", nb2_x)):
         trunk(drawing, net, x)
     shift_x = (shift_ends[1][0] + shift_ends[1][2]) / 2
-    riser(drawing, "tailgate", shift_x, shift_ends[1][1] - 0.25, max(channel_tail["tailgate"]))
+    riser(drawing, "tailgate", shift_x, shift_ends[1][1] - 0.25, max(channels_tail[-1]["tailgate"]))
     start_gate = [box for box in drawing.wires["tailgate"] if box[1] >= min(channel_start["tailgate"]) - 1e-6][0]
     riser(drawing, "tailgate", (start_gate[0] + start_gate[2]) / 2,
-          min(channel_tail["tailgate"]), max(channel_start["tailgate"]))
+          min(channels_tail[-1]["tailgate"]), max(channel_start["tailgate"]))
 
-    # neutralising capacitors over the loads' sides, outputs and gates leave at the top edge
+    # neutralising capacitors beside the loads, outp, outn, midp and midn at the top edge
     y_capacitor = outer[3] + 0.5
     top_edge = max(y_capacitor + capacitor_p.l + 1.5, max(load_tracks["outp"]) + 1.5)
     for net, x in (("outp", out_x), ("outn", -out_x), ("midp", mid_x), ("midn", -mid_x)):
@@ -206,9 +215,9 @@ def draw(devices):
     neutralising(drawing, capacitor_p, +1, plate_x, out_x, mid_x, y_capacitor)
     neutralising(drawing, devices["xcneutn"], -1, plate_x, -out_x, -mid_x, y_capacitor)
 
-    # hr beside nb2, at the lower tail row
+    # hr beside nb2 at the bottom tail row
     for net, x in (("hr", hr_x), ("nb2", nb2_x)):
-        y0, y1 = low.y(tail_tracks["hr"][0]), low.y(tail_tracks["hr"][1])
+        y0, y1 = rows[0].y(tail_tracks["hr"][0]), rows[0].y(tail_tracks["hr"][1])
         drawing.label("Metal3", net, grid(x) - TRUNK / 2, y0, grid(x) + TRUNK / 2, y1)
 
     drawing.draw_wires()
