@@ -4,7 +4,7 @@ CORNER ?= typical
 TEMP ?=
 SEED ?= 3
 CONFIGS := $(wildcard signoff/*.toml)
-# flurx.toml simulates stage1 from build/gds/stage1.gds, so every target that runs it depends on gds
+# flurx.toml simulates the drawn blocks from build/gds, so every target that runs it depends on gds
 CONFIG := signoff/flurx.toml
 BENCHES := powerup op ac noise thd
 PYTHON ?= python3
@@ -16,7 +16,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python3 $(PYTHON),\
 	$(shell $(python) -c "import klayout.db" >/dev/null 2>&1 && echo $(python))))
 
-.PHONY: bench trim thd-trim model test stimulus gds layout kit-pwell plot plots check
+.PHONY: bench trim thd-trim model test stimulus gds ring-tie layout kit-pwell plot plots check
 
 # every bench runs, and the target fails afterwards if any of them missed or failed
 bench: gds
@@ -46,14 +46,22 @@ stimulus:
 	$(PYTHON) -m flurx.pam4 > build/pam4_stimulus.spice
 	cmp build/pam4_stimulus.spice benches/pam4_stimulus.spice
 
-# the stage1 core, drawn from the sizes in cells/stage1.spice
+# the drawn blocks, each from the sizes in its netlist in cells/
 gds:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "no Python with the klayout module"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/stage1.py
+	$(KLAYOUT_PYTHON) layout/stage2.py
+	$(KLAYOUT_PYTHON) layout/trim_dac.py
 
-# DRC, LVS, extraction and the core's own row, then the whole amplifier's ac on the extracted core
-layout: gds
-	signoff run signoff/core.toml
+# LVS cannot see stage2's well ring, so its tie to vdd is checked on the drawing
+ring-tie: gds
+	$(KLAYOUT_PYTHON) layout/ring_tie.py build/gds/stage2.gds stage2
+
+# DRC, LVS, extraction and the own row of each drawn block, then the whole amplifier's ac
+layout: ring-tie
+	@for block in core stage2 trim_dac; do \
+		signoff run signoff/$$block.toml || exit 1; \
+	done
 	@failed=""; \
 	for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) ac --corner $$corner || failed="$$failed $$corner"; \
@@ -66,16 +74,20 @@ kit-pwell:
 	$(KLAYOUT_PYTHON) layout/kit/isolated_pwell.py
 	signoff run layout/kit/isolated_pwell.toml
 
-# doc/layout.png, redrawn by hand after a layout change
+# doc/layout_BLOCK.png, redrawn by hand after a layout change
 plot: gds
-	$(KLAYOUT_PYTHON) layout/plot.py doc/layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py stage1 doc/layout_stage1.png
+	$(KLAYOUT_PYTHON) layout/plot.py stage2 doc/layout_stage2.png
+	$(KLAYOUT_PYTHON) layout/plot.py trim_dac doc/layout_trim_dac.png
 
-# doc/plots, drawn from fresh runs on the extracted core and not run by CI
+# doc/plots, drawn from fresh runs on the extracted blocks and not run by CI
 plots: plot
 	signoff extract signoff/core.toml stage1
+	signoff extract signoff/stage2.toml stage2
+	signoff extract signoff/trim_dac.toml trim_dac
 	$(PYTHON) -m flurx.datasheet_plots
 
-check: stimulus test gds
+check: stimulus test ring-tie
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		signoff run $$config || exit 1; \
 	done

@@ -18,9 +18,7 @@ alter @vsp[sin] = [ 0.8 $&amplitude 1e9 ]
 let negative = -amplitude
 alter @vsn[sin] = [ 0.8 $&negative 1e9 ]
 
-save v(outp) v(outn) v(inp) v(inn)
-save @n.xdut.xstage2.xminp.nsg13_lv_nmos[vds] @n.xdut.xstage2.xminp.nsg13_lv_nmos[vdss]
-save @n.xdut.xstage2.xminn.nsg13_lv_nmos[vds] @n.xdut.xstage2.xminn.nsg13_lv_nmos[vdss]
+save v(outp) v(outn) v(inp) v(inn) v(xdut.xstage2.tailp) v(xdut.xstage2.tailn)
 tran 2p 13n 0 2p
 let pins = v(inp)-v(inn)
 meas tran pin_max max pins from=5n to=13n
@@ -28,13 +26,14 @@ meas tran pin_min min pins from=5n to=13n
 let pin_mvpp = (pin_max-pin_min)*1e3
 echo "pin_mvpp = $&pin_mvpp"
 
-* stage2 pair's smallest vds - vdss over the last 8 periods
-let marginp = @n.xdut.xstage2.xminp.nsg13_lv_nmos[vds] - @n.xdut.xstage2.xminp.nsg13_lv_nmos[vdss]
-let marginn = @n.xdut.xstage2.xminn.nsg13_lv_nmos[vds] - @n.xdut.xstage2.xminn.nsg13_lv_nmos[vdss]
-meas tran low_p min marginp from=5n to=13n
-meas tran low_n min marginn from=5n to=13n
-let pair_margin_mv = min(low_p, low_n)*1e3
-echo "pair_margin_mv = $&pair_margin_mv"
+* stage2 pair's smallest drain-source voltage over the last 8 periods, from
+* its nodes, because the extracted stage2 renumbers its devices
+let vdsp = v(outn) - v(xdut.xstage2.tailp)
+let vdsn = v(outp) - v(xdut.xstage2.tailn)
+meas tran low_p min vdsp from=5n to=13n
+meas tran low_n min vdsn from=5n to=13n
+let pair_vds_mv = min(low_p, low_n)*1e3
+echo "pair_vds_mv = $&pair_vds_mv"
 set wr_singlescale
 set wr_vecnames
 wrdata thd.dat v(outp) v(outn)

@@ -25,11 +25,4 @@ Cw_route_nb2 nb2 vss 20f
 Cw_route_vpw vpw vss 20f
 
 
-* stage2's own wiring until it is drawn: drain strips and the neutralising
-* cross-connections on the outputs, and the cross-connections' far ends on midp/midn
-Cw_stage2_outp outp vss 25f
-Cw_stage2_outn outn vss 25f
-Cw_stage2_midp midp vss 10f
-Cw_stage2_midn midn vss 10f
-
 .ends preamp

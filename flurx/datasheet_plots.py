@@ -1,4 +1,4 @@
-"""Datasheet plots of the whole amplifier from fresh runs, with the core extracted."""
+"""Datasheet plots of the whole amplifier from fresh runs, with the drawn blocks extracted."""
 
 import io
 import math
@@ -20,8 +20,7 @@ from flurx.trim_bench import BenchError, read_file
 from flurx.wrdata import DataError, check_scale, read_wrdata
 
 CONFIG = Path("signoff/flurx.toml")
-SCHEMATIC = Path("cells/stage1.spice")
-EXTRACTED = Path("build/extracted/stage1.spice")
+DRAWN = ("stage1", "stage2", "trim_dac")
 AC_BENCH = Path("benches/ac.sp")
 NOISE_BENCH = Path("benches/noise.sp")
 PAM4_BENCH = Path("benches/pam4.sp")
@@ -103,17 +102,20 @@ def subcircuit_ports(text, name, path):
     raise BenchError(f"{path}: no subcircuit {name}")
 
 
-def extracted_netlist(root):
-    """The leaf cells, with stage1 from its extraction in place of its schematic."""
+def extracted_netlist(root, drawn=DRAWN):
+    """The leaf cells, each drawn block from its extraction in place of its schematic."""
     root = Path(root)
-    schematic = read_file(root / SCHEMATIC)
-    extracted = read_file(root / EXTRACTED)
-    drawn = subcircuit_ports(extracted, "stage1", EXTRACTED)
-    if drawn != subcircuit_ports(schematic, "stage1", SCHEMATIC):
-        raise BenchError(f"{EXTRACTED}: ports {' '.join(drawn)} differ from {SCHEMATIC}")
-    skipped = (trim_bench.TOP.name, SCHEMATIC.name)
+    parts = []
+    for block in drawn:
+        schematic, extracted = Path("cells") / f"{block}.spice", Path("build/extracted") / f"{block}.spice"
+        text = read_file(root / extracted)
+        ports = subcircuit_ports(text, block, extracted)
+        if ports != subcircuit_ports(read_file(root / schematic), block, schematic):
+            raise BenchError(f"{extracted}: ports {' '.join(ports)} differ from {schematic}")
+        parts.append(text)
+    skipped = {trim_bench.TOP.name, *(f"{block}.spice" for block in drawn)}
     cells = sorted(path for path in (root / "cells").glob("*.spice") if path.name not in skipped)
-    return "".join(read_file(path) for path in cells) + extracted
+    return "".join(read_file(path) for path in cells) + "".join(parts)
 
 
 def spice_options(root):
@@ -138,7 +140,7 @@ def find_corner(root, name, temperature=None):
 
 def compose_deck(root, pdk_root, corner, bench, control):
     root = Path(root)
-    title = f"flurx datasheet plot: {bench.stem} at {corner['name']}, core extracted"
+    title = f"flurx datasheet plot: {bench.stem} at {corner['name']}, drawn blocks extracted"
     parts = [title, trim_bench.corner_header(corner, None, pdk_root), spice_options(root),
              extracted_netlist(root), deck_text(root / bench), control, ".end"]
     return "\n".join(part.rstrip("\n") + "\n" for part in parts)
@@ -536,7 +538,7 @@ noise_density.png
    each frequency. The rms figures in the table divide the output noise over the
    band by the 100 MHz gain instead, as the noise row does.
 
-The core's layout is in doc/layout.png, which ``make plot`` draws from the GDS and
+The drawn blocks' layouts are in doc/layout_BLOCK.png, which ``make plot`` draws from the GDS and
 ``make plots`` redraws first. The drawing needs matplotlib, which
 ``python3 -m pip install matplotlib`` installs.
 """
@@ -581,7 +583,7 @@ def draw_response(plt, responses, path):
     axes.set_xlim(1e7, 2e10)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain from the 50 ohm sources (dB)")
-    axes.set_title("Differential response, core extracted")
+    axes.set_title("Differential response, three blocks extracted")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="lower left")
     save(figure, path)
@@ -625,7 +627,7 @@ def draw_offsets(plt, offsets, limit_mv, path):
         axes.axhline(0, color="black", linewidth=0.5)
         axes.grid(True, alpha=0.3)
     before.legend(loc="best", fontsize="small")
-    figure.suptitle("signoff sim trim, 20 samples, core extracted", fontsize="medium")
+    figure.suptitle("signoff sim trim, 20 samples, three blocks extracted", fontsize="medium")
     save(figure, path)
     plt.close(figure)
 

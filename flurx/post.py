@@ -103,9 +103,11 @@ def op(directory, deck, dumps=("op_cm075.txt", "op_cm085.txt")):
                      f"vds {smallest.vds:.4f} V, vdss {smallest.vdss:.4f} V")
         checked = saturation.checked_devices(devices, exclusions, cells)
         shorted = saturation.shorted_devices(devices)
+        idle = saturation.idle_devices(devices, exclusions)
         scope = f" of {', '.join(item.pattern for item in cells)}" if cells else ""
         notes.append(f"{dump}: {len(checked)} devices{scope} checked, "
-                     f"{len(shorted)} shorted left out ({', '.join(shorted) or 'none'})")
+                     f"{len(shorted)} shorted left out ({', '.join(shorted) or 'none'}), "
+                     f"{len(idle)} idle left out")
         for item in saturation.unused_exclusions(devices, exclusions):
             notes.append(f"{dump}: exclusion {item.pattern} matches no device")
     return {"sat_margin_mv": margins}, notes

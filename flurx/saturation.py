@@ -9,14 +9,21 @@ from flurx.wrdata import DataError
 
 LEAST_BIAS_CURRENT = 1e-6
 SHORTED_VOLTAGE = 1e-6
-EXCLUDE = re.compile(r"^\*\s*saturation exclude:\s*(\S+)\s*(.*)$", re.IGNORECASE)
-CELL = re.compile(r"^\*\s*saturation cell:\s*(\S+)\s*(.*)$", re.IGNORECASE)
+EXCLUDE = re.compile(r"^\*\s*saturation (exclude|idle):\s*(\S+)\s*(.*)$", re.IGNORECASE)
+CELL = re.compile(r"^\*\s*saturation (cell):\s*(\S+)\s*(.*)$", re.IGNORECASE)
 
 
 @dataclass(frozen=True)
 class Exclusion:
+    """Devices left out of the margin; with idle, only while they carry under 1 uA.
+
+    An extracted block renumbers its devices, so its switches and static
+    drivers cannot be named. They are matched by the block instead and left
+    out only while idle, and any device of the block that conducts is checked.
+    """
     pattern: str
     reason: str
+    idle: bool = False
 
 
 @dataclass(frozen=True)
@@ -40,15 +47,15 @@ def _read_patterns(deck, expression, what):
         match = expression.match(line.strip())
         if not match:
             continue
-        pattern, reason = match.group(1).lower(), match.group(2).strip()
+        kind, pattern, reason = match.group(1).lower(), match.group(2).lower(), match.group(3).strip()
         if not reason:
             raise DataError(f"{deck}:{number}: {what} {pattern} gives no reason")
-        found.append(Exclusion(pattern, reason))
+        found.append(Exclusion(pattern, reason, kind == "idle"))
     return found
 
 
 def read_exclusions(deck):
-    """Patterns from `* saturation exclude: PATTERN  reason` lines of a deck."""
+    """Patterns from `* saturation exclude: PATTERN  reason` and `* saturation idle: ...` lines."""
     return _read_patterns(deck, EXCLUDE, "exclusion of")
 
 
@@ -66,8 +73,22 @@ def matches(instance, pattern):
     return any(fnmatch.fnmatchcase(path, pattern) for path in instance_paths(instance))
 
 
-def is_excluded(instance, exclusions):
-    return any(matches(instance, item.pattern) for item in exclusions)
+def is_excluded(instance, exclusions, values=None):
+    """Matched by an exclusion, or by an idle one while `values` carry under 1 uA."""
+    for item in exclusions:
+        if not matches(instance, item.pattern):
+            continue
+        if not item.idle or (values is not None and abs(values["ids"]) < LEAST_BIAS_CURRENT):
+            return True
+    return False
+
+
+def idle_devices(devices, exclusions):
+    """Devices left out by an idle pattern alone."""
+    idle = [item for item in exclusions if item.idle]
+    fixed = [item for item in exclusions if not item.idle]
+    return sorted(name for name, values in devices.items()
+                  if not is_excluded(name, fixed) and is_excluded(name, idle, values))
 
 
 def is_shorted(values):
@@ -87,7 +108,7 @@ def checked_devices(devices, exclusions, cells=()):
     and at least one must.
     """
     checked = {name: values for name, values in devices.items()
-               if not is_excluded(name, exclusions) and not is_shorted(values)}
+               if not is_excluded(name, exclusions, values) and not is_shorted(values)}
     if cells:
         outside = sorted(name for name in checked if not is_excluded(name, cells))
         if outside:

@@ -1,4 +1,4 @@
-"""Picture of the drawn core for doc/layout.png."""
+"""Picture of a drawn block for doc/layout_BLOCK.png."""
 
 import os
 import sys
@@ -7,18 +7,21 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds" / "stage1.gds"
 PROPERTIES = Path(os.environ.get("KLAYOUT_PATH", "")) / "tech" / "sg13g2.lyp"
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (128, 0)}
+# actives, poly, three metals, the wells and buried layer, the resistors' and MIMs' markers
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (32, 0), (36, 0), (128, 0)}
 
 
-def main(output, width=900, height=720):
+def main(block, output, width=900, height=720):
     if not PROPERTIES.is_file():
         sys.exit(f"no layer properties at {PROPERTIES}; set KLAYOUT_PATH")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.load_layout(str(GDS), True)
+    gds = ROOT / "build" / "gds" / f"{block}.gds"
+    if not gds.is_file():
+        sys.exit(f"no layout at {gds}; run make gds")
+    view.load_layout(str(gds), True)
     view.load_layer_props(str(PROPERTIES))
     layout = view.cellview(0).layout()
     for item in view.each_layer():
@@ -30,4 +33,6 @@ def main(output, width=900, height=720):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "doc" / "layout.png")
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot.py BLOCK OUTPUT.png")
+    main(sys.argv[1], sys.argv[2])

@@ -16,7 +16,7 @@ from flurx.wrdata import read_show
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 THD_CIRCUIT = """\
-thd block on terminated pins, buffered to an RC load, beside a static stage2 pair
+thd block on terminated pins, buffered to an RC load, beside stage2 tails held still
 .lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 Vsp sp 0 dc 0.8 ac 0.5 sin(0.8 75m 1g)
 Vsn sn 0 dc 0.8 ac -0.5 sin(0.8 -75m 1g)
@@ -31,30 +31,18 @@ Rp bufp outp 100
 Rn bufn outn 100
 Cp outp 0 0.5p
 Cn outn 0 0.5p
-.subckt stage2 vdd gate drainp drainn
-XMinp drainp gate 0 0 sg13_lv_nmos w=2u l=0.15u ng=1
-XMinn drainn gate 0 0 sg13_lv_nmos w=2u l=0.15u ng=1
+.subckt stage2 vdd
+Vtailp tailp 0 {tailp}
+Vtailn tailn 0 {tailn}
+Rtailp tailp 0 1k
+Rtailn tailn 0 1k
 .ends stage2
 .subckt amp
 Vdd vdd 0 1.2
-Vgate gate 0 0.6
-Vdrainp drainp 0 {drainp}
-Vdrainn drainn 0 {drainn}
-Xstage2 vdd gate drainp drainn stage2
+Xstage2 vdd stage2
 .ends amp
 Xdut amp
 """
-
-STATIC_MARGINS = """\
-.control
-op
-let marginp = @n.xdut.xstage2.xminp.nsg13_lv_nmos[vds] - @n.xdut.xstage2.xminp.nsg13_lv_nmos[vdss]
-let marginn = @n.xdut.xstage2.xminn.nsg13_lv_nmos[vds] - @n.xdut.xstage2.xminn.nsg13_lv_nmos[vdss]
-let marginp = marginp*1e3
-let marginn = marginn*1e3
-echo "static_p = $&marginp"
-echo "static_n = $&marginn"
-.endc"""
 
 PAM4_CIRCUIT = """\
 pam4 block on a terminated line
@@ -172,9 +160,9 @@ def printed(output, name):
     return float(values[-1])
 
 
-@pytest.mark.parametrize("drainp, drainn", [(0.5, 0.35), (0.35, 0.5)])
-def test_thd_block(tmp_path, root, drainp, drainn):
-    circuit = THD_CIRCUIT.format(pdk=PDK_ROOT, drainp=drainp, drainn=drainn)
+@pytest.mark.parametrize("tailp, tailn", [(0.30, 0.45), (0.45, 0.30)])
+def test_thd_block(tmp_path, root, tailp, tailn):
+    circuit = THD_CIRCUIT.format(pdk=PDK_ROOT, tailp=tailp, tailn=tailn)
     output = run_deck(tmp_path, circuit, control_block(root, "thd"), root)
     figures, _ = post.thd(tmp_path)
     assert figures["thd_db"] < -60
@@ -184,13 +172,13 @@ def test_thd_block(tmp_path, root, drainp, drainn):
     assert printed(output, "pin_ratio") == pytest.approx(120 / 220, rel=1e-3)
     assert printed(output, "pin_mvpp") == pytest.approx(150, rel=2e-3)
 
-    # the pair is static here, so its smallest margin over the cycle is the
-    # smaller of the two static ones, whichever side has it
-    (tmp_path / "static").mkdir()
-    static = run_deck(tmp_path / "static", circuit, STATIC_MARGINS, root)
-    low = min(printed(static, "static_p"), printed(static, "static_n"))
-    assert printed(static, "static_p") != pytest.approx(printed(static, "static_n"), abs=10)
-    assert printed(output, "pair_margin_mv") == pytest.approx(low, abs=0.05)
+    # outn is XMinp's drain and tailp its source, so the higher tail sets the
+    # smallest drain-source voltage, whichever side it is on
+    record = post.read_transient(tmp_path / "thd.dat", ("v(outp)", "v(outn)"))
+    window = (record["time"] >= 5e-9) & (record["time"] <= 13e-9)
+    expected = min(record["v(outn)"][window].min() - tailp, record["v(outp)"][window].min() - tailn)
+    assert printed(output, "pair_vds_mv") == pytest.approx(expected * 1e3, abs=0.5)
+    assert printed(output, "pair_vds_mv") == pytest.approx((0.8 - 0.0375 * 0.954 - 0.45) * 1e3, abs=3)
 
 
 def test_pam4_block_and_stimulus_levels(tmp_path, root):

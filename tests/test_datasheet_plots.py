@@ -229,24 +229,32 @@ def extraction_project(tmp_path, ports="inp inn vss"):
     (tmp_path / "cells").mkdir()
     (tmp_path / "build/extracted").mkdir(parents=True)
     (tmp_path / "cells/preamp.spice").write_text(".subckt preamp\n.ends\n")
+    (tmp_path / "cells/bias.spice").write_text(".subckt bias a b\n.ends\n")
     (tmp_path / "cells/stage1.spice").write_text(".subckt stage1 inp inn vss\n* drawn\n.ends\n")
-    (tmp_path / "cells/stage2.spice").write_text(".subckt stage2 a b\n.ends\n")
+    (tmp_path / "cells/stage2.spice").write_text(".subckt stage2 a b\n* drawn too\n.ends\n")
     (tmp_path / "build/extracted/stage1.spice").write_text(
         f"* stage1, extracted by Magic\n.subckt stage1 {ports}\n.ends stage1\n")
+    (tmp_path / "build/extracted/stage2.spice").write_text(
+        "* stage2, extracted by Magic\n.subckt stage2 a b\n.ends stage2\n")
     return tmp_path
 
 
-def test_extracted_core_in_place_of_its_schematic(tmp_path):
-    netlist = plots.extracted_netlist(extraction_project(tmp_path))
-    assert "extracted by Magic" in netlist and "stage2" in netlist
+def test_extracted_blocks_in_place_of_their_schematics(tmp_path):
+    netlist = plots.extracted_netlist(extraction_project(tmp_path), ("stage1", "stage2"))
+    assert "stage1, extracted by Magic" in netlist and "stage2, extracted by Magic" in netlist
+    assert ".subckt bias" in netlist
     assert "* drawn" not in netlist and "preamp" not in netlist
 
 
-def test_extracted_core_with_other_ports_or_missing(tmp_path):
+def test_extracted_block_with_other_ports_or_missing(tmp_path):
     project = extraction_project(tmp_path, ports="inn inp vss")
     with pytest.raises(BenchError, match="differ"):
-        plots.extracted_netlist(project)
+        plots.extracted_netlist(project, ("stage1", "stage2"))
+    with pytest.raises(BenchError, match="differ"):
+        plots.extracted_netlist(project, ("stage2", "stage1"))
     (project / "build/extracted/stage1.spice").unlink()
+    with pytest.raises(BenchError, match="no such file"):
+        plots.extracted_netlist(project, ("stage1", "stage2"))
     with pytest.raises(BenchError, match="no such file"):
         plots.extracted_netlist(project)
 

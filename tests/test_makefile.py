@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-DRAWING = "layout/stage1.py"
+DRAWINGS = ("layout/stage1.py", "layout/stage2.py", "layout/trim_dac.py")
 SIMULATION = re.compile(r"signoff sim|-m flurx\.")
 
 
@@ -38,8 +38,22 @@ def dry_run(root, tree, target, *overrides):
 def test_draws_before_simulating(root, tmp_path, target, arguments, overrides):
     commands = dry_run(root, tmp_path / "project", target, *arguments, *overrides)
 
-    assert DRAWING in commands, f"make -n {target} does not draw the core:\n{commands}"
     simulation = SIMULATION.search(commands)
     assert simulation, f"make -n {target} runs no simulation:\n{commands}"
-    assert commands.index(DRAWING) < simulation.start(), \
-        f"make -n {target} simulates before it draws the core:\n{commands}"
+    for drawing in DRAWINGS:
+        assert drawing in commands, f"make -n {target} does not run {drawing}:\n{commands}"
+        assert commands.index(drawing) < simulation.start(), \
+            f"make -n {target} simulates before {drawing}:\n{commands}"
+
+
+def test_layout_checks_the_ring_and_signs_off_every_drawn_block(root, tmp_path):
+    commands = dry_run(root, tmp_path / "project", "layout")
+    ring = commands.index("layout/ring_tie.py build/gds/stage2.gds stage2")
+    assert commands.index("layout/stage2.py") < ring
+    assert "for block in core stage2 trim_dac" in commands
+    assert "signoff sim signoff/flurx.toml ac" in commands
+
+
+def test_check_runs_the_ring_tie(root, tmp_path):
+    commands = dry_run(root, tmp_path / "project", "check")
+    assert "layout/ring_tie.py build/gds/stage2.gds stage2" in commands

@@ -1,6 +1,6 @@
 import pytest
 
-from flurx.saturation import (DeviceOff, Exclusion, checked_devices, read_cells, read_exclusions,
+from flurx.saturation import (DeviceOff, Exclusion, checked_devices, idle_devices, read_cells, read_exclusions,
                               shorted_devices, smallest_margin, unused_exclusions)
 from flurx.wrdata import DataError, read_show
 
@@ -159,3 +159,46 @@ def test_cell_line_needs_a_reason(tmp_path):
         read_cells(deck)
     with pytest.raises(DataError, match="no such file"):
         read_cells(tmp_path / "missing.sp")
+
+
+IDLE = [Exclusion("n.xdut.xdac.*", "switches and drivers of the extracted DAC", idle=True)]
+
+
+def test_idle_pattern_leaves_out_only_devices_without_current():
+    devices = {"n.xdut.xdac.x3.nsg13_lv_nmos": device(2e-12, 0.0, 0.05),
+               "n.xdut.xdac.x7.nsg13_lv_nmos": device(5e-6, 0.30, 0.10),
+               "n.xdut.xm1.nsg13_lv_nmos": device(1e-4, 0.40, 0.10)}
+    margin = smallest_margin(devices, IDLE)
+    assert margin.instance == "n.xdut.xdac.x7.nsg13_lv_nmos"
+    assert margin.margin == pytest.approx(0.20)
+    assert idle_devices(devices, IDLE) == ["n.xdut.xdac.x3.nsg13_lv_nmos"]
+
+
+@pytest.mark.parametrize("first, second", [((5e-6, 0.12, 0.10), (3e-12, 0.0, 0.05)),
+                                           ((3e-12, 0.0, 0.05), (5e-6, 0.12, 0.10))])
+def test_conducting_device_under_an_idle_pattern_sets_the_margin_either_order(first, second):
+    devices = {"n.xdut.xdac.x1.nsg13_lv_nmos": device(*first),
+               "n.xdut.xdac.x2.nsg13_lv_nmos": device(*second),
+               "n.xdut.xm1.nsg13_lv_nmos": device(1e-4, 0.40, 0.10)}
+    margin = smallest_margin(devices, IDLE)
+    assert margin.margin == pytest.approx(0.02)
+    assert margin.instance == ("n.xdut.xdac.x1.nsg13_lv_nmos" if first[0] > 1e-6
+                               else "n.xdut.xdac.x2.nsg13_lv_nmos")
+
+
+def test_off_device_outside_an_idle_pattern_still_fails():
+    devices = {"n.xdut.xm2.nsg13_lv_nmos": device(3e-12, 0.0, 0.05),
+               "n.xdut.xm1.nsg13_lv_nmos": device(1e-4, 0.40, 0.10)}
+    with pytest.raises(DeviceOff, match="xm2"):
+        smallest_margin(devices, IDLE)
+
+
+def test_idle_lines(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n* saturation idle: n.xdut.xdac.*  switches and drivers\n"
+                    "* saturation exclude: n.xload.*  bench load\n")
+    assert read_exclusions(deck) == [Exclusion("n.xdut.xdac.*", "switches and drivers", True),
+                                     Exclusion("n.xload.*", "bench load", False)]
+    deck.write_text("title\n* saturation idle: n.xdut.xdac.*\n")
+    with pytest.raises(DataError, match="no reason"):
+        read_exclusions(deck)

@@ -16,7 +16,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 sys.path.insert(0, str(ROOT / "layout"))
-from stage1 import ring, tap  # noqa: E402  the core's tie drawing
+from shapes import ring, tap  # noqa: E402  the core's tie drawing
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "nBuLay": (32, 0),
