@@ -14,7 +14,7 @@ TIE = 0.8
 ARRAY_TRACK, ARRAY_PITCH = 0.3, 0.6
 POLY_TIE = (-0.40, -0.17, -0.33)  # poly reach, contact top and bottom on the rail side of a dummy gate
 
-# steering bands, bottom up; bit 5 is split over two bands to keep the block narrow
+# steering bands from the bottom, bit 5 split over two of them to keep the block narrow
 BANDS = [("5", 2), ("5", 2), ("4", 1), ("3", 1), ("2", 1), ("1", 1), ("0", 1), ("h", 1)]
 BAND_PITCH = 4.75
 STEER_TRACKS = (0.3, 0.6)
@@ -316,8 +316,8 @@ def draw(devices):
             drawing.track(net, x0, y0, x1, y1)
 
     # array above the bands, over the tie that closes the steering block
-    array_bottom = band_edges[-1] + 3.45 + 0.3 + 0.5
-    rows, ties, array_top = draw_array(drawing, devices, plan, 0.5, array_bottom)
+    band_top = max(y for track in band_gates[-1].values() for y in track)
+    _, ties, array_top = draw_array(drawing, devices, plan, 0.5, band_top + 0.3 + RAIL_GAP)
     ring_top = array_top + RAIL_GAP
     ring_bottom = band_edges[0] - 1.25 - RAIL_GAP - TIE
     ring(drawing, ring_left, ring_bottom, ring_right, ring_top + TIE, TIE, well=False)
