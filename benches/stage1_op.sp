@@ -26,7 +26,7 @@ Xbias iref nb1 pb1 nb2 nbd vsw vnw vpw hr vdd 0 bias
 Xstage1 inp inn midp midn nb1 pb1 vnw vdd 0 stage1
 Xdac d0 d1 d2 d3 d4 d5 search midp midn nbd vsw vdd 0 trim_dac
 Xstage2 midp midn outp outn nb2 vpw hr vdd 0 stage2
-Xwell_stage2 vpw vdd 0 isolbox w=14u l=40u
+Xwell_stage2 vpw vdd 0 isolbox w=14.8u l=36.9u
 Xload outp outn vload 0 slicer_load
 
 * The margin is taken over stage1 alone. Its extracted devices are renamed

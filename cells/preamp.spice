@@ -9,7 +9,7 @@ Xstage2 midp midn outp outn nb2 vpw hr vdd vss stage2
 
 * Magic extracts no diode for stage2's isolated p-well, so its junctions to
 * the n-well ring and the buried layer stay here, beside the extracted block.
-Xwell_stage2 vpw vdd vss isolbox w=14u l=40u $ the pair's row of 40 fingers with its dummies and the replica
+Xwell_stage2 vpw vdd vss isolbox w=14.8u l=36.9u $ the outside of the drawn ring around the pair and replica
 
 * routes outside the core, kept after extraction
 * midp/midn run from the core to stage2 and along the DAC's 63 units

@@ -22,6 +22,9 @@ LOAD_GAP = 1.0
 TOP_VIA = 0.42
 TOP_TAB = 1.64  # TM1.a
 
+# terminal edge to the next piece's terminal centre; the pSD reaches 0.33 um past a terminal's middle
+DEG_GAP = 1.5
+
 
 def riser(drawing, net, x, low, high):
     """A Metal3 strap at x from low to high, joined to the net's Metal2 pieces that lie between.
@@ -82,7 +85,8 @@ def draw(devices):
         drawing.layers[name] = drawing.layout.layer(*gds)
     pair_p, pair_n = devices["xminp"], devices["xminn"]
     tail_p, tail_n = devices["xmtailp"], devices["xmtailn"]
-    deg, shift, start = devices["xrdeg"], devices["xrshift"], devices["xmstart"]
+    pieces = [devices[name] for name in sorted(devices) if name.startswith("xrdeg")]
+    deg, shift, start = pieces[0], devices["xrshift"], devices["xmstart"]
 
     # segments, the pair as ABBAABBA with a shorted dummy on vpw at each end
     dummy = Segment(Device("dummy", ["vpw"] * 4, pair_p.finger, pair_p.l, 1), 1, "nmos")
@@ -114,10 +118,13 @@ def draw(devices):
     tap(drawing, nmos_left + 0.8, ties[1][0], nmos_right - 0.8, ties[1][1], well=False)
     drawing.label("Metal1", "vss", nmos_left, ties[0][0], nmos_left + 0.8, ties[0][1])
 
-    # degeneration between the tail rows and the well
-    deg_low, deg_high = resistor(drawing, deg, db.DTrans.R0, 0, 0, ties[-1][1] + 1.0)
-    pad(drawing, "tailp", deg_low, 0)
-    pad(drawing, "tailn", deg_high, 0)
+    # degeneration pieces stacked between the tail rows and the well
+    y_piece = ties[-1][1] + 1.0
+    for piece in pieces:
+        deg_low, deg_high = resistor(drawing, piece, db.DTrans.R0, 0, 0, y_piece)
+        pad(drawing, "tailp", deg_low, 0)
+        pad(drawing, "tailn", deg_high, 0)
+        y_piece = deg_high[3] + DEG_GAP + (deg_low[3] - deg_low[1]) / 2
 
     # pair row on its p-well tie, replica pair at the right end
     outer_bottom = deg_high[3] + 1.5

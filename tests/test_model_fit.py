@@ -218,7 +218,7 @@ Xstage1 inp inn midp midn nb1 pb1 vnw vdd vss stage1
 Cw_route_midp midp vss 35f
 Cw_route_outp outp vss 20f
 Cw_route_nb1 nb1 vss 20f
-Xwell_stage2 vpw vdd vss isolbox w=14u l=40u $ the well's junctions
+Xwell_stage2 vpw vdd vss isolbox w=14.8u l=36.9u $ the well's junctions
 .ends preamp
 Cstray midp vss 1p
 """
@@ -229,7 +229,7 @@ def test_top_level_loads_only_on_the_run_nets():
     assert lines == ["Cw_route_midp_midp_held midp_held 0 35f",
                      "Cw_route_outp_outp_held outp_held 0 20f"]
     lines = model_fit.top_level_loads(TOP, {"vpw": "vpw_stage2"})
-    assert lines == ["Xwell_stage2_vpw_stage2 vpw_stage2 vdd 0 isolbox w=14u l=40u"]
+    assert lines == ["Xwell_stage2_vpw_stage2 vpw_stage2 vdd 0 isolbox w=14.8u l=36.9u"]
     with pytest.raises(FitError, match="no route capacitor"):
         model_fit.top_level_loads(TOP, {"inp": "inp"})
 

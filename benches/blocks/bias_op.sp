@@ -23,7 +23,7 @@ VWELL vnw well 0
 XBIAS iref nb1 pb1 nb2 nbd vsw vnw vpw hr vddb 0 bias
 XSTAGE1 cm cm midp midn nb1 pb1 well vdd ss1 stage1
 XSTAGE2 midp midn outp outn nb2 vpw hr vdd ss2 stage2
-XWELL_STAGE2 vpw vdd ss2 isolbox w=14u l=40u
+XWELL_STAGE2 vpw vdd ss2 isolbox w=14.8u l=36.9u
 
 * the trim DAC at code 32, search low
 XDAC zero zero zero zero zero one zero midp midn nbd vsw vdd ssd trim_dac

@@ -26,7 +26,7 @@ Vsensep sensep midp 0
 Vsensen sensen midn 0
 
 Xdut midp midn outp outn nb2 vpw hr vdd 0 stage2
-Xwell vpw vdd 0 isolbox w=14u l=40u
+Xwell vpw vdd 0 isolbox w=14.8u l=36.9u
 Xload outp outn vdds 0 slicer_load
 
 * test current into the outputs, off until the output capacitance is taken

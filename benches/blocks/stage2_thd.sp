@@ -23,7 +23,7 @@ XRsourcep drivep midp 0 rppd w=4u l=1.656u
 XRsourcen driven midn 0 rppd w=4u l=1.656u
 
 Xdut midp midn outp outn nb2 vpw hr vdd 0 stage2
-Xwell vpw vdd 0 isolbox w=14u l=40u
+Xwell vpw vdd 0 isolbox w=14.8u l=36.9u
 Xload outp outn vdds 0 slicer_load
 
 .save v(midp) v(midn) v(outp) v(outn) v(drivep) v(driven)
