@@ -21,8 +21,10 @@ XDAC d0 d1 d2 d3 d4 d5 search midp midn nbd vsw vdd 0 trim_dac
 VMIDP midp 0 0.63
 VMIDN midn 0 0.63
 
-* Each line is "code_current CODE AMPERES", the current into midp less the
-* current into midn, for flurx.carry to read from run.log.
+* Each line is "code_current CODE AMPERES", the current that the DAC draws
+* from midn less the current it draws from midp, for flurx.carry to read from
+* run.log. Every op plot is destroyed after its line, because a failed op would
+* otherwise leave the last code's current in place to be printed again.
 .control
 op
 let top = v(vdd)
@@ -38,6 +40,7 @@ foreach code 0 1 2 3 4 7 8 15 16 31 32 63
   op
   let idiff = i(vmidp) - i(vmidn)
   echo "code_current $code $&idiff"
+  destroy all
 end
 .endc
 .end
