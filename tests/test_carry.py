@@ -69,9 +69,13 @@ def test_negative_step_is_reported(tmp_path):
 def test_reads_a_slow_sample_of_the_bench(cases):
     currents = carry.read_currents(cases / "carry_slow_sample.log")
     assert sorted(currents) == list(CODES)
+    assert currents[31] == pytest.approx(5.97477e-7)
     unit, steps = carry.carry_steps(currents)
-    assert 5e-6 < unit < 15e-6
-    assert all(0 < step < 4 for step in steps.values())
+
+    # by hand from the log: (574.222 + 565.23) uA over 126, then (8.39485 - 0.597477) uA over that unit
+    assert unit == pytest.approx(9.04327e-6, rel=1e-5)
+    assert steps[32] == pytest.approx(0.862229, rel=1e-5)
+    assert min(steps.values()) == steps[32]
 
 
 def test_takes_run_log_from_signoff_dir(tmp_path, monkeypatch, capsys):
@@ -105,8 +109,9 @@ def test_no_code_lines_fails(tmp_path):
     assert "no current for code" in failure(tmp_path / "run.log")
 
 
+# "code_current 7 " is what the bench prints when the op at that code fails
 @pytest.mark.parametrize("line", ["code_current 7 -4.4e-4x", "code_current 7 nan", "code_current seven 1e-4",
-                                  "code_current 7"])
+                                  "code_current 7", "code_current 7 "])
 def test_garbled_line_fails(tmp_path, line):
     path = write_log(tmp_path / "run.log", ideal())
     text = path.read_text()
