@@ -1,4 +1,4 @@
-* flurx top level: the five blocks and the estimated wire loads between them
+* flurx top level: the five blocks and the estimated routes between them
 .subckt preamp inp inn outp outn d0 d1 d2 d3 d4 d5 search iref vdd vss
 
 Xtermination inp inn vss termination
@@ -12,11 +12,11 @@ Xstage2 midp midn outp outn nb2 vpw hr vdd vss stage2
 Xwell_stage2 vpw vdd vss isolbox w=14.8u l=36.9u $ the outside of the drawn ring around the pair and replica
 
 * routes outside the core, kept after extraction
-* midp/midn run from the core to stage2 and along the DAC's 63 units
+* midp/midn run from the core to stage2 and the DAC; their runs inside the DAC are extracted
 Cw_route_inp inp vss 20f
 Cw_route_inn inn vss 20f
-Cw_route_midp midp vss 35f
-Cw_route_midn midn vss 35f
+Cw_route_midp midp vss 20f
+Cw_route_midn midn vss 20f
 Cw_route_outp outp vss 20f
 Cw_route_outn outn vss 20f
 Cw_route_nb1 nb1 vss 20f

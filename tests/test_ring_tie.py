@@ -1,10 +1,14 @@
+import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
 import ring_tie  # noqa: E402
 from ring_tie import RingError  # noqa: E402
 
@@ -92,3 +96,25 @@ def test_command_exit_status(tmp_path, capsys):
     assert "ring tie PASS block" in capsys.readouterr().out
     assert ring_tie.main([str(write(tmp_path, {"contacts": False})), "block"]) == 1
     assert "ring tie FAIL block" in capsys.readouterr().out
+
+
+def draw_stage2(tree):
+    """Draw stage2 in a copy of the tree and return the GDS path."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit))
+    subprocess.run([sys.executable, "layout/stage2.py"], cwd=tree, env=environment, check=True,
+                   capture_output=True, text=True)
+    return tree / "build" / "gds" / "stage2.gds"
+
+
+def test_planted_open_ring_is_caught(tmp_path):
+    # the drawing must pass before the patch, so that the patch is what the check catches
+    for folder in ("layout", "cells"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    assert "closed ring" in ring_tie.ring_nets(draw_stage2(tmp_path), "stage2")[0]
+
+    patch = ROOT / "tests" / "faults" / "stage2_ring_open.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, check=True)
+    with pytest.raises(RingError, match="ring is open"):
+        ring_tie.ring_nets(draw_stage2(tmp_path), "stage2")
