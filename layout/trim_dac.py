@@ -1,7 +1,7 @@
 """Layout of the trim DAC, drawn with the kit's PCells from the sizes in cells/trim_dac.spice."""
 
 from shapes import (ROOT, CHANNEL_START, GAP, RAIL_GAP, STRAP, TRUNK, Device, Drawing, Row, Segment, channel,
-                    db, grid, read_devices, ring, tap, trunk, write)
+                    db, grid, read_devices, ring, row_width, tap, trunk, write)
 
 NETLIST = ROOT / "cells" / "trim_dac.spice"
 OUTPUT = ROOT / "build" / "gds" / "trim_dac.gds"
@@ -17,6 +17,7 @@ POLY_TIE = (-0.40, -0.17, -0.33)  # poly reach, contact top and bottom on the ra
 # steering bands from the bottom, bit 5 split over two of them to keep the block narrow
 BANDS = [("5", 2), ("5", 2), ("4", 1), ("3", 1), ("2", 1), ("1", 1), ("0", 1), ("h", 1)]
 BAND_PITCH = 4.75
+BAND_SHIFT = 0.8  # of a band's spare width, towards the drivers
 STEER_TRACKS = (0.3, 0.6)
 
 
@@ -185,6 +186,11 @@ def draw_array(drawing, devices, plan, x_start, y_bottom):
 
 # steering pairs and switch drivers
 
+def band_width(devices, key, parts):
+    rows = [Segment(devices[f"xms{side}{key}"], devices[f"xms{side}{key}"].ng // parts, "nmos") for side in "pn"]
+    return row_width([rows[0]]) + GAP + row_width([rows[1]])
+
+
 def steering_band(drawing, devices, key, parts, y_edge, x_start):
     """The bit's steering pair side by side over its x node, gates onto two tracks above."""
     plus, minus = devices[f"xmsp{key}"], devices[f"xmsn{key}"]
@@ -287,12 +293,18 @@ def draw(devices):
     plan = unit_plan()
 
     # steering bands from the bottom, the block's edge that faces stage1, so midp and midn leave downward
+    # We shift each band by BAND_SHIFT of its spare width towards the drivers. Left-aligned narrow bands ran
+    # midn beside the t track of the band below out to its trunk, and right-aligned ones ran midp across the
+    # empty left side instead. At 0.8 the two nets carry about the same extracted wiring.
     band_edges = [index * BAND_PITCH for index in range(len(BANDS))]
-    steer_right = 0.0
+    widths = [band_width(devices, key, parts) for key, parts in BANDS]
+    steer_right = max(widths)
     band_gates = []
-    for (key, parts), y_edge in zip(BANDS, band_edges):
-        right, gates = steering_band(drawing, devices, key, parts, y_edge, 0.0)
-        steer_right = max(steer_right, right)
+    for (key, parts), y_edge, width in zip(BANDS, band_edges, widths):
+        x_start = grid(BAND_SHIFT * (steer_right - width))
+        right, gates = steering_band(drawing, devices, key, parts, y_edge, x_start)
+        if abs(right - x_start - width) > 0.01:
+            raise RuntimeError(f"bit {key}: steering pair is {right - x_start:.3f} wide, not {width:.3f}")
         band_gates.append(gates)
 
     # trunk and driver columns right of the steering pairs, ports past the ring on the right
