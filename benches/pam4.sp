@@ -7,6 +7,9 @@ Xsource sp sn pam4_source
 Rsp sp inp 50
 Rsn sn inn 50
 
+* KLU takes about a fifth off the run with every block extracted
+.option klu
+
 .control
 save v(outp) v(outn)
 * ngspice caps its step at the print step. 5 ps still gives the eye 40 points a

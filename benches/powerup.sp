@@ -23,6 +23,9 @@ Vsearch search 0 0
 Xdut inp inn outp outn d0 d1 d2 d3 d4 d5 search iref vdd 0 preamp
 Xload outp outn vload 0 slicer_load
 
+* KLU takes about a fifth off the run with every block extracted
+.option klu
+
 .control
 save v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(xdut.xstage1.srcp) v(xdut.xstage1.srcn) v(xdut.xstage2.tailp) v(xdut.xstage2.tailn) v(xdut.xstage1.tailgate) v(xdut.pb1) v(xdut.xstage2.tailgate) v(xdut.nbd) v(xdut.vsw) v(xdut.vnw) v(xdut.vpw) i(vdd)
 set wr_singlescale

@@ -25,4 +25,4 @@ Xdut inp inn outp outn d0 d1 d2 d3 d4 d5 search iref vdd 0 preamp
 .include benches/slicer_load.spice
 Xload outp outn vdd 0 slicer_load
 
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear klu

@@ -48,13 +48,13 @@ XMpa3 b3 d3 vsw vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   $ static, minimum
 XMnb3 t3 b3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static, minimum
 XMpb3 t3 b3 vsw vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   $ static, minimum
 XMna4 b4 d4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static, minimum
-XMpa4 b4 d4 vsw vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   $ static, minimum
+XMpa4 b4 d4 vsw vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ four times the minimum, so the two largest bits' steering gates and tracks reach vsw within the power-up settling at ss and -20 C
 XMnb4 t4 b4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static, minimum
-XMpb4 t4 b4 vsw vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   $ static, minimum
+XMpb4 t4 b4 vsw vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ as XMpa4
 XMna5 b5 d5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static, minimum
-XMpa5 b5 d5 vsw vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   $ static, minimum
+XMpa5 b5 d5 vsw vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ as XMpa4
 XMnb5 t5 b5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static, minimum
-XMpb5 t5 b5 vsw vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   $ static, minimum
+XMpb5 t5 b5 vsw vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ as XMpa4
 XMnah sb search vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static, minimum
 XMpah sb search vsw vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   $ static, minimum
 XMnbh sh sb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1      $ static, minimum

@@ -15,7 +15,7 @@ PIN_SWING = 0.150
 # about 4 percent at the wcs and bcs corners, so the pins are allowed 5 percent.
 PIN_TOLERANCE = 0.05
 PERIODS = 8
-STEP = 2e-12
+STEP = 4e-12
 PIN_STOP = 2e-9
 STOP = 13e-9
 PIN_DATA = "pins.dat"

@@ -217,6 +217,7 @@ def place(drawing, device, x, y):
 
 INVERTER_STEP = 1.4  # second inverter's x past the first
 PMOS_Y = 1.3
+MIN_PMOS = 0.3
 DRIVER_WIDTH = INVERTER_STEP + 2.2  # to the well's right edge
 
 
@@ -226,6 +227,8 @@ def drivers(drawing, devices, key, x, y, ring_right, port_edge):
     Returns each output's net and Metal2 stub, which rises from y_low to the output's gate track.
     """
     stubs = []
+    # a wider pmos lifts the vsw bar and the well by its extra width
+    rise = max(devices[f"xmp{stage}{key}"].w for stage in "ab") - MIN_PMOS
     for index, stage in enumerate("ab"):
         nmos, pmos = devices[f"xmn{stage}{key}"], devices[f"xmp{stage}{key}"]
         if nmos.nodes[:2] != pmos.nodes[:2]:
@@ -256,7 +259,7 @@ def drivers(drawing, devices, key, x, y, ring_right, port_edge):
 
         # sources to the vss and vsw bars
         drawing.box("Metal1", source[0], y - 0.3, source[2], source[3])
-        drawing.box("Metal1", p_source[0], p_source[1], p_source[2], y + 2.05)
+        drawing.box("Metal1", p_source[0], p_source[1], p_source[2], y + 2.05 + rise)
 
         if index == 0:
             # port on Metal2 out to the right edge
@@ -269,18 +272,18 @@ def drivers(drawing, devices, key, x, y, ring_right, port_edge):
             last = left
 
     # one pSD over both pmos, whose own implants would leave a notch
-    drawing.box("pSD", x - 0.15, y + PMOS_Y - 0.3, last + 1.02, y + PMOS_Y + 0.6)
+    drawing.box("pSD", x - 0.15, y + PMOS_Y - 0.3, last + 1.02, y + PMOS_Y + 0.6 + rise)
 
     # well tie, then the bars
     tie_x = last + 1.3
     tap(drawing, tie_x, y + 1.25, tie_x + 0.6, y + 1.75, well=True)
     drawing.vias("Via1", tie_x, y + 1.25, tie_x + 0.6, y + 1.75)
     drawing.wire("vdd", tie_x, y + 1.25, tie_x + 0.6, y + 1.75)
-    drawing.box("NWell", x - 0.3, y + PMOS_Y - 0.31, tie_x + 0.9, y + 2.05)
+    drawing.box("NWell", x - 0.3, y + PMOS_Y - 0.31, tie_x + 0.9, y + 2.05 + rise)
     drawing.box("Metal1", x, y - 0.55, ring_right - 0.1, y - 0.25)
-    drawing.box("Metal1", x + 0.1, y + 2.0, tie_x + 0.6, y + 2.3)
-    drawing.vias("Via1", tie_x - 0.1, y + 2.0, tie_x + 0.6, y + 2.3)
-    drawing.wire("vsw", tie_x - 0.1, y + 2.0, tie_x + 0.6, y + 2.3)
+    drawing.box("Metal1", x + 0.1, y + 2.0 + rise, tie_x + 0.6, y + 2.3 + rise)
+    drawing.vias("Via1", tie_x - 0.1, y + 2.0 + rise, tie_x + 0.6, y + 2.3 + rise)
+    drawing.wire("vsw", tie_x - 0.1, y + 2.0 + rise, tie_x + 0.6, y + 2.3 + rise)
     if abs(tie_x + 0.9 - x - DRIVER_WIDTH) > 1e-6:
         raise RuntimeError("driver cell width differs from DRIVER_WIDTH")
     return stubs

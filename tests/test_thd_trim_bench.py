@@ -36,6 +36,7 @@ FAKE_NGSPICE = textwrap.dedent("""\
     import sys
 
     mode = sys.argv[1]
+    step = 4e-12
     ratio = 0.45 if mode == "pins_low" else 0.5
     sources = {}
     sines = {}
@@ -61,10 +62,10 @@ FAKE_NGSPICE = textwrap.dedent("""\
     def write(name, vectors):
         if mode == "no_wrdata" and name == "thd.dat":
             return
-        points = round(stop / 2e-12) + 1
+        points = round(stop / step) + 1
         rows = []
         for index in range(points):
-            time = index * 2e-12
+            time = index * step
             pins = pin_signal(time)
             output = dc_output() + 4 * (pins + 40.0 * pins ** 3)
             # a start-up burst that the last 8 periods must leave out
@@ -111,7 +112,7 @@ FAKE_NGSPICE = textwrap.dedent("""\
                 continue
             if trans == 2 and mode == "short":
                 stop = 10e-9
-            print(f"No. of Data Rows : {round(stop / 2e-12) + 1}")
+            print(f"No. of Data Rows : {round(stop / step) + 1}")
         elif command[0] == "wrdata":
             write(command[1], command[2:])
         elif command[0] == "quit":
@@ -171,8 +172,8 @@ def test_trimmed_code_and_search_low_are_sent_before_the_transient(tmp_path, roo
         "alter @vstepn[sin] = [ 0 -0.075 1e+09 ]",
         "save v(inp) v(inn)",
     ]
-    assert commands[first_tran] == "tran 2p 2n 0 2p"
-    second_tran = commands.index("tran 2p 13n 0 2p")
+    assert commands[first_tran] == "tran 4p 2n 0 4p"
+    second_tran = commands.index("tran 4p 13n 0 4p")
     assert commands[second_tran - 2:second_tran] == ["delete all", "save v(outp) v(outn)"]
     assert commands[second_tran + 1] == "wrdata thd.dat v(outp) v(outn)"
     assert not any(line.startswith(("reset", "alter vd", "alter vsearch"))
