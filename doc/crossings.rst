@@ -79,6 +79,22 @@ offset after trim, mV  -0.36          -0.28          -0.37                 -0.25
 
 The settling of the two passive crossings is given at -20 C and 105 C. Every row of the specification that holds at these conditions is met, except saturation at slow and hot. There stage2's tails sit 56.6 mV below their vdss (0.115 V against 0.170 V), because the sense device of the bias block pulls vpw to vss when hot, which is what the stage2 pair needs at fast and hot. The specification holds saturation only at slow, 1.14 V and -20 C, where the row is met at +22.3 mV, and the crossing was kept on the pending list until the fifth round, where it is met at +19.1 mV. At ss with bcs passives, where the replica tail missed by 44.1 mV in the third round, the margin is +14.7 mV, and the project's row saturation_slow_bcs holds it in CI. The thinnest margins are at fast and hot with 1.14 V, where the gain at 0.85 V input common mode is 0.17 dB above its limit and the stage2 pair's margin at the THD peak is -0.1 mV, and at ff with wcs passives, where THD is 1.4 dB inside its limit and peaking 0.21 dB.
 
+With the three blocks extracted
+-------------------------------
+
+Since commit 56da814 stage2 and the DAC are drawn and extracted as well as stage1, and stage2's pair is narrower (130 um), with its neutralising capacitors and degeneration resized for the drawn bandwidth. The passive crossings slow_bcs and fast_wcs, and the rows that the configuration keeps for the other crossings (gain_fast_cold, thd_slow_hot, thd_fast_low_supply, saturation_slow_bcs, and saturation and settling over temperature), ran in ``make check`` at that commit and are in the datasheet. Besides, ``signoff sim`` ran the crossings that had the thinnest margins before, with the circuits of commit 56da814:
+
+======================================  ===================================  =====================
+crossing                                figure                               result
+======================================  ===================================  =====================
+ff, wcs passives, 1.14 V, 60/80/105 C   THD                                  -33.01, -30.81,
+                                                                             -28.53 dB
+ff, bcs passives, 1.14 V, 105 C         gain at 0.75 and 0.85 V input        12.14, 12.03 dB
+ff, bcs passives, 1.14 V, 105 C         bandwidth, peaking                   4.05 GHz, 0.36 dB
+======================================  ===================================  =====================
+
+THD at ff with wcs passives and 1.14 V, which missed in the fifth round at -27.69 dB, is met: the narrower pair runs at a larger overdrive and its drain stays 135 mV above its source at the signal peak. The gain at ff, 1.14 V and 0.85 V input is now the thinnest margin of the ranges, 0.03 dB. The ac bench at slow over temperature (20, 60 and 105 C, with the circuits of commit 5f6fac5, before the DAC's wiring was balanced) gave 3.15, 3.23 and 3.31 GHz at 0.75 V input, so the bandwidth is smallest cold, at the locked corner. The rest of the fifth round, the whole amplifier over temperature at every corner, was not run again with the three blocks extracted.
+
 Over temperature
 ----------------
 

@@ -8,7 +8,7 @@ How it works
 
 The signal passes two stages. The first is an NMOS pair with split tails and an rppd degeneration resistor, loaded by PMOS active inductors. Each inductor's gate reaches its drain through an rppd resistor that carries no DC current, so the load looks like a resistor at low frequency and rises like an inductor towards the band edge, which extends the bandwidth of the pair. A PMOS bleed beside each inductor carries most of the pair's current. This keeps the inductor near threshold and midp/midn high enough for the second stage. The first stage runs near unity gain, isolates the input and takes the trim current.
 
-The second stage is an NMOS pair with rppd loads and a small rppd degeneration (about 5 ohm) between its split tails. It gives most of the gain and the output common mode that the slicer needs. Cross-coupled MIM capacitors cancel its gate-drain capacitance, so that the Miller term stays off midp. Nothing shapes its response beyond that, so its output pole, together with stage1's peaking, sets the band edge. The pair and its replica sit in an isolated p-well on the line vpw. At slow and cold the well is forward-biased by about 0.48 V against the pair's sources, which lowers the pair's gate-source voltage by about 60 mV and keeps the tails in saturation although midp sits lowest there.
+The second stage is an NMOS pair with rppd loads and a small rppd degeneration (about 1 ohm, five pieces in parallel) between its split tails. It gives most of the gain and the output common mode that the slicer needs. Cross-coupled MIM capacitors cancel its gate-drain capacitance, so that the Miller term stays off midp. Nothing shapes its response beyond that, so its output pole, together with stage1's peaking, sets the band edge. The pair and its replica sit in an isolated p-well on the line vpw. At slow and cold the well is forward-biased by about 0.48 V against the pair's sources, which lowers the pair's gate-source voltage by about 60 mV and keeps the tails in saturation although midp sits lowest there.
 
 Every bias comes from one reference current through the bias block. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over process and temperature. The n-well of the inductors and bleeds sits on vnw, and a forward bias there lowers the inductors' threshold and lifts midp. Both well lines follow stage2's headroom. stage2 brings out hr, its replica's tail node, and the bias block compares it with a target, a PTAT current through rppd, about 40 mV above the tails' vdss at slow and cold. Where stage2 lacks headroom, at slow and at every temperature, the comparator drives both wells to their full forward bias, about 0.5 V on each, limited by a clamp. Where it has plenty, at fast and at every temperature, it takes both away, so midp sits lower and the stage2 pair keeps its threshold high, which is what its drain needs at the signal peak. At typical hr sits near the target, and the loop regulates it there with part of the bias (vpw 0.21 to 0.30 V). vpw is driven by a follower and vnw through a 2.5 kohm line, so the only slow node of the loop is the comparator's output.
 
@@ -60,40 +60,40 @@ The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passive
 Results
 -------
 
-All figures below come from one run, ``signoff run signoff/flurx.toml --release`` at commit 111be12, except where a row names another. The netlist column says what was simulated. "Extracted core" means that stage1 came from its drawn layout with its extracted wiring, while the termination, bias, stage2 and the DAC came from their schematics with the estimated route loads, stage2's own wiring among them. Every whole-amplifier bench runs this way. signoff's own table labels every figure "on the schematic", which is wrong for these benches and for the model, and is kept as a tool row in signoff/pending. Mismatch rows use 20 fixed-seed samples a corner.
+All figures below come from one run, ``signoff run signoff/flurx.toml`` in ``make check`` at commit 56da814, except where a row names another. The blocks column says what was simulated. "Three extracted" means that stage1, stage2 and the trim DAC came from their drawn layouts with their extracted wiring, while the termination and the bias block came from their schematics, with the estimated routes between blocks. Every whole-amplifier bench runs this way. signoff's own table labels every figure "on the schematic", which is wrong for these benches and for the model, and is kept as a tool row in signoff/pending. Mismatch rows use 20 fixed-seed samples a corner.
 
-==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ==============  ===========
-figure                                      limit           typical      slow         fast         slow, bcs    fast, wcs    netlist         status
-==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ==============  ===========
-gain from the pins at 100 MHz               >= 12 dB        13.53        14.69        12.29        13.51        12.63        extracted core  met
--3 dB bandwidth                             >= 3 GHz        3.55         3.09         4.06         3.19         3.95         extracted core  met
-peaking above the 100 MHz gain              <= 1 dB         0.46         0.43         0.48         0.10         0.90         extracted core  met
-THD, 1 GHz, 150 mVppd at the pins           <= -28 dB       -35.4        -31.3        -35.6        -31.3        -29.1        extracted core  met
-THD at the trimmed code, worst of 20        <= -28 dB       -34.7        -30.0        -35.3                                  extracted core  met
-offset after trim, 20 samples               within 1.5 mV   -0.56, 0.65  -1.28, 0.45  -0.66, 0.72                            extracted core  met
-offset before trim, one sigma               printed         2.37 mV      2.34 mV      2.35 mV                                extracted core
-DAC span, smaller side, input-referred      >= 30 mV        39.5         33.3         47.6         31.9         48.0         extracted core  met
-noise, 10 MHz to 5 GHz, at 27 C and 105 C   <= 400 uVrms    193, 217                                                         extracted core  met
-supply power                                <= 11 mW        10.90                                                            extracted core  met
-settling after power-up, -20 C and 105 C    <= 20 ns        19.5, 15.2   16.7, 18.0   11.6, 11.7   19.1, 16.2   10.8, 15.0   extracted core  met
-smallest PAM4 eye, PRBS7, 150 mVppd         >= 100 mV       212          238          178          200          173          extracted core  met
-saturation margin, -20 C and 105 C          >= 0 mV                      27.2, 19.1   56.1, 37.7   12.3, 16.8                extracted core  met
-model gain less transistors' at 1 GHz       within 1 dB     -0.02        -0.02        -0.01        -0.01        -0.03        model           met
-level separation mismatch ratio, PRBS13     >= 0.95         0.957        0.914        0.947        0.929        0.864        model           stretch
-level separation mismatch ratio, PRBS7      >= 0.95         0.953        0.915        0.952        0.938        0.870        extracted core  stretch
-==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ==============  ===========
+==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ===============  ===========
+figure                                      limit           typical      slow         fast         slow, bcs    fast, wcs    blocks           status
+==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ===============  ===========
+gain from the pins at 100 MHz               >= 12 dB        13.40        14.39        12.14        13.18        12.56        three extracted  met
+-3 dB bandwidth                             >= 3 GHz        3.59         3.10         4.19         3.21         4.08         three extracted  met
+peaking above the 100 MHz gain              <= 1 dB         0.34         0.24         0.44         0.06         0.82         three extracted  met
+THD, 1 GHz, 150 mVppd at the pins           <= -28 dB       -35.6        -31.9        -36.6        -31.9        -30.5        three extracted  met
+THD at the trimmed code, worst of 20        <= -28 dB       -34.9        -30.8        -36.4                                  three extracted  met
+offset after trim, 20 samples               within 1.5 mV   -0.48, 0.58  -0.27, 0.50  -0.58, 0.82                            three extracted  met
+offset before trim, one sigma               printed         1.63 mV      1.67 mV      1.69 mV                                three extracted
+DAC span, smaller side, input-referred      >= 30 mV        39.5         33.3         47.7         32.0         48.4         three extracted  met
+noise, 10 MHz to 5 GHz, at 27 C and 105 C   <= 400 uVrms    193, 217                                                         three extracted  met
+supply power                                <= 11 mW        10.93                                                            three extracted  met
+settling after power-up, -20 C and 105 C    <= 20 ns        19.9, 16.8   15.8, 18.0   11.0, 12.3   17.1, 16.2   11.2, 17.4   three extracted  met
+smallest PAM4 eye, PRBS7, 150 mVppd         >= 100 mV       211          236          177          197          178          three extracted  met
+saturation margin, -20 C and 105 C          >= 0 mV                      11.3, 14.1   56.1, 37.7   0.5, 5.3                  three extracted  met
+model gain less transistors' at 1 GHz       within 1 dB     -0.05        -0.05        -0.03        -0.02        -0.04        model            met
+level separation mismatch ratio, PRBS13     >= 0.95         0.956        0.927        0.958        0.943        0.889        model            stretch
+level separation mismatch ratio, PRBS7      >= 0.95         0.954        0.921        0.962        0.941        0.892        three extracted  stretch
+==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ===============  ===========
 
-Saturation at slow over the whole temperature range is a row of its own (saturation_slow_temperature), the smaller of the margins at 0.75 and 0.85 V input common mode:
+Saturation at slow over the whole temperature range is a row of its own (saturation_slow_temperature), the smaller of the margins at 0.75 and 0.85 V input common mode. Every margin in this table and the row above is set by a finger of stage2's tails.
 
 =====================  =======  =======  =======  =======  =======  =======  =======
 slow, 1.14 V, wcs      -20 C    0 C      20 C     40 C     60 C     80 C     105 C
 =====================  =======  =======  =======  =======  =======  =======  =======
-saturation margin, mV  27.2     27.8     28.7     29.0     25.9     22.9     19.1
+saturation margin, mV  11.3     11.0     11.1     11.6     12.3     13.1     14.1
 =====================  =======  =======  =======  =======  =======  =======  =======
 
-The saturation rows other than slow at -20 C, the THD at the trimmed code, the transistors' level ratio and the passive crossings are rows that the project adds to the specification. It also holds the slow corner at both ends of the input common-mode range (gain 14.77 and 14.63 dB, bandwidth 3.06 and 3.13 GHz, peaking 0.42 and 0.44 dB at 0.75 and 0.85 V), THD at ss, 1.14 V, 105 C (-34.3 dB) and at ff, 1.14 V, 105 C (-35.4 dB), and gain at ff, 1.26 V, -20 C (12.59 dB), all met in the same run. The bandwidth at typical meets the stretch row of 3.5 GHz. The worst trimmed offset, -1.28 mV at slow, is sample 12, whose MSB carry step is 10.2 mV at the output against 5.9 to 6.2 mV for the other five, so its successive approximation lands a larger residual.
+The saturation rows other than slow at -20 C, the THD at the trimmed code, the transistors' level ratio and the passive crossings are rows that the project adds to the specification. It also holds the slow corner at both ends of the input common-mode range (gain 14.47 and 14.33 dB, bandwidth 3.06 and 3.13 GHz, peaking 0.23 and 0.26 dB at 0.75 and 0.85 V), THD at ss, 1.14 V, 105 C (-35.3 dB) and at ff, 1.14 V, 105 C (-35.7 dB), and gain at ff, 1.26 V, -20 C (12.34 dB), all met in the same run. The bandwidth at typical meets the stretch row of 3.5 GHz. The thinnest margins are the saturation at slow_bcs and -20 C (0.5 mV) and the settling at typical and -20 C (19.9 ns, with vnw the last node into its band).
 
-At code 32 the operating levels are as follows, from the model bench's block runs in the same run. The outputs sit at 0.79 V at typical, 0.81 V at slow and 0.74 V at fast, and midp/midn at 0.71, 0.63 and 0.83 V. The stage2 output pole lies at 3.9, 3.2 and 5.0 GHz. The well lines sit as follows (``signoff sim signoff/flurx.toml bias_op --corner C`` at commit 111be12).
+At code 32 the operating levels are as follows, from the model bench's block runs of ``signoff run signoff/flurx.toml --release`` at commit 111be12, with stage1 extracted and stage2 at its earlier, wider sizes on its schematic. They were not run again with the three blocks extracted. The outputs sit at 0.79 V at typical, 0.81 V at slow and 0.74 V at fast, and midp/midn at 0.71, 0.63 and 0.83 V. The stage2 output pole lies at 3.9, 3.2 and 5.0 GHz. The well lines sit as follows (``signoff sim signoff/flurx.toml bias_op --corner C`` at commit 111be12).
 
 ===========================  ========  ========  ========  ==========  ==========
 line                         typical   slow      fast      slow, bcs   fast, wcs
@@ -139,27 +139,27 @@ The offset is trimmed once at production test, at the corner where the part is t
 
 Simulation also reads codes 0 and 63 for the span and code 32 once more at the end, which must agree with the first read within 10 uV, so that a run that lost its mismatch sample is caught. One trim is then 24 operating points (25 when the gain step needs a second try to land 2 mV at the pins), all in one ngspice process. A tester needs only steps 2 to 6, that is 21 reads.
 
-The span and the LSB below are input-referred, from the DAC span row of the same run (the smaller of the two sides, divided by the 31.5 steps from code 32 to either end). The output LSB and the settling come from the code_step block bench, which steps the code from 31 to 32 and back with 100 ps edges at the tied inputs and times the output into a band of a tenth of the step (``signoff sim signoff/flurx.toml code_step --corner C`` at commit 111be12).
+The span and the LSB below are input-referred, from the DAC span row of the same run (the smaller of the two sides, divided by the 31.5 steps from code 32 to either end). The output LSB and the settling come from the code_step block bench, which steps the code from 31 to 32 and back with 100 ps edges at the tied inputs and times the output into a band of a tenth of the step (``signoff sim signoff/flurx.toml code_step --corner C`` at commit 111be12, with stage1 extracted and stage2 and the DAC on their schematics; not run again with the three blocks extracted).
 
 =================================  ========  ========  ========  ==========  ==========
 figure                             typical   slow      fast      slow, bcs   fast, wcs
 =================================  ========  ========  ========  ==========  ==========
-span, smaller side                 39.5 mV   33.3 mV   47.6 mV   31.9 mV     48.0 mV
-LSB at the input                   1.25 mV   1.06 mV   1.51 mV   1.01 mV     1.52 mV
+span, smaller side                 39.5 mV   33.3 mV   47.7 mV   32.0 mV     48.4 mV
+LSB at the input                   1.25 mV   1.06 mV   1.51 mV   1.01 mV     1.54 mV
 LSB at the output                  5.95 mV   5.72 mV   6.26 mV
 settling of the 31 to 32 step      7.5 ns    11.5 ns   4.7 ns
-offset after trim, 20 samples      -0.56 to  -1.28 to  -0.66 to
-                                   0.65 mV   0.45 mV   0.72 mV
+offset after trim, 20 samples      -0.48 to  -0.27 to  -0.58 to
+                                   0.58 mV   0.50 mV   0.82 mV
 =================================  ========  ========  ========  ==========  ==========
 
-The step from 31 to 32 moves every bit, so it is the slowest step of the code. On a tester each read therefore needs at least 12 ns of settling after the code or search changes, rounded up to 20 ns. The 21 reads of a trim then take 0.42 us of settling, and the test time is set by the tester's own DC measurement of each read. The residual after trim lies within half an LSB plus the DAC's nonlinearity. The worst of the 60 samples is -1.28 mV at slow, sample 12, whose MSB carry step is 1.7 times the other carry steps, against the 1.5 mV limit.
+The step from 31 to 32 moves every bit, so it is the slowest step of the code. On a tester each read therefore needs at least 12 ns of settling after the code or search changes, rounded up to 20 ns. The 21 reads of a trim then take 0.42 us of settling, and the test time is set by the tester's own DC measurement of each read. The residual after trim lies within half an LSB plus the DAC's nonlinearity. The worst of the 60 samples is 0.82 mV at fast, sample 15, against the 1.5 mV limit.
 
 Model
 -----
 
 model/preamp.va is a behavioural model of the whole amplifier for system simulation, such as long PAM4 records that the transistors would take hours to run. It has the pins of flurx except iref, and describes each stage as a tanh transconductor into its load: the active inductor as R, L and C for stage1, and R and C behind a fitted lead-lag for stage2, with the termination, an input offset and the DAC's current. doc/model.rst gives its equations and the fit.
 
-``make model CORNER=slow`` fits the model at that corner from runs of stage1 and stage2 with the core extracted, compiles it with OpenVAF, and runs it beside the transistors. The fitted ``.model`` card is left in model.sp in the run folder (build/signoff/flurx.sim.model/spec/model/slow/). To use the model, compile it with ``openvaf model/preamp.va``, load the result with an ``osdi`` line in .spiceinit, and place it as ``N1 inp inn outp outn d0 d1 d2 d3 d4 d5 search vdd vss preamp_fit`` with that card. The main parameters, from the model bench in the run above, are:
+``make model CORNER=slow`` fits the model at that corner from runs of stage1 and stage2 with both extracted, compiles it with OpenVAF, and runs it beside the transistors. The fitted ``.model`` card is left in model.sp in the run folder (build/signoff/flurx.sim.model/spec/model/slow/). To use the model, compile it with ``openvaf model/preamp.va``, load the result with an ``osdi`` line in .spiceinit, and place it as ``N1 inp inn outp outn d0 d1 d2 d3 d4 d5 search vdd vss preamp_fit`` with that card. The main parameters below are from the model bench of ``signoff run signoff/flurx.toml --release`` at commit 111be12, with stage1 extracted and stage2 at its earlier, wider sizes on its schematic, and were not run again for this table:
 
 =====================================  ========  ========  ========
 parameter                              typical   slow      fast
@@ -178,12 +178,12 @@ vmid and vocm, common modes            0.713,    0.631,    0.828,
                                        0.794 V   0.811 V   0.738 V
 =====================================  ========  ========  ========
 
-The model's gain at 1 GHz agrees with the transistors within 0.03 dB at every corner. Its level separation mismatch ratio over the PRBS7 record of the pam4 bench lies within 0.01 of the transistors' own at typical, slow and fast (0.955 against 0.953 at typical, 0.914 against 0.915 at slow, 0.946 against 0.952 at fast), so the PRBS13 figures in the table above are those of the amplifier and not flattered by the model. Within +-100 mV at the pins stage1 shows no compression of its own, so v1 stays on its bound at typical and slow, and the model does not describe the hard clip of stage1's load beyond about +-100 mV at the pins, which a 150 mVppd input does not reach.
+With the three blocks extracted the model's gain at 1 GHz agrees with the transistors within 0.06 dB at every corner, and its PRBS13 level separation mismatch ratio lies within 0.01 of the transistors' own PRBS7 figure at every corner (the results table above), so the PRBS13 figures are those of the amplifier and not flattered by the model. Within +-100 mV at the pins stage1 shows no compression of its own, so v1 stays on its bound at typical and slow, and the model does not describe the hard clip of stage1's load beyond about +-100 mV at the pins, which a 150 mVppd input does not reach.
 
 Plots
 -----
 
-The plots are drawn by ``make plots`` (flurx/datasheet_plots.py) from fresh runs with the core extracted. doc/plots/README.rst lists the figures that each run read and the commit it ran at.
+The plots are drawn by ``make plots`` (flurx/datasheet_plots.py) from fresh runs of the extracted blocks. doc/plots/README.rst lists the figures that each run read and the commit it ran at. The curves below were drawn before stage2 and the DAC were drawn, with stage1 extracted alone, and have not been redrawn since.
 
 .. image:: plots/frequency_response.png
 
@@ -201,17 +201,23 @@ Input-referred offset of the 20 mismatch samples before and after trim at typica
 
 Input-referred noise density at typical, 27 C and 105 C.
 
-.. image:: layout.png
+.. image:: layout_stage1.png
 
 The drawn core, stage1 (doc/layout.rst).
+
+.. image:: layout_stage2.png
+
+stage2, with its pair and replica in the isolated p-well at the top (doc/layout.rst).
+
+.. image:: layout_trim_dac.png
+
+The trim DAC, with the unit array at the top and the steering bands and drivers below (doc/layout.rst).
 
 What is not met
 ---------------
 
-Every row of the specification is met, and saturation holds at slow over the whole temperature range, with +19.1 mV at 105 C where the release before the headroom servo had -56.6 mV (doc/failures, the note "Saturation at slow and hot").
+Every row of the specification is met with the three blocks extracted, and saturation holds at slow over the whole temperature range.
 
-THD at ff with wcs passives, 1.14 V and 105 C, a crossing that no row of the configuration runs, is -27.69 dB, 0.31 dB over the specification's limit (doc/crossings.rst, the fifth round). The stage2 pair's drain falls into triode at the signal peak there, as it does by less at fast with wcs passives and 1.26 V (-29.1 dB).
+The level separation mismatch ratio, a stretch row, is below 0.95 at slow, slow with bcs passives and fast with wcs passives on the model and on the transistors alike (0.927, 0.943 and 0.889 on the model). At slow stage2's larger gain swings the outputs further, and at fast with wcs passives its load drop is largest.
 
-The level separation mismatch ratio, a stretch row, is below 0.95 at slow, slow with bcs passives and fast with wcs passives on the model and on the transistors alike (0.914, 0.929 and 0.864 on the model), and at fast on the model only (0.947 against 0.952 on the transistors). At slow stage2's larger gain swings the outputs further, and at fast with wcs passives its load drop is largest, which also gives THD its smallest margin.
-
-signoff/pending lists these, with the tool row on signoff's netlist label.
+signoff/pending lists these, with the tool rows on signoff's netlist label and on the ring tie that LVS does not see.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan. A second reading of the plan added cases S1 to S3, and the first transistor runs added N1. The revised operating point was reviewed in the same way, which added V1 to V5, the second round's plan for the stack at both ends added W1 to W5, and the review of the release, which ran the operating point over temperature, added H1 to H5. Each row gives the failing case, its severity, what the design does about it, and the bench or run that covers it. "Open" means that the row is on the pending list, and the bench that shows it exists. Figures in rows R1 to S3 are from the signoff run and the block runs at commit 47f2fdc, on the schematic (README and doc/blocks.rst), except N1's 1.2 GHz, which is from stage2_ac on the uncommitted wide first cut. Figures in rows V1 to V5, and the updates marked "revised" in R2 and S1, are from the signoff run at commit 67c2d3c, with stage1 extracted and the other blocks on the schematic, except where a row names a schematic run. Figures in rows H1 to H5 are from ``signoff run signoff/flurx.toml --release`` at commit 111be12, with stage1 extracted and the other blocks on the schematic, except those of the designs that were tried and not kept, which come from the runs of the note "Saturation at slow and hot" and are named there.
+The plan was reviewed before design work by readers who had only the specification and the plan. A second reading of the plan added cases S1 to S3, and the first transistor runs added N1. The revised operating point was reviewed in the same way, which added V1 to V5, the second round's plan for the stack at both ends added W1 to W5, and the review of the release, which ran the operating point over temperature, added H1 to H5. Each row gives the failing case, its severity, what the design does about it, and the bench or run that covers it. "Open" means that the row is on the pending list, and the bench that shows it exists. Figures in rows R1 to S3 are from the signoff run and the block runs at commit 47f2fdc, on the schematic (README and doc/blocks.rst), except N1's 1.2 GHz, which is from stage2_ac on the uncommitted wide first cut. Figures in rows V1 to V5, and the updates marked "revised" in R2 and S1, are from the signoff run at commit 67c2d3c, with stage1 extracted and the other blocks on the schematic, except where a row names a schematic run. Figures in rows H1 to H3 are from ``signoff run signoff/flurx.toml --release`` at commit 111be12, with stage1 extracted and the other blocks on the schematic, except those of the designs that were tried and not kept, which come from the runs of the note "Saturation at slow and hot" and are named there. The updates of H4 and H5 name their runs.
 
 .. list-table::
    :header-rows: 1
@@ -155,10 +155,10 @@ The plan was reviewed before design work by readers who had only the specificati
    * - H4
      - major
      - Magic extracts no isolbox diode, so an extracted stage2 would lose most of vpw's capacitance, and LVS does not check the ring's tie to vdd.
-     - Belongs to the drawing of stage2, which is not done yet. stage2 is still simulated from its schematic with the isolbox instance, and so is the follower's own well in the bias block.
-     - powerup with stage2 extracted and an own check of the ring's tie, once stage2 is drawn.
+     - Held. stage2 is drawn and extracted, and the isolbox instance moved out of its schematic into preamp.spice beside the block, sized to the drawn ring (36.9 by 14.8 um), and into the benches that run stage2 alone. layout/ring_tie.py checks on the drawing that the ring is closed and that its contacted n-tap is on vdd alone, and catches a planted open ring. It stands in for that part of LVS, and the item stays in signoff/pending under a tool row. With the three blocks extracted the amplifier settles within 19.9 ns after power-up at every corner (make check at commit 56da814). The follower's own well in the bias block is still on its schematic.
+     - powerup with stage2 extracted (row settling); ``make ring-tie``, and tests/test_ring_tie.py with tests/faults/stage2_ring_open.patch.
    * - H5
      - major
      - The bandwidth at slow and 0.75 V carried no estimate of stage2's own wiring, and drawing stage2 would take it near 3 GHz.
-     - Held. cells/preamp.spice estimates 25 fF on each output and 10 fF on midp and midn, and stage2's schematic 15 fF on each tail, until stage2 is drawn. With the release's bias the bandwidth at slow and 0.75 V fell to 2.99 GHz, under the limit. stage1's gate resistors went back to 1.2 um, which gives 3.06 GHz with the servo (signoff run at commit 111be12), and peaking at fast with wcs passives 0.90 dB. The gain at slow was not traded, because the gain at fast has no room.
-     - ac at slow at 0.75 and 0.85 V input common mode (rows bandwidth_input_cm and peaking), then ac with stage2 extracted.
+     - Held. Drawn at its old sizes and extracted, stage2 took the bandwidth at slow and 0.75 V from 3.06 to 2.77 GHz, from its wiring and from the per-finger devices of the extraction (the note "Drawn stage2: bandwidth below 3 GHz at slow"). The pair went from 170 to 130 um, the neutralising capacitors from 8 to 6.5 um and the degeneration from about 5 to about 1 ohm. With stage1, stage2 and the DAC extracted the row gives 3.06 GHz at slow and 0.75 V, the gain at fast 12.14 dB and the peaking at fast with wcs passives 0.82 dB (make check at commit 56da814). doc/layout.rst compares stage2's extracted capacitance with the estimates that left preamp.spice.
+     - ac at slow at 0.75 and 0.85 V input common mode (rows bandwidth_input_cm and peaking), with the three blocks extracted.

@@ -3,13 +3,21 @@ Planted faults
 
 A planted fault is a slip that a designer could really make, kept as a patch in tests/faults/ with a header that marks it as a deliberate test bug. The faults check of ``signoff run`` applies each patch to a copy of the project, runs the entry's build command there if it has one, and then runs one check or one row. The fault is caught only if that item passes on the clean project and fails on the copy, and a crash does not count. Each fault is aimed at a short bench, because a spec row under a fault is run again at every corner of the row.
 
-========================  =============  ===========================================  ==================
-fault                     configuration  patch                                        caught by
-========================  =============  ===========================================  ==================
-neutralisation_same_side  flurx.toml     tests/faults/neutralisation_same_side.patch  spec row bandwidth
-stage2_on_nb1             flurx.toml     tests/faults/stage2_on_nb1.patch             spec row model_gain
-dummy_gate_on_input       core.toml      tests/faults/dummy_gate_on_input.patch       lvs
-========================  =============  ===========================================  ==================
+========================  =============  =============================================  ==================
+fault                     configuration  patch                                          caught by
+========================  =============  =============================================  ==================
+neutralisation_same_side  flurx.toml     tests/faults/neutralisation_same_side.patch    spec row bandwidth
+stage2_on_nb1             flurx.toml     tests/faults/stage2_on_nb1.patch               spec row model_gain
+dummy_gate_on_input       core.toml      tests/faults/dummy_gate_on_input.patch         lvs
+pair_drain_on_outp        stage2.toml    tests/faults/stage2_pair_drain_on_outp.patch   lvs
+lsb_unit_on_bit1          trim_dac.toml  tests/faults/trim_dac_lsb_on_bit1.patch        lvs
+open ring                 none           tests/faults/stage2_ring_open.patch            layout/ring_tie.py,
+                                                                                        in tests/test_ring_tie.py
+========================  =============  =============================================  ==================
+
+Since stage2 is drawn, the neutralisation slip is planted in its drawing: the patch swaps the midp and midn trunks of layout/stage2.py, and its build step (``make gds``) redraws the block, so the whole-amplifier benches run the faulty extraction while the schematic stays right. In ``make check`` at commit 56da814 the bandwidth fell to between 1.71 GHz (slow) and 2.75 GHz over the five corners, against 3.10 to 4.19 GHz clean, and the bias-line slip moved the model's gain error to between 1.46 and 3.09 dB. The figures in the two sections below are from the first runs, before stage2 was drawn.
+
+The open ring is not a fault of a signoff configuration, because no check of signoff sees it. tests/test_ring_tie.py draws stage2 in a copy of the tree, checks that layout/ring_tie.py passes it, applies the patch, which cuts a 2 um slot through the bottom side of the n-well ring, draws again and expects the check to report the ring open.
 
 Neutralisation on the same side
 -------------------------------

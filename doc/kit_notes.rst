@@ -71,7 +71,7 @@ fast      426.6            380.8           45.8     65 pA
 
 A forward bias of 0.3 V takes about 38 mV off the pair's gate-source voltage at slow, where the second stage's headroom binds, and the well draws no current worth counting even at fast.
 
-stage2's schematic uses this well for its pair and replica, with the kit's isolbox model (w 14 um, l 40 um) standing for the well's junctions to the ring and the buried layer, so that vpw sees their capacitance in simulation. Because Magic extracts no such diode, stage2's own LVS will have to match the schematic without it, once stage2 is drawn.
+stage2 uses this well for its pair and replica. Because Magic extracts no diode for it, stage2's schematic holds the transistors alone and its LVS matches without the well, while preamp.spice and the benches that run stage2 alone place the kit's isolbox model (w 14.8 um, l 36.9 um, the outside of the drawn ring) on vpw and vdd beside the block, so that vpw sees the junctions' capacitance in simulation.
 
 The vertical NPN under a forward-biased p-well is not modelled
 ----------------------------------------------------------------

@@ -47,4 +47,8 @@ A narrower pair takes both capacitance and overlap off the outputs and midp. Low
 Fix
 ---
 
-There is no fix yet. The narrower pair (130 um in 20 fingers of 6.5 um), neutralising MIMs of 6.5 um and about 1 ohm of degeneration reach the row in the netlist edits above. They have not been drawn or run against THD, saturation, settling and the other rows. THD at ff with wcs passives and 1.14 V is already at -27.69 dB, so lower degeneration must be checked there first. A 1 ohm degeneration is wider than the drawn block, so it needs parallel pieces. Until then stage2 stays on its schematic with the estimates in preamp.spice.
+The pair went to 130 um in 20 fingers of 6.5 um a side, the neutralising MIMs to 6.5 um square (about 70 fF, still above the narrower pair's overlap), and the degeneration to about 1 ohm as five 40 um pieces in parallel, stacked in the drawing because one piece of that width would not fit the block. The replica pair went to 6.5 um a side with the pair, so that it stays a tenth of a pair side and hr still follows the real tails. The isolbox took the size of the drawn ring.
+
+With stage2 redrawn and extracted and the DAC still on its schematic, ``signoff sim signoff/flurx.toml ac`` at commit ab5def4 gave 3.19 GHz at slow and 3.15 GHz at slow and 0.75 V, a gain of 12.09 dB at fast and 0.85 V (12.02 dB at fast, 1.14 V and 0.85 V, a crossing), and 0.89 dB of peaking at fast_wcs. THD at fast_wcs came to -30.5 dB at 1.26 V and -28.5 dB at 1.14 V, where the wider pair had -29.1 and -27.69 dB: the narrower pair runs at a larger overdrive and is more linear, and its drain stays clear of triode at the signal peak. The saturation of stage2's own devices at slow fell from 27.2 to 11.2 mV, set by a tail finger.
+
+Drawing the DAC then cost another 0.13 GHz at slow and 0.75 V (3.01 GHz), from its extracted wiring on midp and midn and its switches' per-finger devices. The midp and midn route estimates in preamp.spice had held 15 fF for the run along the DAC's units, which is now part of the DAC's extraction, so they went from 35 to 20 fF, as for the other routes between blocks. That gave 3.06 GHz at slow and 0.75 V, from a run with the circuits of commit 5f6fac5. The figures of every row with all three blocks extracted are in doc/layout.rst and the datasheet.

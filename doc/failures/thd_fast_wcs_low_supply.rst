@@ -14,4 +14,4 @@ Three things add up at the stage2 pair's drain. The PTAT reference is largest at
 Fix
 ---
 
-None yet, and no attempt is recorded. The levers that lift the pair's drain (a shorter rppd load or less tail current in stage2, or more degeneration in stage1 to lower the swing at stage2's gate) all lower the gain at ff, which was 0.17 dB above its 12 dB limit at ff and 1.14 V in the fourth round and is 12.29 dB at the fast corner. The crossing is listed in signoff/pending as thd_fast_wcs_low_supply until a fix is found or three recorded attempts show it out of reach.
+The narrower stage2 pair that the drawn stage2 needed for its bandwidth (130 um against 170 um, the note "Drawn stage2: bandwidth below 3 GHz at slow") runs at a larger overdrive, so it is more linear at the same swing and its drain stays clear of triode at the signal peak. With the three blocks extracted, ``signoff sim signoff/flurx.toml thd --corner fast_wcs --at vdd=1.14 --at temp=60,80,105`` with the circuits of commit 56da814 gives -33.01, -30.81 and -28.53 dB at 60, 80 and 105 C, with the pair's smallest drain-source voltage over the cycle at 135 mV at 105 C. The crossing is met, and it has left signoff/pending. It is still the thinnest THD margin of the ranges, and no row of the configuration runs it.

@@ -2,7 +2,7 @@
 
 flurx is a linear receive preamplifier for the 10 Gb/s PAM4 lanes (5 GBaud) of an optical-module retimer, built in IHP SG13G2 on sg13_lv devices. It takes a DC-coupled input at 0.75 to 0.85 V common mode, gives about 14 dB of gain and 3 GHz of bandwidth into a StrongARM slicer, and keeps its distortion low enough that the four PAM4 levels stay evenly spaced. A 6-bit trim DAC cancels the input offset, and its code is found once at production test. It runs from 1.14 to 1.26 V over -20 to 105 C.
 
-The first stage is an NMOS pair with split tails and an rppd degeneration resistor. Its loads are PMOS active inductors, each with an rppd gate resistor that carries no DC current. A PMOS bleed beside each inductor carries most of the pair's current, so the inductor stays near threshold and midp/midn sit high enough for the second stage. The inductors and bleeds sit in an n-well on vnw, which the bias block holds about 0.45 V below vdd at slow and cold, so the forward bias lifts midp where headroom binds. The second stage is a resistively loaded NMOS pair that supplies most of the gain. Its pair and replica sit in an isolated p-well on vpw, which the bias block forward-biases by about 0.48 V at slow and cold, so their gate-source voltage falls by about 60 mV and the tails stay in saturation. Both well lines follow stage2's headroom. stage2 brings out hr, its replica's tail node, and a comparator in the bias block sets the wells from hr against a PTAT target about 40 mV above the tails' vdss: full forward bias wherever stage2 lacks headroom (slow, at every temperature), none where it has plenty (fast, where the stage2 pair needs its threshold to keep its drain clear of the gate at the signal peak), and in between it regulates hr onto the target. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over corners.
+The first stage is an NMOS pair with split tails and an rppd degeneration resistor. Its loads are PMOS active inductors, each with an rppd gate resistor that carries no DC current. A PMOS bleed beside each inductor carries most of the pair's current, so the inductor stays near threshold and midp/midn sit high enough for the second stage. The inductors and bleeds sit in an n-well on vnw, which the bias block holds about 0.45 V below vdd at slow and cold, so the forward bias lifts midp where headroom binds. The second stage is a resistively loaded NMOS pair that supplies most of the gain, with about 1 ohm of degeneration between its split tails. Its pair and replica sit in an isolated p-well on vpw, which the bias block forward-biases by about 0.48 V at slow and cold, so their gate-source voltage falls by about 60 mV and the tails stay in saturation. Both well lines follow stage2's headroom. stage2 brings out hr, its replica's tail node, and a comparator in the bias block sets the wells from hr against a PTAT target about 40 mV above the tails' vdss: full forward bias wherever stage2 lacks headroom (slow, at every temperature), none where it has plenty (fast, where the stage2 pair needs its threshold to keep its drain clear of the gate at the signal peak), and in between it regulates hr onto the target. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over corners.
 
 ```
                          d5..d0, search
@@ -21,49 +21,57 @@ The first stage is an NMOS pair with split tails and an rppd degeneration resist
 | stage1 | inp inn midp midn nb1 pb1 vnw vdd vss | pair, split tails with their replica, degeneration, active inductors, bleeds; the drawn core |
 | stage2 | midp midn outp outn nb2 vpw hr vdd vss | pair and replica in an isolated p-well, split tails, small degeneration, neutralising MIMs, rppd loads; hr is the replica's tail node |
 | trim_dac | d0..d5 search midp midn nbd vsw vdd vss | binary-weighted unit sources, steering pairs, half-unit search cell, switch drivers |
-| preamp | inp inn outp outn d0..d5 search iref vdd vss | top level with the estimated wire loads, stage2's own wiring among them until it is drawn |
+| preamp | inp inn outp outn d0..d5 search iref vdd vss | top level with the estimated routes between blocks, and the isolbox that stands for stage2's well junctions |
 
 The bench sinks the reference current from vdd into iref. It is proportional to absolute temperature, 50 uA at 27 C (42.2 uA at -20 C and 63.0 uA at 105 C), which every bench makes with a behavioural source on the simulator's temperature. Code pins are CMOS levels with d5 the MSB, and a higher code pushes outp above outn.
 
 ## Results
 
-doc/datasheet.rst is the datasheet: pins, interface, operating conditions, every figure at every corner, the trim procedure with its test time, the model and the plots. The table below is the same as the datasheet's, from `signoff run signoff/flurx.toml --release` at commit 111be12, whose circuits and benches the later commits keep. stage1 is simulated from its drawn and extracted layout, and the other blocks from their schematics with the estimated route loads, stage2's own wiring among them. The model rows come from the Verilog-A model. signoff's own table marks every figure "on the schematic", which is wrong for stage1 and for the model, and is listed in signoff/pending as a tool row. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives), fast (ff, 1.26 V, 105 C, bcs passives), and two passive crossings that the project adds, slow with bcs passives and fast with wcs passives.
+doc/datasheet.rst is the datasheet: pins, interface, operating conditions, every figure at every corner, the trim procedure with its test time, the model and the plots. The table below is the same as the datasheet's, from `make check` at commit 56da814, whose `signoff run signoff/flurx.toml` ran every row. Its circuits and benches are those of the commits after it, which change only documents. The "blocks" column says what was simulated. "Three extracted" means that stage1, stage2 and the trim DAC came from their drawn layouts with their extracted wiring, and the termination and the bias block from their schematics, with the estimated routes between blocks in preamp.spice. The model rows come from the Verilog-A model. signoff's own table marks every figure "on the schematic", which is wrong for the three drawn blocks and for the model, and is listed in signoff/pending as a tool row. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives), fast (ff, 1.26 V, 105 C, bcs passives), and two passive crossings that the project adds, slow with bcs passives and fast with wcs passives.
 
-| row | limit | typical | slow | fast | slow, bcs | fast, wcs | status |
-|---|---|---|---|---|---|---|---|
-| gain from the input pins at 100 MHz | at least 12 dB | 13.53 | 14.69 | 12.29 | 13.51 | 12.63 | met |
-| -3 dB bandwidth, core extracted | at least 3 GHz | 3.55 | 3.09 | 4.06 | 3.19 | 3.95 | met |
-| peaking | at most 1 dB | 0.46 | 0.43 | 0.48 | 0.10 | 0.90 | met |
-| THD, 1 GHz, 150 mVppd at the pins | at most -28 dB | -35.4 | -31.3 | -35.6 | -31.3 | -29.1 | met |
-| THD at the trimmed code, 20 samples (own row) | at most -28 dB | -34.7 worst | -30.0 worst | -35.3 worst | | | met |
-| offset after trim, 20 samples | within 1.5 mV | -0.56 to 0.65 | -1.28 to 0.45 | -0.66 to 0.72 | | | met |
-| offset before trim, one sigma of 20 samples | printed | 2.37 mV | 2.34 mV | 2.35 mV | | | |
-| DAC span, smaller side | at least 30 mV | 39.5 | 33.3 | 47.6 | 31.9 | 48.0 | met |
-| input-referred noise, 10 MHz to 5 GHz | at most 400 uVrms | 193 (27 C), 217 (105 C) | | | | | met |
-| supply power | at most 11 mW | 10.90 | | | | | met |
-| saturation margin, 0.75 and 0.85 V input, -20 and 105 C | at least 0 mV | | 27.2, 19.1 | 56.1, 37.7 (own row) | 12.3, 16.8 (own row) | | met |
-| settling after power-up, -20 and 105 C | at most 20 ns | 19.5, 15.2 | 16.7, 18.0 | 11.6, 11.7 | 19.1, 16.2 | 10.8, 15.0 | met |
-| smallest PAM4 eye, 5 GBaud PRBS7 | at least 100 mV | 212 | 238 | 178 | 200 | 173 | met |
-| model gain less the transistors' at 1 GHz, model | within 1 dB | -0.02 | -0.02 | -0.01 | -0.01 | -0.03 | met |
-| level separation mismatch ratio, PRBS13, model (stretch) | at least 0.95 | 0.957 | 0.914 | 0.947 | 0.929 | 0.864 | missed at four corners, printed |
-| level separation mismatch ratio, PRBS7, transistors (stretch, own row) | at least 0.95 | 0.953 | 0.915 | 0.952 | 0.938 | 0.870 | missed at three corners, printed |
+| row | limit | typical | slow | fast | slow, bcs | fast, wcs | blocks | status |
+|---|---|---|---|---|---|---|---|---|
+| gain from the input pins at 100 MHz | at least 12 dB | 13.40 | 14.39 | 12.14 | 13.18 | 12.56 | three extracted | met |
+| -3 dB bandwidth | at least 3 GHz | 3.59 | 3.10 | 4.19 | 3.21 | 4.08 | three extracted | met |
+| peaking | at most 1 dB | 0.34 | 0.24 | 0.44 | 0.06 | 0.82 | three extracted | met |
+| THD, 1 GHz, 150 mVppd at the pins | at most -28 dB | -35.6 | -31.9 | -36.6 | -31.9 | -30.5 | three extracted | met |
+| THD at the trimmed code, 20 samples (own row) | at most -28 dB | -34.9 worst | -30.8 worst | -36.4 worst | | | three extracted | met |
+| offset after trim, 20 samples | within 1.5 mV | -0.48 to 0.58 | -0.27 to 0.50 | -0.58 to 0.82 | | | three extracted | met |
+| offset before trim, one sigma of 20 samples | printed | 1.63 mV | 1.67 mV | 1.69 mV | | | three extracted | |
+| DAC span, smaller side | at least 30 mV | 39.5 | 33.3 | 47.7 | 32.0 | 48.4 | three extracted | met |
+| input-referred noise, 10 MHz to 5 GHz | at most 400 uVrms | 193 (27 C), 217 (105 C) | | | | | three extracted | met |
+| supply power | at most 11 mW | 10.93 | | | | | three extracted | met |
+| saturation margin, smaller of 0.75 and 0.85 V input, -20 and 105 C | at least 0 mV | | 11.3, 14.1 | 56.1, 37.7 (own row) | 0.5, 5.3 (own row) | | three extracted | met |
+| settling after power-up, -20 and 105 C | at most 20 ns | 19.9, 16.8 | 15.8, 18.0 | 11.0, 12.3 | 17.1, 16.2 | 11.2, 17.4 | three extracted | met |
+| smallest PAM4 eye, 5 GBaud PRBS7 | at least 100 mV | 211 | 236 | 177 | 197 | 178 | three extracted | met |
+| model gain less the transistors' at 1 GHz | within 1 dB | -0.05 | -0.05 | -0.03 | -0.02 | -0.04 | model | met |
+| level separation mismatch ratio, PRBS13 (stretch) | at least 0.95 | 0.956 | 0.927 | 0.958 | 0.943 | 0.889 | model | missed at three corners, printed |
+| level separation mismatch ratio, PRBS7, transistors (stretch, own row) | at least 0.95 | 0.954 | 0.921 | 0.962 | 0.941 | 0.892 | three extracted | missed at three corners, printed |
 
-Saturation at slow over temperature (own row saturation_slow_temperature, the smaller margin of 0.75 and 0.85 V input, same run): 27.2, 27.8, 28.7, 29.0, 25.9, 22.9 and 19.1 mV at -20, 0, 20, 40, 60, 80 and 105 C.
+Saturation at slow over temperature (own row saturation_slow_temperature, the smaller margin of 0.75 and 0.85 V input, same run): 11.3, 11.0, 11.1, 11.6, 12.3, 13.1 and 14.1 mV at -20, 0, 20, 40, 60, 80 and 105 C. Every margin is set by a finger of stage2's tails.
 
-The project's own rows add the slow corner at 0.75 and 0.85 V input common mode (gain 14.77 and 14.63 dB, bandwidth 3.06 and 3.13 GHz, peaking 0.42 and 0.44 dB), THD at ss, 1.14 V, 105 C (-34.3 dB) and at ff, 1.14 V, 105 C (-35.4 dB), and gain at ff, 1.26 V, -20 C (12.59 dB), all met. The stretch row for 3.5 GHz at typical is met at 3.55 GHz. The two planted faults of flurx.toml are caught in the same run (doc/faults.rst): the neutralisation slip by the bandwidth row and the bias-line slip by the model row. The dummy-gate slip is caught by LVS in `signoff run signoff/core.toml`.
+The project's own rows add the slow corner at 0.75 and 0.85 V input common mode (gain 14.47 and 14.33 dB, bandwidth 3.06 and 3.13 GHz, peaking 0.23 and 0.26 dB), THD at ss, 1.14 V, 105 C (-35.3 dB) and at ff, 1.14 V, 105 C (-35.7 dB), and gain at ff, 1.26 V, -20 C (12.34 dB), all met. The stretch row for 3.5 GHz at typical is met at 3.59 GHz. The two planted faults of flurx.toml are caught in the same run (doc/faults.rst): the neutralisation slip, now drawn into stage2's layout, by the bandwidth row, and the bias-line slip by the model row. The layout faults are caught by LVS in the blocks' own configurations, and the open ring by layout/ring_tie.py.
 
-Every row of the specification is met. The well lines follow stage2's headroom, so saturation holds at slow from -20 to 105 C, where the release before had -56.6 mV at 105 C (doc/failures, the note "Saturation at slow and hot", which records the attempts). The plan's own targets missed inside the limits are the settling after power-up (19.5 ns against 17 ns), the power at typical (10.90 against 10.6 mW), the gain at fast (12.29 against 12.3 dB), THD at fast with wcs passives (-29.1 dB) and at the trimmed code of the worst slow sample (-30.0 dB) against -30 dB, the peaking at fast with wcs passives (0.90 against 0.8 dB), the bandwidth at slow and 0.75 V (3.06 against 3.1 GHz), and the DAC span at slow with bcs passives (31.9 against 33 mV). The level separation mismatch ratio, a stretch row that gates nothing, is below 0.95 at four corners on the model and three on the transistors. doc/crossings.rst gives the crossings of the specification's ranges, and its fifth round runs the amplifier over temperature. There THD at ff with wcs passives, 1.14 V and 105 C is -27.69 dB, over the -28 dB limit, at a crossing that no row runs, and it is listed in signoff/pending.
+Every row of the specification is met. The thinnest margins are the saturation at slow_bcs and -20 C (0.5 mV, a finger of stage2's tails), the settling at typical and -20 C (19.9 ns, vnw last), and the bandwidth at slow and 0.75 V (3.06 GHz). The plan's own targets missed inside the limits are the settling after power-up (19.9 ns against 17 ns), the power at typical (10.93 against 10.6 mW), the gain at fast (12.14 against 12.3 dB), the peaking at fast with wcs passives (0.82 against 0.8 dB), the bandwidth at slow and 0.75 V (3.06 against 3.1 GHz), and the DAC span at slow with bcs passives (32.0 against 33 mV). The level separation mismatch ratio, a stretch row that gates nothing, is below 0.95 at three corners on the model and on the transistors. doc/crossings.rst gives the crossings of the specification's ranges.
 
-What is not met is listed in signoff/pending, which `make check` prints after the run. `signoff run signoff/flurx.toml --release` and `signoff run signoff/core.toml --release` at commit 111be12 end in SIGNOFF PASS flurx and SIGNOFF PASS core. The pending list holds the THD crossing above, the two unmet stretch rows and the tool row, none of which is a row of the locked limits.
+What is not met is listed in signoff/pending, which `make check` prints after the run. The same `make check` ends in SIGNOFF PASS for core, flurx, stage2 and trim_dac. The pending list holds the two unmet stretch rows and the two tool rows, none of which is a row of the locked limits.
 
-## Core layout
+## Layout
 
-stage1 is drawn by layout/stage1.py from the sizes in cells/stage1.spice, and signoff/core.toml signs it off on its own: zero DRC errors in the kit's KLayout deck, an LVS match in Magic and netgen, and its saturation row at slow (38.6 mV over stage1's own devices, signoff run signoff/core.toml --release at commit 111be12). It is 3720.9 um2 and carries 407.3 fF of wiring, 68 fF of it on each of midp and midn. Every whole-amplifier bench simulates the extracted core, and stage1 and stage2 are tuned on it. doc/layout.rst gives the rows, the matching and the extracted capacitance, with the commands and commit of each figure.
+Three blocks are drawn, each by its own script in layout/ from the sizes in its netlist, and each signed off on its own configuration: stage1 (the core, signoff/core.toml), stage2 (signoff/stage2.toml) and the trim DAC (signoff/trim_dac.toml). Each has zero DRC errors in the kit's KLayout deck, an LVS match in Magic and netgen, its own row met, and a planted layout fault caught by LVS (`make check` at commit 56da814).
+
+| block | size | wiring | own row |
+|---|---|---|---|
+| stage1 | 3720.9 um2 | 407.3 fF | saturation at slow over stage1's devices, 38.6 mV (at least 0) |
+| stage2 | 3937.9 um2 | 466.6 fF | saturation at slow over stage2's devices, 11.2 mV (at least 0) |
+| trim_dac | 3481.3 um2 | 305.2 fF | smallest carry step at slow over 20 samples, 0.72 units (at least 0.2) |
+
+Every whole-amplifier bench simulates the three extracted blocks. Magic extracts no diode for stage2's isolated p-well, so the kit's isolbox model stands for its junctions in preamp.spice, and LVS cannot see the ring's tie to vdd, which layout/ring_tie.py checks on the drawing. doc/layout.rst gives the rows, the matching, the extracted capacitance against the estimates that left preamp.spice, and the commands and commit of each figure.
 
 ## Set-up
 
     make bench CORNER=slow TEMP=-20    # powerup, op, ac, noise and thd at one corner
-    make layout                        # draw the core, sign it off, ac on the extracted core
+    make layout                        # draw the three blocks, sign each off, ac with all three extracted
     make check                         # what CI runs
 
 The project needs these tools, which come with the machine rather than from a package registry:
@@ -78,38 +86,39 @@ The project needs these tools, which come with the machine rather than from a pa
 
 | target | what it does |
 |---|---|
-| make bench CORNER=... TEMP=... | draws the core as make gds does, then runs the powerup, op, ac, noise and thd benches with `signoff sim` at one corner (default typical) and, if given, one temperature, then fails if any of them missed a row |
-| make trim SEED=3 CORNER=fast | draws one mismatch sample, runs the trim procedure on it and prints the code with the offset before and after |
+| make bench CORNER=... TEMP=... | draws the three blocks as make gds does, then runs the powerup, op, ac, noise and thd benches with `signoff sim` at one corner (default typical) and, if given, one temperature, then fails if any of them missed a row |
+| make trim SEED=3 CORNER=fast | draws one mismatch sample, runs the trim procedure on it and prints the code with the offset before and after; it runs outside signoff, on every block's schematic, while the trim rows of `signoff run` use the extracted blocks |
 | make thd-trim SEED=3 CORNER=fast | trims one mismatch sample as make trim does, then prints THD for a 1 GHz, 150 mVppd input at the trimmed code with search low |
-| make model CORNER=slow | draws the core as make gds does, then fits the Verilog-A model from stage1 and stage2 at that corner, with the core extracted, and prints its gain error at 1 GHz against the transistors and its PRBS13 level separation mismatch ratio |
+| make model CORNER=slow | draws the three blocks as make gds does, then fits the Verilog-A model from stage1 and stage2 at that corner, with the three blocks extracted, and prints its gain error at 1 GHz against the transistors and its PRBS13 level separation mismatch ratio |
 | make test | pytest on the measurements, the trim procedure and the PAM4 stimulus |
 | make stimulus | regenerates benches/pam4_stimulus.spice and compares it with the committed file |
-| make gds | draws build/gds/stage1.gds with layout/stage1.py from the sizes in cells/stage1.spice |
-| make layout | gds, then `signoff run signoff/core.toml` (DRC, LVS, extraction and the core's saturation row), then the ac bench at every corner on the extracted core |
+| make gds | draws build/gds/stage1.gds, stage2.gds and trim_dac.gds with layout/stage1.py, stage2.py and trim_dac.py from the sizes in cells/ |
+| make ring-tie | gds, then checks on the drawing that stage2's n-well ring is closed and tied to vdd (layout/ring_tie.py), which LVS cannot see |
+| make layout | ring-tie, then `signoff run` of signoff/core.toml, stage2.toml and trim_dac.toml (DRC, LVS, extraction and each block's own row), then the ac bench at every corner with the three blocks extracted |
 | make kit-pwell | draws a small cell with an sg13_lv_nmos in the kit's isolated p-well and runs `signoff run layout/kit/isolated_pwell.toml` on it (DRC, LVS and its forward-bias shift); CI does not run it |
-| make plot | redraws doc/layout.png from the GDS; CI does not run it |
-| make plots | redraws doc/layout.png and the datasheet's plots in doc/plots/ from fresh runs on the extracted core; CI does not run it |
-| make check | stimulus, test, gds, then `signoff run` on every configuration, then the pending list |
+| make plot | redraws doc/layout_stage1.png, layout_stage2.png and layout_trim_dac.png from the GDS; CI does not run it |
+| make plots | redraws the layout plots and the datasheet's plots in doc/plots/ from fresh runs with the three blocks extracted; CI does not run it |
+| make check | stimulus, test, ring-tie, then `signoff run` on every configuration, then the pending list |
 
 ## Benches
 
 The whole-amplifier benches are plain ngspice decks in benches/. They drive the inputs from 50 ohm a side at 0.80 V common mode and load the outputs with the slicer's input pair (benches/slicer_load.spice). Where `.meas` is not enough, a post script in flurx/ reads the data that the deck wrote. The trim bench is a command (`python3 -m flurx.trim_bench`) that runs one trim in one ngspice process. The model bench (`python3 -m flurx.model_bench`) runs stage1 and stage2 alone, fits model/preamp.va to them, compiles it with OpenVAF, and runs it beside the whole amplifier (doc/model.rst).
 
-CPU time of one run at typical with the core extracted, from `signoff sim` at commit 05429e0, whose circuits and benches are those of 111be12 (user and system time of the command, signoff's own overhead and the core's extraction included, divided by the runs that the command made; `--samples 0` for trim and thd_trim). The model's figure is the bench's own count. Each command ran alone on an idle machine. The same commands on a machine loaded with two other signoff runs, at commit 111be12, took two to three times as long (op 7.4 s, powerup 25.0 s, trim 18.0 s, model 129.7 s), so a figure taken under load does not compare with a budget.
+CPU time of one run at typical with the three blocks extracted, from `signoff sim ... -j 1` with the circuits of commit 56da814 (user and system time of the command, signoff's own overhead and the extraction included, divided by the runs that the command made; `--samples 0` for trim and thd_trim). The model's figure is the bench's own count. The commands ran two at a time, while a third job of two `signoff sim` runs used two more of the eight cores. The budgets are the plan's, set when only stage1 was extracted. Drawing stage2 and the DAC roughly tripled the extracted devices (330 in stage1, 315 in stage2, 354 in the DAC, each finger its own device), and op, pam4, trim, thd_trim and model now exceed them.
 
 | bench | prints | CPU a run | budget |
 |---|---|---|---|
-| op | sat_margin_mv at 0.75 and 0.85 V, the tail currents scaled to the reference, the junction currents of vnw and vpw | 2.5 s (8 runs) | 5 s |
-| ac | gain_db, bw_ghz, peaking_db | 1.5 s (4 runs) | 5 s |
-| noise | vn_in_uvrms | 2.4 s (2 runs) | 10 s |
-| thd | thd_db, pin_ratio, pin_mvpp, pair_margin_mv (stage2 pair's smallest vds - vdss over the cycle) | 28.9 s (3 runs) | 60 s |
-| powerup | settle_ns, power_mw | 9.1 s (3 runs) | 30 s |
-| pam4 | eye_mv, rlm | 28.8 s | 90 s |
-| trim | offset_mv, untrimmed_mv, span_mv, code | 5.9 s (25 operating points) | 10 s |
-| thd_trim | thd_db, code, offset_mv | 41.6 s (26 operating points and two transients) | 70 s |
-| model | gain_err_db, rlm, and the fitted parameters as notes | 38.8 s at typical, 51.2 s at slow, 44.1 s at fast | 120 s |
+| op | sat_margin_mv at 0.75 and 0.85 V, the junction currents of vnw and vpw | 7.3 s (8 runs) | 5 s |
+| ac | gain_db, bw_ghz, peaking_db | 3.2 s (4 runs) | 5 s |
+| noise | vn_in_uvrms | 6.1 s (2 runs) | 10 s |
+| thd | thd_db, pin_ratio, pin_mvpp, pair_vds_mv (stage2 pair's smallest drain-source voltage over the cycle, from its nodes) | 54.6 s (3 runs) | 60 s |
+| powerup | settle_ns, power_mw | 28.7 s (3 runs) | 30 s |
+| pam4 | eye_mv, rlm | 98.6 s | 90 s |
+| trim | offset_mv, untrimmed_mv, span_mv, code | 17.6 s (25 operating points) | 10 s |
+| thd_trim | thd_db, code, offset_mv | 76.3 s (26 operating points and two transients) | 70 s |
+| model | gain_err_db, rlm, and the fitted parameters as notes | 123.0 s at typical | 120 s |
 
-pam4 steps by 5 ps and powerup by 20 ps, and powerup saves only the nodes that its figures read. Both were over their budgets with a 1 ps and a 5 ps step, because the extracted core holds every finger as its own device. The eye and its level ratio moved by at most 0.13 mV and 1.1e-4, and the settling times by at most 1.5 ps, when the steps were changed (commit d5a4431). The whole signoff run at commit 90ec096, with the model bench and the faults check, took 99.5 min of CPU and 14 min 57 s of wall time on 8 cores, which is about 50 minutes on 2 cores, over the aim of 30. With the servo and the rows over temperature, `signoff run signoff/flurx.toml --release` at commit 111be12 took 35 min 26 s of wall time (1905 s for the rows and 226 s for the faults) while a second job used two of the eight cores. `bash .ci/run` at commit 05429e0, with two such runs in fresh clones at once on the eight cores, took 29 min 16 s and 28 min 54 s of wall time.
+pam4 steps by 5 ps and powerup by 20 ps, and powerup saves only the nodes that its figures read. The eye and its level ratio moved by at most 0.13 mV and 1.1e-4, and the settling times by at most 1.5 ps, against a 1 ps and a 5 ps step (commit d5a4431). thd and thd_trim step by 4 ps, which moved THD at fast_wcs and 1.14 V by 0.005 dB against 2 ps at about half the CPU, and the transient decks and the trim circuit solve with KLU, which took a fifth off a thd run with identical figures. KLU is not used for the noise bench, where it fails. `make check` at commit 56da814 took 30 min 20 s of wall time and 197 min of CPU on 8 cores, alone on the machine (the flurx configuration 24 min for its rows and 5 min for its faults), which is over the aim of 20 minutes for the whole CI run. The thd_trim row alone takes about 76 min of CPU for its 60 samples, and the trim row about 18 min.
 
 The block benches in benches/blocks/ (stage1_ac, stage1_thd, stage2_ac, stage2_thd, bias_op, dac_dc, midp_caps, noise_terms, code_step) are for design work. No row uses them, so `signoff run` skips them, and they run with `signoff sim signoff/flurx.toml BENCH --corner CORNER`. midp_caps probes stage1 by device name and needs `--schematic`. bias_op loads every line with the real stage1, stage2 and DAC, and stage2_ac and stage2_thd take nb2 and vpw from the bias block. Their figures are in doc/blocks.rst, and those of code_step, the output's settling after the trim code crosses the MSB, in the datasheet's trim section.
 
@@ -122,11 +131,11 @@ The code is found once at production test with the inputs tied to the 0.80 V com
 | place | holds |
 |---|---|
 | cells/ | one subcircuit a block, and the top level |
-| benches/ | whole-amplifier decks, the core's stage1_op deck, the slicer load, the shared fixture and the generated PAM4 stimulus |
+| benches/ | whole-amplifier decks, the blocks' own decks (stage1_op, stage2_op, dac_carry), the slicer load, the shared fixture and the generated PAM4 stimulus |
 | benches/blocks/ | block benches |
-| flurx/ | measurements, the PAM4 stimulus generator, the trim procedure and its bench, the model fit and its bench, the datasheet plots, and the wiring totals of an extracted netlist |
+| flurx/ | measurements, the PAM4 stimulus generator, the trim procedure and its bench, the model fit and its bench, the DAC's carry steps, the datasheet plots, and the wiring totals of an extracted netlist |
 | model/ | the Verilog-A model, preamp.va |
-| signoff/ | flurx.toml and core.toml, the copied limits files and the pending list |
+| signoff/ | flurx.toml, and core.toml, stage2.toml and trim_dac.toml for the drawn blocks, the copied limits files and the pending list |
 | tests/ | pytest, with cases/ for inputs written here and faults/ for the planted faults |
-| layout/ | the core's klayout.db script, the script that draws its picture, and in layout/kit/ the isolated p-well cell with its own configuration |
-| doc/ | datasheet and its plots, design review table, block figures, core layout, model, planted faults, corner crossings, kit notes and design failure notes |
+| layout/ | the klayout.db scripts of the three drawn blocks and their shared steps (shapes.py), the ring-tie check, the script that draws their pictures, and in layout/kit/ the isolated p-well cell with its own configuration |
+| doc/ | datasheet and its plots, design review table, block figures, layout of the drawn blocks, model, planted faults, corner crossings, kit notes and design failure notes |
