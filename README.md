@@ -54,7 +54,7 @@ The project's own rows add the slow corner at 0.75 and 0.85 V input common mode 
 
 Every row of the specification is met. The thinnest margins are the saturation at slow_bcs and -20 C (0.5 mV, a finger of stage2's tails), the settling at typical and -20 C (19.9 ns, vnw last), and the bandwidth at slow and 0.75 V (3.06 GHz). The plan's own targets missed inside the limits are the settling after power-up (19.9 ns against 17 ns), the power at typical (10.93 against 10.6 mW), the gain at fast (12.14 against 12.3 dB), the peaking at fast with wcs passives (0.82 against 0.8 dB), the bandwidth at slow and 0.75 V (3.06 against 3.1 GHz), and the DAC span at slow with bcs passives (32.0 against 33 mV). The level separation mismatch ratio, a stretch row that gates nothing, is below 0.95 at three corners on the model and on the transistors. doc/crossings.rst gives the crossings of the specification's ranges.
 
-What is not met is listed in signoff/pending, which `make check` prints after the run. The same `make check` ends in SIGNOFF PASS for core, flurx, stage2 and trim_dac. The pending list holds the two unmet stretch rows and the two tool rows, none of which is a row of the locked limits.
+What is not met is listed in signoff/pending, which `make check` prints after the run. The same `make check` ends in SIGNOFF PASS for core, flurx, stage2 and trim_dac. The pending list holds the two unmet stretch rows, the two tool rows and the CI time over its aim of 20 minutes, none of which is a row of the locked limits.
 
 ## Layout
 
