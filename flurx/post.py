@@ -14,6 +14,9 @@ POWER_WINDOW = 5e-9
 LONGEST_EYE_STEP = pam4.UNIT_INTERVAL / 16
 CODE_STEP_WINDOW = 1e-9
 CODE_STEP_BAND = 0.1
+# the thd deck runs 5 ns to settle and then 4 periods of 1 GHz; THD over the last 4 periods
+# moved by 0.003 dB against the last 8 of a 13 ns run at fast_wcs and 1.14 V (README, Benches)
+THD_PERIODS = 4
 
 
 def read_transient(path, columns):
@@ -30,7 +33,7 @@ def differential_output(path):
     return record["time"], record["v(outp)"] - record["v(outn)"]
 
 
-def thd(directory, frequency=1e9, periods=8):
+def thd(directory, frequency=1e9, periods=THD_PERIODS):
     time, output = differential_output(Path(directory) / "thd.dat")
     return {"thd_db": spectrum.thd_db(time, output, frequency, periods)}, []
 
@@ -141,7 +144,7 @@ def parse_arguments(argv):
     parser.add_argument("bench", choices=("thd", "pam4", "powerup", "op", "code_step"))
     parser.add_argument("--dir", help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--freq", type=float, default=1e9, help="thd: fundamental in Hz")
-    parser.add_argument("--periods", type=int, default=8, help="thd: whole periods at the end")
+    parser.add_argument("--periods", type=int, default=THD_PERIODS, help="thd: whole periods at the end")
     parser.add_argument("--supply", default="vdd", help="powerup: supply source name")
     parser.add_argument("--dumps", nargs="+", default=["op_cm075.txt", "op_cm085.txt"],
                         help="op: show dumps, one per operating point")

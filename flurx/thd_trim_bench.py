@@ -1,4 +1,8 @@
-"""THD bench at the trimmed code, after one trim in the same ngspice process."""
+"""Trim and THD bench: one trim, then THD at the trimmed code in the same ngspice process.
+
+signoff's trim bench runs this command, so that the trim rows and the THD row at the
+trimmed code read one trim of each sample; make trim runs the trim alone (flurx.trim_bench).
+"""
 
 import os
 import sys
@@ -14,11 +18,10 @@ PIN_SWING = 0.150
 # The source stays at 75 mV a side as in the thd deck, and the termination's rppd moves by
 # about 4 percent at the wcs and bcs corners, so the pins are allowed 5 percent.
 PIN_TOLERANCE = 0.05
-PERIODS = 8
+# 5 ns to settle and then the last 4 periods, as the thd deck (flurx.post.THD_PERIODS)
+PERIODS = post.THD_PERIODS
 STEP = 4e-12
-PIN_STOP = 2e-9
-STOP = 13e-9
-PIN_DATA = "pins.dat"
+STOP = 9e-9
 THD_DATA = "thd.dat"
 DECK = "thd_trim.sp"
 
@@ -45,15 +48,10 @@ def tran_command(stop):
     return f"tran {STEP * 1e12:g}p {stop * 1e9:g}n 0 {STEP * 1e12:g}p"
 
 
-def pin_commands():
-    return ["save v(inp) v(inn)", tran_command(PIN_STOP), "set wr_singlescale",
-            "set wr_vecnames", f"wrdata {PIN_DATA} v(inp) v(inn)"]
-
-
 def thd_commands():
-    # drop the pins from the save list, so the THD run saves what the thd deck saves
-    return ["delete all", "save v(outp) v(outn)", tran_command(STOP),
-            f"wrdata {THD_DATA} v(outp) v(outn)"]
+    # one transient gives the output's THD and the pins' swing over its last period
+    return ["save v(outp) v(outn) v(inp) v(inn)", tran_command(STOP), "set wr_singlescale",
+            "set wr_vecnames", f"wrdata {THD_DATA} v(outp) v(outn) v(inp) v(inn)"]
 
 
 def check_end(path, time, stop):
@@ -65,7 +63,7 @@ def check_end(path, time, stop):
 def pin_swing(path):
     """Peak-to-peak differential fundamental at the input pins over the last period."""
     record = post.read_transient(path, ("v(inp)", "v(inn)"))
-    check_end(path, record["time"], PIN_STOP)
+    check_end(path, record["time"], STOP)
     samples = spectrum.last_periods(record["time"], record["v(inp)"] - record["v(inn)"],
                                     FREQUENCY, 1)
     return 2 * spectrum.harmonic_amplitudes(samples, 1, 1)[0]
@@ -87,8 +85,7 @@ def run_thd_trim(deck_text, directory, supply, root, pdk_root, command=("ngspice
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     # remove the data of an earlier run in this folder, so that it cannot stand in for this one
-    for name in (PIN_DATA, THD_DATA):
-        (directory / name).unlink(missing_ok=True)
+    (directory / THD_DATA).unlink(missing_ok=True)
 
     with trim_bench.open_simulator(deck_text, directory, root, pdk_root, command,
                                    DECK) as simulator:
@@ -96,22 +93,21 @@ def run_thd_trim(deck_text, directory, supply, root, pdk_root, command=("ngspice
         result = trim.trim(driver)
         set_trimmed_code(driver, result)
 
-        simulator.transient(sine_commands() + pin_commands())
-        swing = pin_swing(directory / PIN_DATA)
+        simulator.transient(sine_commands() + thd_commands())
+        swing = pin_swing(directory / THD_DATA)
         check_pins(swing)
-
-        simulator.transient(thd_commands())
         thd = output_thd(directory / THD_DATA)
     return thd, swing, result, driver.count, simulator.transient_fallbacks
 
 
 def report(thd, swing, result, count, fallbacks):
-    figures = {"thd_db": thd, "code": result.code, "offset_mv": result.offset * 1e3}
+    figures = {"thd_db": thd, "offset_mv": result.offset * 1e3,
+               "untrimmed_mv": result.untrimmed * 1e3, "span_mv": result.span * 1e3}
     post.check_finite(figures)
-    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    lines = trim_bench.trim_lines(result) + [f"thd_db = {thd:.6g}"]
     lines += [
         f"# input pins {swing * 1e3:.4g} mVppd at {FREQUENCY / 1e9:g} GHz",
-        f"# {count} operating points and two transients, "
+        f"# {count} operating points and one transient, "
         f"{trim_bench.ngspice_cpu():.2f} s of ngspice CPU",
     ]
     if fallbacks:

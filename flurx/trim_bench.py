@@ -148,16 +148,20 @@ def ngspice_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def report(result, count, fallbacks):
-    lines = [
+def trim_lines(result):
+    """The trim's figures and its gain and carry steps, as the trim rows read them."""
+    return [
         f"offset_mv = {result.offset * 1e3:.6g}",
         f"untrimmed_mv = {result.untrimmed * 1e3:.6g}",
         f"span_mv = {result.span * 1e3:.6g}",
         f"code = {result.code}",
         f"# DC gain {result.gain:.5g}, carry steps "
         + " ".join(f"{step * 1e3:.4g}" for step in result.carry_steps) + " mV at the output",
-        f"# {count} operating points, {ngspice_cpu():.2f} s of ngspice CPU",
     ]
+
+
+def report(result, count, fallbacks):
+    lines = trim_lines(result) + [f"# {count} operating points, {ngspice_cpu():.2f} s of ngspice CPU"]
     if fallbacks:
         lines.append(f"# {fallbacks} operating points were found by ngspice's transient fallback")
     return "\n".join(lines)

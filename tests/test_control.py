@@ -175,7 +175,7 @@ def test_thd_block(tmp_path, root, tailp, tailn):
     # outn is XMinp's drain and tailp its source, so the higher tail sets the
     # smallest drain-source voltage, whichever side it is on
     record = post.read_transient(tmp_path / "thd.dat", ("v(outp)", "v(outn)"))
-    window = (record["time"] >= 5e-9) & (record["time"] <= 13e-9)
+    window = (record["time"] >= 5e-9) & (record["time"] <= 9e-9)
     expected = min(record["v(outn)"][window].min() - tailp, record["v(outp)"][window].min() - tailn)
     assert printed(output, "pair_vds_mv") == pytest.approx(expected * 1e3, abs=0.5)
     assert printed(output, "pair_vds_mv") == pytest.approx((0.8 - 0.0375 * 0.954 - 0.45) * 1e3, abs=3)

@@ -46,7 +46,7 @@ def test_thd_prints_known_value(monkeypatch, capsys, tmp_path):
 def test_thd_options(monkeypatch, capsys, tmp_path):
     differential_file(tmp_path / "thd.dat", *sine_record(frequency=0.5e9, third=0.1))
     status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "thd", "--freq", "5e8",
-                                  "--periods", "4")
+                                  "--periods", "2")
     assert status == 0
     assert figures["thd_db"] == [pytest.approx(-20, abs=0.02)]
 
@@ -73,7 +73,7 @@ def test_thd_file_without_time_scale(monkeypatch, capsys, tmp_path):
 
 
 def test_thd_short_record(monkeypatch, capsys, tmp_path):
-    differential_file(tmp_path / "thd.dat", *sine_record(stop=6e-9))
+    differential_file(tmp_path / "thd.dat", *sine_record(stop=3e-9))
     status, _, captured = run_post(monkeypatch, capsys, tmp_path, "thd")
     assert status != 0 and "periods need" in captured.err
 

@@ -68,7 +68,7 @@ FAKE_NGSPICE = textwrap.dedent("""\
             time = index * step
             pins = pin_signal(time)
             output = dc_output() + 4 * (pins + 40.0 * pins ** 3)
-            # a start-up burst that the last 8 periods must leave out
+            # a start-up burst that the last 4 periods must leave out
             if time < 4.9e-9:
                 output += 0.2 * math.copysign(1, math.sin(4 * math.pi * 1e9 * time))
             values = {"v(inp)": 0.8 + pins / 2, "v(inn)": 0.8 - pins / 2,
@@ -103,15 +103,15 @@ FAKE_NGSPICE = textwrap.dedent("""\
         elif command[0] == "tran":
             trans += 1
             stop = float(command[2].rstrip("n")) * 1e-9
-            if trans == 2 and mode == "truncate":
+            if trans == 1 and mode == "truncate":
                 print("Doing analysis at TEMP = 27")
                 sys.exit(0)
-            if trans == 2 and mode == "tran_error":
+            if trans == 1 and mode == "tran_error":
                 print("doAnalyses: TRAN:  Timestep too small; time = 4.1e-09, timestep = 1e-20")
                 print("tran simulation(s) aborted")
                 continue
-            if trans == 2 and mode == "short":
-                stop = 10e-9
+            if trans == 1 and mode == "short":
+                stop = 8e-9
             print(f"No. of Data Rows : {round(stop / step) + 1}")
         elif command[0] == "wrdata":
             write(command[1], command[2:])
@@ -170,22 +170,21 @@ def test_trimmed_code_and_search_low_are_sent_before_the_transient(tmp_path, roo
         "echo @@flurx 26",
         "alter @vstepp[sin] = [ 0 0.075 1e+09 ]",
         "alter @vstepn[sin] = [ 0 -0.075 1e+09 ]",
-        "save v(inp) v(inn)",
+        "save v(outp) v(outn) v(inp) v(inn)",
     ]
-    assert commands[first_tran] == "tran 4p 2n 0 4p"
-    second_tran = commands.index("tran 4p 13n 0 4p")
-    assert commands[second_tran - 2:second_tran] == ["delete all", "save v(outp) v(outn)"]
-    assert commands[second_tran + 1] == "wrdata thd.dat v(outp) v(outn)"
+    assert commands[first_tran] == "tran 4p 9n 0 4p"
+    assert [line for line in commands if line.startswith("tran")] == ["tran 4p 9n 0 4p"]
+    assert commands[first_tran + 3] == "wrdata thd.dat v(outp) v(outn) v(inp) v(inn)"
     assert not any(line.startswith(("reset", "alter vd", "alter vsearch"))
                    for line in commands[first_tran:])
 
 
 @pytest.mark.parametrize("mode, error, message", [
-    ("truncate", SimulatorError, "ends before marker 28"),
+    ("truncate", SimulatorError, "ends before marker 27"),
     ("tran_error", SimulatorError, "Timestep too small"),
-    ("short", DataError, "record ends at 10 ns"),
+    ("short", DataError, "record ends at 8 ns"),
     ("no_wrdata", DataError, "thd.dat: no such file"),
-    ("garbled", DataError, "thd.dat:[0-9]+: 2 fields, header has 3"),
+    ("garbled", DataError, "thd.dat:[0-9]+: 2 fields, header has 5"),
     ("pins_low", SimulatorError, "input pins swing 135 mVppd"),
 ])
 def test_bad_transient_fails(tmp_path, root, fake_ngspice, mode, error, message):
@@ -202,7 +201,7 @@ def test_data_of_an_earlier_run_is_not_read(tmp_path, root, fake_ngspice):
 
 # pin swing from a written record
 
-def pin_record(path, amplitude_p, amplitude_n, stop=2e-9):
+def pin_record(path, amplitude_p, amplitude_n, stop=9e-9):
     time = np.arange(0, stop + 1e-13, 2e-12)
     phase = 2 * np.pi * 1e9 * time
     write_wrdata(path, {"time": time, "v(inp)": 0.8 + amplitude_p * np.sin(phase),
@@ -233,8 +232,8 @@ def test_pins_within_tolerance(swing):
 
 
 def test_pin_record_too_short_or_missing(tmp_path):
-    pin_record(tmp_path / "pins.dat", 0.0375, -0.0375, stop=1.5e-9)
-    with pytest.raises(DataError, match="record ends at 1.5 ns"):
+    pin_record(tmp_path / "pins.dat", 0.0375, -0.0375, stop=8.5e-9)
+    with pytest.raises(DataError, match="record ends at 8.5 ns"):
         thd_trim_bench.pin_swing(tmp_path / "pins.dat")
     with pytest.raises(DataError, match="no such file"):
         thd_trim_bench.pin_swing(tmp_path / "missing.dat")
@@ -268,6 +267,10 @@ def test_command_prints_figures(tmp_path, root, fake_ngspice):
     assert float(figures["thd_db"]) == pytest.approx(third_harmonic_db(), abs=0.02)
     assert figures["code"] == str(TRIMMED_CODE)
     assert float(figures["offset_mv"]) == pytest.approx(0.25, abs=1e-4)
+    # the trim rows read the same run: at midscale with search low the fake reads its 3.1 mV
+    # of offset and half of its 1.14 mV LSB, and its span is 31.5 LSB less that offset
+    assert float(figures["untrimmed_mv"]) == pytest.approx(3.67, abs=1e-4)
+    assert float(figures["span_mv"]) == pytest.approx(31.5 * 1.14 - 3.1, abs=1e-3)
     assert "# input pins 150 mVppd at 1 GHz" in result.stdout
     assert (tmp_path / "run/thd_trim.sp").read_text().startswith("flurx thd bench")
 
