@@ -3,10 +3,11 @@ Vdd vdd 0 dc {vdd}
 * reference proportional to absolute temperature, 50 uA at 27 C
 Bref vdd iref i=50u*(temper+273.15)/300.15
 
-* both inputs at the common mode, half of the gain step on each side
+* both inputs at the common mode, half of the gain step on each side; the ac
+* magnitudes give the source to pin ratio at 1 GHz for the THD at the trimmed code
 Vcm cm 0 dc 0.8
-Vstepp srcp cm dc 0
-Vstepn srcn cm dc 0
+Vstepp srcp cm dc 0 ac 0.5
+Vstepn srcn cm dc 0 ac -0.5
 Rsourcep srcp inp 50
 Rsourcen srcn inn 50
 

@@ -72,6 +72,6 @@ command                                                wall time    CPU time
 ``signoff run -j 2 signoff/core.toml --only faults``   4.4 s        5.0 s
 =====================================================  ===========  ========
 
-Nearly all the time of the flurx.toml check goes to its clean run. With ``--only faults``, signoff first runs the whole spec check on the clean project, every row with pam4 and thd_trim included, and only then judges the fault. The patched copy runs the bandwidth row alone, five ac runs in 3.6 s. In a whole run of core.toml the faults check took 3 s and made no clean run of its own.
+Nearly all the time of the flurx.toml check goes to its clean run. With ``--only faults``, signoff first runs the whole spec check on the clean project, every row with pam4 and the trim bench included, and only then judges the fault. The patched copy runs the bandwidth row alone, five ac runs in 3.6 s. In a whole run of core.toml the faults check took 3 s and made no clean run of its own.
 
 The whole ``signoff run signoff/flurx.toml`` at commit e7be0fd, with both entries of flurx.toml in place, took 12 min 41 s of wall time and 88 min of CPU on 8 cores, and its faults check passed both of its items in 111 s.

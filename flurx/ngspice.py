@@ -90,6 +90,14 @@ class Simulator:
             self.transient_fallbacks += 1
         return self._printed(lines, vectors)
 
+    def single_point(self, commands, vectors):
+        """Run commands that hold one analysis of one point, such as an ac run at one
+        frequency, and return the printed values of `vectors`."""
+        lines = self.transact([*commands, "print " + " ".join(vectors)])
+        if not any("No. of Data Rows : 1" in line for line in lines):
+            raise SimulatorError("the analysis gave no single data row")
+        return self._printed(lines, vectors)
+
     def transient(self, commands):
         """Run commands that hold one tran, and return the number of time points."""
         lines = self.transact(commands)

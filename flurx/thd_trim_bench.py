@@ -13,11 +13,12 @@ from flurx.ngspice import SimulatorError
 from flurx.wrdata import DataError
 
 FREQUENCY = 1e9
-SOURCE_AMPLITUDE = 0.075
 PIN_SWING = 0.150
-# The source stays at 75 mV a side as in the thd deck, and the termination's rppd moves by
-# about 4 percent at the wcs and bcs corners, so the pins are allowed 5 percent.
-PIN_TOLERANCE = 0.05
+# The source amplitude is set from the source to pin ratio of a 1 GHz ac run at the trimmed
+# code, as in the thd deck, because the termination's rppd moves with the passive corner.
+# The transient's pins must then agree with the ac run within 2 percent.
+PIN_TOLERANCE = 0.02
+PIN_RATIO = "pin_ratio"
 # 5 ns to settle and then the last 4 periods, as the thd deck (flurx.post.THD_PERIODS)
 PERIODS = post.THD_PERIODS
 STEP = 4e-12
@@ -39,7 +40,19 @@ def set_trimmed_code(driver, result):
     return output
 
 
-def sine_commands(amplitude=SOURCE_AMPLITUDE, frequency=FREQUENCY):
+def ratio_commands(frequency=FREQUENCY):
+    # the sources' ac magnitudes are 0.5 and -0.5, so the ratio is per volt of differential source
+    return [f"ac lin 1 {frequency:g} {frequency:g}", f"let {PIN_RATIO} = abs(v(inp)-v(inn))"]
+
+
+def source_amplitude(ratio):
+    """Amplitude of each source for PIN_SWING peak to peak across the pins."""
+    if not 0 < ratio <= 1:
+        raise SimulatorError(f"source to pin ratio {ratio:.4g} at {FREQUENCY / 1e9:g} GHz")
+    return PIN_SWING / 4 / ratio
+
+
+def sine_commands(amplitude, frequency=FREQUENCY):
     return [f"alter @vstepp[sin] = [ 0 {amplitude:g} {frequency:g} ]",
             f"alter @vstepn[sin] = [ 0 {-amplitude:g} {frequency:g} ]"]
 
@@ -93,7 +106,8 @@ def run_thd_trim(deck_text, directory, supply, root, pdk_root, command=("ngspice
         result = trim.trim(driver)
         set_trimmed_code(driver, result)
 
-        simulator.transient(sine_commands() + thd_commands())
+        ratio = simulator.single_point(ratio_commands(), (PIN_RATIO,))[PIN_RATIO]
+        simulator.transient(sine_commands(source_amplitude(ratio)) + thd_commands())
         swing = pin_swing(directory / THD_DATA)
         check_pins(swing)
         thd = output_thd(directory / THD_DATA)
@@ -107,7 +121,7 @@ def report(thd, swing, result, count, fallbacks):
     lines = trim_bench.trim_lines(result) + [f"thd_db = {thd:.6g}"]
     lines += [
         f"# input pins {swing * 1e3:.4g} mVppd at {FREQUENCY / 1e9:g} GHz",
-        f"# {count} operating points and one transient, "
+        f"# {count} operating points, one ac point and one transient, "
         f"{trim_bench.ngspice_cpu():.2f} s of ngspice CPU",
     ]
     if fallbacks:

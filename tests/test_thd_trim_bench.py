@@ -37,7 +37,10 @@ FAKE_NGSPICE = textwrap.dedent("""\
 
     mode = sys.argv[1]
     step = 4e-12
-    ratio = 0.45 if mode == "pins_low" else 0.5
+    # source to pin ratio of the transient and of the 1 GHz ac run; pins_low makes the
+    # transient's pins fall below what the ac run promised
+    ratio = 0.45 if mode in ("pins_low", "termination_low") else 0.5
+    ac_ratio = 0.45 if mode == "termination_low" else 0.5
     sources = {}
     sines = {}
     saved = []
@@ -96,6 +99,13 @@ FAKE_NGSPICE = textwrap.dedent("""\
             sources[command[1]] = float(command[2].split("=")[1])
         elif command[0] == "op":
             print("No. of Data Rows : 1")
+        elif command[0] == "ac":
+            if mode != "no_ac":
+                print("No. of Data Rows : 1")
+        elif command[0] == "let":
+            pass
+        elif command[:2] == ["print", "pin_ratio"]:
+            print(f"pin_ratio = {ac_ratio:.9e}")
         elif command[0] == "print":
             print(f"v(outp)-v(outn) = {dc_output():.9e}")
             print(f"v(inp)-v(inn) = {ratio * (sources.get('vstepp', 0) - sources.get('vstepn', 0)):.9e}")
@@ -168,6 +178,10 @@ def test_trimmed_code_and_search_low_are_sent_before_the_transient(tmp_path, roo
 
     assert commands[last_op + 2:first_tran] == [
         "echo @@flurx 26",
+        "ac lin 1 1e+09 1e+09",
+        "let pin_ratio = abs(v(inp)-v(inn))",
+        "print pin_ratio",
+        "echo @@flurx 27",
         "alter @vstepp[sin] = [ 0 0.075 1e+09 ]",
         "alter @vstepn[sin] = [ 0 -0.075 1e+09 ]",
         "save v(outp) v(outn) v(inp) v(inn)",
@@ -180,16 +194,39 @@ def test_trimmed_code_and_search_low_are_sent_before_the_transient(tmp_path, roo
 
 
 @pytest.mark.parametrize("mode, error, message", [
-    ("truncate", SimulatorError, "ends before marker 27"),
+    ("truncate", SimulatorError, "ends before marker 28"),
     ("tran_error", SimulatorError, "Timestep too small"),
     ("short", DataError, "record ends at 8 ns"),
     ("no_wrdata", DataError, "thd.dat: no such file"),
     ("garbled", DataError, "thd.dat:[0-9]+: 2 fields, header has 5"),
     ("pins_low", SimulatorError, "input pins swing 135 mVppd"),
+    ("no_ac", SimulatorError, "the analysis gave no single data row"),
 ])
 def test_bad_transient_fails(tmp_path, root, fake_ngspice, mode, error, message):
     with pytest.raises(error, match=message):
         run_fake(tmp_path, root, fake_ngspice, mode)
+
+
+def test_source_follows_the_pin_ratio_at_1_ghz(tmp_path, root, fake_ngspice):
+    # a termination that takes the ratio from 0.5 to 0.45 raises each source from 75 to 83.3 mV,
+    # which keeps 150 mVppd at the pins
+    thd, swing, _, _, _ = run_fake(tmp_path, root, fake_ngspice, "termination_low")
+    assert swing == pytest.approx(2 * PIN_AMPLITUDE, rel=1e-4)
+    assert thd == pytest.approx(third_harmonic_db(), abs=0.02)
+    commands = (tmp_path / "run/commands.log").read_text().splitlines()
+    assert "alter @vstepp[sin] = [ 0 0.0833333 1e+09 ]" in commands
+    assert "alter @vstepn[sin] = [ 0 -0.0833333 1e+09 ]" in commands
+
+
+@pytest.mark.parametrize("ratio", [0.0, -0.5, 1.5, float("nan")])
+def test_source_amplitude_needs_a_ratio_in_range(ratio):
+    with pytest.raises(SimulatorError, match="source to pin ratio"):
+        thd_trim_bench.source_amplitude(ratio)
+
+
+def test_source_amplitude_known_values():
+    assert thd_trim_bench.source_amplitude(0.5) == pytest.approx(0.075)
+    assert thd_trim_bench.source_amplitude(0.25) == pytest.approx(0.150)
 
 
 def test_data_of_an_earlier_run_is_not_read(tmp_path, root, fake_ngspice):
@@ -220,13 +257,13 @@ def test_pin_swing_known_values(tmp_path):
     assert thd_trim_bench.pin_swing(tmp_path / "pins.dat") == pytest.approx(0.300, rel=1e-4)
 
 
-@pytest.mark.parametrize("swing", [0.1425 - 1e-4, 0.1575 + 1e-4, 0.075, 0.300, 0.0])
+@pytest.mark.parametrize("swing", [0.147 - 1e-4, 0.153 + 1e-4, 0.075, 0.300, 0.0])
 def test_pins_off_fail(swing):
     with pytest.raises(SimulatorError, match="mVppd wanted"):
         thd_trim_bench.check_pins(swing)
 
 
-@pytest.mark.parametrize("swing", [0.1425 + 1e-4, 0.1575 - 1e-4])
+@pytest.mark.parametrize("swing", [0.147 + 1e-4, 0.153 - 1e-4])
 def test_pins_within_tolerance(swing):
     thd_trim_bench.check_pins(swing)
 

@@ -88,7 +88,7 @@ The project needs these tools, which come with the machine rather than from a pa
 |---|---|
 | make bench CORNER=... TEMP=... | draws the three blocks as make gds does, then runs the powerup, op, ac, noise and thd benches with `signoff sim` at one corner (default typical) and, if given, one temperature, then fails if any of them missed a row |
 | make trim SEED=3 CORNER=fast | draws one mismatch sample, runs the trim procedure on it and prints the code with the offset before and after; it runs outside signoff, on every block's schematic, while the trim rows of `signoff run` use the extracted blocks |
-| make thd-trim SEED=3 CORNER=fast | trims one mismatch sample as make trim does, then prints THD for a 1 GHz, 150 mVppd input at the trimmed code with search low |
+| make thd-trim SEED=3 CORNER=fast | trims one mismatch sample as make trim does, then prints THD for a 1 GHz, 150 mVppd input at the trimmed code with search low; it is the command that the trim bench of `signoff run` runs |
 | make model CORNER=slow | draws the three blocks as make gds does, then fits the Verilog-A model from stage1 and stage2 at that corner, with the three blocks extracted, and prints its gain error at 1 GHz against the transistors and its PRBS13 level separation mismatch ratio |
 | make test | pytest on the measurements, the trim procedure and the PAM4 stimulus |
 | make stimulus | regenerates benches/pam4_stimulus.spice and compares it with the committed file |
@@ -102,7 +102,7 @@ The project needs these tools, which come with the machine rather than from a pa
 
 ## Benches
 
-The whole-amplifier benches are plain ngspice decks in benches/. They drive the inputs from 50 ohm a side at 0.80 V common mode and load the outputs with the slicer's input pair (benches/slicer_load.spice). Where `.meas` is not enough, a post script in flurx/ reads the data that the deck wrote. The trim bench is a command (`python3 -m flurx.trim_bench`) that runs one trim in one ngspice process. The model bench (`python3 -m flurx.model_bench`) runs stage1 and stage2 alone, fits model/preamp.va to them, compiles it with OpenVAF, and runs it beside the whole amplifier (doc/model.rst).
+The whole-amplifier benches are plain ngspice decks in benches/. They drive the inputs from 50 ohm a side at 0.80 V common mode and load the outputs with the slicer's input pair (benches/slicer_load.spice). Where `.meas` is not enough, a post script in flurx/ reads the data that the deck wrote. The trim bench is a command (`python3 -m flurx.thd_trim_bench`) that runs one trim in one ngspice process and then THD at the trimmed code with search low in the same process, so that the trim rows and the thd_trimmed row read one trim of each sample; `make trim` runs the trim alone (`python3 -m flurx.trim_bench`). The model bench (`python3 -m flurx.model_bench`) runs stage1 and stage2 alone, fits model/preamp.va to them, compiles it with OpenVAF, and runs it beside the whole amplifier (doc/model.rst).
 
 CPU time of one run at typical with the three blocks extracted, from `signoff sim ... -j 1` with the circuits of commit 56da814 (user and system time of the command, signoff's own overhead and the extraction included, divided by the runs that the command made; `--samples 0` for trim and thd_trim). The model's figure is the bench's own count. The commands ran two at a time, while a third job of two `signoff sim` runs used two more of the eight cores. The budgets are the plan's, set when only stage1 was extracted. Drawing stage2 and the DAC roughly tripled the extracted devices (330 in stage1, 315 in stage2, 354 in the DAC, each finger its own device), and op, pam4, trim, thd_trim and model now exceed them.
 
