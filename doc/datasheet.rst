@@ -60,7 +60,7 @@ The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passive
 Results
 -------
 
-All figures below come from one run, ``signoff run signoff/flurx.toml`` in ``make check`` at commit 56da814, except where a row names another. The blocks column says what was simulated. "Three extracted" means that stage1, stage2 and the trim DAC came from their drawn layouts with their extracted wiring, while the termination and the bias block came from their schematics, with the estimated routes between blocks. Every whole-amplifier bench runs this way. signoff's own table labels every figure "on the schematic", which is wrong for these benches and for the model, and is kept as a tool row in signoff/pending. Mismatch rows use 20 fixed-seed samples a corner.
+All figures below come from one run, ``signoff run signoff/flurx.toml`` in ``make check`` of ``bash .ci/run`` at commit bb01ad1, except where a row names another. The blocks column says what was simulated. "Three extracted" means that stage1, stage2 and the trim DAC came from their drawn layouts with their extracted wiring, while the termination and the bias block came from their schematics, with the estimated routes between blocks. Every whole-amplifier bench runs this way. signoff's own table labels every figure "on the schematic", which is wrong for these benches and for the model, and is kept as a tool row in signoff/pending. Mismatch rows use 20 fixed-seed samples a corner.
 
 ==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ===============  ===========
 figure                                      limit           typical      slow         fast         slow, bcs    fast, wcs    blocks           status
@@ -68,8 +68,8 @@ figure                                      limit           typical      slow   
 gain from the pins at 100 MHz               >= 12 dB        13.40        14.39        12.14        13.18        12.56        three extracted  met
 -3 dB bandwidth                             >= 3 GHz        3.59         3.10         4.19         3.21         4.08         three extracted  met
 peaking above the 100 MHz gain              <= 1 dB         0.34         0.24         0.44         0.06         0.82         three extracted  met
-THD, 1 GHz, 150 mVppd at the pins           <= -28 dB       -35.6        -31.9        -36.6        -31.9        -30.5        three extracted  met
-THD at the trimmed code, worst of 20        <= -28 dB       -34.9        -30.8        -36.4                                  three extracted  met
+THD, 1 GHz, 150 mVppd at the pins           <= -28 dB       -35.5        -31.9        -36.6        -31.9        -30.5        three extracted  met
+THD at the trimmed code, worst of 20        <= -28 dB       -34.9        -31.4        -35.5                                  three extracted  met
 offset after trim, 20 samples               within 1.5 mV   -0.48, 0.58  -0.27, 0.50  -0.58, 0.82                            three extracted  met
 offset before trim, one sigma               printed         1.63 mV      1.67 mV      1.69 mV                                three extracted
 DAC span, smaller side, input-referred      >= 30 mV        39.5         33.3         47.7         32.0         48.4         three extracted  met

@@ -14,7 +14,7 @@ The bench drove a fixed 75 mV from each 50 ohm source and allowed the pins 5 per
 Fix
 ---
 
-The trim circuit's input sources carry ac magnitudes of 0.5 and -0.5. After the trim, at the trimmed code, the bench runs a 1 GHz ac point, takes the ratio from the sources to the pins, and sets each source to 37.5 mV divided by that ratio, as the thd deck does. The pins of the transient must then agree within 2 percent. Tests check the amplitude against a known ratio, a fake whose termination lowers the ratio, a fake whose transient misses the ac run's promise, and an ac run that gives no data row.
+The trim circuit's input sources carry ac magnitudes of 0.5 and -0.5. After the trim, at the trimmed code, the bench runs a 1 GHz ac point, takes the ratio from the sources to the pins, and sets each source to 37.5 mV divided by that ratio, as the thd deck does. The pins of the transient must then agree within 2 percent. The worst THD at the trimmed code moved from -30.8 to -31.4 dB at slow and from -36.4 to -35.5 dB at fast (``make check`` at commit 56da814 against ``bash .ci/run`` at commit bb01ad1), as the fixed source had given the pins more than 150 mVppd with wcs passives and less with bcs passives; the thd deck's note measured 156 and 143 mVppd for the same source. Tests check the amplitude against a known ratio, a fake whose termination lowers the ratio, a fake whose transient misses the ac run's promise, and an ac run that gives no data row.
 
 Runs
 ----

@@ -27,15 +27,15 @@ The bench sinks the reference current from vdd into iref. It is proportional to 
 
 ## Results
 
-doc/datasheet.rst is the datasheet: pins, interface, operating conditions, every figure at every corner, the trim procedure with its test time, the model and the plots. The table below is the same as the datasheet's, from `make check` at commit 56da814, whose `signoff run signoff/flurx.toml` ran every row. Its circuits and benches are those of the commits after it, which change only documents. The "blocks" column says what was simulated. "Three extracted" means that stage1, stage2 and the trim DAC came from their drawn layouts with their extracted wiring, and the termination and the bias block from their schematics, with the estimated routes between blocks in preamp.spice. The model rows come from the Verilog-A model. signoff's own table marks every figure "on the schematic", which is wrong for the three drawn blocks and for the model, and is listed in signoff/pending as a tool row. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives), fast (ff, 1.26 V, 105 C, bcs passives), and two passive crossings that the project adds, slow with bcs passives and fast with wcs passives.
+doc/datasheet.rst is the datasheet: pins, interface, operating conditions, every figure at every corner, the trim procedure with its test time, the model and the plots. The table below is the same as the datasheet's, from `bash .ci/run` at commit bb01ad1, whose `make check` ran `signoff run signoff/flurx.toml` on every row. Its circuits and benches are those of the commits after it, which change only documents. The "blocks" column says what was simulated. "Three extracted" means that stage1, stage2 and the trim DAC came from their drawn layouts with their extracted wiring, and the termination and the bias block from their schematics, with the estimated routes between blocks in preamp.spice. The model rows come from the Verilog-A model. signoff's own table marks every figure "on the schematic", which is wrong for the three drawn blocks and for the model, and is listed in signoff/pending as a tool row. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives), fast (ff, 1.26 V, 105 C, bcs passives), and two passive crossings that the project adds, slow with bcs passives and fast with wcs passives.
 
 | row | limit | typical | slow | fast | slow, bcs | fast, wcs | blocks | status |
 |---|---|---|---|---|---|---|---|---|
 | gain from the input pins at 100 MHz | at least 12 dB | 13.40 | 14.39 | 12.14 | 13.18 | 12.56 | three extracted | met |
 | -3 dB bandwidth | at least 3 GHz | 3.59 | 3.10 | 4.19 | 3.21 | 4.08 | three extracted | met |
 | peaking | at most 1 dB | 0.34 | 0.24 | 0.44 | 0.06 | 0.82 | three extracted | met |
-| THD, 1 GHz, 150 mVppd at the pins | at most -28 dB | -35.6 | -31.9 | -36.6 | -31.9 | -30.5 | three extracted | met |
-| THD at the trimmed code, 20 samples (own row) | at most -28 dB | -34.9 worst | -30.8 worst | -36.4 worst | | | three extracted | met |
+| THD, 1 GHz, 150 mVppd at the pins | at most -28 dB | -35.5 | -31.9 | -36.6 | -31.9 | -30.5 | three extracted | met |
+| THD at the trimmed code, 20 samples (own row) | at most -28 dB | -34.9 worst | -31.4 worst | -35.5 worst | | | three extracted | met |
 | offset after trim, 20 samples | within 1.5 mV | -0.48 to 0.58 | -0.27 to 0.50 | -0.58 to 0.82 | | | three extracted | met |
 | offset before trim, one sigma of 20 samples | printed | 1.63 mV | 1.67 mV | 1.69 mV | | | three extracted | |
 | DAC span, smaller side | at least 30 mV | 39.5 | 33.3 | 47.7 | 32.0 | 48.4 | three extracted | met |
@@ -54,7 +54,7 @@ The project's own rows add the slow corner at 0.75 and 0.85 V input common mode 
 
 Every row of the specification is met. The thinnest margins are the saturation at slow_bcs and -20 C (0.5 mV, a finger of stage2's tails), the settling at typical and -20 C (19.9 ns, vnw last), and the bandwidth at slow and 0.75 V (3.06 GHz). The plan's own targets missed inside the limits are the settling after power-up (19.9 ns against 17 ns), the power at typical (10.93 against 10.6 mW), the gain at fast (12.14 against 12.3 dB), the peaking at fast with wcs passives (0.82 against 0.8 dB), the bandwidth at slow and 0.75 V (3.06 against 3.1 GHz), and the DAC span at slow with bcs passives (32.0 against 33 mV). The level separation mismatch ratio, a stretch row that gates nothing, is below 0.95 at three corners on the model and on the transistors. doc/crossings.rst gives the crossings of the specification's ranges.
 
-What is not met is listed in signoff/pending, which `make check` prints after the run. The same `make check` ends in SIGNOFF PASS for core, flurx, stage2 and trim_dac. The pending list holds the two unmet stretch rows, the two tool rows and the CI time over its aim of 20 minutes, none of which is a row of the locked limits.
+What is not met is listed in signoff/pending, which `make check` prints after the run. The same `make check` ends in SIGNOFF PASS for core, flurx, stage2 and trim_dac. The pending list holds the two unmet stretch rows and the two tool rows, none of which is a row of the locked limits.
 
 ## Layout
 
@@ -104,21 +104,22 @@ The project needs these tools, which come with the machine rather than from a pa
 
 The whole-amplifier benches are plain ngspice decks in benches/. They drive the inputs from 50 ohm a side at 0.80 V common mode and load the outputs with the slicer's input pair (benches/slicer_load.spice). Where `.meas` is not enough, a post script in flurx/ reads the data that the deck wrote. The trim bench is a command (`python3 -m flurx.thd_trim_bench`) that runs one trim in one ngspice process and then THD at the trimmed code with search low in the same process, so that the trim rows and the thd_trimmed row read one trim of each sample; `make trim` runs the trim alone (`python3 -m flurx.trim_bench`). The model bench (`python3 -m flurx.model_bench`) runs stage1 and stage2 alone, fits model/preamp.va to them, compiles it with OpenVAF, and runs it beside the whole amplifier (doc/model.rst).
 
-CPU time of one run at typical with the three blocks extracted, from `signoff sim ... -j 1` with the circuits of commit 56da814 (user and system time of the command, signoff's own overhead and the extraction included, divided by the runs that the command made; `--samples 0` for trim and thd_trim). The model's figure is the bench's own count. The commands ran two at a time, while a third job of two `signoff sim` runs used two more of the eight cores. The budgets are the plan's, set when only stage1 was extracted. Drawing stage2 and the DAC roughly tripled the extracted devices (330 in stage1, 315 in stage2, 354 in the DAC, each finger its own device), and op, pam4, trim, thd_trim and model now exceed them.
+CPU time of one run at typical with the three blocks extracted, from `signoff sim ... -j 1` with the circuits of commit 56da814 (user and system time of the command, signoff's own overhead and the extraction included, divided by the runs that the command made; `--samples 0` for trim). The model's figure is the bench's own count. The commands ran two at a time, while a third job of two `signoff sim` runs used two more of the eight cores; thd and trim were measured again at commit bb01ad1, after their benches changed, two at a time on an otherwise idle machine. The budgets are the plan's, set when only stage1 was extracted. Drawing stage2 and the DAC roughly tripled the extracted devices (330 in stage1, 315 in stage2, 354 in the DAC, each finger its own device), and op, pam4 and model now exceed them.
 
 | bench | prints | CPU a run | budget |
 |---|---|---|---|
 | op | sat_margin_mv at 0.75 and 0.85 V, the junction currents of vnw and vpw | 7.3 s (8 runs) | 5 s |
 | ac | gain_db, bw_ghz, peaking_db | 3.2 s (4 runs) | 5 s |
 | noise | vn_in_uvrms | 6.1 s (2 runs) | 10 s |
-| thd | thd_db, pin_ratio, pin_mvpp, pair_vds_mv (stage2 pair's smallest drain-source voltage over the cycle, from its nodes) | 54.6 s (3 runs) | 60 s |
+| thd | thd_db, pin_ratio, pin_mvpp, pair_vds_mv (stage2 pair's smallest drain-source voltage over the cycle, from its nodes) | 36.3 s (3 runs) | 60 s |
 | powerup | settle_ns, power_mw | 28.7 s (3 runs) | 30 s |
 | pam4 | eye_mv, rlm | 98.6 s | 90 s |
-| trim | offset_mv, untrimmed_mv, span_mv, code | 17.6 s (25 operating points) | 10 s |
-| thd_trim | thd_db, code, offset_mv | 76.3 s (26 operating points and two transients) | 70 s |
+| trim | offset_mv, untrimmed_mv, span_mv, code, thd_db | 51.5 s (26 operating points, one ac point and one transient) | 80 s (10 s for the trim and 70 s for THD at the trimmed code) |
 | model | gain_err_db, rlm, and the fitted parameters as notes | 123.0 s at typical | 120 s |
 
-pam4 steps by 5 ps and powerup by 20 ps, and powerup saves only the nodes that its figures read. The eye and its level ratio moved by at most 0.13 mV and 1.1e-4, and the settling times by at most 1.5 ps, against a 1 ps and a 5 ps step (commit d5a4431). thd and thd_trim step by 4 ps, which moved THD at fast_wcs and 1.14 V by 0.005 dB against 2 ps at about half the CPU, and the transient decks and the trim circuit solve with KLU, which took a fifth off a thd run with identical figures. KLU is not used for the noise bench, where it fails. `make check` at commit 56da814 took 30 min 20 s of wall time and 197 min of CPU on 8 cores, alone on the machine (the flurx configuration 24 min for its rows and 5 min for its faults), which is over the aim of 20 minutes for the whole CI run. The thd_trim row alone takes about 76 min of CPU for its 60 samples, and the trim row about 18 min.
+pam4 steps by 5 ps and powerup by 20 ps, and powerup saves only the nodes that its figures read. The eye and its level ratio moved by at most 0.13 mV and 1.1e-4, and the settling times by at most 1.5 ps, against a 1 ps and a 5 ps step (commit d5a4431). The THD transients step by 4 ps, which moved THD at fast_wcs and 1.14 V by 0.005 dB against 2 ps at about half the CPU, and the transient decks and the trim circuit solve with KLU, which took a fifth off a thd run with identical figures. KLU is not used for the noise bench, where it fails. They settle 5 ns and read the last 4 periods of a 9 ns run, where they read 8 periods of a 13 ns run before: at fast_wcs and 1.14 V THD moved by 0.003 dB, to the worse side, and by at most 0.006 dB for other windows. The trim bench trims each sample once and reads THD at its code in the same process, with the pins' swing taken from the THD transient, where the trim and thd_trim rows had trimmed each sample twice and run a second transient for the pins.
+
+The whole CI run has an aim of 20 minutes on 8 cores. Three attempts brought it there, each recorded with its run. At commit 56da814, after the pam4 and powerup steps (commit d5a4431) and the 4 ps THD step with KLU, `make check` took 30 min 20 s of wall time and 197 min of CPU, alone on the machine, over the aim, with the thd_trim row alone at about 76 min of CPU for its 60 samples and the trim row at about 18 min. With the trim bench above, `bash .ci/run` in a fresh clone at commit bb01ad1, with ../shared beside it and alone on the machine, took 18 min 51 s of wall time and 115 min of CPU (6849 s user, 69 s system), the installs and the tests included, and passed; its `signoff run signoff/flurx.toml` took 824 s for its rows and 238 s for its faults.
 
 The block benches in benches/blocks/ (stage1_ac, stage1_thd, stage2_ac, stage2_thd, bias_op, dac_dc, midp_caps, noise_terms, code_step) are for design work. No row uses them, so `signoff run` skips them, and they run with `signoff sim signoff/flurx.toml BENCH --corner CORNER`. midp_caps probes stage1 by device name and needs `--schematic`. bias_op loads every line with the real stage1, stage2 and DAC, and stage2_ac and stage2_thd take nb2 and vpw from the bias block. Their figures are in doc/blocks.rst, and those of code_step, the output's settling after the trim code crosses the MSB, in the datasheet's trim section.
 
