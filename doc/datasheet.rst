@@ -77,7 +77,7 @@ noise, 10 MHz to 5 GHz, at 27 C and 105 C   <= 400 uVrms    193, 217            
 supply power                                <= 11 mW        10.93                                                            three extracted  met
 settling after power-up, -20 C and 105 C    <= 20 ns        19.9, 16.8   15.8, 18.0   11.0, 12.3   17.1, 16.2   11.2, 17.4   three extracted  met
 smallest PAM4 eye, PRBS7, 150 mVppd         >= 100 mV       211          236          177          197          178          three extracted  met
-saturation margin, -20 C and 105 C          >= 0 mV                      11.3, 14.1   56.1, 37.7   0.5, 5.3                  three extracted  met
+saturation margin, -20 C and 105 C          >= 0 mV                      11.2, 14.1   56.1, 37.7   0.5, 5.3                  three extracted  met
 model gain less transistors' at 1 GHz       within 1 dB     -0.05        -0.05        -0.03        -0.02        -0.04        model            met
 level separation mismatch ratio, PRBS13     >= 0.95         0.956        0.927        0.958        0.943        0.889        model            stretch
 level separation mismatch ratio, PRBS7      >= 0.95         0.954        0.921        0.962        0.941        0.892        three extracted  stretch
@@ -88,7 +88,7 @@ Saturation at slow over the whole temperature range is a row of its own (saturat
 =====================  =======  =======  =======  =======  =======  =======  =======
 slow, 1.14 V, wcs      -20 C    0 C      20 C     40 C     60 C     80 C     105 C
 =====================  =======  =======  =======  =======  =======  =======  =======
-saturation margin, mV  11.3     11.0     11.1     11.6     12.3     13.1     14.1
+saturation margin, mV  11.2     11.0     11.1     11.6     12.3     13.1     14.1
 =====================  =======  =======  =======  =======  =======  =======  =======
 
 The saturation rows other than slow at -20 C, the THD at the trimmed code, the transistors' level ratio and the passive crossings are rows that the project adds to the specification. It also holds the slow corner at both ends of the input common-mode range (gain 14.47 and 14.33 dB, bandwidth 3.06 and 3.13 GHz, peaking 0.23 and 0.26 dB at 0.75 and 0.85 V), THD at ss, 1.14 V, 105 C (-35.3 dB) and at ff, 1.14 V, 105 C (-35.7 dB), and gain at ff, 1.26 V, -20 C (12.34 dB), all met in the same run. The bandwidth at typical meets the stretch row of 3.5 GHz. The thinnest margins are the saturation at slow_bcs and -20 C (0.5 mV) and the settling at typical and -20 C (19.9 ns, with vnw the last node into its band).

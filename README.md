@@ -41,14 +41,14 @@ doc/datasheet.rst is the datasheet: pins, interface, operating conditions, every
 | DAC span, smaller side | at least 30 mV | 39.5 | 33.3 | 47.7 | 32.0 | 48.4 | three extracted | met |
 | input-referred noise, 10 MHz to 5 GHz | at most 400 uVrms | 193 (27 C), 217 (105 C) | | | | | three extracted | met |
 | supply power | at most 11 mW | 10.93 | | | | | three extracted | met |
-| saturation margin, smaller of 0.75 and 0.85 V input, -20 and 105 C | at least 0 mV | | 11.3, 14.1 | 56.1, 37.7 (own row) | 0.5, 5.3 (own row) | | three extracted | met |
+| saturation margin, smaller of 0.75 and 0.85 V input, -20 and 105 C | at least 0 mV | | 11.2, 14.1 | 56.1, 37.7 (own row) | 0.5, 5.3 (own row) | | three extracted | met |
 | settling after power-up, -20 and 105 C | at most 20 ns | 19.9, 16.8 | 15.8, 18.0 | 11.0, 12.3 | 17.1, 16.2 | 11.2, 17.4 | three extracted | met |
 | smallest PAM4 eye, 5 GBaud PRBS7 | at least 100 mV | 211 | 236 | 177 | 197 | 178 | three extracted | met |
 | model gain less the transistors' at 1 GHz | within 1 dB | -0.05 | -0.05 | -0.03 | -0.02 | -0.04 | model | met |
 | level separation mismatch ratio, PRBS13 (stretch) | at least 0.95 | 0.956 | 0.927 | 0.958 | 0.943 | 0.889 | model | missed at three corners, printed |
 | level separation mismatch ratio, PRBS7, transistors (stretch, own row) | at least 0.95 | 0.954 | 0.921 | 0.962 | 0.941 | 0.892 | three extracted | missed at three corners, printed |
 
-Saturation at slow over temperature (own row saturation_slow_temperature, the smaller margin of 0.75 and 0.85 V input, same run): 11.3, 11.0, 11.1, 11.6, 12.3, 13.1 and 14.1 mV at -20, 0, 20, 40, 60, 80 and 105 C. Every margin is set by a finger of stage2's tails.
+Saturation at slow over temperature (own row saturation_slow_temperature, the smaller margin of 0.75 and 0.85 V input, same run): 11.2, 11.0, 11.1, 11.6, 12.3, 13.1 and 14.1 mV at -20, 0, 20, 40, 60, 80 and 105 C. Every margin is set by a finger of stage2's tails.
 
 The project's own rows add the slow corner at 0.75 and 0.85 V input common mode (gain 14.47 and 14.33 dB, bandwidth 3.06 and 3.13 GHz, peaking 0.23 and 0.26 dB), THD at ss, 1.14 V, 105 C (-35.3 dB) and at ff, 1.14 V, 105 C (-35.7 dB), and gain at ff, 1.26 V, -20 C (12.34 dB), all met. The stretch row for 3.5 GHz at typical is met at 3.59 GHz. The two planted faults of flurx.toml are caught in the same run (doc/faults.rst): the neutralisation slip, now drawn into stage2's layout, by the bandwidth row, and the bias-line slip by the model row. The layout faults are caught by LVS in the blocks' own configurations, and the open ring by layout/ring_tie.py.
 
