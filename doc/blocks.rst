@@ -1,7 +1,7 @@
 Block figures
 =============
 
-These are the design runs of each block, made with ``signoff sim signoff/flurx.toml BENCH --corner CORNER`` on the schematic netlists. No row of the specification uses them. The whole-amplifier figures are in the README. The stage1, stage2, bias and noise tables below are of commit b90c232, whose circuits are the final ones, with the core extracted except where a table says schematic. The DAC table is of the first cut at commit 47f2fdc and was not run again. The midp capacitance table was run with ``--schematic``, because the deck probes stage1 by device name.
+These are the design runs of each block, made with ``signoff sim signoff/flurx.toml BENCH --corner CORNER`` on the schematic netlists. No row of the specification uses them. The whole-amplifier figures are in the README. The stage1, stage2, bias and noise tables below are of commit b90c232, whose circuits are the final ones, with the core extracted except where a table says schematic. The DAC table is of the first cut at commit 47f2fdc and was not run again. The midp capacitance table was run with ``--schematic``, because the deck probes stage1 by device name. Since stage2 and the DAC are drawn, stage2_ac and dac_dc probe their devices by name in the same way and run with ``--schematic`` too.
 
 midp capacitance
 ----------------

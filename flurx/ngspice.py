@@ -82,10 +82,7 @@ class Simulator:
     def operating_point(self, alterations, vectors):
         """Alter sources, run op and return the printed values of `vectors`."""
         commands = [f"alter {source} dc={value:.9g}" for source, value in alterations.items()]
-        commands += ["op", "print " + " ".join(vectors)]
-        lines = self.transact(commands)
-        if not any("No. of Data Rows : 1" in line for line in lines):
-            raise SimulatorError("op gave no data row")
+        lines = self._one_point([*commands, "op"], vectors, "op")
         if any("Transient op started" in line for line in lines):
             self.transient_fallbacks += 1
         return self._printed(lines, vectors)
@@ -93,10 +90,13 @@ class Simulator:
     def single_point(self, commands, vectors):
         """Run commands that hold one analysis of one point, such as an ac run at one
         frequency, and return the printed values of `vectors`."""
+        return self._printed(self._one_point(commands, vectors, "the analysis"), vectors)
+
+    def _one_point(self, commands, vectors, analysis):
         lines = self.transact([*commands, "print " + " ".join(vectors)])
         if not any("No. of Data Rows : 1" in line for line in lines):
-            raise SimulatorError("the analysis gave no single data row")
-        return self._printed(lines, vectors)
+            raise SimulatorError(f"{analysis} gave no data row")
+        return lines
 
     def transient(self, commands):
         """Run commands that hold one tran, and return the number of time points."""

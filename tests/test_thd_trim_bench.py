@@ -200,7 +200,7 @@ def test_trimmed_code_and_search_low_are_sent_before_the_transient(tmp_path, roo
     ("no_wrdata", DataError, "thd.dat: no such file"),
     ("garbled", DataError, "thd.dat:[0-9]+: 2 fields, header has 5"),
     ("pins_low", SimulatorError, "input pins swing 135 mVppd"),
-    ("no_ac", SimulatorError, "the analysis gave no single data row"),
+    ("no_ac", SimulatorError, "the analysis gave no data row"),
 ])
 def test_bad_transient_fails(tmp_path, root, fake_ngspice, mode, error, message):
     with pytest.raises(error, match=message):

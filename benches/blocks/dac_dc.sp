@@ -1,5 +1,8 @@
 trim DAC output currents against code, midp and midn held
 
+* The DAC devices are probed by name, which the extracted DAC does not keep,
+* so this deck runs with --schematic.
+
 .include ../../cells/bias.spice
 .include ../../cells/trim_dac.spice
 

@@ -1,4 +1,7 @@
 stage2 ac response, node capacitance and operating point
+
+* The stage2 devices are probed by name, which the extracted stage2 does not
+* keep, so this deck runs with --schematic.
 .include ../../cells/bias.spice
 .include ../../cells/stage2.spice
 .include ../slicer_load.spice

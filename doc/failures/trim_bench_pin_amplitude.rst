@@ -19,4 +19,4 @@ The trim circuit's input sources carry ac magnitudes of 0.5 and -0.5. After the 
 Runs
 ----
 
-``signoff sim signoff/flurx.toml trim --corner slow_bcs --samples 0 -j 1`` with the fix gave 149.9 mVppd at the pins, THD -31.97 dB at code 31, and dac_span 31.97 mV.
+``signoff sim signoff/flurx.toml trim --corner slow_bcs --samples 0 -j 1``, with stage1, stage2 and the DAC extracted, on the tree committed as bb01ad1 (whose only later change before the commit was the wording of a comment line in the bench's output), gave 149.9 mVppd at the pins, THD -31.97 dB at code 31, and dac_span 31.97 mV.

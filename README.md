@@ -121,7 +121,7 @@ pam4 steps by 5 ps and powerup by 20 ps, and powerup saves only the nodes that i
 
 The whole CI run has an aim of 20 minutes on 8 cores. Three attempts brought it there, each recorded with its run. At commit 56da814, after the pam4 and powerup steps (commit d5a4431) and the 4 ps THD step with KLU, `make check` took 30 min 20 s of wall time and 197 min of CPU, alone on the machine, over the aim, with the thd_trim row alone at about 76 min of CPU for its 60 samples and the trim row at about 18 min. With the trim bench above, `bash .ci/run` in a fresh clone at commit bb01ad1, with ../shared beside it and alone on the machine, took 18 min 51 s of wall time and 115 min of CPU (6849 s user, 69 s system), the installs and the tests included, and passed; its `signoff run signoff/flurx.toml` took 824 s for its rows and 238 s for its faults.
 
-The block benches in benches/blocks/ (stage1_ac, stage1_thd, stage2_ac, stage2_thd, bias_op, dac_dc, midp_caps, noise_terms, code_step) are for design work. No row uses them, so `signoff run` skips them, and they run with `signoff sim signoff/flurx.toml BENCH --corner CORNER`. midp_caps probes stage1 by device name and needs `--schematic`. bias_op loads every line with the real stage1, stage2 and DAC, and stage2_ac and stage2_thd take nb2 and vpw from the bias block. Their figures are in doc/blocks.rst, and those of code_step, the output's settling after the trim code crosses the MSB, in the datasheet's trim section.
+The block benches in benches/blocks/ (stage1_ac, stage1_thd, stage2_ac, stage2_thd, bias_op, dac_dc, midp_caps, noise_terms, code_step) are for design work. No row uses them, so `signoff run` skips them, and they run with `signoff sim signoff/flurx.toml BENCH --corner CORNER`. midp_caps, stage2_ac and dac_dc probe devices by name, which the extracted blocks do not keep, and need `--schematic`. bias_op loads every line with the real stage1, stage2 and DAC, and stage2_ac and stage2_thd take nb2 and vpw from the bias block. Their figures are in doc/blocks.rst, and those of code_step, the output's settling after the trim code crosses the MSB, in the datasheet's trim section.
 
 ## Trim
 
