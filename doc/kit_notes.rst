@@ -77,3 +77,8 @@ The vertical NPN under a forward-biased p-well is not modelled
 ----------------------------------------------------------------
 
 Every n+ source in an isolated p-well forms a vertical NPN with the well as its base and the buried layer (on vdd) as its collector. When the well is forward-biased against a source, as vpw is at slow, the source junction's forward current is that transistor's base current, and its collector current, up to the transistor's gain times that current, flows from vdd through the buried layer. The PSP model of sg13_lv_nmos carries the source and drain junctions' forward current, which the op bench prints as vpw_current_ua (at most 0.73 uA at ss, 1.14 V, 105 C, signoff run at commit 111be12), but the kit has no model of the vertical NPN, and neither the isolbox model nor the extraction adds it. The collector current is therefore missing from the simulated supply current and from the well line's load. The bias block holds the forward bias near 0.5 V at 105 C, where the junctions' own current stays under a microamp, so the missing collector current is at most the transistor's gain times that figure. The follower that drives vpw in the bias block sits in an isolated p-well tied to its own source, so its junctions carry no forward bias.
+
+PCell library
+-------------
+
+When the kit's PCell library (sg13g2_pycell_lib) is imported, it writes each module that it preprocesses to NAME_pre.py in Python's temp folder, imports it and removes it. Two drawings that start together on one machine share those paths, and one removes or rewrites the other's file. This was seen when ``make bench CORNER=slow TEMP=-20`` and ``make model`` ran at the same time, each in its own fresh clone at commit 7bce968: both stopped in ``make gds`` while drawing stage2, one on a missing bondpad_code.py and one on a missing /tmp/bondpad_code_pre.py. layout/shapes.py therefore imports the library with a temp folder of its own, which it removes afterwards, and layout/kit/isolated_pwell.py loads the library through it. tests/test_shapes.py puts a directory where the shared file would go, which stops an import that uses the shared folder, and imports shapes there.

@@ -2,7 +2,9 @@
 
 import os
 import re
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,7 +15,17 @@ if not (KLAYOUT_PATH / "python" / "sg13g2_pycell_lib").is_dir():
 sys.path += [str(KLAYOUT_PATH / "python"), str(KLAYOUT_PATH / "python/pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# The kit's PCell library writes each preprocessed module to NAME_pre.py in the temp folder and
+# removes it after the import, so two drawings that start together race on those files. Each
+# drawing loads the library with a temp folder of its own (the kit notes, PCell library).
+_shared_temp = tempfile.tempdir
+tempfile.tempdir = tempfile.mkdtemp(prefix="flurx-pycell-")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+finally:
+    shutil.rmtree(tempfile.tempdir)
+    tempfile.tempdir = _shared_temp
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),

@@ -1,22 +1,14 @@
 """One sg13_lv_nmos in an isolated p-well, to try the kit's nmosi device through Magic and netgen."""
 
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 OUTPUT = ROOT / "build" / "gds" / "isolated_pwell.gds"
 
-KLAYOUT_PATH = Path(os.environ.get("KLAYOUT_PATH", ""))
-if not (KLAYOUT_PATH / "python" / "sg13g2_pycell_lib").is_dir():
-    sys.exit(f"KLAYOUT_PATH must point at $PDK_ROOT/ihp-sg13g2/libs.tech/klayout, not '{KLAYOUT_PATH}'")
-sys.path += [str(KLAYOUT_PATH / "python"), str(KLAYOUT_PATH / "python/pycell4klayout-api/source/python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
-
+# shapes checks KLAYOUT_PATH and loads the kit's PCell library, as for the block scripts
 sys.path.insert(0, str(ROOT / "layout"))
-from shapes import ring, tap  # noqa: E402  the core's tie drawing
+from shapes import db, ring, tap  # noqa: E402  the core's tie drawing
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "nBuLay": (32, 0),
