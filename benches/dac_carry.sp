@@ -4,7 +4,9 @@ flurx dac_carry: differential output current of the trim DAC at the codes around
 
 VDD vdd 0 {vdd}
 BREF vdd iref i=50u*(temper+273.15)/300.15
-XBIAS iref nb1 pb1 nb2 nbd vsw vnw vpw hr vdd 0 bias
+* power-down held low
+Vpd pd 0 0
+XBIAS iref pd nb1 pb1 nb2 nbd vsw vnw vpw hr vdd 0 bias
 * headroom input held high, so the well lines sit off; the DAC does not use them
 VHR hr 0 0.35
 

@@ -4,8 +4,12 @@
 
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
-* reference proportional to absolute temperature, 50 uA at 27 C
-Bref vdd iref i=50u*(temper+273.15)/300.15
+* The reference is the lane's branch of the chip's bias generator: proportional
+* to absolute temperature, 50 uA at 27 C, switched off while pd is high, and
+* unable to lift iref above vdd (its last 100 mV cut it to zero).
+Bref vdd iref i=50u*(temper+273.15)/300.15*max(0, min(1, 1 - v(pd)/{vdd}))*max(0, min(1, (v(vdd) - v(iref))/0.1))
+* power-down held low
+Vpd pd 0 0
 
 * code 32, search low
 Vd5 d5 0 {vdd}
@@ -16,7 +20,7 @@ Vd1 d1 0 0
 Vd0 d0 0 0
 Vsearch search 0 0
 
-Xdut inp inn outp outn d0 d1 d2 d3 d4 d5 search iref vdd 0 preamp
+Xdut inp inn outp outn d0 d1 d2 d3 d4 d5 search pd iref vdd 0 preamp
 
 * slicer on its own supply so that its current stays out of the power figure
 Xload outp outn vload 0 slicer_load

@@ -23,6 +23,8 @@ Rsn cm inn 50
 * saturation exclude: n.xdut.xbias.xmclamp.*  p-well clamp, off below its level
 * saturation exclude: n.xdut.xbias.xmwn.*  n-well sink, off where stage2 has headroom
 * saturation exclude: n.xdut.xbias.xmwell.*  n-well clamp, off below its level
+* saturation idle: n.xdut.xbias.xmx*  power-down switches, off while pd is low
+* saturation idle: n.xdut.xbias.xmpd[in].*  pd's static inverter
 
 .control
 set altshow

@@ -7,6 +7,8 @@ Vdd vdd 0 dc {vdd} pwl(0 0 1n {vdd})
 Vload vload 0 dc {vdd} pwl(0 0 1n {vdd})
 Vramp ramp 0 dc 1 pwl(0 0 1n 1)
 Bref vdd iref i=50u*(temper+273.15)/300.15*v(ramp)
+* power-down held low
+Vpd pd 0 0
 Vcm cm 0 dc 0.8 pwl(0 0 1n 0.8)
 Rsp cm inp 50
 Rsn cm inn 50
@@ -20,7 +22,7 @@ Vd1 d1 0 0
 Vd0 d0 0 0
 Vsearch search 0 0
 
-Xdut inp inn outp outn d0 d1 d2 d3 d4 d5 search iref vdd 0 preamp
+Xdut inp inn outp outn d0 d1 d2 d3 d4 d5 search pd iref vdd 0 preamp
 Xload outp outn vload 0 slicer_load
 
 * KLU takes about a fifth off the run with every block extracted

@@ -8,6 +8,8 @@ Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
 * reference proportional to absolute temperature, 50 uA at 27 C
 Bref vdd iref i=50u*(temper+273.15)/300.15
+* power-down held low
+Vpd pd 0 0
 
 * code 32, search low
 Vd5 d5 0 {vdd}
@@ -22,7 +24,7 @@ Vcm cm 0 0.75
 Rsp cm inp 50
 Rsn cm inn 50
 
-Xbias iref nb1 pb1 nb2 nbd vsw vnw vpw hr vdd 0 bias
+Xbias iref pd nb1 pb1 nb2 nbd vsw vnw vpw hr vdd 0 bias
 Xstage1 inp inn midp midn nb1 pb1 vnw vdd 0 stage1
 Xdac d0 d1 d2 d3 d4 d5 search midp midn nbd vsw vdd 0 trim_dac
 Xstage2 midp midn outp outn nb2 vpw hr vdd 0 stage2

@@ -2,6 +2,8 @@
 Vdd vdd 0 dc {vdd}
 * reference proportional to absolute temperature, 50 uA at 27 C
 Bref vdd iref i=50u*(temper+273.15)/300.15
+* power-down held low
+Vpd pd 0 0
 
 * both inputs at the common mode, half of the gain step on each side; the ac
 * magnitudes give the source to pin ratio at 1 GHz for the THD at the trimmed code
@@ -20,7 +22,7 @@ Vd4 d4 0 dc 0
 Vd5 d5 0 dc 0
 Vsearch search 0 dc 0
 
-Xdut inp inn outp outn d0 d1 d2 d3 d4 d5 search iref vdd 0 preamp
+Xdut inp inn outp outn d0 d1 d2 d3 d4 d5 search pd iref vdd 0 preamp
 
 * The path is found through sourcepath, which the trim bench sets to the project root.
 .include benches/slicer_load.spice

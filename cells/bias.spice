@@ -1,5 +1,5 @@
 * flurx bias lines, all mirrored from the 50 uA reference
-.subckt bias iref nb1 pb1 nb2 nbd vsw vnw vpw hr vdd vss
+.subckt bias iref pd nb1 pb1 nb2 nbd vsw vnw vpw hr vdd vss
 
 * Every mirror is built from equal fingers, because an NMOS finger's current
 * per um changes by tens of percent with its width in this kit. A consumer
@@ -63,4 +63,20 @@ XRwell vdd vnw vss rppd w=2u l=19u                    $ about 2.5 kohm, so vnw s
 XMwell vnw vnw vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24 $ clamp, 0.45 to 0.5 V of forward bias at slow
 XMwn vnw ctrl ws vss sg13_lv_nmos w=16u l=0.3u ng=4   $ sink from ctrl, about 210 uA at slow and none at fast
 XRws ws vss vss rppd w=2u l=15u                       $ about 2 kohm, keeps the sink in proportion to ctrl
+
+* Power-down. pd high collapses every line: the reference diode and the pmos
+* master are cut, nb1, nb2, nbd, vsw and ctrl go to vss and pb1 to vdd. The
+* switches sit on bias lines only, never in the signal path, and carry no
+* current once the lines have collapsed, so small devices hold them.
+XMpdi pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   $ pd's inverter, a static CMOS input
+XMpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as XMpdi
+XMxref iref pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ cuts the reference diode, whatever the generator leaves
+XMxpm pm pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   $ cuts the pmos master and every line source
+XMxp1 pb1 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ bleeds off
+XMxn1 nb1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage1's tails off
+XMxn2 nb2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage2's tails off
+XMxnd nbd pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ DAC units off
+XMxsw vsw pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch drivers' level off
+XMxct ctrl pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ servo held: the follower and the n-well sink off
+XMxpw vpw pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ p-well at vss, not at the clamp
 .ends bias

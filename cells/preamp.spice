@@ -1,8 +1,8 @@
 * flurx top level: the five blocks and the estimated routes between them
-.subckt preamp inp inn outp outn d0 d1 d2 d3 d4 d5 search iref vdd vss
+.subckt preamp inp inn outp outn d0 d1 d2 d3 d4 d5 search pd iref vdd vss
 
 Xtermination inp inn vss termination
-Xbias iref nb1 pb1 nb2 nbd vsw vnw vpw hr vdd vss bias
+Xbias iref pd nb1 pb1 nb2 nbd vsw vnw vpw hr vdd vss bias
 Xstage1 inp inn midp midn nb1 pb1 vnw vdd vss stage1
 Xdac d0 d1 d2 d3 d4 d5 search midp midn nbd vsw vdd vss trim_dac
 Xstage2 midp midn outp outn nb2 vpw hr vdd vss stage2

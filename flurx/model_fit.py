@@ -110,8 +110,9 @@ def block_circuit(top_text, slicer_path):
         f"Rsp sp inp {SOURCE_RESISTANCE:g}",
         f"Rsn sn inn {SOURCE_RESISTANCE:g}",
         f"Bref vdd iref {reference}",
+        "Vpd pd 0 0",
         "Xtermination inp inn 0 termination",
-        "Xbias iref nb1 pb1 nb2 nbd vsw vnw vpw hr vdd 0 bias",
+        "Xbias iref pd nb1 pb1 nb2 nbd vsw vnw vpw hr vdd 0 bias",
         "Xstage1 inp inn midp midn nb1 pb1 vnw vdd 0 stage1",
         "Vdacp midp dacp 0",
         "Vdacn midn dacn 0",
@@ -122,7 +123,7 @@ def block_circuit(top_text, slicer_path):
         "",
         "* stage1's load: a copy with its inputs held at the common mode and 1 A into midp/midn",
         f"Bref_held vdd iref_held {reference}",
-        "Xbias_held iref_held nb1_held pb1_held nb2_held nbd_held vsw_held vnw_held vpw_held hr_held vdd 0 bias",
+        "Xbias_held iref_held pd nb1_held pb1_held nb2_held nbd_held vsw_held vnw_held vpw_held hr_held vdd 0 bias",
         "Xstage1_held cm cm midp_held midn_held nb1_held pb1_held vnw_held vdd 0 stage1",
         "Xdac_held d0 d1 d2 d3 d4 d5 search midp_held midn_held nbd_held vsw_held vdd 0 trim_dac",
         "Xstage2_held midp_held midn_held outp_held outn_held nb2_held vpw_held hr_held vdd 0 stage2",
@@ -133,7 +134,7 @@ def block_circuit(top_text, slicer_path):
         "",
         "* stage2 run: gates at stage1's common mode, which the bench sets after the first op",
         f"Bref_stage2 vdd iref_stage2 {reference}",
-        "Xbias_stage2 iref_stage2 nb1_stage2 pb1_stage2 nb2_stage2 nbd_stage2 vsw_stage2 "
+        "Xbias_stage2 iref_stage2 pd nb1_stage2 pb1_stage2 nb2_stage2 nbd_stage2 vsw_stage2 "
         "vnw_stage2 vpw_stage2 hr_stage2 vdd 0 bias",
         "Vgate gate 0 0.7",
         "Vgp gp gate dc 0 ac 0.5",
@@ -144,7 +145,7 @@ def block_circuit(top_text, slicer_path):
         "",
         "* stage2's load: gates held, 1 A into its outputs",
         f"Bref_stage2held vdd iref_stage2held {reference}",
-        "Xbias_stage2held iref_stage2held nb1_stage2held pb1_stage2held nb2_stage2held "
+        "Xbias_stage2held iref_stage2held pd nb1_stage2held pb1_stage2held nb2_stage2held "
         "nbd_stage2held vsw_stage2held vnw_stage2held vpw_stage2held hr_stage2held vdd 0 bias",
         "Xstage2_stage2held gate gate outp_stage2held outn_stage2held nb2_stage2held vpw_stage2held hr_stage2held vdd 0 stage2",
         "Xload_stage2held outp_stage2held outn_stage2held vload 0 slicer_load",

@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from flurx import eye, pam4, saturation, settling, spectrum
 from flurx.wrdata import DataError, check_scale, read_show, read_wrdata
 
@@ -13,6 +15,10 @@ SETTLING_BAND = 5e-3
 POWER_WINDOW = 5e-9
 LONGEST_EYE_STEP = pam4.UNIT_INTERVAL / 16
 CODE_STEP_WINDOW = 1e-9
+# the pd deck holds pd high for 2 ns; its current is read over the last 1 ns of that
+PD_HELD = 1e-9
+PD_FLAT = 0.01
+PD_FLAT_FLOOR = 1e-6
 CODE_STEP_BAND = 0.1
 # the thd deck runs 5 ns to settle and then 4 periods of 1 GHz; THD over the last 4 periods
 # moved by 0.003 dB against the last 8 of a 13 ns run at fast_wcs and 1.14 V (README, Benches)
@@ -74,6 +80,52 @@ def powerup(directory, supply_voltage, supply="vdd"):
     power = settling.mean_power(time, transient[current], supply_voltage, POWER_WINDOW)
     figures = {"settle_ns": settled[slowest] * 1e9, "power_mw": power * 1e3}
     return figures, [f"{slowest} settles last"]
+
+
+def power_down(directory, supply="vdd", held=PD_HELD):
+    """Supply current while pd is high, and the wake-up after it falls.
+
+    The record starts from the operating point with pd high. The current is
+    -i(vdd) over the last `held` before pd falls, and must be flat there.
+    Wake-up runs from pd's fall through half of its swing to the last exit of
+    any node from its band around the operating point with pd low.
+    """
+    directory = Path(directory)
+    current = f"i({supply})"
+    transient = read_transient(directory / "pd.dat", ("v(pd)", current))
+    time, pd = transient["time"], transient["v(pd)"]
+    nodes = [name for name in transient if name.startswith("v(") and name != "v(pd)"]
+    if not nodes:
+        raise DataError(f"{directory / 'pd.dat'}: no node voltages")
+    operating_point = read_wrdata(directory / "op.dat", nodes)
+
+    high = pd.max()
+    if high <= 0 or pd[0] < 0.9 * high or pd[-1] > 0.1 * high:
+        raise DataError(f"{directory / 'pd.dat'}: pd does not start high and end low")
+    half = np.flatnonzero(pd < high / 2)[0]
+    falls = np.interp(high / 2, [pd[half], pd[half - 1]], [time[half], time[half - 1]])
+    if falls - held < time[0]:
+        raise DataError(f"pd falls at {falls * 1e9:.3g} ns, before {held * 1e9:.3g} ns of power-down")
+
+    window = (time >= falls - held) & (time < falls - held / 10)
+    drawn = -transient[current][window]
+    if drawn.size < 2:
+        raise DataError(f"no samples of {current} in power-down")
+    if drawn.max() - drawn.min() > PD_FLAT * max(abs(drawn.mean()), PD_FLAT_FLOOR):
+        raise DataError(f"{current} is not settled in power-down: "
+                        f"{drawn.min() * 1e6:.4g} to {drawn.max() * 1e6:.4g} uA")
+
+    after = time >= falls
+    settled = {}
+    for node in nodes:
+        target = operating_point[node][0]
+        try:
+            settled[node] = settling.settle_time(time[after], transient[node][after], target, SETTLING_BAND)
+        except DataError as error:
+            raise DataError(f"{node}: {error}") from None
+    slowest = max(settled, key=settled.get)
+    figures = {"pd_current_ua": drawn.mean() * 1e6, "wake_ns": (settled[slowest] - falls) * 1e9}
+    return figures, [f"{slowest} settles last after pd falls"]
 
 
 def code_step(directory, edges=(5e-9, 25e-9), end=45e-9):
@@ -141,11 +193,11 @@ def environment(name):
 
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m flurx.post")
-    parser.add_argument("bench", choices=("thd", "pam4", "powerup", "op", "code_step"))
+    parser.add_argument("bench", choices=("thd", "pam4", "powerup", "pd", "op", "code_step"))
     parser.add_argument("--dir", help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--freq", type=float, default=1e9, help="thd: fundamental in Hz")
     parser.add_argument("--periods", type=int, default=THD_PERIODS, help="thd: whole periods at the end")
-    parser.add_argument("--supply", default="vdd", help="powerup: supply source name")
+    parser.add_argument("--supply", default="vdd", help="powerup and pd: supply source name")
     parser.add_argument("--dumps", nargs="+", default=["op_cm075.txt", "op_cm085.txt"],
                         help="op: show dumps, one per operating point")
     parser.add_argument("--deck", help="op: the bench deck in the project, for its exclusions")
@@ -162,6 +214,8 @@ def run(arguments):
         return pam4_eye(directory)
     if arguments.bench == "code_step":
         return code_step(directory)
+    if arguments.bench == "pd":
+        return power_down(directory, arguments.supply)
     if arguments.bench == "powerup":
         return powerup(directory, float(environment("SIGNOFF_VDD")), arguments.supply)
     if not arguments.deck:

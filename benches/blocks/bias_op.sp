@@ -9,6 +9,8 @@ bias lines into their consumers, operating point and power-up
 VDD vdd 0 dc {vdd} pwl(0 0 1n {vdd})
 VRAMP ramp 0 dc 1 pwl(0 0 1n 1)
 BREF vdd iref i=50u*(temper+273.15)/300.15*v(ramp)
+* power-down held low
+Vpd pd 0 0
 VCM cm 0 dc 0.8 pwl(0 0 1n 0.8)
 
 * The zero-volt sources give the block's own supply, each stage's ground
@@ -20,7 +22,7 @@ VDAC ssd 0 0
 VWELL vnw well 0
 
 * bias and the blocks that consume its lines
-XBIAS iref nb1 pb1 nb2 nbd vsw vnw vpw hr vddb 0 bias
+XBIAS iref pd nb1 pb1 nb2 nbd vsw vnw vpw hr vddb 0 bias
 XSTAGE1 cm cm midp midn nb1 pb1 well vdd ss1 stage1
 XSTAGE2 midp midn outp outn nb2 vpw hr vdd ss2 stage2
 XWELL_STAGE2 vpw vdd ss2 isolbox w=14.8u l=36.9u

@@ -6,6 +6,8 @@ Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
 * reference proportional to absolute temperature, 50 uA at 27 C
 Bref vdd iref i=50u*(temper+273.15)/300.15
+* power-down held low
+Vpd pd 0 0
 
 * inputs tied to the common mode through the sources, as in the trim
 Vcm cm 0 0.8
@@ -21,7 +23,7 @@ Vd1 d1 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 25n 0 25.1n {vdd})
 Vd0 d0 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 25n 0 25.1n {vdd})
 Vsearch search 0 0
 
-Xdut inp inn outp outn d0 d1 d2 d3 d4 d5 search iref vdd 0 preamp
+Xdut inp inn outp outn d0 d1 d2 d3 d4 d5 search pd iref vdd 0 preamp
 Xload outp outn vload 0 slicer_load
 
 .control

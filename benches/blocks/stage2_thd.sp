@@ -13,7 +13,9 @@ Vddb vddb 0 {vdd}
 
 * nb2 and vpw from the bias block on the reference, 50 uA at 27 C
 Bref vddb iref i=50u*(temper+273.15)/300.15
-Xbias iref nb1 pb1 nb2 nbd vsw vnw vpw hr vddb 0 bias
+* power-down held low
+Vpd pd 0 0
+Xbias iref pd nb1 pb1 nb2 nbd vsw vnw vpw hr vddb 0 bias
 
 * stage1 stand-in, 125 ohm a side
 Vcm cm 0 {vcm}
