@@ -25,6 +25,7 @@ Rsn cm inn 50
 * saturation exclude: n.xdut.xbias.xmwell.*  n-well clamp, off below its level
 * saturation idle: n.xdut.xbias.xmx*  power-down switches, off while pd is low
 * saturation idle: n.xdut.xbias.xmpd[in].*  pd's static inverter
+* saturation idle: n.xdut.xbias.xmpdd[np].*  the buffer on XCpm's bottom plate, static
 
 .control
 set altshow

@@ -15,7 +15,7 @@ XMsinkp pb1 iref vss vss sg13_lv_nmos w=8u l=2u ng=8  $ 80 uA, sets the bleeds' 
 XMpm pm pm vdd vdd sg13_lv_pmos w=17.16u l=0.3u ng=6   $ 60 uA, low vsg leaves room above vsw
 * The master gate is decoupled to vss, not to vdd. Otherwise pm rides up with
 * the supply at power-up and every line starts about 1.5 ns late.
-XCpm pm vss cap_cmim w=8u l=8u                        $ about 96 fF, near the point where pm holds its level
+XCpm pm pdd cap_cmim w=8u l=8u                        $ about 96 fF, near the point where pm holds its level
 
 * line sources, about 10 uA a finger
 XMp1 nb1 pm vdd vdd sg13_lv_pmos w=62.92u l=0.3u ng=22 $ 220 uA, one eighth of a tail into the replica and its shift current
@@ -45,8 +45,8 @@ XRt target vss vss rppd w=0.5u l=38u                  $ about 19 kohm, 0.19 V at
 
 * comparator
 XMct ctail pm vdd vdd sg13_lv_pmos w=22.88u l=0.3u ng=8 $ 80 uA
-XMcd down target ctail vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ weak inversion, so that about 60 mV steers the tail
-XMch vss hr ctail vdd sg13_lv_pmos w=48u l=0.5u ng=12  $ as XMcd
+XMcd down target ctail vdd sg13_lv_pmos w=19.2u l=0.2u ng=8 $ weak inversion, so that about 60 mV steers the tail; small, because its gate capacitance slows target and the loop
+XMch vss hr ctail vdd sg13_lv_pmos w=19.2u l=0.2u ng=8 $ as XMcd
 XMdn down down vss vss sg13_lv_nmos w=4u l=0.5u ng=4  $ target side's current
 XMmir ctrl down vss vss sg13_lv_nmos w=16u l=0.5u ng=16 $ four times XMdn, so ctrl balances with the tail split evenly
 XMsrc ctrl pm vdd vdd sg13_lv_pmos w=45.76u l=0.3u ng=16 $ 160 uA, slews ctrl within 2 ns once hr is valid at power-up
@@ -68,8 +68,11 @@ XRws ws vss vss rppd w=2u l=15u                       $ about 2 kohm, keeps the 
 * master are cut, nb1, nb2, nbd, vsw and ctrl go to vss and pb1 to vdd. The
 * switches sit on bias lines only, never in the signal path, and carry no
 * current once the lines have collapsed, so small devices hold them.
-XMpdi pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   $ pd's inverter, a static CMOS input
-XMpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as XMpdi
+XMpdi pdb pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   $ pd's inverter, a static CMOS input; drives XCkref
+XMpdn pdb pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1   $ as XMpdi
+XMpddp pdd pdb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ XCpm's bottom plate
+XMpddn pdd pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ holds XCpm at vss while pd is low
+XCkref iref pdb cap_cmim w=15u l=15u                    $ lifts iref towards its level as pd falls
 XMxref iref pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ cuts the reference diode, whatever the generator leaves
 XMxpm pm pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   $ cuts the pmos master and every line source
 XMxp1 pb1 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ bleeds off
