@@ -15,7 +15,7 @@ XMsinkp pb1 iref vss vss sg13_lv_nmos w=8u l=2u ng=8  $ 80 uA, sets the bleeds' 
 XMpm pm pm vdd vdd sg13_lv_pmos w=17.16u l=0.3u ng=6   $ 60 uA, low vsg leaves room above vsw
 * The master gate is decoupled to vss, not to vdd. Otherwise pm rides up with
 * the supply at power-up and every line starts about 1.5 ns late.
-XCpm pm pdd cap_cmim w=8u l=8u                        $ about 96 fF, near the point where pm holds its level
+XCpm pm pdd cap_cmim w=8u l=8u                        $ about 96 fF, near the point where pm holds its level; on pdd, which sits at vss while pd is low
 
 * line sources, about 10 uA a finger
 XMp1 nb1 pm vdd vdd sg13_lv_pmos w=62.92u l=0.3u ng=22 $ 220 uA, one eighth of a tail into the replica and its shift current
@@ -66,15 +66,19 @@ XRws ws vss vss rppd w=2u l=15u                       $ about 2 kohm, keeps the 
 
 * Power-down. pd high collapses every line: the reference diode and the pmos
 * master are cut, nb1, nb2, nbd, vsw and ctrl go to vss and pb1 to vdd. The
-* switches sit on bias lines only, never in the signal path, and carry no
-* current once the lines have collapsed, so small devices hold them.
-XMpdi pdb pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   $ pd's inverter, a static CMOS input; drives XCkref
+* switches sit on bias lines only and carry no current once the lines have
+* collapsed, so small devices hold them.
+* Wake-up would otherwise start with pm at vdd and iref at vss, and the
+* reference alone would need about 4 ns to recharge iref's gates before any
+* line moved. As pd falls, XCpm's bottom plate falls with pdd and drops pm to
+* about where the supply ramp leaves it at power-up, and XCkref lifts iref.
+XMpdi pdb pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   $ pd's inverter, a static CMOS input; wide to lift iref through XCkref
 XMpdn pdb pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1   $ as XMpdi
-XMpddp pdd pdb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ XCpm's bottom plate
-XMpddn pdd pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ holds XCpm at vss while pd is low
-XCkref iref pdb cap_cmim w=15u l=15u                    $ lifts iref towards its level as pd falls
-XMxref iref pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ cuts the reference diode, whatever the generator leaves
-XMxpm pm pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   $ cuts the pmos master and every line source
+XMpddp pdd pdb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ XCpm's bottom plate, about 60 ps into 96 fF
+XMpddn pdd pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ holds XCpm's plate at vss while pd is low
+XCkref iref pdb cap_cmim w=15u l=15u                  $ about 0.34 pF against iref's 0.4 pF of gates, lands iref near 0.6 V
+XMxref iref pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ reference diode cut, whatever the generator leaves
+XMxpm pm pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   $ master and every line source cut
 XMxp1 pb1 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ bleeds off
 XMxn1 nb1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage1's tails off
 XMxn2 nb2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ stage2's tails off

@@ -168,6 +168,93 @@ def test_powerup_garbled_vdd(monkeypatch, capsys, tmp_path):
     assert status != 0
 
 
+# pd
+
+def pd_files(directory, first=("v(outp)", 1e-9), second=("v(xdut.vnw)", 3e-9), falls_at=2e-9,
+             drawn=12e-6, rising=False):
+    time = np.linspace(0, 32e-9, 6401)
+    pd = 1.2 * np.clip((falls_at + 0.1e-9 - time) / 0.1e-9, 0, 1)
+    if rising:
+        pd = 1.2 - pd
+    after = np.clip(time - falls_at - 0.05e-9, 0, None)
+    record = {"time": time, "v(pd)": pd}
+    targets = {}
+    for (node, tau), start, target in zip((first, second), (1.2, 1.2), (0.8, 0.95)):
+        record[node] = target + (start - target) * np.exp(-after / tau)
+        targets[node] = [target]
+    record["i(vdd)"] = np.where(time < falls_at, -drawn, -7.5e-3)
+    write_wrdata(directory / "pd.dat", record)
+    write_wrdata(directory / "op.dat", {"vdd": [1.2], **targets})
+
+
+def test_pd_figures(monkeypatch, capsys, tmp_path):
+    pd_files(tmp_path)
+    status, figures, captured = run_post(monkeypatch, capsys, tmp_path, "pd")
+    assert status == 0
+    assert figures["pd_current_ua"] == [pytest.approx(12.0)]
+    # vnw leaves 0.25 V from its band at pd's half swing and settles with 3 ns
+    assert figures["wake_ns"] == [pytest.approx(3 * np.log(0.25 / 5e-3), abs=0.01)]
+    assert "v(xdut.vnw) settles last" in captured.out
+
+
+def test_pd_slowest_node_in_either_order(monkeypatch, capsys, tmp_path):
+    pd_files(tmp_path, first=("v(outp)", 3e-9), second=("v(xdut.vnw)", 1e-9))
+    _, figures, captured = run_post(monkeypatch, capsys, tmp_path, "pd")
+    assert figures["wake_ns"] == [pytest.approx(3 * np.log(0.4 / 5e-3), abs=0.01)]
+    assert "v(outp) settles last" in captured.out
+
+
+def test_pd_wake_counts_from_the_fall(monkeypatch, capsys, tmp_path):
+    pd_files(tmp_path, falls_at=6e-9)
+    _, figures, _ = run_post(monkeypatch, capsys, tmp_path, "pd")
+    assert figures["wake_ns"] == [pytest.approx(3 * np.log(0.25 / 5e-3), abs=0.01)]
+
+
+def test_pd_rising_edge_fails(monkeypatch, capsys, tmp_path):
+    pd_files(tmp_path, rising=True)
+    status, figures, captured = run_post(monkeypatch, capsys, tmp_path, "pd")
+    assert status != 0 and not figures
+    assert "start high and end low" in captured.err
+
+
+def test_pd_current_not_flat_fails(monkeypatch, capsys, tmp_path):
+    pd_files(tmp_path)
+    record_path = tmp_path / "pd.dat"
+    lines = record_path.read_text().splitlines()
+    header, rows = lines[0], [line.split() for line in lines[1:]]
+    column = header.split().index("i(vdd)")
+    for row in rows:
+        if 1.2e-9 < float(row[0]) < 1.5e-9:
+            row[column] = "-2e-05"
+    record_path.write_text("\n".join([header] + [" ".join(row) for row in rows]) + "\n")
+    status, _, captured = run_post(monkeypatch, capsys, tmp_path, "pd")
+    assert status != 0 and "not settled in power-down" in captured.err
+
+
+def test_pd_too_short_before_the_fall(monkeypatch, capsys, tmp_path):
+    pd_files(tmp_path, falls_at=0.5e-9)
+    status, _, captured = run_post(monkeypatch, capsys, tmp_path, "pd")
+    assert status != 0 and "before" in captured.err
+
+
+def test_pd_node_missing_from_op(monkeypatch, capsys, tmp_path):
+    pd_files(tmp_path)
+    write_wrdata(tmp_path / "op.dat", {"vdd": [1.2], "v(outp)": [0.8]})
+    status, _, captured = run_post(monkeypatch, capsys, tmp_path, "pd")
+    assert status != 0 and "v(xdut.vnw)" in captured.err
+
+
+def test_pd_missing_record(monkeypatch, capsys, tmp_path):
+    status, _, captured = run_post(monkeypatch, capsys, tmp_path, "pd")
+    assert status != 0 and "pd.dat" in captured.err
+
+
+def test_pd_unsettled_node_fails(monkeypatch, capsys, tmp_path):
+    pd_files(tmp_path, second=("v(xdut.vnw)", 30e-9))
+    status, _, captured = run_post(monkeypatch, capsys, tmp_path, "pd")
+    assert status != 0 and "v(xdut.vnw): not settled" in captured.err
+
+
 # op
 
 def op_folder(cases, directory):
