@@ -131,26 +131,42 @@ def model_deck(parameters, supply, root, prbs13_path):
         f".include {prbs13_path}",
         f".include {Path(root).resolve() / PRBS7_STIMULUS}",
         "",
-        "* supply, code 32 and search low",
+        "* supply, code 32, search and pd low",
         f"Vdd vdd 0 {supply:g}",
         *codes,
         "Vsearch search 0 0",
+        "Vpd pd 0 0",
         "",
         "* ac: 50 ohm a side at 0.80 V common mode; the model holds the slicer's load in its own C",
         source_lines(),
-        f"Nac inp inn outp outn d0 d1 d2 d3 d4 d5 search vdd 0 {MODEL_CARD}",
+        f"Nac inp inn outp outn d0 d1 d2 d3 d4 d5 search pd vdd 0 {MODEL_CARD}",
         "",
         "* the long PRBS13 record",
         "Xprbs13 sp13 sn13 pam4_source_prbs13",
         source_lines(("sp13", "sn13"), ("inp13", "inn13"), small_signal=False),
-        f"Nprbs13 inp13 inn13 outp13 outn13 d0 d1 d2 d3 d4 d5 search vdd 0 {MODEL_CARD}",
+        f"Nprbs13 inp13 inn13 outp13 outn13 d0 d1 d2 d3 d4 d5 search pd vdd 0 {MODEL_CARD}",
         "",
         "* the pam4 bench's PRBS7 record",
         "Xprbs7 sp7 sn7 pam4_source",
         source_lines(("sp7", "sn7"), ("inp7", "inn7"), small_signal=False),
-        f"Nprbs7 inp7 inn7 outp7 outn7 d0 d1 d2 d3 d4 d5 search vdd 0 {MODEL_CARD}",
+        f"Nprbs7 inp7 inn7 outp7 outn7 d0 d1 d2 d3 d4 d5 search pd vdd 0 {MODEL_CARD}",
+        "",
+        "* supply current with pd low and high, each copy on its own supply, inputs at the common mode",
+        f"Vddawake vddawake 0 {supply:g}",
+        "Rawakep cm_sp inpawake 50",
+        "Rawaken cm_sp innawake 50",
+        "Nawake inpawake innawake outpawake outnawake d0 d1 d2 d3 d4 d5 search pd vddawake 0 "
+        f"{MODEL_CARD}",
+        f"Vddasleep vddasleep 0 {supply:g}",
+        "Rasleepp cm_sp inpasleep 50",
+        "Rasleepn cm_sp innasleep 50",
+        "Nasleep inpasleep innasleep outpasleep outnasleep d0 d1 d2 d3 d4 d5 search vddasleep "
+        f"vddasleep 0 {MODEL_CARD}",
     ]
     return deck("flurx model bench: fitted model", "\n".join(lines))
+
+
+MODEL_SUPPLY_VECTORS = ("i(vddawake)", "i(vddasleep)", "v(outpasleep)", "v(outnasleep)")
 
 
 def model_pam4_commands():
@@ -218,18 +234,19 @@ def run_bench(header, netlist, directory, supply, root, pdk_root, command=("ngsp
     (directory / ".spiceinit").write_text(run_folder_spiceinit(pdk_root, root, osdi))
     top = trim_bench.read_file(Path(root) / model_fit.TOP)
 
-    # block runs and the fit
+    # block runs
     blocks = deck("flurx model bench: stage1 and stage2 block runs", header, netlist, OPTIONS,
                   model_fit.block_circuit(top, Path(root).resolve() / model_fit.SLICER))
     (directory / BLOCKS_DECK).write_text(blocks)
     with Simulator(BLOCKS_DECK, directory, command) as simulator:
         runs = model_fit.run_blocks(simulator, supply, directory)
-    parameters, quality = model_fit.fit(runs)
 
-    # transistors
+    # transistors, then the fit, which takes its supply figures from the ac deck's operating points
     (directory / TRANSISTOR_AC_DECK).write_text(transistor_ac_deck(header, netlist, root))
     with Simulator(TRANSISTOR_AC_DECK, directory, command) as simulator:
         simulator.transact(ac_commands(TRANSISTOR_AC))
+        transistor_supply = model_fit.run_supply(simulator, supply)
+    parameters, quality = model_fit.fit(runs, transistor_supply)
     (directory / TRANSISTOR_PAM4_DECK).write_text(transistor_pam4_deck(header, netlist, root))
     with Simulator(TRANSISTOR_PAM4_DECK, directory, command) as simulator:
         simulator.transient(transistor_pam4_commands())
@@ -240,13 +257,36 @@ def run_bench(header, netlist, directory, supply, root, pdk_root, command=("ngsp
                                          "Written by flurx.model_bench for this run"))
     (directory / MODEL_DECK).write_text(model_deck(parameters, supply, root, prbs13.resolve()))
     with Simulator(MODEL_DECK, directory, command) as simulator:
+        supply_values = simulator.operating_point({}, MODEL_SUPPLY_VECTORS)
         simulator.transact(ac_commands(MODEL_AC))
         simulator.transient(model_pam4_commands())
 
-    return measure(directory, parameters, quality)
+    return measure(directory, parameters, quality, transistor_supply, supply_values)
 
 
-def measure(directory, parameters, quality):
+def supply_notes(transistors, model):
+    """Supply current with pd low and high, and the outputs with pd high, model beside transistors.
+
+    `transistors` is a model_fit.SupplyRuns, and `model` the values of MODEL_SUPPLY_VECTORS.
+    """
+    check_finite(model)
+    awake, asleep = transistors.awake, transistors.asleep
+    notes = [
+        f"supply current with pd low: model {-model['i(vddawake)'] * 1e3:.4f} mA, "
+        f"transistors {-awake['i(vdd)'] * 1e3:.4f} mA",
+        f"supply current with pd high: model {-model['i(vddasleep)'] * 1e6:.4g} uA, "
+        f"transistors {-asleep['i(vdd)'] * 1e6:.4g} uA",
+        "outp and outn with pd high: model "
+        f"{model['v(outpasleep)']:.4f} and {model['v(outnasleep)']:.4f} V, transistors "
+        f"{asleep['v(outp)']:.4f} and {asleep['v(outn)']:.4f} V",
+    ]
+    if transistors.transient_fallbacks:
+        notes.append(f"{transistors.transient_fallbacks} of the transistors' supply operating "
+                     "points fell back to a transient op")
+    return notes
+
+
+def measure(directory, parameters, quality, transistor_supply, model_supply):
     directory = Path(directory)
     model_frequency, model_response = read_response(directory / MODEL_AC)
     transistor_frequency, transistor_response = read_response(directory / TRANSISTOR_AC)
@@ -280,6 +320,7 @@ def measure(directory, parameters, quality):
         + (", ".join(parameters.at_bounds()) or "none"),
         "fit rms errors: " + " ".join(f"{item.name} {getattr(quality, item.name):.3g}"
                                       for item in fields(quality)),
+        *supply_notes(transistor_supply, model_supply),
     ]
     return figures, notes
 

@@ -40,6 +40,9 @@ OPERATING_VECTORS = ("v(midp)", "v(midn)", "v(outp)", "v(outn)", "i(vdacp)", "i(
                      "v(inp)", "v(inn)", "v(midp_held)", "v(midn_held)",
                      "v(outp_stage2)", "v(outn_stage2)", "v(gate)")
 AC_VECTORS = ("stage1", "pins", "load1", "stage2", "load2")
+# whole amplifier, pd low and high
+SUPPLY_VECTORS = ("i(vdd)", "v(outp)", "v(outn)")
+POWER_DOWN_SOURCE = "vpd"
 
 
 class FitError(Exception):
@@ -154,6 +157,51 @@ def block_circuit(top_text, slicer_path):
         *top_level_loads(top_text, renamed("_stage2held", stage2_nets)),
     ]
     return "\n".join(lines) + "\n"
+
+
+# supply current and power-down level of the whole amplifier
+
+@dataclass
+class SupplyRuns:
+    """Operating points of the whole amplifier with pd low (awake) and high (asleep)."""
+
+    awake: dict
+    asleep: dict
+    transient_fallbacks: int = 0
+
+
+def run_supply(simulator, supply):
+    """Two operating points on a deck around benches/fixture.spice, pd low then high.
+
+    pd is put back low afterwards, so that later analyses of the same
+    process see the amplifier awake.
+    """
+    before = simulator.transient_fallbacks
+    awake = simulator.operating_point({POWER_DOWN_SOURCE: 0}, SUPPLY_VECTORS)
+    asleep = simulator.operating_point({POWER_DOWN_SOURCE: supply}, SUPPLY_VECTORS)
+    simulator.transact([f"alter {POWER_DOWN_SOURCE} dc=0"])
+    return SupplyRuns(awake, asleep, simulator.transient_fallbacks - before)
+
+
+def fit_supply(runs):
+    """idd and iddpd from the current that Vdd delivers, and vopd from the outputs with pd high."""
+    for name, values in (("pd low", runs.awake), ("pd high", runs.asleep)):
+        missing = [vector for vector in SUPPLY_VECTORS if vector not in values]
+        if missing:
+            raise DataError(f"operating point with {name} lacks {', '.join(missing)}")
+        if not all(math.isfinite(values[vector]) for vector in SUPPLY_VECTORS):
+            raise DataError(f"operating point with {name} holds a NaN or infinite value")
+
+    # ngspice counts a source's current from its + node through it, so a supply's is negative
+    idd = -runs.awake["i(vdd)"]
+    iddpd = -runs.asleep["i(vdd)"]
+    if not idd > 0:
+        raise FitError(f"the supply delivers {idd * 1e3:.4g} mA with pd low")
+    if not 0 <= iddpd < idd:
+        raise FitError(f"the supply delivers {iddpd * 1e6:.4g} uA with pd high, "
+                       f"against {idd * 1e6:.4g} uA with pd low")
+    vopd = (runs.asleep["v(outp)"] + runs.asleep["v(outn)"]) / 2
+    return {"idd": idd, "iddpd": iddpd, "vopd": vopd}
 
 
 # records of the block runs
@@ -287,6 +335,9 @@ class ModelParameters:
     r2: float
     c2: float
     vocm: float
+    idd: float
+    iddpd: float
+    vopd: float
 
     def model_card(self, name="preamp_fit"):
         values = " ".join(f"{item.name}={getattr(self, item.name):.8g}" for item in fields(self))
@@ -563,8 +614,8 @@ def fit_pins(frequency, pins, source, response, stage1):
     return {"rterm": rterm, "cin": math.exp(x[0])}, error
 
 
-def fit(runs):
-    """Every parameter of the model from the block runs at one corner."""
+def fit(runs, supply):
+    """Every parameter of the model from the block runs and the supply runs at one corner."""
     ac = runs.ac
     frequency = ac["frequency"]
     point = runs.operating_point
@@ -597,6 +648,6 @@ def fit(runs):
         "vocm": (point["v(outp_stage2)"] + point["v(outn_stage2)"]) / 2,
         "unit": unit,
     }
-    values = {**pins, **stage1, **curve1, **stage2, **curve2, **levels}
+    values = {**pins, **stage1, **curve1, **stage2, **curve2, **levels, **fit_supply(supply)}
     parameters = ModelParameters(**{name: float(value) for name, value in values.items()})
     return parameters, quality

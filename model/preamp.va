@@ -6,10 +6,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module preamp(inp, inn, outp, outn, d0, d1, d2, d3, d4, d5, search, vdd, vss);
+module preamp(inp, inn, outp, outn, d0, d1, d2, d3, d4, d5, search, pd, vdd, vss);
     inout inp, inn, outp, outn, vdd, vss;
-    input d0, d1, d2, d3, d4, d5, search;
-    electrical inp, inn, outp, outn, d0, d1, d2, d3, d4, d5, search, vdd, vss;
+    input d0, d1, d2, d3, d4, d5, search, pd;
+    electrical inp, inn, outp, outn, d0, d1, d2, d3, d4, d5, search, pd, vdd, vss;
     electrical tap, midp, midn, branchp, branchn, lag;
 
     // termination and input
@@ -42,7 +42,12 @@ module preamp(inp, inn, outp, outn, d0, d1, d2, d3, d4, d5, search, vdd, vss);
     parameter real c2 = 225f from [0:inf);
     parameter real vocm = 0.8;
 
-    real vin, i1, code, idac, vlead, i2, half;
+    // supply current, and the outputs' level in power-down
+    parameter real idd = 8.7m from [0:inf);
+    parameter real iddpd = 1u from [0:inf);
+    parameter real vopd = 1.2;
+
+    real vin, i1, code, idac, vlead, i2, half, awake, vout;
 
     analog function real level;
         input pin, supply, sharpness;
@@ -51,7 +56,13 @@ module preamp(inp, inn, outp, outn, d0, d1, d2, d3, d4, d5, search, vdd, vss);
     endfunction
 
     analog begin
-        // termination, centre tap held by ctap
+        // power-down
+        // pd scales the stages and the DAC and moves the outputs' level, so the
+        // model wakes at once. Its wake-up time is only in the transistors' pd bench.
+        awake = 1 - level(V(pd, vss), V(vdd, vss), vsharp);
+        I(vdd, vss) <+ awake * idd + (1 - awake) * iddpd;
+
+        // termination, centre tap held by ctap, kept in power-down
         I(inp, tap) <+ V(inp, tap) / (rterm / 2);
         I(inn, tap) <+ V(inn, tap) / (rterm / 2);
         I(tap, vss) <+ ctap * ddt(V(tap, vss));
@@ -60,7 +71,7 @@ module preamp(inp, inn, outp, outn, d0, d1, d2, d3, d4, d5, search, vdd, vss);
 
         // stage1 pair, with its gate-drain capacitance from each input to the opposite output
         vin = V(inp, inn) + vos;
-        i1 = gm1 * v1 * tanh(vin / v1);
+        i1 = awake * gm1 * v1 * tanh(vin / v1);
         I(inp, midn) <+ cgd1 * ddt(V(inp, midn));
         I(inn, midp) <+ cgd1 * ddt(V(inn, midp));
 
@@ -74,7 +85,7 @@ module preamp(inp, inn, outp, outn, d0, d1, d2, d3, d4, d5, search, vdd, vss);
         // The half unit always sinks from one side: from midn while search is
         // low, from midp while it is high, so search moves the output down by one unit.
         half = 0.5 - level(V(search, vss), V(vdd, vss), vsharp);
-        idac = unit * (2 * code - 63 + half);
+        idac = awake * unit * (2 * code - 63 + half);
 
         I(vss, midp) <+ (i1 + idac) / 2;
         I(vss, midn) <+ -(i1 + idac) / 2;
@@ -92,11 +103,12 @@ module preamp(inp, inn, outp, outn, d0, d1, d2, d3, d4, d5, search, vdd, vss);
         // lag of midp - midn, written as a current balance through 1 S.
         I(lag, vss) <+ V(lag, vss) - V(midp, midn) + ddt(V(lag, vss)) / (`M_TWO_PI * fp2);
         vlead = (fp2 / fz2) * V(midp, midn) + (1 - fp2 / fz2) * V(lag, vss);
-        i2 = gm2 * v2 * tanh(vlead / v2);
+        i2 = awake * gm2 * v2 * tanh(vlead / v2);
 
-        // stage2 loads, each side about vocm
-        I(outp, vss) <+ (V(outp, vss) - vocm) / r2 + c2 * ddt(V(outp, vss));
-        I(outn, vss) <+ (V(outn, vss) - vocm) / r2 + c2 * ddt(V(outn, vss));
+        // stage2 loads, each side about vocm, or vopd in power-down
+        vout = awake * vocm + (1 - awake) * vopd;
+        I(outp, vss) <+ (V(outp, vss) - vout) / r2 + c2 * ddt(V(outp, vss));
+        I(outn, vss) <+ (V(outn, vss) - vout) / r2 + c2 * ddt(V(outn, vss));
         I(vss, outp) <+ i2 / 2;
         I(vss, outn) <+ -i2 / 2;
     end

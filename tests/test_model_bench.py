@@ -10,7 +10,7 @@ import pytest
 from conftest import run_bench_command, write_wrdata
 from flurx import model_bench, model_fit, pam4
 from flurx.wrdata import DataError
-from test_model_fit import KNOWN
+from test_model_fit import KNOWN, synthetic_supply
 
 UI = pam4.UNIT_INTERVAL
 PIN_LEVELS = [-0.075, -0.025, 0.025, 0.075]
@@ -125,7 +125,9 @@ def test_measure_reads_every_record(tmp_path):
     short_time, short = four_levels(pam4.PRBS7, [-0.32, -0.12, 0.08, 0.3], 0.5 * UI, step)
     write_wrdata(tmp_path / model_bench.TRANSISTOR_PAM4, {"time": short_time, "prbs7": short})
 
-    figures, notes = model_bench.measure(tmp_path, KNOWN, model_fit.FitQuality(0, 0, 0, 0, 0))
+    quality = model_fit.FitQuality(0, 0, 0, 0, 0)
+    figures, notes = model_bench.measure(tmp_path, KNOWN, quality, synthetic_supply(KNOWN),
+                                         MODEL_SUPPLY)
     assert figures["gain_err_db"] == pytest.approx(0.0, abs=1e-9)
     assert figures["rlm"] == pytest.approx(0.5)
     prbs7_note = next(note for note in notes if note.startswith("PRBS7"))
@@ -133,8 +135,29 @@ def test_measure_reads_every_record(tmp_path):
     assert any(note.startswith("fitted: rterm=98 ") for note in notes)
 
     (tmp_path / model_bench.TRANSISTOR_PAM4).unlink()
+    assert any(note.startswith("supply current with pd high") for note in notes)
     with pytest.raises(DataError, match="no such file"):
-        model_bench.measure(tmp_path, KNOWN, model_fit.FitQuality(0, 0, 0, 0, 0))
+        model_bench.measure(tmp_path, KNOWN, quality, synthetic_supply(KNOWN), MODEL_SUPPLY)
+
+
+# power-down figures
+
+MODEL_SUPPLY = {"i(vddawake)": -8.8e-3, "i(vddasleep)": -2.4e-6, "v(outpasleep)": 1.1875,
+                "v(outnasleep)": 1.1925}
+
+
+def test_supply_notes_put_model_and_transistors_side_by_side():
+    runs = synthetic_supply(KNOWN)
+    notes = model_bench.supply_notes(runs, MODEL_SUPPLY)
+    assert notes == [
+        "supply current with pd low: model 8.8000 mA, transistors 8.9000 mA",
+        "supply current with pd high: model 2.4 uA, transistors 2.5 uA",
+        "outp and outn with pd high: model 1.1875 and 1.1925 V, transistors 1.1901 and 1.1899 V",
+    ]
+    runs.transient_fallbacks = 1
+    assert model_bench.supply_notes(runs, MODEL_SUPPLY)[-1].startswith("1 of the transistors'")
+    with pytest.raises(DataError, match="i\\(vddasleep\\) is nan"):
+        model_bench.supply_notes(runs, {**MODEL_SUPPLY, "i(vddasleep)": math.nan})
 
 
 # decks
@@ -151,10 +174,15 @@ def test_decks_hold_the_fixture_sources_and_model(root, tmp_path):
 
     text = model_bench.model_deck(KNOWN, 1.14, root, tmp_path / "prbs13.spice")
     assert KNOWN.model_card(model_bench.MODEL_CARD) in text
-    assert "Vd5 d5 0 1.14" in text and "Vd4 d4 0 0" in text
-    instances = [line for line in text.splitlines() if line.startswith("N")]
-    assert len(instances) == 3
-    assert all(line.endswith(f"vdd 0 {model_bench.MODEL_CARD}") for line in instances)
+    assert "Vd5 d5 0 1.14" in text and "Vd4 d4 0 0" in text and "Vpd pd 0 0" in text
+    instances = [line.split() for line in text.splitlines() if line.startswith("N")]
+    assert len(instances) == 5
+    assert all(words[-1] == model_bench.MODEL_CARD and len(words) == 16 for words in instances)
+    # the signal copies and the awake copy have pd low, the asleep copy pd on its own supply
+    assert [words[12:15] for words in instances] == [
+        ["pd", "vdd", "0"], ["pd", "vdd", "0"], ["pd", "vdd", "0"],
+        ["pd", "vddawake", "0"], ["vddasleep", "vddasleep", "0"]]
+    assert "Vddasleep vddasleep 0 1.14" in text
 
 
 def test_transients_step_finely_enough_for_the_eye():

@@ -12,7 +12,7 @@ from flurx.wrdata import DataError
 KNOWN = ModelParameters(
     rterm=98.0, cin=60e-15, vos=1.5e-3, gm1=18e-3, cgd1=90e-15, v1=0.15, is1=0.5e-3,
     rs1=125.0, l1=8e-9, rp1=170.0, c1=500e-15, vmid=0.74, unit=11e-6, gm2=22e-3, v2=0.3,
-    fz2=3e9, fp2=9e9, r2=160.0, c2=300e-15, vocm=0.80)
+    fz2=3e9, fp2=9e9, r2=160.0, c2=300e-15, vocm=0.80, idd=8.9e-3, iddpd=2.5e-6, vopd=1.19)
 
 
 def frequencies():
@@ -58,6 +58,17 @@ def synthetic_runs(p):
         synthetic_ac(p))
 
 
+def synthetic_supply(p):
+    """Operating points of the whole amplifier, with Vdd's current negative as ngspice prints it."""
+    return model_fit.SupplyRuns(
+        {"i(vdd)": -p.idd, "v(outp)": p.vocm + 0.02, "v(outn)": p.vocm - 0.02},
+        {"i(vdd)": -p.iddpd, "v(outp)": p.vopd + 1e-4, "v(outn)": p.vopd - 1e-4})
+
+
+def fit_known(p):
+    return model_fit.fit(synthetic_runs(p), synthetic_supply(p))
+
+
 def assert_close(fitted, known, tolerance=0.02):
     for item in dataclasses.fields(known):
         expected = getattr(known, item.name)
@@ -65,7 +76,7 @@ def assert_close(fitted, known, tolerance=0.02):
 
 
 def test_synthetic_blocks_are_fitted_back():
-    fitted, quality = model_fit.fit(synthetic_runs(KNOWN))
+    fitted, quality = fit_known(KNOWN)
     assert_close(fitted, KNOWN)
     assert quality.stage1_ac < 1e-3 and quality.stage2_dc < 1e-3
     assert fitted.at_bounds() == []
@@ -73,7 +84,7 @@ def test_synthetic_blocks_are_fitted_back():
 
 def test_dac_unit_and_offset_are_told_apart():
     shifted = dataclasses.replace(KNOWN, vos=-2e-3, unit=15e-6)
-    assert_close(model_fit.fit(synthetic_runs(shifted))[0], shifted)
+    assert_close(fit_known(shifted)[0], shifted)
 
 
 @pytest.mark.parametrize("output_pole, degeneration_pole, zero", [
@@ -83,7 +94,7 @@ def test_dac_unit_and_offset_are_told_apart():
 def test_stage2_poles_keep_their_names(output_pole, degeneration_pole, zero):
     known = dataclasses.replace(KNOWN, c2=1 / (2 * math.pi * KNOWN.r2 * output_pole),
                                 fp2=degeneration_pole, fz2=zero)
-    fitted = model_fit.fit(synthetic_runs(known))[0]
+    fitted = fit_known(known)[0]
     assert fitted.output_pole() == pytest.approx(output_pole, rel=0.02)
     assert fitted.fp2 == pytest.approx(degeneration_pole, rel=0.02)
     assert fitted.fz2 == pytest.approx(zero, rel=0.02)
@@ -92,7 +103,7 @@ def test_stage2_poles_keep_their_names(output_pole, degeneration_pole, zero):
 @pytest.mark.parametrize("rs1, rp1, l1", [(125.0, 170.0, 8e-9), (170.0, 125.0, 3e-9)])
 def test_stage1_load_branches_keep_their_names(rs1, rp1, l1):
     known = dataclasses.replace(KNOWN, rs1=rs1, rp1=rp1, l1=l1)
-    fitted = model_fit.fit(synthetic_runs(known))[0]
+    fitted = fit_known(known)[0]
     assert (fitted.rs1, fitted.rp1, fitted.l1) == pytest.approx((rs1, rp1, l1), rel=0.02)
 
 
@@ -119,14 +130,55 @@ def test_unusable_response_is_refused():
     # a notch that no stage1 of the model can make
     runs.ac["stage1"] = runs.ac["stage1"] * (1 - 0.9 / (1 + ((frequency - 2e9) / 2e8) ** 2))
     with pytest.raises(FitError, match="stage1_ac"):
-        model_fit.fit(runs)
+        model_fit.fit(runs, synthetic_supply(KNOWN))
 
 
 def test_dac_step_of_the_wrong_sign_is_refused():
     runs = synthetic_runs(KNOWN)
     runs = dataclasses.replace(runs, code_31=operating_point(KNOWN, 33))
     with pytest.raises(FitError, match="DAC unit"):
-        model_fit.fit(runs)
+        model_fit.fit(runs, synthetic_supply(KNOWN))
+
+
+# supply current and power-down level
+
+def test_supply_figures_of_known_points():
+    fitted = model_fit.fit_supply(synthetic_supply(KNOWN))
+    assert fitted == pytest.approx({"idd": 8.9e-3, "iddpd": 2.5e-6, "vopd": 1.19}, rel=1e-12)
+
+
+def supply_with(side, vector, value):
+    runs = synthetic_supply(KNOWN)
+    getattr(runs, side)[vector] = value
+    return runs
+
+
+@pytest.mark.parametrize("runs, message", [
+    # a supply that takes current in, with pd low and with pd high
+    (supply_with("awake", "i(vdd)", 8.9e-3), "delivers -8.9 mA with pd low"),
+    (supply_with("asleep", "i(vdd)", 2.5e-6), "delivers -2.5 uA with pd high"),
+    # pd that leaves the amplifier drawing as much as it does awake
+    (supply_with("asleep", "i(vdd)", -8.9e-3), "delivers 8900 uA with pd high"),
+])
+def test_supply_of_the_wrong_sign_or_size_is_refused(runs, message):
+    with pytest.raises(FitError, match=message):
+        model_fit.fit_supply(runs)
+
+
+@pytest.mark.parametrize("runs, message", [
+    (supply_with("asleep", "v(outn)", math.nan), "pd high holds a NaN"),
+    (supply_with("awake", "i(vdd)", math.inf), "pd low holds a NaN or infinite"),
+])
+def test_supply_with_a_bad_value_fails(runs, message):
+    with pytest.raises(DataError, match=message):
+        model_fit.fit_supply(runs)
+
+
+def test_supply_without_a_value_fails():
+    runs = synthetic_supply(KNOWN)
+    del runs.asleep["v(outp)"]
+    with pytest.raises(DataError, match="pd high lacks v\\(outp\\)"):
+        model_fit.fit_supply(runs)
 
 
 def test_model_card_names_every_parameter():
@@ -162,7 +214,7 @@ def test_written_runs_read_back(tmp_path):
     back = read(tmp_path)
     assert back.ac["stage1"] == pytest.approx(runs.ac["stage1"], rel=1e-7)
     assert back.stage1_dc["mid"] == pytest.approx(runs.stage1_dc["mid"], rel=1e-7, abs=1e-12)
-    assert_close(model_fit.fit(back)[0], KNOWN)
+    assert_close(model_fit.fit(back, synthetic_supply(KNOWN))[0], KNOWN)
 
 
 def cut_lines(path, keep):
@@ -212,7 +264,7 @@ def test_operating_point_with_a_missing_or_bad_value_fails(tmp_path):
 # the block-run deck
 
 TOP = """\
-.subckt preamp inp inn outp outn d0 d1 d2 d3 d4 d5 search iref vdd vss
+.subckt preamp inp inn outp outn d0 d1 d2 d3 d4 d5 search pd iref vdd vss
 Xstage1 inp inn midp midn nb1 pb1 vnw vdd vss stage1
 * routes
 Cw_route_midp midp vss 35f

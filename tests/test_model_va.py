@@ -39,11 +39,11 @@ def compiled(tmp_path_factory):
     return directory
 
 
-def run_deck(directory, parameters, body, control):
+def run_deck(directory, parameters, body, control, pd=0.0):
     code = [f"Vd{bit} d{bit} 0 {1.2 * level:g}" for bit, level in enumerate(model_fit.CODE_32)]
     lines = ["model check", parameters.model_card("fit"), "Vdd vdd 0 1.2", *code,
-             "Vsearch search 0 0", body,
-             "N1 inp inn outp outn d0 d1 d2 d3 d4 d5 search vdd 0 fit",
+             "Vsearch search 0 0", f"Vpd pd 0 {pd:g}", body,
+             "N1 inp inn outp outn d0 d1 d2 d3 d4 d5 search pd vdd 0 fit",
              ".control", "set numdgt=12", *control, ".endc", ".end"]
     (directory / "check.sp").write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=directory, capture_output=True,
@@ -127,3 +127,43 @@ def test_code_pins_steer_the_dac(compiled):
         assert values[name] == pytest.approx(expected, rel=1e-3), name
     # one code step is two units, and search takes one unit off
     assert values["mid32"] > values["mid31"] > values["search31"]
+
+
+# power-down
+
+@pytest.mark.parametrize("pd", [0.0, 1.2])
+def test_power_down_sets_the_supply_and_the_outputs(compiled, pd):
+    # 100 mV at the pins would drive the outputs apart by about 0.3 V with pd low
+    control = ["op", "let drawn = -i(vdd)", "let outp = v(outp)", "let outn = v(outn)",
+               "let pins = v(inp)-v(inn)", "print drawn outp outn pins"]
+    source = 0.1 * (KNOWN.rterm + 100) / KNOWN.rterm
+    values = run_deck(compiled, KNOWN, SOURCES.format(dc=source / 2, negative=-source / 2),
+                      control, pd)
+    p = KNOWN
+    assert values["pins"] == pytest.approx(0.1, rel=1e-6)
+    if pd:
+        assert values["drawn"] == pytest.approx(p.iddpd, rel=1e-6)
+        assert values["outp"] == pytest.approx(p.vopd, abs=1e-6)
+        assert values["outn"] == pytest.approx(p.vopd, abs=1e-6)
+    else:
+        assert values["drawn"] == pytest.approx(p.idd, rel=1e-6)
+        mid = model_fit.stage1_dc(0.1, p.gm1, p.v1, p.vos, p.rs1, p.rp1, p.is1, p.unit)
+        out = values["outp"] - values["outn"]
+        assert out == pytest.approx(model_fit.stage2_dc(mid, p), rel=1e-5)
+        assert (values["outp"] + values["outn"]) / 2 == pytest.approx(p.vocm, abs=1e-6)
+
+
+@pytest.mark.parametrize("pd", [0.0, 1.2])
+def test_termination_stays_in_power_down(compiled, pd):
+    # 1 mA of ac current from inn to inp at 1 MHz, where cin and cgd1 are megohms;
+    # the 1 Gohm resistors only give the pins a dc level
+    parameters = dataclasses.replace(KNOWN, rterm=100.0)
+    body = "Vcm cm 0 0.8\nRbiasp inp cm 1g\nRbiasn inn cm 1g\nItest inn inp dc 0 ac 1m"
+    control = ["ac lin 1 1e6 1e6", "let resistance = mag(v(inp)-v(inn))/1m",
+               "let gain = mag(v(outp)-v(outn))/mag(v(inp)-v(inn))", "print resistance gain"]
+    values = run_deck(compiled, parameters, body, control, pd)
+    assert values["resistance"] == pytest.approx(100.0, rel=1e-4)
+    if pd:
+        assert values["gain"] < 1e-9
+    else:
+        assert values["gain"] > 1.0
