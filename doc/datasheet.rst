@@ -159,7 +159,7 @@ Model
 
 model/preamp.va is a behavioural model of the whole amplifier for system simulation, such as long PAM4 records that the transistors would take hours to run. It has the pins of flurx except iref, and describes each stage as a tanh transconductor into its load: the active inductor as R, L and C for stage1, and R and C behind a fitted lead-lag for stage2, with the termination, an input offset and the DAC's current. doc/model.rst gives its equations and the fit.
 
-``make model CORNER=slow`` fits the model at that corner from runs of stage1 and stage2 with both extracted, compiles it with OpenVAF, and runs it beside the transistors. The fitted ``.model`` card is left in model.sp in the run folder (build/signoff/flurx.sim.model/spec/model/slow/). To use the model, compile it with ``openvaf model/preamp.va``, load the result with an ``osdi`` line in .spiceinit, and place it as ``N1 inp inn outp outn d0 d1 d2 d3 d4 d5 search vdd vss preamp_fit`` with that card. The main parameters below are from the model bench of ``signoff run signoff/flurx.toml --release`` at commit 111be12, with stage1 extracted and stage2 at its earlier, wider sizes on its schematic, and were not run again for this table:
+``make model CORNER=slow`` fits the model at that corner from runs of stage1 and stage2 with both extracted, compiles it with OpenVAF, and runs it beside the transistors. The fitted ``.model`` card is left in model.sp in the run folder (build/signoff/flurx.sim.model/spec/model/slow/). To use the model, compile it with ``openvaf model/preamp.va``, load the result with an ``osdi`` line in .spiceinit, and place it as ``N1 inp inn outp outn d0 d1 d2 d3 d4 d5 search pd vdd vss preamp_fit`` with that card. The main parameters below are from the model bench of ``signoff run signoff/flurx.toml --release`` at commit 111be12, with stage1 extracted and stage2 at its earlier, wider sizes on its schematic, and were not run again for this table:
 
 =====================================  ========  ========  ========
 parameter                              typical   slow      fast

@@ -9,7 +9,8 @@ port                      use
 inp, inn                  inputs, each through half of rterm to a centre tap held by ctap
 outp, outn                outputs, each r2 and c2 about vocm
 d0 to d5, search          code pins, read as CMOS levels through a tanh threshold at vdd/2
-vdd, vss                  supply, which only sets the threshold of the code pins
+pd                        power-down, high to power down, read as the code pins are
+vdd, vss                  supply, which draws idd (iddpd in power-down) and sets the pins' threshold
 ========================  ====================================================================
 
 Equations
@@ -25,6 +26,8 @@ With vin the voltage from inp to inn, and vmid the differential voltage from mid
     vlead = vmid (1 + s / 2 pi fz2) / (1 + s / 2 pi fp2)
     i2    = gm2 v2 tanh(vlead / v2)
     outp  takes i2 / 2 and outn the opposite, each into r2 and c2 about vocm
+
+With pd high the same equations hold with gm1, gm2 and unit set to zero, the outputs' level vocm replaced by vopd, and the supply current idd by iddpd. The termination, cin and cgd1 stay as they are.
 
 In small signal, stage1 is (gm1 - s cgd1) Z1 with Z1 = 1 / (1 / (rs1 + s l1) + 1 / rp1 + s (c1 + cgd1)), and stage2 is gm2 r2 times the lead-lag, over (1 + s r2 c2). The half unit of the DAC always sinks from one side, from midn while search is low and from midp while it is high, so code 32 leaves 1.5 units and search takes one unit off, half an LSB. The saturating rs1 is the inductor device's 1/gm, whose current is limited by its bias, and it gives stage1's load the expansion that cancels part of the pair's compression. rp1 is the high-frequency level of the inductor, set by its gate resistor. cgd1 is needed because the pair's gate-drain capacitance puts a right-half-plane zero near 30 GHz into stage1, which shows as a rising gain and a falling phase above a few GHz. stage2's input draws no current, because its capacitance is already in c1.
 
@@ -53,8 +56,28 @@ The ac runs span 10 MHz to 15 GHz at 20 points a decade, and every ac fit uses s
 4. r2 and c2 come from stage2's load, so that the output pole is told apart from the lead-lag's pole whichever is lower, and gm2, fz2 and fp2 from stage2's response. v2 is fitted to the whole dc sweep of the gates.
 5. rterm is the pins' share of the source in the dc sweep, and cin is fitted to the pins' ac response, with cgd1 and its Miller swing included.
 6. vmid and vocm are the common modes of the two runs at their operating points.
+7. idd, iddpd and vopd come from two operating points of the whole amplifier, described under Power-down below.
 
 ctap keeps its default of 1 pF, because no differential run sees it. A fit that does not converge, or whose rms error is above 3 percent, stops the bench, and a parameter that its fit leaves on a bound is named in a note. At typical, slow and slow_bcs v1 ends on its bound of 5 V, because within +-100 mV stage1's pair shows no compression beside its load's expansion. fz2 and fp2 end within 10 percent of each other, or on a bound at slow and fast, because the neutralised stage2 has almost no zero of its own (at typical its response over its load stays within 1 degree up to 10 GHz).
+
+Power-down
+----------
+
+In power-down the bias block collapses every line, so the tails and the DAC carry no current and both outputs are pulled up to vdd through their loads, while the termination and the code on the pins stay. The model describes that steady state. A smooth level of pd, the same tanh threshold at vdd/2 as the code pins, scales gm1, gm2 and the DAC's current to zero, moves both outputs from vocm to one fitted level vopd, and switches the supply current from idd to iddpd. The model therefore wakes the moment pd falls. The wake-up time is a property of the transistors alone, and only the pd bench gives it.
+
+The three values are fitted from the whole amplifier of benches/fixture.spice, not from the block runs, because the supply current belongs to every block together. After its ac run the bench's transistor ac process takes an operating point with pd low and another with pd high (alter of Vpd), and then sets pd low again. idd and iddpd are the currents that Vdd delivers, so they include the reference branch while it runs, as the pd bench counts them, and the slicer stays on its own supply. vopd is the mean of outp and outn with pd high. The fit stops the bench if the supply does not deliver current with pd low, or if the current with pd high is negative or not below the current with pd low. The model's own figures come from two extra copies in the model's deck, one with pd low and one with pd high, each on its own supply, and are printed in notes beside the transistors' figures.
+
+``signoff sim signoff/flurx.toml model --corner typical --out build/model_typical`` at commit e90f4f9, with the three blocks extracted, gave the following.
+
+==========================  ==============  ==============
+figure at typical           transistors     model
+==========================  ==============  ==============
+supply current, pd low      9.1105 mA       9.1105 mA
+supply current, pd high     0.4734 uA       0.4734 uA
+outp and outn, pd high      1.19997 V       1.19997 V
+==========================  ==============  ==============
+
+The model's outputs with pd high are vopd from the fitted card. No transient fallback was noted. A replay of the run's transistor ac deck in ngspice shows outp and outn 0.6 uV apart with pd high, and shows that the two operating points add about 1 s of CPU to that deck. The same run gave gain_err_db = -0.046 and rlm = 0.956 and took 142.1 s of CPU on a shared machine. That is over the bench's 120 s budget, which the model bench already exceeded before power-down (123.0 s in the table of the README's Benches section).
 
 The bench
 ---------

@@ -21,7 +21,7 @@ The first stage is an NMOS pair with split tails and an rppd degeneration resist
 | stage1 | inp inn midp midn nb1 pb1 vnw vdd vss | pair, split tails with their replica, degeneration, active inductors, bleeds; the drawn core |
 | stage2 | midp midn outp outn nb2 vpw hr vdd vss | pair and replica in an isolated p-well, split tails, small degeneration, neutralising MIMs, rppd loads; hr is the replica's tail node |
 | trim_dac | d0..d5 search midp midn nbd vsw vdd vss | binary-weighted unit sources, steering pairs, half-unit search cell, switch drivers |
-| preamp | inp inn outp outn d0..d5 search iref vdd vss | top level with the estimated routes between blocks, and the isolbox that stands for stage2's well junctions |
+| preamp | inp inn outp outn d0..d5 search pd iref vdd vss | top level with the estimated routes between blocks, and the isolbox that stands for stage2's well junctions |
 
 The bench sinks the reference current from vdd into iref. It is proportional to absolute temperature, 50 uA at 27 C (42.2 uA at -20 C and 63.0 uA at 105 C), which every bench makes with a behavioural source on the simulator's temperature. Code pins are CMOS levels with d5 the MSB, and a higher code pushes outp above outn.
 
