@@ -174,6 +174,36 @@ def test_supply_with_a_bad_value_fails(runs, message):
         model_fit.fit_supply(runs)
 
 
+class PowerDownSimulator:
+    """Answers op with 9 mA and 0.8 V outputs while vpd is low, 0.5 uA and vdd while it is high."""
+
+    def __init__(self):
+        self.pd = 0.0
+        self.transient_fallbacks = 0
+        self.commands = []
+
+    def operating_point(self, alterations, vectors):
+        self.pd = alterations.get("vpd", self.pd)
+        if self.pd > 0.6:
+            self.transient_fallbacks += 1
+            return {"i(vdd)": -0.5e-6, "v(outp)": 1.2, "v(outn)": 1.2}
+        return {"i(vdd)": -9e-3, "v(outp)": 0.81, "v(outn)": 0.79}
+
+    def transact(self, commands):
+        self.commands += commands
+        self.pd = 0.0
+
+
+def test_supply_runs_take_pd_low_then_high_and_leave_it_low():
+    simulator = PowerDownSimulator()
+    runs = model_fit.run_supply(simulator, 1.2)
+    assert runs.awake["i(vdd)"] == -9e-3 and runs.asleep["i(vdd)"] == -0.5e-6
+    assert runs.transient_fallbacks == 1
+    assert simulator.commands == ["alter vpd dc=0"]
+    assert model_fit.fit_supply(runs) == pytest.approx({"idd": 9e-3, "iddpd": 0.5e-6,
+                                                        "vopd": 1.2})
+
+
 def test_supply_without_a_value_fails():
     runs = synthetic_supply(KNOWN)
     del runs.asleep["v(outp)"]
