@@ -24,6 +24,7 @@ inp, inn     input      differential input, 100 ohm between the pins, DC-coupled
 outp, outn   output     differential output into the slicer's input pair
 d5 to d0     input      trim code, CMOS levels, d5 the MSB; a higher code pushes outp above outn
 search       input      CMOS level, high only during the trim search, low in operation
+pd           input      CMOS level, high powers the amplifier down (see Modes)
 iref         input      reference current sunk into the pin from vdd (see below)
 vdd          supply     1.14 to 1.26 V
 vss          supply     ground
@@ -123,6 +124,38 @@ stage2 loads                    19.1          21.9
 stage2 degeneration (one)       15.9          18.3
 ==============================  ============  =============
 
+
+Modes
+-----
+
+flurx has two modes, set by pd. With pd low it amplifies as described above. With pd high it is powered down: a retimer sets pd on the lanes that it does not use.
+
+pd is a static CMOS input with its inverter in the bias block, and it draws no current once settled. The chip's bias generator must switch the lane's reference branch off with the same pd, so that no current flows into iref while the lane is down. The benches model that branch as a current that stops while pd is high and cannot lift iref above vdd.
+
+In power-down the bias block collapses every line. The reference diode and the pmos master are cut, nb1, nb2, nbd and the DAC's switch level go to vss, pb1 goes to vdd, and the headroom servo's output is held at vss, so the p-well follower and the n-well sink are off and vpw sits at vss. The switches sit on the bias lines only. Nothing is added to the signal path, and every row in Results is met with them in place.
+
+What is kept in power-down:
+
+- The termination stays 100 ohm between inp and inn. It is passive, so the driver ahead sees the same load in both modes.
+- Both outputs are pulled to vdd through stage2's loads, so outp and outn sit at the same level and the slicers see no differential signal.
+- The code pins keep their levels, and the trim code needs no reload. The trimmed offset after wake-up is the one before power-down (see below).
+
+Wake-up runs from pd falling through half its swing until every node of the powerup list, with vnw, vpw and pm, has settled into a band of 5 mV around its operating point. The current is what vdd delivers with pd high, the remainder of the reference branch included, read from the operating point before pd falls. Both come from the pd bench (benches/pd.sp). Entering power-down is not timed. The lines collapse within a few nanoseconds, and nothing downstream depends on how fast they do.
+
+==============================  =========  =========  =========  ==========  ==========  ========
+figure                          typical    slow       fast       slow, bcs   fast, wcs   limit
+==============================  =========  =========  =========  ==========  ==========  ========
+wake-up at -20 C, ns            19.0       15.0       14.5       15.4        15.5        <= 20
+wake-up at 105 C, ns            17.8       12.1       13.1       12.4        17.7        <= 20
+current at -20 C, uA            0.03       0.003      0.21       0.003       0.21        <= 50
+current at 105 C, uA            12.6       2.7        45.2       2.7         45.2        <= 50
+==============================  =========  =========  =========  ==========  ==========  ========
+
+The current in power-down is the leakage of stage1's and stage2's tails and pairs, whose gates sit at vss while the loads hold the drains near vdd. It rises steeply with temperature. At fast and 105 C it is 45.2 uA, inside the 50 uA limit and over the 10 uA target, which would need the tails' leakage cut by a device in the signal path.
+
+At typical the slowest node is vpw, because the headroom servo regulates there. While stage1's tails start, hr reads high and the servo first takes the wells' forward bias away, then restores it once hr is valid. As pd falls, a capacitor from a buffered copy of pd drops pm to where the supply ramp leaves it at power-up, and another lifts iref, so the lines start at once.
+
+PD_CYCLE_PLACEHOLDER
 
 Trim procedure
 --------------
