@@ -3,6 +3,8 @@
 CORNER ?= typical
 TEMP ?=
 SEED ?= 3
+SAMPLES ?= 20
+JOBS ?= 2
 CONFIGS := $(wildcard signoff/*.toml)
 # flurx.toml simulates the drawn blocks from build/gds, so every target that runs it depends on gds
 CONFIG := signoff/flurx.toml
@@ -16,7 +18,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python3 $(PYTHON),\
 	$(shell $(python) -c "import klayout.db" >/dev/null 2>&1 && echo $(python))))
 
-.PHONY: bench trim thd-trim model test stimulus gds ring-tie layout kit-pwell plot plots check
+.PHONY: bench trim thd-trim pd-cycle model test stimulus gds ring-tie layout kit-pwell plot plots check
 
 # every bench runs, and the target fails afterwards if any of them missed or failed
 bench: gds
@@ -32,6 +34,10 @@ trim:
 
 thd-trim:
 	$(PYTHON) -m flurx.thd_trim_bench --corner $(CORNER) --seed $(SEED)
+
+# the power-down cycle's offset shift on SAMPLES mismatch samples, with the three blocks extracted
+pd-cycle: gds
+	signoff sim $(CONFIG) pd_cycle --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) --out build/pd_cycle/$(CORNER)_$(SAMPLES)
 
 # fit the Verilog-A model at one corner and compare it with the extracted amplifier
 model: gds

@@ -1,9 +1,11 @@
 * Trim bench around the preamplifier, its pins moved by alter between operating points
 Vdd vdd 0 dc {vdd}
-* reference proportional to absolute temperature, 50 uA at 27 C
-Bref vdd iref i=50u*(temper+273.15)/300.15
-* power-down held low
-Vpd pd 0 0
+* The reference is the lane's branch of the chip's bias generator, as in
+* fixture.spice: 50 uA at 27 C and proportional to absolute temperature, off
+* while pd is high, and unable to lift iref above vdd.
+Bref vdd iref i=50u*(temper+273.15)/300.15*max(0, min(1, 1 - v(pd)/{vdd}))*max(0, min(1, (v(vdd) - v(iref))/0.1))
+* power-down low; the pd cycle bench gives this source a pwl
+Vpd pd 0 dc 0
 
 * both inputs at the common mode, half of the gain step on each side; the ac
 * magnitudes give the source to pin ratio at 1 GHz for the THD at the trimmed code

@@ -1,5 +1,5 @@
 * Behavioural preamplifier for the THD trim bench tests: 50 ohm legs, gain 4, cubic term 40 /V^2, offset +3.1 mV, LSB 1.14 mV
-.subckt preamp inp inn outp outn d0 d1 d2 d3 d4 d5 search iref vdd vss
+.subckt preamp inp inn outp outn d0 d1 d2 d3 d4 d5 search pd iref vdd vss
 Rlegp inp tap 50
 Rlegn inn tap 50
 Ctap tap vss 1p
