@@ -22,7 +22,9 @@ FALL = RISE + EDGE + HIGH
 # may rely on the trim again, and any part of the wake-up that is still moving shows in the shift.
 WAKE_LIMIT = 20e-9
 READ = FALL + EDGE / 2 + WAKE_LIMIT
-STOP = READ + 1e-9
+# A second read twice as late tells a lasting shift from a wake-up still moving at the limit.
+LATE = FALL + EDGE / 2 + 2 * WAKE_LIMIT
+STOP = LATE + 1e-9
 # The hold runs at a 100 ps maximum step, which moved the shift by 0.3 uV against 20 ps.
 STEP = 20e-12
 MAXIMUM_STEP = 100e-12
@@ -45,9 +47,9 @@ def vectors():
 
 
 def pd_pwl(supply):
-    # the last corner changes nothing but makes ngspice land on the read moment
+    # the last two corners change nothing but make ngspice land on the read moments
     corners = [(0, 0), (RISE, 0), (RISE + EDGE, supply), (FALL, supply), (FALL + EDGE, 0),
-               (READ, 0)]
+               (READ, 0), (LATE, 0)]
     return " ".join(f"{time:.6g} {level:.6g}" for time, level in corners)
 
 
@@ -100,7 +102,7 @@ def check_collapsed(record, moment, supply):
 
 
 def read_cycle(path, supply, before):
-    """Differential output at the wake-up limit after pd's fall.
+    """Differential output at the wake-up limit after pd's fall, and twice as late.
 
     `before` is v(outp) - v(outn) at the trimmed code from the operating point, which the
     record must hold until pd rises.
@@ -108,8 +110,8 @@ def read_cycle(path, supply, before):
     record = post.read_transient(path, vectors())
     time = record["time"]
     if abs(time[-1] - STOP) > STEP / 2:
-        raise DataError(f"{path}: record ends at {time[-1] * 1e9:.4g} ns, "
-                        f"the transient runs to {STOP * 1e9:.4g} ns")
+        raise DataError(f"{path}: record ends at {time[-1] * 1e9:.5g} ns, "
+                        f"the transient runs to {STOP * 1e9:.5g} ns")
     rise, fall = pd_edges(time, record["v(pd)"], supply)
     output = record["v(outp)"] - record["v(outn)"]
 
@@ -119,9 +121,9 @@ def read_cycle(path, supply, before):
                         f"at the trimmed code {before * 1e3:.6f} mV")
 
     levels = check_collapsed(record, FALL, supply)
-    moment = fall + WAKE_LIMIT
-    after = float(np.interp(moment, time, output))
-    return {"after": after, "rise": rise, "fall": fall, "moment": moment, "levels": levels}
+    after = float(np.interp(fall + WAKE_LIMIT, time, output))
+    late = float(np.interp(fall + 2 * WAKE_LIMIT, time, output))
+    return {"after": after, "late": late, "rise": rise, "fall": fall, "levels": levels}
 
 
 def shift_mv(before, after, gain):
@@ -156,6 +158,8 @@ def report(result, before, cycle, count, fallbacks):
         f"pd_offset_shift_mv = {shift:.6g}",
         f"# offset at code {result.code} {before / result.gain * 1e3:.6g} mV before pd rises, "
         f"{cycle['after'] / result.gain * 1e3:.6g} mV {WAKE_LIMIT * 1e9:g} ns after pd falls",
+        f"# shift {shift_mv(before, cycle['late'], result.gain):.4g} mV "
+        f"{2 * WAKE_LIMIT * 1e9:g} ns after pd falls",
         f"# DC gain {result.gain:.5g}, trim offset {result.offset * 1e3:.6g} mV, "
         f"untrimmed {result.untrimmed * 1e3:.6g} mV",
         f"# pd high from {cycle['rise'] * 1e9:.5g} to {cycle['fall'] * 1e9:.5g} ns, "

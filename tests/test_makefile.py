@@ -34,7 +34,8 @@ def dry_run(root, tree, target, *overrides):
 @pytest.mark.parametrize("target, arguments", [
     ("bench", ("CORNER=slow", "TEMP=-20")),
     ("model", ()),
-], ids=["bench", "model"])
+    ("pd-cycle", ("CORNER=slow", "SAMPLES=20")),
+], ids=["bench", "model", "pd_cycle"])
 def test_draws_before_simulating(root, tmp_path, target, arguments, overrides):
     commands = dry_run(root, tmp_path / "project", target, *arguments, *overrides)
 
