@@ -89,6 +89,7 @@ The project needs these tools, which come with the machine rather than from a pa
 | make bench CORNER=... TEMP=... | draws the three blocks as make gds does, then runs the powerup, op, ac, noise and thd benches with `signoff sim` at one corner (default typical) and, if given, one temperature, then fails if any of them missed a row |
 | make trim SEED=3 CORNER=fast | draws one mismatch sample, runs the trim procedure on it and prints the code with the offset before and after; it runs outside signoff, on every block's schematic, while the trim rows of `signoff run` use the extracted blocks |
 | make thd-trim SEED=3 CORNER=fast | trims one mismatch sample as make trim does, then prints THD for a 1 GHz, 150 mVppd input at the trimmed code with search low; it is the command that the trim bench of `signoff run` runs |
+| make pd-cycle CORNER=slow SAMPLES=20 | draws the three blocks as make gds does, then runs the power-down cycle bench with `signoff sim` on SAMPLES mismatch samples (default 20) at one corner, JOBS of them at a time (default 2), and prints each sample's offset shift; CI runs its row at slow on two samples |
 | make model CORNER=slow | draws the three blocks as make gds does, then fits the Verilog-A model from stage1 and stage2 at that corner, with the three blocks extracted, and prints its gain error at 1 GHz against the transistors and its PRBS13 level separation mismatch ratio |
 | make test | pytest on the measurements, the trim procedure and the PAM4 stimulus |
 | make stimulus | regenerates benches/pam4_stimulus.spice and compares it with the committed file |
@@ -116,10 +117,15 @@ CPU time of one run at typical with the three blocks extracted, from `signoff si
 | pam4 | eye_mv, rlm | 98.6 s | 90 s |
 | trim | offset_mv, untrimmed_mv, span_mv, code, thd_db | 51.5 s (26 operating points, one ac point and one transient) | 80 s (10 s for the trim and 70 s for THD at the trimmed code) |
 | model | gain_err_db, rlm, and the fitted parameters as notes | 123.0 s at typical | 120 s |
+| pd_cycle | pd_offset_shift_mv, with the offsets before and after as notes | 59.1 s at slow (20 runs, commit eed52af) | 120 s for the row's two samples |
 
 pam4 steps by 5 ps and powerup by 20 ps, and powerup saves only the nodes that its figures read. The eye and its level ratio moved by at most 0.13 mV and 1.1e-4, and the settling times by at most 1.5 ps, against a 1 ps and a 5 ps step (commit d5a4431). The THD transients step by 4 ps, which moved THD at fast_wcs and 1.14 V by 0.005 dB against 2 ps at about half the CPU, and the transient decks and the trim circuit solve with KLU, which took a fifth off a thd run with identical figures. KLU is not used for the noise bench, where it fails. They settle 5 ns and read the last 4 periods of a 9 ns run, where they read 8 periods of a 13 ns run before: at fast_wcs and 1.14 V THD moved by 0.003 dB, to the worse side, and by at most 0.006 dB for other windows. The trim bench trims each sample once and reads THD at its code in the same process, with the pins' swing taken from the THD transient, where the trim and thd_trim rows had trimmed each sample twice and run a second transient for the pins.
 
 The whole CI run has an aim of 20 minutes on 8 cores. Three attempts brought it there, each recorded with its run. At commit 56da814, after the pam4 and powerup steps (commit d5a4431) and the 4 ps THD step with KLU, `make check` took 30 min 20 s of wall time and 197 min of CPU, alone on the machine, over the aim, with the thd_trim row alone at about 76 min of CPU for its 60 samples and the trim row at about 18 min. With the trim bench above, `bash .ci/run` in a fresh clone at commit bb01ad1, with ../shared beside it and alone on the machine, took 18 min 51 s of wall time and 115 min of CPU (6849 s user, 69 s system), the installs and the tests included, and passed; its `signoff run signoff/flurx.toml` took 824 s for its rows and 238 s for its faults.
+
+The power-down cycle bench (`python3 -m flurx.pd_cycle_bench`) trims each sample as the trim bench does, in one ngspice process, and then runs one transient from the trimmed operating point. pd rises at 1 ns, stays high for 100 ns and falls in 100 ps. The bench fails unless nb1, nb2, nbd and vsw are within 20 mV of vss and pb1 within 20 mV of vdd when pd starts to fall, so that every line has collapsed. The offset is read again 20 ns after pd's fall through half its swing, which is the wake-up limit and the first moment at which the slicers may rely on the trim again. A wake-up that is still moving then shows in the shift, which is printed as pd_offset_shift_mv (after less before, input-referred through the DC gain of the trim). A second read 40 ns after the fall is printed as a note, so that a lasting shift can be told from an unfinished wake-up. The reference in benches/trim_circuit.spice stops while pd is high, as in the fixture, and the bench gives pd its waveform by alter. With pd low, and iref more than 100 mV below vdd, it is exactly the former reference, so the trim figures are unchanged.
+
+`make pd-cycle CORNER=slow SAMPLES=20` at commit eed52af, two runs at a time, took 19 min 42 s of CPU (59.1 s a run, extraction included). It misses the limit of plus or minus 0.1 mV on one sample of 20. The shifts run from -0.096 mV (sample 3) to +0.147 mV (sample 5), and the row's own two samples read +0.023 and +0.033 mV. 40 ns after the fall every sample lies within 0.04 uV of its offset before the cycle, so nothing of the shift lasts. It is the wake-up, still moving at 20 ns: vnw rises to vdd in power-down and is back near its level only about 20 ns after pd falls, and vpw follows it. At sample 5 the shift is +0.147 mV at 20 ns, +0.059 mV at 21 ns and +0.017 mV at 22 ns. On the same circuits `signoff sim signoff/flurx.toml pd --corner slow` gives wake_ns = 22.3 ns.
 
 The block benches in benches/blocks/ (stage1_ac, stage1_thd, stage2_ac, stage2_thd, bias_op, dac_dc, midp_caps, noise_terms, code_step) are for design work. No row uses them, so `signoff run` skips them, and they run with `signoff sim signoff/flurx.toml BENCH --corner CORNER`. midp_caps, stage2_ac and dac_dc probe devices by name, which the extracted blocks do not keep, and need `--schematic`. bias_op loads every line with the real stage1, stage2 and DAC, and stage2_ac and stage2_thd take nb2 and vpw from the bias block. Their figures are in doc/blocks.rst, and those of code_step, the output's settling after the trim code crosses the MSB, in the datasheet's trim section.
 
@@ -134,7 +140,7 @@ The code is found once at production test with the inputs tied to the 0.80 V com
 | cells/ | one subcircuit a block, and the top level |
 | benches/ | whole-amplifier decks, the blocks' own decks (stage1_op, stage2_op, dac_carry), the slicer load, the shared fixture and the generated PAM4 stimulus |
 | benches/blocks/ | block benches |
-| flurx/ | measurements, the PAM4 stimulus generator, the trim procedure and its bench, the model fit and its bench, the DAC's carry steps, the datasheet plots, and the wiring totals of an extracted netlist |
+| flurx/ | measurements, the PAM4 stimulus generator, the trim procedure and its bench, the power-down cycle bench, the model fit and its bench, the DAC's carry steps, the datasheet plots, and the wiring totals of an extracted netlist |
 | model/ | the Verilog-A model, preamp.va |
 | signoff/ | flurx.toml, and core.toml, stage2.toml and trim_dac.toml for the drawn blocks, the copied limits files and the pending list |
 | tests/ | pytest, with cases/ for inputs written here and faults/ for the planted faults |
