@@ -11,8 +11,8 @@ from flurx.ngspice import SimulatorError
 from flurx.wrdata import DataError
 
 # pd schedule from the trimmed operating point, edges as in the pd deck. 100 ns of power-down
-# takes every line to within a millivolt of its rail at slow; midp and midn drift on for
-# microseconds, which moved the shift by less than 10 uV between 100 ns and 1 us.
+# takes every line to within a millivolt of its rail at slow. midp and midn drift on for
+# microseconds, which moved the shift by 8 uV between 100 ns and 1 us (slow, sample 1, schematic).
 RISE = 1e-9
 EDGE = 100e-12
 HIGH = 100e-9
@@ -25,7 +25,7 @@ READ = FALL + EDGE / 2 + WAKE_LIMIT
 # A second read twice as late tells a lasting shift from a wake-up still moving at the limit.
 LATE = FALL + EDGE / 2 + 2 * WAKE_LIMIT
 STOP = LATE + 1e-9
-# The hold runs at a 100 ps maximum step, which moved the shift by 0.3 uV against 20 ps.
+# A 100 ps maximum step moved the shift by 0.3 uV against 20 ps (the same run with 1 us high).
 STEP = 20e-12
 MAXIMUM_STEP = 100e-12
 # the record just before pd rises must repeat the trimmed operating point
