@@ -71,6 +71,8 @@ fast, wcs  290 uA    368 uA    177 uA    102 uA    74 uA        14 uA        340
 
 The vpw line is the follower's current and the vnw line the n-well sink's. The servo column is the target current, the comparator's tail and ctrl's source. The bias total includes the reference. At slow the lines settle into 1 percent in 13.0 ns (nb1), 16.6 ns (nb2), 10.3 ns (nbd), 15.9 ns (vsw), 14.7 ns (vnw) and 14.9 ns (vpw), and at typical vpw takes 19.0 ns, because there the servo regulates. Every mirror and line device of the block is printed with its saturation margin, and the smallest at slow is 178 mV (XMp2). The servo's comparator and well drivers are left out, because each sits at a rail at one end of the corners.
 
+Since the power-down mode, the bias block has a pin pd, which bias_op and every block bench hold low. Its switches pull nb1, nb2, nbd, vsw, ctrl, vpw and iref to vss and pm and pb1 to vdd while pd is high, and carry no current while it is low. The op bench leaves them out of the saturation margin while they carry under 1 uA, with pd's inverter and the buffer on XCpm's bottom plate. The servo's comparator pair became 19.2 um by 0.2 um in the same change (the note "Wake-up after power-down"), so the table above, of commit 111be12, predates it.
+
 =========  ==========  ==========
 corner     DAC unit    search step
 =========  ==========  ==========

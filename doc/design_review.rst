@@ -125,8 +125,8 @@ The plan was reviewed before design work by readers who had only the specificati
    * - W3
      - major
      - In power-down vnw rises to vdd, and on wake-up the well line's small sink pulls the wells back too slowly.
-     - Belongs to the power-down mode, which is not built yet. For power-up the well sink is now 50 uA, and vnw settles in 10.1 ns at slow and -20 C (powerup at commit 90ec096).
-     - the pd bench's wake_ns, once the power-down mode is built; powerup for now.
+     - Held in part. In power-down vnw does rise to vdd, because holding it below vdd costs the well line's current. Its line is now the servo's n-well sink, about 210 uA at slow, which pulls the wells down in about 2 ns once ctrl rises, but ctrl waits for hr to become valid, so vnw settles 13.4 ns after pd falls at slow and -20 C and 19.0 ns at typical and -20 C, over the 10 ns that the fix names. Every node, vnw included, settles within the 20 ns wake limit at every corner at -20 and 105 C (the note "Wake-up after power-down").
+     - the pd bench's wake_ns at -20 and 105 C at every corner (row wake).
    * - W4
      - major
      - The well bias lever was overstated: about 0.09 mV of margin per mV of forward bias at slow.
@@ -135,8 +135,8 @@ The plan was reviewed before design work by readers who had only the specificati
    * - W5
      - major
      - A forced reference current in power-down either keeps flowing or has no DC path.
-     - Belongs to the power-down mode, which is not built yet.
-     - the pd bench's pd_current_ua, once the power-down mode is built.
+     - Held. The benches model the lane's branch of the chip's bias generator as a current that stops while pd is high and falls to zero over the last 100 mV below vdd, so it cannot lift iref above vdd (benches/fixture.spice and benches/pd.sp). The bias block also cuts the reference diode with a switch to vss. The power-down current counts everything that vdd delivers, the reference's remainder included, and is at most 45.2 uA, at fast and 105 C.
+     - the pd bench's pd_current_ua at every corner at -20 and 105 C (row pd_current), and the planted fault pd_ctrl_to_vdd, which the row catches.
    * - H1
      - major
      - A servo on vpw alone cannot give +10 mV at slow and 105 C. The tail node must rise by 67 mV, and the clamp's cold level leaves about 0.44 V of forward bias, which lifts it by about 61 mV.
@@ -150,8 +150,8 @@ The plan was reviewed before design work by readers who had only the specificati
    * - H3
      - major
      - In power-down pm rises to vdd, and on wake-up the reference node must recharge about 0.4 pF from 42 uA before pm, nb2 and vpw settle, about 21 to 22 ns at slow_bcs and -20 C.
-     - Belongs to the power-down mode, which is not built yet. The half-density pmos master doubles the gate area on pm, which that mode must count.
-     - the pd bench's wake_ns, once the power-down mode is built.
+     - Held. pm is pulled to vdd in power-down and pulled down as pd falls: XCpm's bottom plate sits on a buffered copy of pd, so pd's fall drops pm by the same capacitive ratio that the supply ramp sets at power-up, and a 0.34 pF MIM from pd's inverter lifts iref towards its level. pm settles 5.8 to 10.7 ns after pd falls, and wake-up is at most 19.0 ns, at typical and -20 C, where the servo regulates; at slow_bcs and -20 C it is 15.4 ns. Without the two capacitors wake-up took 25.7 ns at typical and 23.3 ns at slow_bcs, both at -20 C (the note "Wake-up after power-down").
+     - the pd bench's wake_ns at -20 and 105 C at every corner (row wake).
    * - H4
      - major
      - Magic extracts no isolbox diode, so an extracted stage2 would lose most of vpw's capacitance, and LVS does not check the ring's tie to vdd.
