@@ -86,6 +86,7 @@ plots: plot
 	signoff extract signoff/stage2.toml stage2
 	signoff extract signoff/trim_dac.toml trim_dac
 	$(PYTHON) -m flurx.datasheet_plots
+	$(PYTHON) -m flurx.large_signal
 
 check: stimulus test ring-tie
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \

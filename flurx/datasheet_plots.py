@@ -63,8 +63,12 @@ class TrimSample:
 
 # deck parts
 
-def deck_text(path, title=True):
-    """A deck with its includes read in, and without its title, control sections or .end."""
+def deck_text(path, title=True, includes=None):
+    """A deck with its includes read in, and without its title, control sections or .end.
+
+    `includes` maps the name of an included file to text that stands in for it.
+    """
+    includes = includes or {}
     path = Path(path)
     lines = read_file(path).splitlines()
     first = 1
@@ -86,7 +90,11 @@ def deck_text(path, title=True):
         elif word in (".include", ".inc"):
             if len(fields) != 2:
                 raise BenchError(f"{path}:{number}: unparsed include {line.strip()!r}")
-            kept.append(deck_text(path.parent / fields[1].strip("'\""), title=False).rstrip("\n"))
+            name = fields[1].strip("'\"")
+            if name in includes:
+                kept.append(includes[name].rstrip("\n"))
+            else:
+                kept.append(deck_text(path.parent / name, False, includes).rstrip("\n"))
         else:
             kept.append(line)
     if control:
@@ -138,11 +146,11 @@ def find_corner(root, name, temperature=None):
     raise BenchError(f"no corner named {name} in {trim_bench.LIMITS} or {CONFIG}")
 
 
-def compose_deck(root, pdk_root, corner, bench, control):
+def compose_deck(root, pdk_root, corner, bench, control, includes=None):
     root = Path(root)
     title = f"flurx datasheet plot: {bench.stem} at {corner['name']}, drawn blocks extracted"
     parts = [title, trim_bench.corner_header(corner, None, pdk_root), spice_options(root),
-             extracted_netlist(root), deck_text(root / bench), control, ".end"]
+             extracted_netlist(root), deck_text(root / bench, includes=includes), control, ".end"]
     return "\n".join(part.rstrip("\n") + "\n" for part in parts)
 
 

@@ -57,3 +57,10 @@ def test_layout_checks_the_ring_and_signs_off_every_drawn_block(root, tmp_path):
 def test_check_runs_the_ring_tie(root, tmp_path):
     commands = dry_run(root, tmp_path / "project", "check")
     assert "layout/ring_tie.py build/gds/stage2.gds stage2" in commands
+
+
+def test_plots_extract_before_the_sweeps(root, tmp_path):
+    commands = dry_run(root, tmp_path / "project", "plots")
+    extraction = commands.index("signoff extract signoff/trim_dac.toml trim_dac")
+    assert extraction < commands.index("-m flurx.datasheet_plots")
+    assert extraction < commands.index("-m flurx.large_signal")
