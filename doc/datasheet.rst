@@ -124,6 +124,47 @@ stage2 degeneration (one)       15.9          18.3
 ==============================  ============  =============
 
 
+Large-signal
+------------
+
+Both stages are differential pairs, so the gain falls and the outer PAM4 levels close in as the swing grows. Two curves show how far the input can go. The first is the gain of the fundamental of a 1 GHz sine, relative to the 1 GHz ac gain from the pins at the same operating point. The sine is set at the pins as the thd bench sets it, from the source to pin ratio of a 1 GHz ac run. The second is the level separation mismatch ratio (RLM) of the pam4 bench's 5 GBaud PRBS7 record, with its stimulus scaled to each swing. The PAM4 stimulus is not corrected for the termination, so at the 150 mVppd point the pins see 147 mVppd at typical, 154 at fast with wcs passives and 153 at slow. The code is 32, and the three drawn blocks are extracted.
+
+We run typical and fast_wcs (ff, 1.26 V, 105 C, wcs passives). fast_wcs is the worst corner because it has the lowest RLM at 150 mVppd in the results table (0.892, against 0.921 at slow and 0.941 at slow with bcs passives). Slow runs as well, because its gain is the largest and its compression might come first. It does not. Slow compresses by 1 dB at 271 mVppd and fast_wcs at 191 mVppd. The sweep reproduces the results table at 150 mVppd (RLM 0.954, 0.892 and 0.921).
+
+============  =============  ==============  ==========  ============  =============  =========
+swing, mVppd  gain, typical  gain, fast_wcs  gain, slow  RLM, typical  RLM, fast_wcs  RLM, slow
+============  =============  ==============  ==========  ============  =============  =========
+50            -0.02 dB       -0.06 dB        -0.03 dB    0.999         0.988          0.995
+75            -0.04 dB       -0.15 dB        -0.06 dB    0.988         0.970          0.980
+100           -0.08 dB       -0.27 dB        -0.12 dB    0.977         0.948          0.962
+125           -0.12 dB       -0.43 dB        -0.18 dB    0.969         0.926          0.948
+150           -0.17 dB       -0.62 dB        -0.26 dB    0.954         0.892          0.921
+200           -0.30 dB       -1.09 dB        -0.48 dB    0.920         0.818          0.863
+250           -0.48 dB       -1.61 dB        -0.80 dB    0.877         0.732          0.788
+300           -0.71 dB       -2.15 dB        -1.28 dB    0.839         0.634          0.683
+============  =============  ==============  ==========  ============  =============  =========
+
+The linear input range is given by the swing at which RLM falls to 0.95 and the swing at which the gain has fallen by 1 dB, whichever is smaller. Both are interpolated linearly between the points above.
+
+========  ======================  ====================  ==================
+corner    RLM falls to 0.95       gain down by 1 dB     linear input range
+========  ======================  ====================  ==================
+typical   156 mVppd               not within 300 mVppd  156 mVppd
+fast_wcs  98 mVppd                191 mVppd             98 mVppd
+slow      122 mVppd               271 mVppd             122 mVppd
+========  ======================  ====================  ==================
+
+At typical the gain never falls by 1 dB inside the sweep. It is 0.71 dB down at 300 mVppd, and we do not extrapolate beyond that. RLM sets the range at every corner, well before the gain has fallen by 1 dB. At fast_wcs and slow the range ends below the 150 mVppd of the operating conditions (98 and 122 mVppd), as the missed stretch row of RLM in the results table shows. At slow the PAM4 eye closes at 300 mVppd (136 mV at 250 mVppd, -100 mV at 300 mVppd), while its RLM is still 0.683.
+
+.. image:: plots/gain_compression.png
+
+Gain of the 1 GHz fundamental against the 1 GHz ac gain, at typical, fast_wcs and slow. The crosses mark the 1 dB points. From ``python3 -m flurx.large_signal``, the last step of ``make plots`` after its three ``signoff extract`` runs, at commit 3669fd6. The run's own summary (Large-signal sweep, beside the plots) gives the swing at the pins of every point.
+
+.. image:: plots/rlm.png
+
+RLM of the 5 GBaud PRBS7 record at typical, fast_wcs and slow, with the crosses at 0.95. From the same run of ``python3 -m flurx.large_signal`` at commit 3669fd6.
+
+
 Trim procedure
 --------------
 
@@ -183,7 +224,7 @@ With the three blocks extracted the model's gain at 1 GHz agrees with the transi
 Plots
 -----
 
-The plots are drawn by ``make plots`` (flurx/datasheet_plots.py) from fresh runs of the extracted blocks. doc/plots/README.rst lists the figures that each run read and the commit it ran at. The curves below were drawn before stage2 and the DAC were drawn, with stage1 extracted alone, and have not been redrawn since.
+The plots are drawn by ``make plots`` (flurx/datasheet_plots.py) from fresh runs of the extracted blocks. doc/plots/README.rst lists the figures that each run read and the commit it ran at. The curves below were drawn before stage2 and the DAC were drawn, with stage1 extracted alone, and have not been redrawn since. The large-signal curves come from flurx/large_signal.py in the same target and are shown under Large-signal.
 
 .. image:: plots/frequency_response.png
 
@@ -218,6 +259,6 @@ What is not met
 
 Every row of the specification is met with the three blocks extracted, and saturation holds at slow over the whole temperature range.
 
-The level separation mismatch ratio, a stretch row, is below 0.95 at slow, slow with bcs passives and fast with wcs passives on the model and on the transistors alike (0.927, 0.943 and 0.889 on the model). At slow stage2's larger gain swings the outputs further, and at fast with wcs passives its load drop is largest.
+The level separation mismatch ratio, a stretch row, is below 0.95 at slow, slow with bcs passives and fast with wcs passives on the model and on the transistors alike (0.927, 0.943 and 0.889 on the model). At slow stage2's larger gain swings the outputs further, and at fast with wcs passives its load drop is largest. Against the swing, RLM falls to 0.95 at 98 mVppd at fast with wcs passives and at 122 mVppd at slow (Large-signal).
 
 signoff/pending lists these, with the tool rows on signoff's netlist label and on the ring tie that LVS does not see.
