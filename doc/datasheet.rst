@@ -61,38 +61,41 @@ The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passive
 Results
 -------
 
-All figures below come from one run, ``signoff run signoff/flurx.toml`` in ``make check`` of ``bash .ci/run`` at commit bb01ad1, except where a row names another. The blocks column says what was simulated. "Three extracted" means that stage1, stage2 and the trim DAC came from their drawn layouts with their extracted wiring, while the termination and the bias block came from their schematics, with the estimated routes between blocks. Every whole-amplifier bench runs this way. signoff's own table labels every figure "on the schematic", which is wrong for these benches and for the model, and is kept as a tool row in signoff/pending. Mismatch rows use 20 fixed-seed samples a corner.
+All figures below come from one run, ``signoff run signoff/flurx.toml`` in ``make check`` of ``bash .ci/run`` at commit 18c6cdb, except where a row names another. The blocks column says what was simulated. "Three extracted" means that stage1, stage2 and the trim DAC came from their drawn layouts with their extracted wiring, while the termination and the bias block came from their schematics, with the estimated routes between blocks. Every whole-amplifier bench runs this way. signoff's own table labels every figure "on the schematic", which is wrong for these benches and for the model, and is kept as a tool row in signoff/pending. Mismatch rows use 20 fixed-seed samples a corner.
 
 ==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ===============  ===========
 figure                                      limit           typical      slow         fast         slow, bcs    fast, wcs    blocks           status
 ==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ===============  ===========
-gain from the pins at 100 MHz               >= 12 dB        13.40        14.39        12.14        13.18        12.56        three extracted  met
--3 dB bandwidth                             >= 3 GHz        3.59         3.10         4.19         3.21         4.08         three extracted  met
+gain from the pins at 100 MHz               >= 12 dB        13.43        14.40        12.14        13.20        12.54        three extracted  met
+-3 dB bandwidth                             >= 3 GHz        3.58         3.10         4.19         3.20         4.08         three extracted  met
 peaking above the 100 MHz gain              <= 1 dB         0.34         0.24         0.44         0.06         0.82         three extracted  met
 THD, 1 GHz, 150 mVppd at the pins           <= -28 dB       -35.5        -31.9        -36.6        -31.9        -30.5        three extracted  met
-THD at the trimmed code, worst of 20        <= -28 dB       -34.9        -31.4        -35.5                                  three extracted  met
-offset after trim, 20 samples               within 1.5 mV   -0.48, 0.58  -0.27, 0.50  -0.58, 0.82                            three extracted  met
-offset before trim, one sigma               printed         1.63 mV      1.67 mV      1.69 mV                                three extracted
+THD at the trimmed code, worst of 20        <= -28 dB       -35.0        -31.6        -35.7                                  three extracted  met
+offset after trim, 20 samples               within 1.5 mV   -0.64, 0.64  -0.67, 0.53  -0.61, 0.77                            three extracted  met
+offset before trim, one sigma               printed         1.78 mV      1.73 mV      1.97 mV                                three extracted
 DAC span, smaller side, input-referred      >= 30 mV        39.5         33.3         47.7         32.0         48.4         three extracted  met
 noise, 10 MHz to 5 GHz, at 27 C and 105 C   <= 400 uVrms    193, 217                                                         three extracted  met
-supply power                                <= 11 mW        10.93                                                            three extracted  met
-settling after power-up, -20 C and 105 C    <= 20 ns        19.9, 16.8   15.8, 18.0   11.0, 12.3   17.1, 16.2   11.2, 17.4   three extracted  met
-smallest PAM4 eye, PRBS7, 150 mVppd         >= 100 mV       211          236          177          197          178          three extracted  met
-saturation margin, -20 C and 105 C          >= 0 mV                      11.2, 14.1   56.1, 37.7   0.5, 5.3                  three extracted  met
+supply power                                <= 11 mW        10.96                                                            three extracted  met
+settling after power-up, -20 C and 105 C    <= 20 ns        17.3, 18.2   15.1, 9.5    14.5, 13.4   13.9, 10.3   15.8, 18.0   three extracted  met
+smallest PAM4 eye, PRBS7, 150 mVppd         >= 100 mV       211          236          177          197          176          three extracted  met
+saturation margin, -20 C and 105 C          >= 0 mV                      12.1, 15.0   56.1, 37.7   2.5, 7.3                  three extracted  met
 model gain less transistors' at 1 GHz       within 1 dB     -0.05        -0.05        -0.03        -0.02        -0.04        model            met
-level separation mismatch ratio, PRBS13     >= 0.95         0.956        0.927        0.958        0.943        0.889        model            stretch
-level separation mismatch ratio, PRBS7      >= 0.95         0.954        0.921        0.962        0.941        0.892        three extracted  stretch
+level separation mismatch ratio, PRBS13     >= 0.95         0.956        0.927        0.958        0.943        0.887        model            stretch
+level separation mismatch ratio, PRBS7      >= 0.95         0.954        0.921        0.962        0.941        0.889        three extracted  stretch
+current with pd high, -20 C and 105 C       <= 50 uA        0.03, 12.6   0.003, 2.7   0.21, 45.2   0.003, 2.7   0.21, 45.2   three extracted  met
+wake-up after pd falls, -20 C and 105 C     <= 20 ns        19.0, 17.8   15.0, 12.1   14.5, 13.1   15.4, 12.4   15.5, 17.7   three extracted  met
+offset shift over a pd cycle, 2 samples     within 0.1 mV                0.003 worst                                           three extracted  met
 ==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ===============  ===========
 
-Saturation at slow over the whole temperature range is a row of its own (saturation_slow_temperature), the smaller of the margins at 0.75 and 0.85 V input common mode. Every margin in this table and the row above is set by a finger of stage2's tails.
+Saturation at slow over the whole temperature range is a row of its own (saturation_slow_temperature), the smaller of the margins at 0.75 and 0.85 V input common mode. At slow and slow with bcs passives every margin is set by a finger of stage2's tails. At fast a DAC unit sets it at -20 C and a device of stage1 at 105 C.
 
 =====================  =======  =======  =======  =======  =======  =======  =======
 slow, 1.14 V, wcs      -20 C    0 C      20 C     40 C     60 C     80 C     105 C
 =====================  =======  =======  =======  =======  =======  =======  =======
-saturation margin, mV  11.2     11.0     11.1     11.6     12.3     13.1     14.1
+saturation margin, mV  12.1     11.8     12.0     12.5     13.2     14.0     15.0
 =====================  =======  =======  =======  =======  =======  =======  =======
 
-The saturation rows other than slow at -20 C, the THD at the trimmed code, the transistors' level ratio and the passive crossings are rows that the project adds to the specification. It also holds the slow corner at both ends of the input common-mode range (gain 14.47 and 14.33 dB, bandwidth 3.06 and 3.13 GHz, peaking 0.23 and 0.26 dB at 0.75 and 0.85 V), THD at ss, 1.14 V, 105 C (-35.3 dB) and at ff, 1.14 V, 105 C (-35.7 dB), and gain at ff, 1.26 V, -20 C (12.34 dB), all met in the same run. The bandwidth at typical meets the stretch row of 3.5 GHz. The thinnest margins are the saturation at slow_bcs and -20 C (0.5 mV) and the settling at typical and -20 C (19.9 ns, with vnw the last node into its band).
+The saturation rows other than slow at -20 C, the THD at the trimmed code, the transistors' level ratio, the passive crossings and the power-down rows are rows that the project adds to the specification. It also holds the slow corner at both ends of the input common-mode range (gain 14.48 and 14.34 dB, bandwidth 3.05 and 3.13 GHz, peaking 0.23 and 0.25 dB at 0.75 and 0.85 V), THD at ss, 1.14 V, 105 C (-35.3 dB) and at ff, 1.14 V, 105 C (-35.5 dB), and gain at ff, 1.26 V, -20 C (12.34 dB), all met in the same run. The bandwidth at typical meets the stretch row of 3.5 GHz. The thinnest margins are the saturation at slow_bcs and -20 C (2.5 mV), the wake-up at typical and -20 C (19.0 ns, with vnw the last node into its band), the power at typical (10.96 mW) and the bandwidth at slow and 0.75 V (3.05 GHz).
 
 At code 32 the operating levels are as follows, from the model bench's block runs of ``signoff run signoff/flurx.toml --release`` at commit 111be12, with stage1 extracted and stage2 at its earlier, wider sizes on its schematic. They were not run again with the three blocks extracted. The outputs sit at 0.79 V at typical, 0.81 V at slow and 0.74 V at fast, and midp/midn at 0.71, 0.63 and 0.83 V. The stage2 output pole lies at 3.9, 3.2 and 5.0 GHz. The well lines sit as follows (``signoff sim signoff/flurx.toml bias_op --corner C`` at commit 111be12).
 
@@ -180,7 +183,7 @@ What is kept in power-down:
 - Both outputs are pulled to vdd through stage2's loads, so outp and outn sit at the same level and the slicers see no differential signal.
 - The code pins keep their levels, and the trim code needs no reload. The trimmed offset after wake-up is the one before power-down (see below).
 
-Wake-up runs from pd falling through half its swing until every node of the powerup list, with vnw, vpw and pm, has settled into a band of 5 mV around its operating point. The current is what vdd delivers with pd high, the remainder of the reference branch included, read from the operating point before pd falls. Both come from the pd bench (benches/pd.sp). Entering power-down is not timed. The lines collapse within a few nanoseconds, and nothing downstream depends on how fast they do.
+Wake-up runs from pd falling through half its swing until every node of the powerup list, with vnw, vpw and pm, has settled into a band of 5 mV around its operating point. The current is what vdd delivers with pd high, the remainder of the reference branch included, read from the operating point before pd falls. Both come from the pd bench (benches/pd.sp), in ``make check`` of ``bash .ci/run`` at commit 18c6cdb. Entering power-down is not timed. The lines collapse within a few nanoseconds, and nothing downstream depends on how fast they do.
 
 ==============================  =========  =========  =========  ==========  ==========  ========
 figure                          typical    slow       fast       slow, bcs   fast, wcs   limit
@@ -195,7 +198,7 @@ The current in power-down is the leakage of stage1's and stage2's tails and pair
 
 At typical the slowest node is vpw, because the headroom servo regulates there. While stage1's tails start, hr reads high and the servo first takes the wells' forward bias away, then restores it once hr is valid. As pd falls, a capacitor from a buffered copy of pd drops pm to where the supply ramp leaves it at power-up, and another lifts iref, so the lines start at once.
 
-PD_CYCLE_PLACEHOLDER
+The trimmed offset survives a power-down cycle. The pd_cycle bench trims a mismatch sample, holds pd high for 100 ns from the trimmed operating point, and reads the input-referred offset again 20 ns after pd falls, at the wake-up limit. Over 20 samples the offset moved by -0.0029 to +0.0031 mV at slow and by -0.0029 to +0.0022 mV at typical, against the 0.1 mV that the row allows (``make pd-cycle CORNER=slow SAMPLES=20`` and ``CORNER=typical`` at commit 18c6cdb). CI runs the row at slow on two samples.
 
 Trim procedure
 --------------
@@ -291,6 +294,8 @@ What is not met
 
 Every row of the specification is met with the three blocks extracted, and saturation holds at slow over the whole temperature range.
 
-The level separation mismatch ratio, a stretch row, is below 0.95 at slow, slow with bcs passives and fast with wcs passives on the model and on the transistors alike (0.927, 0.943 and 0.889 on the model). At slow stage2's larger gain swings the outputs further, and at fast with wcs passives its load drop is largest. Against the swing, RLM falls to 0.95 at 98 mVppd at fast with wcs passives and at 122 mVppd at slow (Large-signal).
+The level separation mismatch ratio, a stretch row, is below 0.95 at slow, slow with bcs passives and fast with wcs passives on the model and on the transistors alike (0.927, 0.943 and 0.887 on the model). At slow stage2's larger gain swings the outputs further, and at fast with wcs passives its load drop is largest. Against the swing, RLM falls to 0.95 at 98 mVppd at fast with wcs passives and at 122 mVppd at slow (Large-signal).
+
+The power-down current at fast and 105 C is 45.2 uA, inside the 50 uA limit and over the 10 uA target, a stretch row. It is the leakage of the two stages' tails (see Modes).
 
 signoff/pending lists these, with the tool rows on signoff's netlist label and on the ring tie that LVS does not see.

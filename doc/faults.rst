@@ -8,6 +8,7 @@ fault                     configuration  patch                                  
 ========================  =============  =============================================  ==================
 neutralisation_same_side  flurx.toml     tests/faults/neutralisation_same_side.patch    spec row bandwidth
 stage2_on_nb1             flurx.toml     tests/faults/stage2_on_nb1.patch               spec row model_gain
+pd_ctrl_to_vdd            flurx.toml     tests/faults/pd_ctrl_to_vdd.patch              spec row pd_current
 dummy_gate_on_input       core.toml      tests/faults/dummy_gate_on_input.patch         lvs
 pair_drain_on_outp        stage2.toml    tests/faults/stage2_pair_drain_on_outp.patch   lvs
 lsb_unit_on_bit1          trim_dac.toml  tests/faults/trim_dac_lsb_on_bit1.patch        lvs
@@ -52,6 +53,23 @@ fast        -0.01 / 1.52 dB
 slow_bcs    -0.01 / 1.94 dB
 fast_wcs    -0.04 / 0.89 dB
 ==========  ============================
+
+The servo held at the wrong rail
+--------------------------------
+
+In power-down every line of the bias block is pulled to its off rail by a small switch: the nmos lines to vss, pm and pb1 to vdd. The patch draws the switch on the servo's output ctrl as a pmos to vdd, driven by pdb, as the switches on pm and pb1 are. With pd low it is off, and every other row sees the amplifier unchanged. With pd high it drives ctrl to vdd, so the p-well follower pushes current into vpw's switch and the n-well sink draws current through the 2.5 kohm well line, while everything else is cut. The pd_current row catches it at every corner and both temperature ends, with 0.60 to 2.36 mA against 0.003 to 45.2 uA clean. The pd bench takes about 25 s a run, and the row runs ten times.
+
+==========  =====================================  =====================================
+corner      pd_current at -20 C, clean / fault     pd_current at 105 C, clean / fault
+==========  =====================================  =====================================
+typical     0.03 / 890 uA                          12.6 / 1120 uA
+slow        0.003 / 602 uA                         2.7 / 649 uA
+fast        0.21 / 1265 uA                         45.2 / 2360 uA
+slow_bcs    0.003 / 645 uA                         2.7 / 693 uA
+fast_wcs    0.21 / 1205 uA                         45.2 / 2221 uA
+==========  =====================================  =====================================
+
+The figures come from the faults check of ``signoff run signoff/flurx.toml`` in ``make check`` of ``bash .ci/run`` at commit 18c6cdb.
 
 Dummy gates on the input
 ------------------------

@@ -17,7 +17,7 @@ The first stage is an NMOS pair with split tails and an rppd degeneration resist
 | cell | ports | contents |
 |---|---|---|
 | termination | inp inn vss | two 50 ohm rppd legs, centre tap held by a 1 pF MIM |
-| bias | iref nb1 pb1 nb2 nbd vsw vnw vpw hr vdd vss | diode on the reference, PMOS master, one mirror per line, the well lines vnw and vpw with the headroom servo that reads hr |
+| bias | iref pd nb1 pb1 nb2 nbd vsw vnw vpw hr vdd vss | diode on the reference, PMOS master, one mirror per line, the well lines vnw and vpw with the headroom servo that reads hr, and the power-down switches with pd's inverter |
 | stage1 | inp inn midp midn nb1 pb1 vnw vdd vss | pair, split tails with their replica, degeneration, active inductors, bleeds; the drawn core |
 | stage2 | midp midn outp outn nb2 vpw hr vdd vss | pair and replica in an isolated p-well, split tails, small degeneration, neutralising MIMs, rppd loads; hr is the replica's tail node |
 | trim_dac | d0..d5 search midp midn nbd vsw vdd vss | binary-weighted unit sources, steering pairs, half-unit search cell, switch drivers |
@@ -27,34 +27,38 @@ The bench sinks the reference current from vdd into iref. It is proportional to 
 
 ## Results
 
-doc/datasheet.rst is the datasheet: pins, interface, operating conditions, every figure at every corner, the trim procedure with its test time, the model and the plots. The table below is the same as the datasheet's, from `bash .ci/run` at commit bb01ad1, whose `make check` ran `signoff run signoff/flurx.toml` on every row. Its circuits and benches are those of the commits after it, which change only documents. The "blocks" column says what was simulated. "Three extracted" means that stage1, stage2 and the trim DAC came from their drawn layouts with their extracted wiring, and the termination and the bias block from their schematics, with the estimated routes between blocks in preamp.spice. The model rows come from the Verilog-A model. signoff's own table marks every figure "on the schematic", which is wrong for the three drawn blocks and for the model, and is listed in signoff/pending as a tool row. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives), fast (ff, 1.26 V, 105 C, bcs passives), and two passive crossings that the project adds, slow with bcs passives and fast with wcs passives.
+doc/datasheet.rst is the datasheet: pins, interface, operating conditions, every figure at every corner, the trim procedure with its test time, the model and the plots. The table below is the same as the datasheet's, from `bash .ci/run` at commit 18c6cdb, whose `make check` ran `signoff run signoff/flurx.toml` on every row. The commits after it add the large-signal sweep, which CI does not run, and documents. The "blocks" column says what was simulated. "Three extracted" means that stage1, stage2 and the trim DAC came from their drawn layouts with their extracted wiring, and the termination and the bias block from their schematics, with the estimated routes between blocks in preamp.spice. The model rows come from the Verilog-A model. signoff's own table marks every figure "on the schematic", which is wrong for the three drawn blocks and for the model, and is listed in signoff/pending as a tool row. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives), fast (ff, 1.26 V, 105 C, bcs passives), and two passive crossings that the project adds, slow with bcs passives and fast with wcs passives.
 
 | row | limit | typical | slow | fast | slow, bcs | fast, wcs | blocks | status |
 |---|---|---|---|---|---|---|---|---|
-| gain from the input pins at 100 MHz | at least 12 dB | 13.40 | 14.39 | 12.14 | 13.18 | 12.56 | three extracted | met |
-| -3 dB bandwidth | at least 3 GHz | 3.59 | 3.10 | 4.19 | 3.21 | 4.08 | three extracted | met |
+| gain from the input pins at 100 MHz | at least 12 dB | 13.43 | 14.40 | 12.14 | 13.20 | 12.54 | three extracted | met |
+| -3 dB bandwidth | at least 3 GHz | 3.58 | 3.10 | 4.19 | 3.20 | 4.08 | three extracted | met |
 | peaking | at most 1 dB | 0.34 | 0.24 | 0.44 | 0.06 | 0.82 | three extracted | met |
 | THD, 1 GHz, 150 mVppd at the pins | at most -28 dB | -35.5 | -31.9 | -36.6 | -31.9 | -30.5 | three extracted | met |
-| THD at the trimmed code, 20 samples (own row) | at most -28 dB | -34.9 worst | -31.4 worst | -35.5 worst | | | three extracted | met |
-| offset after trim, 20 samples | within 1.5 mV | -0.48 to 0.58 | -0.27 to 0.50 | -0.58 to 0.82 | | | three extracted | met |
-| offset before trim, one sigma of 20 samples | printed | 1.63 mV | 1.67 mV | 1.69 mV | | | three extracted | |
+| THD at the trimmed code, 20 samples (own row) | at most -28 dB | -35.0 worst | -31.6 worst | -35.7 worst | | | three extracted | met |
+| offset after trim, 20 samples | within 1.5 mV | -0.64 to 0.64 | -0.67 to 0.53 | -0.61 to 0.77 | | | three extracted | met |
+| offset before trim, one sigma of 20 samples | printed | 1.78 mV | 1.73 mV | 1.97 mV | | | three extracted | |
 | DAC span, smaller side | at least 30 mV | 39.5 | 33.3 | 47.7 | 32.0 | 48.4 | three extracted | met |
 | input-referred noise, 10 MHz to 5 GHz | at most 400 uVrms | 193 (27 C), 217 (105 C) | | | | | three extracted | met |
-| supply power | at most 11 mW | 10.93 | | | | | three extracted | met |
-| saturation margin, smaller of 0.75 and 0.85 V input, -20 and 105 C | at least 0 mV | | 11.2, 14.1 | 56.1, 37.7 (own row) | 0.5, 5.3 (own row) | | three extracted | met |
-| settling after power-up, -20 and 105 C | at most 20 ns | 19.9, 16.8 | 15.8, 18.0 | 11.0, 12.3 | 17.1, 16.2 | 11.2, 17.4 | three extracted | met |
-| smallest PAM4 eye, 5 GBaud PRBS7 | at least 100 mV | 211 | 236 | 177 | 197 | 178 | three extracted | met |
+| supply power | at most 11 mW | 10.96 | | | | | three extracted | met |
+| saturation margin, smaller of 0.75 and 0.85 V input, -20 and 105 C | at least 0 mV | | 12.1, 15.0 | 56.1, 37.7 (own row) | 2.5, 7.3 (own row) | | three extracted | met |
+| settling after power-up, -20 and 105 C | at most 20 ns | 17.3, 18.2 | 15.1, 9.5 | 14.5, 13.4 | 13.9, 10.3 | 15.8, 18.0 | three extracted | met |
+| smallest PAM4 eye, 5 GBaud PRBS7 | at least 100 mV | 211 | 236 | 177 | 197 | 176 | three extracted | met |
 | model gain less the transistors' at 1 GHz | within 1 dB | -0.05 | -0.05 | -0.03 | -0.02 | -0.04 | model | met |
-| level separation mismatch ratio, PRBS13 (stretch) | at least 0.95 | 0.956 | 0.927 | 0.958 | 0.943 | 0.889 | model | missed at three corners, printed |
-| level separation mismatch ratio, PRBS7, transistors (stretch, own row) | at least 0.95 | 0.954 | 0.921 | 0.962 | 0.941 | 0.892 | three extracted | missed at three corners, printed |
+| level separation mismatch ratio, PRBS13 (stretch) | at least 0.95 | 0.956 | 0.927 | 0.958 | 0.943 | 0.887 | model | missed at three corners, printed |
+| level separation mismatch ratio, PRBS7, transistors (stretch, own row) | at least 0.95 | 0.954 | 0.921 | 0.962 | 0.941 | 0.889 | three extracted | missed at three corners, printed |
+| current with pd high, -20 and 105 C (own row) | at most 50 uA | 0.03, 12.6 | 0.003, 2.7 | 0.21, 45.2 | 0.003, 2.7 | 0.21, 45.2 | three extracted | met |
+| current with pd high at fast and 105 C (stretch, own row) | at most 10 uA | | | 45.2 | | | three extracted | missed, printed |
+| wake-up after pd falls, -20 and 105 C (own row) | at most 20 ns | 19.0, 17.8 | 15.0, 12.1 | 14.5, 13.1 | 15.4, 12.4 | 15.5, 17.7 | three extracted | met |
+| trimmed offset shift over a pd cycle, 2 samples (own row) | within 0.1 mV | | +0.001, +0.003 | | | | three extracted | met |
 
-Saturation at slow over temperature (own row saturation_slow_temperature, the smaller margin of 0.75 and 0.85 V input, same run): 11.2, 11.0, 11.1, 11.6, 12.3, 13.1 and 14.1 mV at -20, 0, 20, 40, 60, 80 and 105 C. Every margin is set by a finger of stage2's tails.
+Saturation at slow over temperature (own row saturation_slow_temperature, the smaller margin of 0.75 and 0.85 V input, same run): 12.1, 11.8, 12.0, 12.5, 13.2, 14.0 and 15.0 mV at -20, 0, 20, 40, 60, 80 and 105 C. Every margin at slow is set by a finger of stage2's tails.
 
-The project's own rows add the slow corner at 0.75 and 0.85 V input common mode (gain 14.47 and 14.33 dB, bandwidth 3.06 and 3.13 GHz, peaking 0.23 and 0.26 dB), THD at ss, 1.14 V, 105 C (-35.3 dB) and at ff, 1.14 V, 105 C (-35.7 dB), and gain at ff, 1.26 V, -20 C (12.34 dB), all met. The stretch row for 3.5 GHz at typical is met at 3.59 GHz. The two planted faults of flurx.toml are caught in the same run (doc/faults.rst): the neutralisation slip, now drawn into stage2's layout, by the bandwidth row, and the bias-line slip by the model row. The layout faults are caught by LVS in the blocks' own configurations, and the open ring by layout/ring_tie.py.
+The project's own rows add the slow corner at 0.75 and 0.85 V input common mode (gain 14.48 and 14.34 dB, bandwidth 3.05 and 3.13 GHz, peaking 0.23 and 0.25 dB), THD at ss, 1.14 V, 105 C (-35.3 dB) and at ff, 1.14 V, 105 C (-35.5 dB), and gain at ff, 1.26 V, -20 C (12.34 dB), all met. The stretch row for 3.5 GHz at typical is met at 3.58 GHz. The three planted faults of flurx.toml are caught in the same run (doc/faults.rst): the neutralisation slip, now drawn into stage2's layout, by the bandwidth row, the bias-line slip by the model row, and the servo's power-down switch on the wrong rail by the pd_current row. The layout faults are caught by LVS in the blocks' own configurations, and the open ring by layout/ring_tie.py.
 
-Every row of the specification is met. The thinnest margins are the saturation at slow_bcs and -20 C (0.5 mV, a finger of stage2's tails), the settling at typical and -20 C (19.9 ns, vnw last), and the bandwidth at slow and 0.75 V (3.06 GHz). The plan's own targets missed inside the limits are the settling after power-up (19.9 ns against 17 ns), the power at typical (10.93 against 10.6 mW), the gain at fast (12.14 against 12.3 dB), the peaking at fast with wcs passives (0.82 against 0.8 dB), the bandwidth at slow and 0.75 V (3.06 against 3.1 GHz), and the DAC span at slow with bcs passives (32.0 against 33 mV). The level separation mismatch ratio, a stretch row that gates nothing, is below 0.95 at three corners on the model and on the transistors. doc/crossings.rst gives the crossings of the specification's ranges.
+Every row of the specification is met. The thinnest margins are the saturation at slow_bcs and -20 C (2.5 mV, a finger of stage2's tails), the wake-up at typical and -20 C (19.0 ns, vnw last), the power at typical (10.96 mW), and the bandwidth at slow and 0.75 V (3.05 GHz). The plan's own targets missed inside the limits are the settling after power-up (18.2 ns against 17 ns), the power at typical (10.96 against 10.6 mW), the power-down current at fast (45.2 against 10 uA), the gain at fast (12.14 against 12.3 dB), the peaking at fast with wcs passives (0.82 against 0.8 dB), the bandwidth at slow and 0.75 V (3.05 against 3.1 GHz), and the DAC span at slow with bcs passives (32.0 against 33 mV). The level separation mismatch ratio, a stretch row that gates nothing, is below 0.95 at three corners on the model and on the transistors. doc/crossings.rst gives the crossings of the specification's ranges.
 
-What is not met is listed in signoff/pending, which `make check` prints after the run. The same `make check` ends in SIGNOFF PASS for core, flurx, stage2 and trim_dac. The pending list holds the two unmet stretch rows and the two tool rows, none of which is a row of the locked limits.
+What is not met is listed in signoff/pending, which `make check` prints after the run. The same `make check` ends in SIGNOFF PASS for core, flurx, stage2 and trim_dac. The pending list holds the three unmet stretch rows and the two tool rows, none of which is a row of the locked limits.
 
 ## Layout
 
@@ -116,7 +120,8 @@ CPU time of one run at typical with the three blocks extracted, from `signoff si
 | powerup | settle_ns, power_mw | 28.7 s (3 runs) | 30 s |
 | pam4 | eye_mv, rlm | 98.6 s | 90 s |
 | trim | offset_mv, untrimmed_mv, span_mv, code, thd_db | 51.5 s (26 operating points, one ac point and one transient) | 80 s (10 s for the trim and 70 s for THD at the trimmed code) |
-| model | gain_err_db, rlm, and the fitted parameters as notes | 123.0 s at typical | 120 s |
+| pd | pd_current_ua, wake_ns | 25.0 s (2 runs, commit 56a4535, alone) | none set |
+| model | gain_err_db, rlm, and the fitted parameters as notes | 142.1 s at typical (commit e90f4f9; 123.0 s before the power-down fit) | 120 s |
 | pd_cycle | pd_offset_shift_mv, with the offsets before and after as notes | 59.1 s at slow (20 runs, commit eed52af) | 120 s for the row's two samples |
 
 pam4 steps by 5 ps and powerup by 20 ps, and powerup saves only the nodes that its figures read. The eye and its level ratio moved by at most 0.13 mV and 1.1e-4, and the settling times by at most 1.5 ps, against a 1 ps and a 5 ps step (commit d5a4431). The THD transients step by 4 ps, which moved THD at fast_wcs and 1.14 V by 0.005 dB against 2 ps at about half the CPU, and the transient decks and the trim circuit solve with KLU, which took a fifth off a thd run with identical figures. KLU is not used for the noise bench, where it fails. They settle 5 ns and read the last 4 periods of a 9 ns run, where they read 8 periods of a 13 ns run before: at fast_wcs and 1.14 V THD moved by 0.003 dB, to the worse side, and by at most 0.006 dB for other windows. The trim bench trims each sample once and reads THD at its code in the same process, with the pins' swing taken from the THD transient, where the trim and thd_trim rows had trimmed each sample twice and run a second transient for the pins.
@@ -125,7 +130,7 @@ The whole CI run has an aim of 20 minutes on 8 cores. Three attempts brought it 
 
 The power-down cycle bench (`python3 -m flurx.pd_cycle_bench`) trims each sample as the trim bench does, in one ngspice process, and then runs one transient from the trimmed operating point. pd rises at 1 ns, stays high for 100 ns and falls in 100 ps. The bench fails unless nb1, nb2, nbd and vsw are within 20 mV of vss and pb1 within 20 mV of vdd when pd starts to fall, so that every line has collapsed. The offset is read again 20 ns after pd's fall through half its swing, which is the wake-up limit and the first moment at which the slicers may rely on the trim again. A wake-up that is still moving then shows in the shift, which is printed as pd_offset_shift_mv (after less before, input-referred through the DC gain of the trim). A second read 40 ns after the fall is printed as a note, so that a lasting shift can be told from an unfinished wake-up. The reference in benches/trim_circuit.spice stops while pd is high, as in the fixture, and the bench gives pd its waveform by alter. With pd low, and iref more than 100 mV below vdd, it is exactly the former reference, so the trim figures are unchanged.
 
-`make pd-cycle CORNER=slow SAMPLES=20` at commit eed52af, two runs at a time, took 19 min 42 s of CPU (59.1 s a run, extraction included). It misses the limit of plus or minus 0.1 mV on one sample of 20. The shifts run from -0.096 mV (sample 3) to +0.147 mV (sample 5), and the row's own two samples read +0.023 and +0.033 mV. 40 ns after the fall every sample lies within 0.04 uV of its offset before the cycle, so nothing of the shift lasts. It is the wake-up, still moving at 20 ns: vnw rises to vdd in power-down and is back near its level only about 20 ns after pd falls, and vpw follows it. At sample 5 the shift is +0.147 mV at 20 ns, +0.059 mV at 21 ns and +0.017 mV at 22 ns. On the same circuits `signoff sim signoff/flurx.toml pd --corner slow` gives wake_ns = 22.3 ns.
+`make pd-cycle CORNER=slow SAMPLES=20` at commit eed52af, two runs at a time, took 19 min 42 s of CPU (59.1 s a run, extraction included). That was the first cut of the power-down mode, whose wake-up took 22.3 ns at slow, and one sample of 20 missed the limit (+0.147 mV at 20 ns, within 0.04 uV at 40 ns). With the wake-up of commit 19a3681, `make pd-cycle CORNER=slow SAMPLES=20` and `make pd-cycle CORNER=typical SAMPLES=20` at commit 18c6cdb give shifts from -0.0029 to +0.0031 mV at slow and from -0.0029 to +0.0022 mV at typical, all 40 samples inside the limit by a factor of 30. The row stays at slow on two samples.
 
 The block benches in benches/blocks/ (stage1_ac, stage1_thd, stage2_ac, stage2_thd, bias_op, dac_dc, midp_caps, noise_terms, code_step) are for design work. No row uses them, so `signoff run` skips them, and they run with `signoff sim signoff/flurx.toml BENCH --corner CORNER`. midp_caps, stage2_ac and dac_dc probe devices by name, which the extracted blocks do not keep, and need `--schematic`. bias_op loads every line with the real stage1, stage2 and DAC, and stage2_ac and stage2_thd take nb2 and vpw from the bias block. Their figures are in doc/blocks.rst, and those of code_step, the output's settling after the trim code crosses the MSB, in the datasheet's trim section.
 
