@@ -133,19 +133,19 @@ Large-signal
 
 Both stages are differential pairs, so the gain falls and the outer PAM4 levels close in as the swing grows. Two curves show how far the input can go. The first is the gain of the fundamental of a 1 GHz sine, relative to the 1 GHz ac gain from the pins at the same operating point. The sine is set at the pins as the thd bench sets it, from the source to pin ratio of a 1 GHz ac run. The second is the level separation mismatch ratio (RLM) of the pam4 bench's 5 GBaud PRBS7 record, with its stimulus scaled to each swing. The PAM4 stimulus is not corrected for the termination, so at the 150 mVppd point the pins see 147 mVppd at typical, 154 at fast with wcs passives and 153 at slow. The code is 32, and the three drawn blocks are extracted.
 
-We run typical and fast_wcs (ff, 1.26 V, 105 C, wcs passives). fast_wcs is the worst corner because it has the lowest RLM at 150 mVppd in the results table (0.892, against 0.921 at slow and 0.941 at slow with bcs passives). Slow runs as well, because its gain is the largest and its compression might come first. It does not. Slow compresses by 1 dB at 271 mVppd and fast_wcs at 191 mVppd. The sweep reproduces the results table at 150 mVppd (RLM 0.954, 0.892 and 0.921).
+We run typical and fast_wcs (ff, 1.26 V, 105 C, wcs passives). fast_wcs is the worst corner because it has the lowest RLM at 150 mVppd in the results table (0.889, against 0.921 at slow and 0.941 at slow with bcs passives). Slow runs as well, because its gain is the largest and its compression might come first. It does not. Slow compresses by 1 dB at 273 mVppd and fast_wcs at 188 mVppd. The sweep reproduces the results table at 150 mVppd (RLM 0.954, 0.889 and 0.921).
 
 ============  =============  ==============  ==========  ============  =============  =========
 swing, mVppd  gain, typical  gain, fast_wcs  gain, slow  RLM, typical  RLM, fast_wcs  RLM, slow
 ============  =============  ==============  ==========  ============  =============  =========
-50            -0.02 dB       -0.06 dB        -0.03 dB    0.999         0.988          0.995
-75            -0.04 dB       -0.15 dB        -0.06 dB    0.988         0.970          0.980
-100           -0.08 dB       -0.27 dB        -0.12 dB    0.977         0.948          0.962
-125           -0.12 dB       -0.43 dB        -0.18 dB    0.969         0.926          0.948
-150           -0.17 dB       -0.62 dB        -0.26 dB    0.954         0.892          0.921
-200           -0.30 dB       -1.09 dB        -0.48 dB    0.920         0.818          0.863
-250           -0.48 dB       -1.61 dB        -0.80 dB    0.877         0.732          0.788
-300           -0.71 dB       -2.15 dB        -1.28 dB    0.839         0.634          0.683
+50            -0.02 dB       -0.07 dB        -0.03 dB    0.999         0.988          0.995
+75            -0.04 dB       -0.15 dB        -0.06 dB    0.988         0.969          0.980
+100           -0.08 dB       -0.28 dB        -0.11 dB    0.977         0.946          0.962
+125           -0.12 dB       -0.44 dB        -0.18 dB    0.970         0.923          0.948
+150           -0.17 dB       -0.64 dB        -0.26 dB    0.954         0.889          0.921
+200           -0.31 dB       -1.11 dB        -0.48 dB    0.921         0.814          0.864
+250           -0.49 dB       -1.63 dB        -0.79 dB    0.876         0.728          0.793
+300           -0.73 dB       -2.16 dB        -1.25 dB    0.830         0.632          0.712
 ============  =============  ==============  ==========  ============  =============  =========
 
 The linear input range is given by the swing at which RLM falls to 0.95 and the swing at which the gain has fallen by 1 dB, whichever is smaller. Both are interpolated linearly between the points above.
@@ -153,20 +153,20 @@ The linear input range is given by the swing at which RLM falls to 0.95 and the 
 ========  ======================  ====================  ==================
 corner    RLM falls to 0.95       gain down by 1 dB     linear input range
 ========  ======================  ====================  ==================
-typical   156 mVppd               not within 300 mVppd  156 mVppd
-fast_wcs  98 mVppd                191 mVppd             98 mVppd
-slow      122 mVppd               271 mVppd             122 mVppd
+typical   157 mVppd               not within 300 mVppd  157 mVppd
+fast_wcs  96 mVppd                188 mVppd             96 mVppd
+slow      122 mVppd               273 mVppd             122 mVppd
 ========  ======================  ====================  ==================
 
-At typical the gain never falls by 1 dB inside the sweep. It is 0.71 dB down at 300 mVppd, and we do not extrapolate beyond that. RLM sets the range at every corner, well before the gain has fallen by 1 dB. At fast_wcs and slow the range ends below the 150 mVppd of the operating conditions (98 and 122 mVppd), as the missed stretch row of RLM in the results table shows. At slow the PAM4 eye closes at 300 mVppd (136 mV at 250 mVppd, -100 mV at 300 mVppd), while its RLM is still 0.683.
+At typical the gain never falls by 1 dB inside the sweep. It is 0.73 dB down at 300 mVppd, and we do not extrapolate beyond that. RLM sets the range at every corner, well before the gain has fallen by 1 dB. At fast_wcs and slow the range ends below the 150 mVppd of the operating conditions (96 and 122 mVppd), as the missed stretch row of RLM in the results table shows. At slow the PAM4 eye closes at 300 mVppd (158 mV at 250 mVppd, -96 mV at 300 mVppd), while its RLM is still 0.712.
 
 .. image:: plots/gain_compression.png
 
-Gain of the 1 GHz fundamental against the 1 GHz ac gain, at typical, fast_wcs and slow. The crosses mark the 1 dB points. From ``python3 -m flurx.large_signal``, the last step of ``make plots`` after its three ``signoff extract`` runs, at commit 3669fd6. The run's own summary (Large-signal sweep, beside the plots) gives the swing at the pins of every point.
+Gain of the 1 GHz fundamental against the 1 GHz ac gain, at typical, fast_wcs and slow. The crosses mark the 1 dB points. From ``python3 -m flurx.large_signal``, the last step of ``make plots`` after its three ``signoff extract`` runs, at commit 83550cd. The run's own summary (Large-signal sweep, beside the plots) gives the swing at the pins of every point.
 
 .. image:: plots/rlm.png
 
-RLM of the 5 GBaud PRBS7 record at typical, fast_wcs and slow, with the crosses at 0.95. From the same run of ``python3 -m flurx.large_signal`` at commit 3669fd6.
+RLM of the 5 GBaud PRBS7 record at typical, fast_wcs and slow, with the crosses at 0.95. From the same run of ``python3 -m flurx.large_signal`` at commit 83550cd.
 
 Modes
 -----
@@ -196,7 +196,7 @@ current at 105 C, uA            12.6       2.7        45.2       2.7         45.
 
 The current in power-down is the leakage of stage1's and stage2's tails and pairs, whose gates sit at vss while the loads hold the drains near vdd. It rises steeply with temperature. At fast and 105 C it is 45.2 uA, inside the 50 uA limit and over the 10 uA target, which would need the tails' leakage cut by a device in the signal path.
 
-At typical the slowest node is vpw, because the headroom servo regulates there. While stage1's tails start, hr reads high and the servo first takes the wells' forward bias away, then restores it once hr is valid. As pd falls, a capacitor from a buffered copy of pd drops pm to where the supply ramp leaves it at power-up, and another lifts iref, so the lines start at once.
+Typical at -20 C is the slowest case, also off its corner's supply and with mismatch: 19.01 ns at 1.14 V and 18.74 ns at 1.26 V, and 18.93 to 19.32 ns over six mismatch samples (``signoff sim signoff/flurx.toml pd --corner typical --at temp=-20`` with ``--at vdd=1.14,1.26`` and with ``--samples 6``, at commit 83550cd). At fast with wcs passives and 105 C the six samples give 16.89 to 17.84 ns. At typical the last node is vnw or vpw, because the headroom servo regulates there. While stage1's tails start, hr reads high and the servo first takes the wells' forward bias away, then restores it once hr is valid. As pd falls, a capacitor from a buffered copy of pd drops pm to where the supply ramp leaves it at power-up, and another lifts iref, so the lines start at once.
 
 The trimmed offset survives a power-down cycle. The pd_cycle bench trims a mismatch sample, holds pd high for 100 ns from the trimmed operating point, and reads the input-referred offset again 20 ns after pd falls, at the wake-up limit. Over 20 samples the offset moved by -0.0029 to +0.0031 mV at slow and by -0.0029 to +0.0022 mV at typical, against the 0.1 mV that the row allows (``make pd-cycle CORNER=slow SAMPLES=20`` and ``CORNER=typical`` at commit 18c6cdb). CI runs the row at slow on two samples.
 
@@ -294,7 +294,7 @@ What is not met
 
 Every row of the specification is met with the three blocks extracted, and saturation holds at slow over the whole temperature range.
 
-The level separation mismatch ratio, a stretch row, is below 0.95 at slow, slow with bcs passives and fast with wcs passives on the model and on the transistors alike (0.927, 0.943 and 0.887 on the model). At slow stage2's larger gain swings the outputs further, and at fast with wcs passives its load drop is largest. Against the swing, RLM falls to 0.95 at 98 mVppd at fast with wcs passives and at 122 mVppd at slow (Large-signal).
+The level separation mismatch ratio, a stretch row, is below 0.95 at slow, slow with bcs passives and fast with wcs passives on the model and on the transistors alike (0.927, 0.943 and 0.887 on the model). At slow stage2's larger gain swings the outputs further, and at fast with wcs passives its load drop is largest. Against the swing, RLM falls to 0.95 at 96 mVppd at fast with wcs passives and at 122 mVppd at slow (Large-signal).
 
 The power-down current at fast and 105 C is 45.2 uA, inside the 50 uA limit and over the 10 uA target, a stretch row. It is the leakage of the two stages' tails (see Modes).
 
