@@ -48,6 +48,8 @@ pm and iref are now brought to their levels as pd falls. XCpm's bottom plate sit
 
 With both, wake-up is at most 19.0 ns at every corner at -20 and 105 C, with typical and -20 C the slowest. Settling after power-up is 18.2 ns at most, below the 19.9 ns that it was before these changes. The saturation margin at slow and -20 C rose from 11.2 mV to 12.1 mV, and at slow_bcs and -20 C from 0.5 mV to 2.5 mV, because the smaller pair moves the servo's balance slightly. Power at typical is 10.96 mW, against 10.93 mW before.
 
+On the kept circuit a larger XCpm, which lands pm lower and runs the lines harder for the first nanoseconds, was tried as well. At 150 fF and 216 fF wake-up at typical and -20 C became 18.58 and 18.16 ns and at slow and -20 C 14.60 and 14.29 ns, but settling after power-up at typical and -20 C grew from 17.3 to 17.9 and 18.5 ns, and at slow and 105 C the larger one took 13.4 ns against 9.5 ns, so XCpm stayed at 96 fF.
+
 Runs
 ----
 
