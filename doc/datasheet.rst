@@ -84,7 +84,7 @@ level separation mismatch ratio, PRBS13     >= 0.95         0.956        0.927  
 level separation mismatch ratio, PRBS7      >= 0.95         0.954        0.921        0.962        0.941        0.889        three extracted  stretch
 current with pd high, -20 C and 105 C       <= 50 uA        0.03, 12.6   0.003, 2.7   0.21, 45.2   0.003, 2.7   0.21, 45.2   three extracted  met
 wake-up after pd falls, -20 C and 105 C     <= 20 ns        19.0, 17.8   15.0, 12.1   14.5, 13.1   15.4, 12.4   15.5, 17.7   three extracted  met
-offset shift over a pd cycle, 2 samples     within 0.1 mV                0.003 worst                                           three extracted  met
+offset shift over a pd cycle, 2 samples     within 0.1 mV                0.003 worst                                         three extracted  met
 ==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ===============  ===========
 
 Saturation at slow over the whole temperature range is a row of its own (saturation_slow_temperature), the smaller of the margins at 0.75 and 0.85 V input common mode. At slow and slow with bcs passives every margin is set by a finger of stage2's tails. At fast a DAC unit sets it at -20 C and a device of stage1 at 105 C.

@@ -1,5 +1,5 @@
 Saturation at slow, second round: the stack at both ends
-=======================================================
+========================================================
 
 What failed
 -----------
@@ -27,7 +27,7 @@ forward bias of stage2's p-well (vpw)       none (bulk on vss)  0.48 V (0.62 V)
 stage2 gate-source voltage                  0.551 V             0.488 V             at most 0.52 V
 stage2 tail node                            0.077 V             0.140 V
 stage2 tail vdss                            0.118 V             0.115 V
-saturation margin, whole amplifier          -42.9 mV            +22.3 mV          at least +10 mV
+saturation margin, whole amplifier          -42.9 mV            +22.3 mV            at least +10 mV
 ==========================================  ==================  ==================  ==============
 
 The first round's column is from commit d18761a and the second from commit 90ec096, whose circuits the final commit keeps (schematic op runs of both for the inductor, and the margin from the signoff runs named under Runs). midp and the inductor stay where they were. The p-well's forward bias takes 63 mV off stage2's gate-source voltage and lifts the tails by the same amount, so the two plan targets on midp and the inductor are no longer needed and are missed as before.
@@ -44,7 +44,7 @@ midp/midn common mode                       0.869 V             0.836 V
 well bias of the inductors (vdd - vnw)      0.24 V              0.04 V
 stage2's p-well (vpw)                       0 V (bulk on vss)   0.02 V
 stage2 tail node                            0.381 V             0.353 V
-output common mode                          0.664 V            0.650 V
+output common mode                          0.664 V             0.650 V
 stage2 pair margin at the peak (thd)        -94.6 mV            -85.1 mV
 THD                                         -28.7 dB            -29.4 dB
 peaking                                     0.94 dB             0.79 dB

@@ -102,7 +102,7 @@ The project needs these tools, which come with the machine rather than from a pa
 | make layout | ring-tie, then `signoff run` of signoff/core.toml, stage2.toml and trim_dac.toml (DRC, LVS, extraction and each block's own row), then the ac bench at every corner with the three blocks extracted |
 | make kit-pwell | draws a small cell with an sg13_lv_nmos in the kit's isolated p-well and runs `signoff run layout/kit/isolated_pwell.toml` on it (DRC, LVS and its forward-bias shift); CI does not run it |
 | make plot | redraws doc/layout_stage1.png, layout_stage2.png and layout_trim_dac.png from the GDS; CI does not run it |
-| make plots | redraws the layout plots and the datasheet's plots in doc/plots/ from fresh runs with the three blocks extracted; CI does not run it |
+| make plots | redraws the layout plots and the datasheet's plots in doc/plots/ from fresh runs with the three blocks extracted, the large-signal sweep (flurx/large_signal.py, which writes doc/plots/large_signal.rst) last; CI does not run it |
 | make check | stimulus, test, ring-tie, then `signoff run` on every configuration, then the pending list |
 
 ## Benches
