@@ -391,42 +391,39 @@ def legend(corner, what, crossing, amplitudes, digits):
     return f"{corner}, {what} at {crossing.describe(amplitudes, digits)}"
 
 
-def draw_compression(plt, analysis, path):
+def draw_curves(plt, curves, crossings, level, what, digits, labels, path):
+    """One curve a corner against the swing, with its crossing of `level` marked."""
+    xlabel, ylabel, title = labels
     figure, axes = plt.subplots(figsize=plots.FIGURE_SIZE)
-    for corner, (amplitudes, values) in analysis["compression"].items():
-        crossing = analysis["limits"]["compression"][corner]
-        label = legend(corner, "1 dB down", crossing, amplitudes, 2)
+    for corner, (amplitudes, values) in curves.items():
+        crossing = crossings[corner]
+        label = legend(corner, what, crossing, amplitudes, digits)
         line, = axes.plot(amplitudes * 1e3, values, "o-", markersize=4, label=label)
         if crossing.amplitude is not None:
-            axes.plot(crossing.amplitude * 1e3, COMPRESSION_DB, "x", markersize=9,
+            axes.plot(crossing.amplitude * 1e3, level, "x", markersize=9,
                       color=line.get_color())
-    axes.axhline(COMPRESSION_DB, color="tab:red", linestyle="--", linewidth=1)
-    axes.set_xlabel("sine swing at the input pins (mVppd)")
-    axes.set_ylabel("1 GHz gain against small signal (dB)")
-    axes.set_title("Gain compression at 1 GHz, three blocks extracted", fontsize="medium")
+    axes.axhline(level, color="tab:red", linestyle="--", linewidth=1)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize="medium")
     axes.grid(True, alpha=0.3)
     axes.legend(loc="lower left", fontsize="small")
     plots.save(figure, path)
     plt.close(figure)
+
+
+def draw_compression(plt, analysis, path):
+    labels = ("sine swing at the input pins (mVppd)", "1 GHz gain against small signal (dB)",
+              "Gain compression at 1 GHz, three blocks extracted")
+    draw_curves(plt, analysis["compression"], analysis["limits"]["compression"],
+                COMPRESSION_DB, "1 dB down", 2, labels, path)
 
 
 def draw_rlm(plt, analysis, path):
-    figure, axes = plt.subplots(figsize=plots.FIGURE_SIZE)
-    for corner, (amplitudes, values) in analysis["rlm"].items():
-        crossing = analysis["limits"]["rlm"][corner]
-        label = legend(corner, f"{RLM_LEVEL:g}", crossing, amplitudes, 3)
-        line, = axes.plot(amplitudes * 1e3, values, "o-", markersize=4, label=label)
-        if crossing.amplitude is not None:
-            axes.plot(crossing.amplitude * 1e3, RLM_LEVEL, "x", markersize=9,
-                      color=line.get_color())
-    axes.axhline(RLM_LEVEL, color="tab:red", linestyle="--", linewidth=1)
-    axes.set_xlabel("PAM4 swing at the input pins (mVppd)")
-    axes.set_ylabel("level separation mismatch ratio")
-    axes.set_title("RLM, 5 GBaud PRBS7, three blocks extracted", fontsize="medium")
-    axes.grid(True, alpha=0.3)
-    axes.legend(loc="lower left", fontsize="small")
-    plots.save(figure, path)
-    plt.close(figure)
+    labels = ("PAM4 swing at the input pins (mVppd)", "level separation mismatch ratio",
+              "RLM, 5 GBaud PRBS7, three blocks extracted")
+    draw_curves(plt, analysis["rlm"], analysis["limits"]["rlm"], RLM_LEVEL, f"{RLM_LEVEL:g}", 3,
+                labels, path)
 
 
 def main():

@@ -1,13 +1,12 @@
 """Power-down cycle bench: one trim, then the offset again after pd has been high and fallen."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from flurx import post, thd_trim_bench, trim, trim_bench
-from flurx.ngspice import SimulatorError
+from flurx.settling import crossing
 from flurx.wrdata import DataError
 
 # pd schedule from the trimmed operating point, edges as in the pd deck. 100 ns of power-down
@@ -58,17 +57,6 @@ def cycle_commands(supply):
     return [f"alter @vpd[pwl] = [ {pd_pwl(supply)} ]", f"save {names}",
             f"tran {STEP * 1e12:g}p {STOP * 1e9:g}n 0 {MAXIMUM_STEP * 1e12:g}p",
             "set wr_singlescale", "set wr_vecnames", f"wrdata {CYCLE_DATA} {names}"]
-
-
-def crossing(time, signal, level, rising):
-    """First time at which the signal passes `level` upwards (or downwards), interpolated."""
-    passed = signal >= level if rising else signal <= level
-    indices = np.flatnonzero(~passed[:-1] & passed[1:])
-    if indices.size == 0:
-        return None
-    index = indices[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return float(time[index] + fraction * (time[index + 1] - time[index]))
 
 
 def pd_edges(time, pd, supply):
@@ -135,15 +123,8 @@ def shift_mv(before, after, gain):
 
 def run_pd_cycle(deck_text, directory, supply, root, pdk_root, command=("ngspice", "-p")):
     directory = Path(directory)
-    directory.mkdir(parents=True, exist_ok=True)
-    # remove the data of an earlier run in this folder, so that it cannot stand in for this one
-    (directory / CYCLE_DATA).unlink(missing_ok=True)
-
-    with trim_bench.open_simulator(deck_text, directory, root, pdk_root, command,
-                                   DECK) as simulator:
-        driver = trim_bench.PinDriver(simulator, supply)
-        result = trim.trim(driver)
-        before = thd_trim_bench.set_trimmed_code(driver, result)
+    with thd_trim_bench.trimmed(deck_text, directory, supply, root, pdk_root, command, DECK,
+                                CYCLE_DATA) as (simulator, driver, result, before):
         simulator.transient(cycle_commands(supply))
         cycle = read_cycle(directory / CYCLE_DATA, supply, before)
     return result, before, cycle, driver.count, simulator.transient_fallbacks
@@ -167,26 +148,12 @@ def report(result, before, cycle, count, fallbacks):
         f"# {count} operating points and one transient, "
         f"{trim_bench.ngspice_cpu():.2f} s of ngspice CPU",
     ]
-    if fallbacks:
-        lines.append(f"# {fallbacks} operating points were found by ngspice's transient fallback")
-    return "\n".join(lines)
+    return "\n".join(lines + trim_bench.fallback_lines(fallbacks))
 
 
 def main(argv=None):
-    arguments = trim_bench.parse_arguments(argv, "flurx.pd_cycle_bench")
-    root = Path.cwd()
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    try:
-        header, netlist, directory, supply = trim_bench.bench_setup(arguments, root, pdk_root,
-                                                                    "pd_cycle")
-        deck = trim_bench.compose_deck(header, netlist, root, "flurx power-down cycle bench")
-        text = report(*run_pd_cycle(deck, directory, supply, root, pdk_root))
-    except (trim_bench.BenchError, SimulatorError, trim.TrimError, DataError, KeyError,
-            ValueError) as error:
-        print(f"flurx.pd_cycle_bench: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-    print(text)
-    return 0
+    return trim_bench.run_command(argv, "flurx.pd_cycle_bench", "pd_cycle",
+                                  "flurx power-down cycle bench", run_pd_cycle, report)
 
 
 if __name__ == "__main__":

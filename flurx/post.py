@@ -6,8 +6,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from flurx import eye, pam4, saturation, settling, spectrum
 from flurx.wrdata import DataError, check_scale, read_show, read_wrdata
 
@@ -58,27 +56,37 @@ def pam4_eye(directory):
     return figures, notes
 
 
+def last_settled(directory, record, transient, after=slice(None), skip=()):
+    """The node of a record that settles last into its band about op.dat, and when.
+
+    Only the samples that `after` selects are searched.
+    """
+    nodes = [name for name in transient if name.startswith("v(") and name not in skip]
+    if not nodes:
+        raise DataError(f"{directory / record}: no node voltages")
+    operating_point = read_wrdata(directory / "op.dat", nodes)
+
+    time = transient["time"][after]
+    settled = {}
+    for node in nodes:
+        target = operating_point[node][0]
+        try:
+            settled[node] = settling.settle_time(time, transient[node][after], target, SETTLING_BAND)
+        except DataError as error:
+            raise DataError(f"{node}: {error}") from None
+    slowest = max(settled, key=settled.get)
+    return slowest, settled[slowest]
+
+
 def powerup(directory, supply_voltage, supply="vdd"):
     directory = Path(directory)
     current = f"i({supply})"
     transient = read_transient(directory / "powerup.dat", (current,))
     time = transient["time"]
-    nodes = [name for name in transient if name.startswith("v(")]
-    if not nodes:
-        raise DataError(f"{directory / 'powerup.dat'}: no node voltages")
-    operating_point = read_wrdata(directory / "op.dat", nodes)
-
-    settled = {}
-    for node in nodes:
-        target = operating_point[node][0]
-        try:
-            settled[node] = settling.settle_time(time, transient[node], target, SETTLING_BAND)
-        except DataError as error:
-            raise DataError(f"{node}: {error}") from None
-    slowest = max(settled, key=settled.get)
+    slowest, settled = last_settled(directory, "powerup.dat", transient)
 
     power = settling.mean_power(time, transient[current], supply_voltage, POWER_WINDOW)
-    figures = {"settle_ns": settled[slowest] * 1e9, "power_mw": power * 1e3}
+    figures = {"settle_ns": settled * 1e9, "power_mw": power * 1e3}
     return figures, [f"{slowest} settles last"]
 
 
@@ -94,16 +102,11 @@ def power_down(directory, supply="vdd", held=PD_HELD):
     current = f"i({supply})"
     transient = read_transient(directory / "pd.dat", ("v(pd)", current))
     time, pd = transient["time"], transient["v(pd)"]
-    nodes = [name for name in transient if name.startswith("v(") and name != "v(pd)"]
-    if not nodes:
-        raise DataError(f"{directory / 'pd.dat'}: no node voltages")
-    operating_point = read_wrdata(directory / "op.dat", nodes)
 
     high = pd.max()
     if high <= 0 or pd[0] < 0.9 * high or pd[-1] > 0.1 * high:
         raise DataError(f"{directory / 'pd.dat'}: pd does not start high and end low")
-    half = np.flatnonzero(pd < high / 2)[0]
-    falls = np.interp(high / 2, [pd[half], pd[half - 1]], [time[half], time[half - 1]])
+    falls = settling.crossing(time, pd, high / 2, rising=False)
     if falls - held < time[0]:
         raise DataError(f"pd falls at {falls * 1e9:.3g} ns, before {held * 1e9:.3g} ns of power-down")
 
@@ -115,16 +118,8 @@ def power_down(directory, supply="vdd", held=PD_HELD):
         raise DataError(f"{current} is not settled in power-down: "
                         f"{drawn.min() * 1e6:.4g} to {drawn.max() * 1e6:.4g} uA")
 
-    after = time >= falls
-    settled = {}
-    for node in nodes:
-        target = operating_point[node][0]
-        try:
-            settled[node] = settling.settle_time(time[after], transient[node][after], target, SETTLING_BAND)
-        except DataError as error:
-            raise DataError(f"{node}: {error}") from None
-    slowest = max(settled, key=settled.get)
-    figures = {"pd_current_ua": drawn.mean() * 1e6, "wake_ns": (settled[slowest] - falls) * 1e9}
+    slowest, settled = last_settled(directory, "pd.dat", transient, time >= falls, skip=("v(pd)",))
+    figures = {"pd_current_ua": drawn.mean() * 1e6, "wake_ns": (settled - falls) * 1e9}
     return figures, [f"{slowest} settles last after pd falls"]
 
 

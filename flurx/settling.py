@@ -24,6 +24,17 @@ def settle_time(time, signal, target, band):
     return time[last] + fraction * (time[last + 1] - time[last])
 
 
+def crossing(time, signal, level, rising):
+    """First time at which the signal passes `level` upwards (or downwards), interpolated."""
+    passed = signal >= level if rising else signal <= level
+    indices = np.flatnonzero(~passed[:-1] & passed[1:])
+    if indices.size == 0:
+        return None
+    index = indices[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
 def mean_power(time, supply_current, supply_voltage, window):
     """Mean of -i(vdd) x vdd over the last `window` seconds of the record."""
     start = time[-1] - window

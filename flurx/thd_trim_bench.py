@@ -4,8 +4,8 @@ signoff's trim bench runs this command, so that the trim rows and the THD row at
 trimmed code read one trim of each sample; make trim runs the trim alone (flurx.trim_bench).
 """
 
-import os
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 from flurx import post, spectrum, trim, trim_bench
@@ -94,18 +94,28 @@ def output_thd(path):
     return spectrum.thd_db(time, output, FREQUENCY, PERIODS)
 
 
-def run_thd_trim(deck_text, directory, supply, root, pdk_root, command=("ngspice", "-p")):
+@contextmanager
+def trimmed(deck_text, directory, supply, root, pdk_root, command, deck_name, data):
+    """One ngspice process with the sample trimmed and its code on the pins.
+
+    Yields the simulator, the pin driver, the trim's result and the output at the code.
+    """
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     # remove the data of an earlier run in this folder, so that it cannot stand in for this one
-    (directory / THD_DATA).unlink(missing_ok=True)
+    (directory / data).unlink(missing_ok=True)
 
     with trim_bench.open_simulator(deck_text, directory, root, pdk_root, command,
-                                   DECK) as simulator:
+                                   deck_name) as simulator:
         driver = trim_bench.PinDriver(simulator, supply)
         result = trim.trim(driver)
-        set_trimmed_code(driver, result)
+        yield simulator, driver, result, set_trimmed_code(driver, result)
 
+
+def run_thd_trim(deck_text, directory, supply, root, pdk_root, command=("ngspice", "-p")):
+    directory = Path(directory)
+    with trimmed(deck_text, directory, supply, root, pdk_root, command, DECK,
+                 THD_DATA) as (simulator, driver, result, _):
         ratio = simulator.single_point(ratio_commands(), (PIN_RATIO,))[PIN_RATIO]
         simulator.transient(sine_commands(source_amplitude(ratio)) + thd_commands())
         swing = pin_swing(directory / THD_DATA)
@@ -124,26 +134,12 @@ def report(thd, swing, result, count, fallbacks):
         f"# {count} operating points, one ac point and one transient, "
         f"{trim_bench.ngspice_cpu():.2f} s of ngspice CPU",
     ]
-    if fallbacks:
-        lines.append(f"# {fallbacks} operating points were found by ngspice's transient fallback")
-    return "\n".join(lines)
+    return "\n".join(lines + trim_bench.fallback_lines(fallbacks))
 
 
 def main(argv=None):
-    arguments = trim_bench.parse_arguments(argv, "flurx.thd_trim_bench")
-    root = Path.cwd()
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    try:
-        header, netlist, directory, supply = trim_bench.bench_setup(arguments, root, pdk_root,
-                                                                    "thd_trim")
-        deck = trim_bench.compose_deck(header, netlist, root, "flurx thd bench at the trimmed code")
-        text = report(*run_thd_trim(deck, directory, supply, root, pdk_root))
-    except (trim_bench.BenchError, SimulatorError, trim.TrimError, DataError, KeyError,
-            ValueError) as error:
-        print(f"flurx.thd_trim_bench: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-    print(text)
-    return 0
+    return trim_bench.run_command(argv, "flurx.thd_trim_bench", "thd_trim",
+                                  "flurx thd bench at the trimmed code", run_thd_trim, report)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from flurx import trim
 from flurx.ngspice import Simulator, SimulatorError, spiceinit
+from flurx.wrdata import DataError
 
 CIRCUIT = Path("benches/trim_circuit.spice")
 TOP = Path("cells/preamp.spice")
@@ -160,11 +161,15 @@ def trim_lines(result):
     ]
 
 
+def fallback_lines(fallbacks):
+    if not fallbacks:
+        return []
+    return [f"# {fallbacks} operating points were found by ngspice's transient fallback"]
+
+
 def report(result, count, fallbacks):
     lines = trim_lines(result) + [f"# {count} operating points, {ngspice_cpu():.2f} s of ngspice CPU"]
-    if fallbacks:
-        lines.append(f"# {fallbacks} operating points were found by ngspice's transient fallback")
-    return "\n".join(lines)
+    return "\n".join(lines + fallback_lines(fallbacks))
 
 
 def signoff_setup():
@@ -198,6 +203,22 @@ def parse_arguments(argv, module="flurx.trim_bench"):
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--seed", type=int, help="mismatch sample, with --corner")
     return parser.parse_args(argv)
+
+
+def run_command(argv, module, bench, title, run, report):
+    """A bench that trims first: set up from signoff or --corner, run, print the report."""
+    arguments = parse_arguments(argv, module)
+    root = Path.cwd()
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    try:
+        header, netlist, directory, supply = bench_setup(arguments, root, pdk_root, bench)
+        deck = compose_deck(header, netlist, root, title)
+        text = report(*run(deck, directory, supply, root, pdk_root))
+    except (BenchError, SimulatorError, trim.TrimError, DataError, KeyError, ValueError) as error:
+        print(f"{module}: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    return 0
 
 
 def main(argv=None):
