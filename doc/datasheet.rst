@@ -183,7 +183,7 @@ What is kept in power-down:
 - Both outputs are pulled to vdd through stage2's loads, so outp and outn sit at the same level and the slicers see no differential signal.
 - The code pins keep their levels, and the trim code needs no reload. The trimmed offset after wake-up is the one before power-down (see below).
 
-Wake-up runs from pd falling through half its swing until every node of the powerup list, with vnw, vpw and pm, has settled into a band of 5 mV around its operating point. The current is what vdd delivers with pd high, the remainder of the reference branch included, read from the operating point before pd falls. Both come from the pd bench (benches/pd.sp), in ``make check`` of ``bash .ci/run`` at commit 18c6cdb. Entering power-down is not timed. The lines collapse within a few nanoseconds, and nothing downstream depends on how fast they do.
+Wake-up runs from pd falling through half its swing until every node of the powerup list, with vnw, vpw and pm, has settled into a band of 5 mV around its operating point. The current is what vdd delivers with pd high, the remainder of the reference branch included, read from the operating point before pd falls. Both come from the pd bench (benches/pd.sp), in ``make check`` of ``bash .ci/run`` at commit 18c6cdb, with stage1, stage2 and the DAC extracted. Entering power-down is not timed. The lines collapse within a few nanoseconds, and nothing downstream depends on how fast they do.
 
 ==============================  =========  =========  =========  ==========  ==========  ========
 figure                          typical    slow       fast       slow, bcs   fast, wcs   limit
@@ -196,9 +196,9 @@ current at 105 C, uA            12.6       2.7        45.2       2.7         45.
 
 The current in power-down is the leakage of stage1's and stage2's tails and pairs, whose gates sit at vss while the loads hold the drains near vdd. It rises steeply with temperature. At fast and 105 C it is 45.2 uA, inside the 50 uA limit and over the 10 uA target, which would need the tails' leakage cut by a device in the signal path.
 
-Typical at -20 C is the slowest case, also off its corner's supply and with mismatch: 19.01 ns at 1.14 V and 18.74 ns at 1.26 V, and 18.93 to 19.32 ns over six mismatch samples (``signoff sim signoff/flurx.toml pd --corner typical --at temp=-20`` with ``--at vdd=1.14,1.26`` and with ``--samples 6``, at commit 83550cd). At fast with wcs passives and 105 C the six samples give 16.89 to 17.84 ns. At typical the last node is vnw or vpw, because the headroom servo regulates there. While stage1's tails start, hr reads high and the servo first takes the wells' forward bias away, then restores it once hr is valid. As pd falls, a capacitor from a buffered copy of pd drops pm to where the supply ramp leaves it at power-up, and another lifts iref, so the lines start at once.
+Typical at -20 C is the slowest case, also off its corner's supply and with mismatch: 19.01 ns at 1.14 V and 18.74 ns at 1.26 V, and 18.93 to 19.32 ns over six mismatch samples (``signoff sim signoff/flurx.toml pd --corner typical --at temp=-20`` with ``--at vdd=1.14,1.26`` and with ``--samples 6``, at commit 83550cd, three blocks extracted). At fast with wcs passives and 105 C the six samples give 16.89 to 17.84 ns. At typical the last node is vnw or vpw, because the headroom servo regulates there. While stage1's tails start, hr reads high and the servo first takes the wells' forward bias away, then restores it once hr is valid. As pd falls, a capacitor from a buffered copy of pd drops pm to where the supply ramp leaves it at power-up, and another lifts iref, so the lines start at once.
 
-The trimmed offset survives a power-down cycle. The pd_cycle bench trims a mismatch sample, holds pd high for 100 ns from the trimmed operating point, and reads the input-referred offset again 20 ns after pd falls, at the wake-up limit. Over 20 samples the offset moved by -0.0029 to +0.0031 mV at slow and by -0.0029 to +0.0022 mV at typical, against the 0.1 mV that the row allows (``make pd-cycle CORNER=slow SAMPLES=20`` and ``CORNER=typical`` at commit 18c6cdb). CI runs the row at slow on two samples.
+The trimmed offset survives a power-down cycle. The pd_cycle bench trims a mismatch sample, holds pd high for 100 ns from the trimmed operating point, and reads the input-referred offset again 20 ns after pd falls, at the wake-up limit. Over 20 samples the offset moved by -0.0029 to +0.0031 mV at slow and by -0.0029 to +0.0022 mV at typical, against the 0.1 mV that the row allows (``make pd-cycle CORNER=slow SAMPLES=20`` and ``CORNER=typical`` at commit 18c6cdb, three blocks extracted). CI runs the row at slow on two samples.
 
 Trim procedure
 --------------

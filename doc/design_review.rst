@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan. A second reading of the plan added cases S1 to S3, and the first transistor runs added N1. The revised operating point was reviewed in the same way, which added V1 to V5, the second round's plan for the stack at both ends added W1 to W5, and the review of the release, which ran the operating point over temperature, added H1 to H5. Each row gives the failing case, its severity, what the design does about it, and the bench or run that covers it. "Open" means that the row is on the pending list, and the bench that shows it exists. Figures in rows R1 to S3 are from the signoff run and the block runs at commit 47f2fdc, on the schematic (README and doc/blocks.rst), except N1's 1.2 GHz, which is from stage2_ac on the uncommitted wide first cut. Figures in rows V1 to V5, and the updates marked "revised" in R2 and S1, are from the signoff run at commit 67c2d3c, with stage1 extracted and the other blocks on the schematic, except where a row names a schematic run. Figures in rows H1 to H3 are from ``signoff run signoff/flurx.toml --release`` at commit 111be12, with stage1 extracted and the other blocks on the schematic, except those of the designs that were tried and not kept, which come from the runs of the note "Saturation at slow and hot" and are named there. The updates of H4 and H5 name their runs. The updates of W3, W5 and H3 come from the pd bench in ``make check`` of ``bash .ci/run`` at commit 18c6cdb and from the runs of the note "Wake-up after power-down".
+The plan was reviewed before design work by readers who had only the specification and the plan. A second reading of the plan added cases S1 to S3, and the first transistor runs added N1. The revised operating point was reviewed in the same way, which added V1 to V5, the second round's plan for the stack at both ends added W1 to W5, and the review of the release, which ran the operating point over temperature, added H1 to H5. Each row gives the failing case, its severity, what the design does about it, and the bench or run that covers it. "Open" means that the row is on the pending list, and the bench that shows it exists. Figures in rows R1 to S3 are from the signoff run and the block runs at commit 47f2fdc, on the schematic (README and doc/blocks.rst), except N1's 1.2 GHz, which is from stage2_ac on the uncommitted wide first cut. Figures in rows V1 to V5, and the updates marked "revised" in R2 and S1, are from the signoff run at commit 67c2d3c, with stage1 extracted and the other blocks on the schematic, except where a row names a schematic run. Figures in rows H1 to H3 are from ``signoff run signoff/flurx.toml --release`` at commit 111be12, with stage1 extracted and the other blocks on the schematic, except those of the designs that were tried and not kept, which come from the runs of the note "Saturation at slow and hot" and are named there. The updates of H4 and H5 name their runs. The updates of W3, W5 and H3 come from the pd bench in ``make check`` of ``bash .ci/run`` at commit 18c6cdb and from the runs of the note "Wake-up after power-down", all with stage1, stage2 and the DAC extracted.
 
 .. list-table::
    :header-rows: 1

@@ -69,7 +69,7 @@ slow_bcs    0.003 / 645 uA                         2.7 / 693 uA
 fast_wcs    0.21 / 1205 uA                         45.2 / 2221 uA
 ==========  =====================================  =====================================
 
-The figures come from the faults check of ``signoff run signoff/flurx.toml`` in ``make check`` of ``bash .ci/run`` at commit 18c6cdb.
+The figures come from the faults check of ``signoff run signoff/flurx.toml`` in ``make check`` of ``bash .ci/run`` at commit 18c6cdb, with stage1, stage2 and the DAC extracted.
 
 Dummy gates on the input
 ------------------------

@@ -4,7 +4,7 @@ Wake-up after power-down: the start and the servo's ring
 What failed
 -----------
 
-The first cut of the power-down mode collapsed every line with small switches and nothing else. After pd fell the amplifier took 25.7 ns at typical and -20 C and 23.3 ns at slow_bcs and -20 C to bring every node into its 5 mV band, against the 20 ns wake limit. Each run below is ``signoff sim signoff/flurx.toml pd --corner C --at temp=-20,105`` on the circuit named, with stage1, stage2 and the DAC extracted.
+The first cut of the power-down mode collapsed every line with small switches and nothing else. After pd fell the amplifier took 25.7 ns at typical and -20 C and 23.3 ns at slow_bcs and -20 C to bring every node into its 5 mV band, against the 20 ns wake limit. Each run below is ``signoff sim signoff/flurx.toml pd --corner C --at temp=-20,105`` on the circuit named, with stage1, stage2 and the DAC extracted. The slow wake-up also showed in the trimmed offset: on the first cut, ``make pd-cycle CORNER=slow SAMPLES=20`` at commit eed52af read one sample of 20 at +0.147 mV, 20 ns after pd fell, against the 0.1 mV limit, while every sample was back within 0.04 uV at 40 ns.
 
 Cause
 -----
@@ -46,7 +46,7 @@ Fix
 
 pm and iref are now brought to their levels as pd falls. XCpm's bottom plate sits on pdd, a buffered copy of pd, so pd's fall drops pm by the same capacitive ratio that the supply ramp sets at power-up, and XCkref, a 0.34 pF MIM from pd's inverter, lifts iref towards its level. The comparator pair is 19.2 um by 0.2 um (eight fingers), which still runs in weak inversion at 40 uA a side.
 
-With both, wake-up is at most 19.0 ns at every corner at -20 and 105 C, with typical and -20 C the slowest. Settling after power-up is 18.2 ns at most, below the 19.9 ns that it was before these changes. The saturation margin at slow and -20 C rose from 11.2 mV to 12.1 mV, and at slow_bcs and -20 C from 0.5 mV to 2.5 mV, because the smaller pair moves the servo's balance slightly. Power at typical is 10.96 mW, against 10.93 mW before.
+With both, wake-up is at most 19.0 ns at every corner at -20 and 105 C, with typical and -20 C the slowest, and the 20 samples of the power-down cycle at slow read at most 0.0031 mV (commit 18c6cdb). Settling after power-up is 18.2 ns at most, below the 19.9 ns that it was before these changes. The saturation margin at slow and -20 C rose from 11.2 mV to 12.1 mV, and at slow_bcs and -20 C from 0.5 mV to 2.5 mV, because the smaller pair moves the servo's balance slightly. Power at typical is 10.96 mW, against 10.93 mW before.
 
 On the kept circuit a larger XCpm, which lands pm lower and runs the lines harder for the first nanoseconds, was tried as well. At 150 fF and 216 fF wake-up at typical and -20 C became 18.58 and 18.16 ns and at slow and -20 C 14.60 and 14.29 ns, but settling after power-up at typical and -20 C grew from 17.3 to 17.9 and 18.5 ns, and at slow and 105 C the larger one took 13.4 ns against 9.5 ns, so XCpm stayed at 96 fF.
 

@@ -126,11 +126,11 @@ CPU time of one run at typical with the three blocks extracted, from `signoff si
 
 pam4 steps by 5 ps and powerup by 20 ps, and powerup saves only the nodes that its figures read. The eye and its level ratio moved by at most 0.13 mV and 1.1e-4, and the settling times by at most 1.5 ps, against a 1 ps and a 5 ps step (commit d5a4431). The THD transients step by 4 ps, which moved THD at fast_wcs and 1.14 V by 0.005 dB against 2 ps at about half the CPU, and the transient decks and the trim circuit solve with KLU, which took a fifth off a thd run with identical figures. KLU is not used for the noise bench, where it fails. They settle 5 ns and read the last 4 periods of a 9 ns run, where they read 8 periods of a 13 ns run before: at fast_wcs and 1.14 V THD moved by 0.003 dB, to the worse side, and by at most 0.006 dB for other windows. The trim bench trims each sample once and reads THD at its code in the same process, with the pins' swing taken from the THD transient, where the trim and thd_trim rows had trimmed each sample twice and run a second transient for the pins.
 
-The whole CI run has an aim of 20 minutes on 8 cores. Three attempts brought it there, each recorded with its run. At commit 56da814, after the pam4 and powerup steps (commit d5a4431) and the 4 ps THD step with KLU, `make check` took 30 min 20 s of wall time and 197 min of CPU, alone on the machine, over the aim, with the thd_trim row alone at about 76 min of CPU for its 60 samples and the trim row at about 18 min. With the trim bench above, `bash .ci/run` in a fresh clone at commit bb01ad1, with ../shared beside it and alone on the machine, took 18 min 51 s of wall time and 115 min of CPU (6849 s user, 69 s system), the installs and the tests included, and passed; its `signoff run signoff/flurx.toml` took 824 s for its rows and 238 s for its faults. The power-down mode took it over the aim again. `bash .ci/run` in a fresh clone at commit d3dcd21, with ../shared beside it and alone on the machine, took 22 min 59 s of wall time and 132 min of CPU (7882 s user, 69 s system) and passed. Its `signoff run signoff/flurx.toml` took 878 s for its rows and 417 s for its faults. The rows grew by the pd bench at ten conditions and the pd_cycle bench. The faults grew more. In that run signoff ran each fault's benches two at a time, the pd fault's ten runs in 135 s and the model fault's five model benches of about 130 s each in three rounds, 413 s, where the faults took 238 s at bb01ad1. A model bench alone took 126.9 s of CPU at typical at commit d3dcd21 and 117.5 s at commit a97682f, run side by side, the difference being the power-down figures of the fit and the pd pins of the block runs. No new attempt was made, and the aim stays on the pending list as ci_time.
+The whole CI run has an aim of 20 minutes on 8 cores. Three attempts brought it there, each recorded with its run. At commit 56da814, after the pam4 and powerup steps (commit d5a4431) and the 4 ps THD step with KLU, `make check` took 30 min 20 s of wall time and 197 min of CPU, alone on the machine, over the aim, with the thd_trim row alone at about 76 min of CPU for its 60 samples and the trim row at about 18 min. With the trim bench above, `bash .ci/run` in a fresh clone at commit bb01ad1, with ../shared beside it and alone on the machine, took 18 min 51 s of wall time and 115 min of CPU (6849 s user, 69 s system), the installs and the tests included, and passed; its `signoff run signoff/flurx.toml` took 824 s for its rows and 238 s for its faults. The power-down mode took it over the aim again. `bash .ci/run` in a fresh clone at commit d3dcd21, with ../shared beside it and alone on the machine, took 22 min 59 s of wall time and 132 min of CPU (7882 s user, 69 s system) and passed. Its `signoff run signoff/flurx.toml` took 878 s for its rows and 417 s for its faults. The rows grew by the pd bench at ten conditions and the pd_cycle bench. The faults grew more. In that run signoff ran each fault's benches two at a time, the pd fault's ten runs in 135 s and the model fault's five model benches of about 130 s each in three rounds, 413 s, where the faults took 238 s at bb01ad1. A model bench alone, with the three blocks extracted, took 126.9 s of CPU at typical at commit d3dcd21 and 117.5 s at commit a97682f, run side by side, the difference being the power-down figures of the fit and the pd pins of the block runs. No new attempt was made, and the aim stays on the pending list as ci_time.
 
 The power-down cycle bench (`python3 -m flurx.pd_cycle_bench`) trims each sample as the trim bench does, in one ngspice process, and then runs one transient from the trimmed operating point. pd rises at 1 ns, stays high for 100 ns and falls in 100 ps. The bench fails unless nb1, nb2, nbd and vsw are within 20 mV of vss and pb1 within 20 mV of vdd when pd starts to fall, so that every line has collapsed. The offset is read again 20 ns after pd's fall through half its swing, which is the wake-up limit and the first moment at which the slicers may rely on the trim again. A wake-up that is still moving then shows in the shift, which is printed as pd_offset_shift_mv (after less before, input-referred through the DC gain of the trim). A second read 40 ns after the fall is printed as a note, so that a lasting shift can be told from an unfinished wake-up. The reference in benches/trim_circuit.spice stops while pd is high, as in the fixture, and the bench gives pd its waveform by alter. With pd low, and iref more than 100 mV below vdd, it is exactly the former reference, so the trim figures are unchanged.
 
-`make pd-cycle CORNER=slow SAMPLES=20` at commit eed52af, two runs at a time, took 19 min 42 s of CPU (59.1 s a run, extraction included). That was the first cut of the power-down mode, whose wake-up took 22.3 ns at slow, and one sample of 20 missed the limit (+0.147 mV at 20 ns, within 0.04 uV at 40 ns). With the wake-up of commit 19a3681, `make pd-cycle CORNER=slow SAMPLES=20` and `make pd-cycle CORNER=typical SAMPLES=20` at commit 18c6cdb give shifts from -0.0029 to +0.0031 mV at slow and from -0.0029 to +0.0022 mV at typical, all 40 samples inside the limit by a factor of 30. The row stays at slow on two samples.
+`make pd-cycle CORNER=slow SAMPLES=20` at commit eed52af, two runs at a time, took 19 min 42 s of CPU (59.1 s a run, extraction included). That was the first cut of the power-down mode, whose wake-up took 22.3 ns at slow, and one sample of 20 missed the limit (+0.147 mV at 20 ns, within 0.04 uV at 40 ns). With the wake-up of commit 19a3681, `make pd-cycle CORNER=slow SAMPLES=20` and `make pd-cycle CORNER=typical SAMPLES=20` at commit 18c6cdb give shifts from -0.0029 to +0.0031 mV at slow and from -0.0029 to +0.0022 mV at typical, with the three blocks extracted, all 40 samples inside the limit by a factor of 30. The row stays at slow on two samples.
 
 The block benches in benches/blocks/ (stage1_ac, stage1_thd, stage2_ac, stage2_thd, bias_op, dac_dc, midp_caps, noise_terms, code_step) are for design work. No row uses them, so `signoff run` skips them, and they run with `signoff sim signoff/flurx.toml BENCH --corner CORNER`. midp_caps, stage2_ac and dac_dc probe devices by name, which the extracted blocks do not keep, and need `--schematic`. bias_op loads every line with the real stage1, stage2 and DAC, and stage2_ac and stage2_thd take nb2 and vpw from the bias block. Their figures are in doc/blocks.rst, and those of code_step, the output's settling after the trim code crosses the MSB, in the datasheet's trim section.
 
