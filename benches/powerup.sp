@@ -9,7 +9,9 @@ Vramp ramp 0 dc 1 pwl(0 0 1n 1)
 Bref vdd iref i=50u*(temper+273.15)/300.15*v(ramp)
 * power-down held low
 Vpd pd 0 0
-Vcm cm 0 dc 0.8 pwl(0 0 1n 0.8)
+* A row can move the common mode with at = {vcm = [...]}, as in the ac bench.
+.param vcm = 0.8
+Vcm cm 0 dc {vcm} pwl(0 0 1n {vcm})
 Rsp cm inp 50
 Rsn cm inn 50
 
