@@ -11,6 +11,7 @@ Rsn cm inn 50
 * drivers are left out while they carry no current, and every unit and on
 * switch is still checked.
 * saturation idle: n.xdut.xdac.*  off steering switches at code 32, the search cell with search low and the static switch drivers
+* saturation idle: n.xdut.xstage1.*.nsg13_lv_pmos  the tail gate's start-up device, off once the tail gate has settled; the loads and bleeds carry current and are checked
 * saturation exclude: n.xdut.xstage2.*.nsg13_lv_pmos  start-up device, stage2's only pmos, off once the tail gates have settled
 * saturation exclude: n.xload.*  the slicer load belongs to the bench, and its clock tail is a switch held on
 * saturation exclude: n.xdut.xbias.xmc[dh].*  headroom comparator pair, steered to one side where hr is far from its target

@@ -25,7 +25,7 @@ Rsp cm inp 50
 Rsn cm inn 50
 
 Xbias iref pd nb1 pb1 nb2 nbd vsw vnw vpw hr vdd 0 bias
-Xstage1 inp inn midp midn nb1 pb1 vnw vdd 0 stage1
+Xstage1 inp inn midp midn nb1 nbd pb1 vnw vdd 0 stage1
 Xdac d0 d1 d2 d3 d4 d5 search midp midn nbd vsw vdd 0 trim_dac
 Xstage2 midp midn outp outn nb2 vpw hr vdd 0 stage2
 Xwell_stage2 vpw vdd 0 isolbox w=14.8u l=36.9u
@@ -36,6 +36,7 @@ Xload outp outn vload 0 slicer_load
 * are left out because their drain, gate and source share vss; that needs vgs
 * in the dumps.
 * saturation cell: n.xstage1.*  the drawn core
+* saturation idle: n.xstage1.*.nsg13_lv_pmos  the tail gate's start-up device, off once the tail gate has settled; the loads and bleeds carry current and are checked
 * saturation exclude: n.xbias.*  bias block, outside the core; the whole-amplifier op bench holds it
 * saturation exclude: n.xdac.*  trim DAC, outside the core; the whole-amplifier op bench holds it
 * saturation exclude: n.xstage2.*  second stage, outside the core; the whole-amplifier op bench holds it

@@ -25,7 +25,7 @@ Rsp cm inp 50
 Rsn cm inn 50
 
 Xbias iref pd nb1 pb1 nb2 nbd vsw vnw vpw hr vdd 0 bias
-Xstage1 inp inn midp midn nb1 pb1 vnw vdd 0 stage1
+Xstage1 inp inn midp midn nb1 nbd pb1 vnw vdd 0 stage1
 Xdac d0 d1 d2 d3 d4 d5 search midp midn nbd vsw vdd 0 trim_dac
 Xstage2 midp midn outp outn nb2 vpw hr vdd 0 stage2
 * the p-well's junctions, which the extraction leaves out

@@ -3,7 +3,7 @@
 
 Xtermination inp inn vss termination
 Xbias iref pd nb1 pb1 nb2 nbd vsw vnw vpw hr vdd vss bias
-Xstage1 inp inn midp midn nb1 pb1 vnw vdd vss stage1
+Xstage1 inp inn midp midn nb1 nbd pb1 vnw vdd vss stage1
 Xdac d0 d1 d2 d3 d4 d5 search midp midn nbd vsw vdd vss trim_dac
 Xstage2 midp midn outp outn nb2 vpw hr vdd vss stage2
 
@@ -21,6 +21,7 @@ Cw_route_outp outp vss 20f
 Cw_route_outn outn vss 20f
 Cw_route_nb1 nb1 vss 20f
 Cw_route_pb1 pb1 vss 20f
+Cw_route_nbd nbd vss 20f
 Cw_route_nb2 nb2 vss 20f
 Cw_route_vpw vpw vss 20f
 

@@ -1,5 +1,5 @@
 * stage1: degenerated NMOS pair into PMOS active-inductor loads
-.subckt stage1 inp inn midp midn nb1 pb1 vnw vdd vss
+.subckt stage1 inp inn midp midn nb1 nbd pb1 vnw vdd vss
 
 * input pair
 XMpairp midn inp srcp vss sg13_lv_nmos w=160u l=0.13u ng=32 $ 9 uA/um at typical, 5 um fingers as the replica
@@ -17,12 +17,16 @@ XMtailn srcn tailgate vss vss sg13_lv_nmos w=400u l=0.3u ng=80 $ as XMtailp
 * follow their drain and the tail node moves with the input common mode.
 * XRshift lifts the replica's drain above the tail gate, so that the
 * replica pair stays saturated at fast, where the tail gate is below the
-* tail node. XMdiode carries the shift current.
+* tail node. The shift current is sunk from the DAC's nbd line and not by a
+* diode on the tail gate. The tail gate falls by about 2 mV for 50 mV more
+* input common mode, a diode would then take less, and the difference would
+* reach the replica and, eight times over, the tails.
 XMreplicap nb1 inp replica vss sg13_lv_nmos w=10u l=0.13u ng=2 $ an eighth of a pair side, split over both inputs
 XMreplican nb1 inn replica vss sg13_lv_nmos w=10u l=0.13u ng=2 $ as XMreplicap
 XMreplicatail replica tailgate vss vss sg13_lv_nmos w=50u l=0.3u ng=10 $ an eighth of a tail
 XRshift nb1 tailgate vss rppd w=1u l=26u $ about 6.8 kohm, 0.25 V at 36 uA, low so that the tail gate charges within 10 ns at -20 C
-XMdiode tailgate tailgate vss vss sg13_lv_nmos w=10u l=0.3u ng=2 $ a fifth of the replica tail, so the replica sets most of the current
+XMshift tailgate nbd vss vss sg13_lv_nmos w=5u l=0.65u ng=1 $ 41 uA at typical; sized to the current of the diode it replaced, so the tails stay within 0.4 % at every corner, in a 5 um finger of the tail rows
+XMstart nb1 tailgate tailgate vnw sg13_lv_pmos w=4.2u l=0.3u ng=1 $ charges the tail gate while XMshift already sinks at power-up and wake-up, off once the shift is below its threshold; a bleed finger, L 0.3 um for less leakage at fast
 
 * active inductors on the well bias
 XMindn midn gaten vdd vnw sg13_lv_pmos w=180u l=0.13u ng=30 $ 3.2 uA/um at slow, fT against midp's load

@@ -93,8 +93,8 @@ def block_circuit(top_text, slicer_path):
     preamp.spice, so that the model bench's comparison with the whole
     amplifier also checks the top level's wiring.
     """
-    stage1_nets = ("inp", "inn", "midp", "midn", "outp", "outn", "nb1", "pb1", "nb2", "vpw")
-    held_nets = ("midp", "midn", "outp", "outn", "nb1", "pb1", "nb2", "vpw")
+    stage1_nets = ("inp", "inn", "midp", "midn", "outp", "outn", "nb1", "nbd", "pb1", "nb2", "vpw")
+    held_nets = ("midp", "midn", "outp", "outn", "nb1", "nbd", "pb1", "nb2", "vpw")
     stage2_nets = ("outp", "outn", "nb2", "vpw")
     reference = "i=50u*(temper+273.15)/300.15"
     lines = [
@@ -116,7 +116,7 @@ def block_circuit(top_text, slicer_path):
         "Vpd pd 0 0",
         "Xtermination inp inn 0 termination",
         "Xbias iref pd nb1 pb1 nb2 nbd vsw vnw vpw hr vdd 0 bias",
-        "Xstage1 inp inn midp midn nb1 pb1 vnw vdd 0 stage1",
+        "Xstage1 inp inn midp midn nb1 nbd pb1 vnw vdd 0 stage1",
         "Vdacp midp dacp 0",
         "Vdacn midn dacn 0",
         "Xdac d0 d1 d2 d3 d4 d5 search dacp dacn nbd vsw vdd 0 trim_dac",
@@ -127,7 +127,7 @@ def block_circuit(top_text, slicer_path):
         "* stage1's load: a copy with its inputs held at the common mode and 1 A into midp/midn",
         f"Bref_held vdd iref_held {reference}",
         "Xbias_held iref_held pd nb1_held pb1_held nb2_held nbd_held vsw_held vnw_held vpw_held hr_held vdd 0 bias",
-        "Xstage1_held cm cm midp_held midn_held nb1_held pb1_held vnw_held vdd 0 stage1",
+        "Xstage1_held cm cm midp_held midn_held nb1_held nbd_held pb1_held vnw_held vdd 0 stage1",
         "Xdac_held d0 d1 d2 d3 d4 d5 search midp_held midn_held nbd_held vsw_held vdd 0 trim_dac",
         "Xstage2_held midp_held midn_held outp_held outn_held nb2_held vpw_held hr_held vdd 0 stage2",
         "Xload_held outp_held outn_held vload 0 slicer_load",

@@ -1,6 +1,6 @@
 """Layout of the stage1 core, drawn with the kit's PCells from the sizes in cells/stage1.spice."""
 
-from shapes import (ROOT, RAIL_GAP, STRAP, TRACK, CHANNEL_START, Device, Drawing, Row, Segment,
+from shapes import (ROOT, RAIL_GAP, STRAP, TRACK, TRACK_PITCH, CHANNEL_START, Device, Drawing, Row, Segment,
                     channel, db, grid, interleave, pad, read_devices, resistor, ring, row_width,
                     sd_tracks, trunk, write)
 
@@ -20,20 +20,21 @@ def draw(devices):
     dummy = Segment(Device("dummy", ["vss"] * 4, pair_p.finger, pair_p.l, 1), 1, "nmos")
     pair = [dummy] + interleave(pair_p, pair_n, ["ABBAABBA"], "nmos")[0] + [dummy]
     tails_low, tails_high = interleave(tail_p, tail_n, ["ABBA", "BAAB"], "nmos")
-    replica_low = [Segment(devices["xmreplicatail"], devices["xmreplicatail"].ng, "nmos")]
-    replica_high = [Segment(devices[name], devices[name].ng, "nmos")
-                    for name in ("xmreplicap", "xmreplican", "xmdiode")]
+    replica_low = [Segment(devices[name], devices[name].ng, "nmos") for name in ("xmreplicatail", "xmshift")]
+    replica_high = [Segment(devices[name], devices[name].ng, "nmos") for name in ("xmreplicap", "xmreplican")]
     bleeds = interleave(devices["xmbleedn"], devices["xmbleedp"], ["ABBA"], "pmos")[0]
     inductors = interleave(devices["xmindn"], devices["xmindp"], ["ABBA"], "pmos")[0]
 
     tail_start = grid(-row_width(tails_low) / 2)
     fw_tail, fw_bleed, fw_inductor = tail_p.finger, bleeds[0].device.finger, inductors[0].device.finger
     tail_tracks = sd_tracks(fw_tail, ["srcp", "srcn", "replica", "nb1"], 0.76)
+    # the lower row has no nb1, so XMshift's drain takes that track
+    low_tracks = sd_tracks(fw_tail, ["srcp", "srcn", "replica", "tailgate"], 0.76)
 
     # lower tail row on the bottom tie, facing up into the shared tail gate channel
     tie_low = (0.0, 0.8)
     low = Row(drawing, tails_low + replica_low, tail_start, tie_low[1] + RAIL_GAP, +1, "vss")
-    channel_tail = channel(low.gate_edge(), +1, ["tailgate", "inp", "inn"])
+    channel_tail = channel(low.gate_edge(), +1, ["tailgate", "nbd", "inp", "inn"])
     channel_top = max(y for track in channel_tail.values() for y in track)
 
     # upper tail row facing down, then the middle tie and the pair above it
@@ -44,7 +45,7 @@ def draw(devices):
     # inp and inn run the pair's whole width, so they are kept further apart
     channel_pair = channel(pair_row.gate_edge(), +1, ["inp", "inn"], pitch=2.0)
 
-    low.connect(tail_tracks, channel_tail)
+    low.connect(low_tracks, channel_tail)
     high.connect(tail_tracks, channel_tail)
     # midp and midn apart, each beside the source that moves with it
     pair_row.connect(sd_tracks(pair_p.finger, ["midn", "srcn", "srcp", "midp"], 0.76), channel_pair)
@@ -73,15 +74,17 @@ def draw(devices):
         gate_x[gate] = (terminals[1 - inner][0] + terminals[1 - inner][2]) / 2
     res_top = deg_high[3] + 1.0
 
-    # pmos well: bleeds facing down onto their pb1 channel, vdd rail, inductors facing up
-    y_bleed = res_top + 2.0 + 0.6 + 0.4 + TRACK + CHANNEL_START + fw_bleed
-    bleed_row = Row(drawing, bleeds, grid(-row_width(bleeds) / 2), y_bleed, -1, "vdd")
-    channel_bleed = channel(bleed_row.gate_edge(), -1, ["pb1"])
+    # pmos well: bleeds facing down onto their pb1 channel, vdd rail, inductors facing up;
+    # the tail gate's start-up device closes the bleed row on the replica's side
+    y_bleed = res_top + 2.0 + 0.6 + 0.4 + TRACK_PITCH + TRACK + CHANNEL_START + fw_bleed
+    start = Segment(devices["xmstart"], devices["xmstart"].ng, "pmos")
+    bleed_row = Row(drawing, bleeds + [start], grid(-row_width(bleeds) / 2), y_bleed, -1, "vdd")
+    channel_bleed = channel(bleed_row.gate_edge(), -1, ["pb1", "tailgate"])
     y_inductor = y_bleed + 2 * RAIL_GAP + 1.0
     inductor_row = Row(drawing, inductors, grid(-row_width(inductors) / 2), y_inductor, +1, "vdd")
     channel_inductor = channel(inductor_row.gate_edge(), +1, ["gaten", "gatep"])
 
-    bleed_row.connect(sd_tracks(fw_bleed, ["midn", "midp"], 0.8), channel_bleed)
+    bleed_row.connect(sd_tracks(fw_bleed, ["midn", "nb1", "midp"], 0.8), channel_bleed)
     inductor_row.connect(sd_tracks(fw_inductor, ["midn", "midp"], 0.8), channel_inductor)
 
     pmos_left = min(bleed_row.x0, inductor_row.x0)
@@ -91,7 +94,7 @@ def draw(devices):
     for row in (bleed_row, inductor_row):
         drawing.box("pSD", row.x0 - 0.18, row.y(-0.3), row.x1 + 0.18, row.y(row.fw + STRAP[1]))
 
-    well_bottom = min(channel_bleed["pb1"]) - 0.4 - 0.6
+    well_bottom = min(y for track in channel_bleed.values() for y in track) - 0.4 - 0.6
     well_top = max(channel_inductor["gatep"] + channel_inductor["gaten"]) + 0.4 + 0.6
     ring(drawing, pmos_left - 1.5, well_bottom, pmos_right + 1.5, well_top, 0.6, well=True)
     drawing.box("NWell", pmos_left - 1.9, well_bottom - 0.4, pmos_right + 1.9, well_top + 0.4)
@@ -118,9 +121,9 @@ def draw(devices):
         drawing.label("Metal3", net, x0, top - 0.8, x1, top)
 
     # ports on Metal2
-    for net in ("inp", "inn", "nb1", "pb1"):
+    for net in ("inp", "inn", "nb1", "nbd", "pb1"):
         x0, y0, x1, y1 = min(drawing.wires[net], key=lambda piece: piece[0])
-        drawing.label("Metal2", net, x0, y0, x0 + 0.6, y1)
+        drawing.label("Metal2", net, x0, y0, min(x0 + 0.6, x1), y1)
     drawing.draw_wires()
     return drawing
 

@@ -295,7 +295,7 @@ def test_operating_point_with_a_missing_or_bad_value_fails(tmp_path):
 
 TOP = """\
 .subckt preamp inp inn outp outn d0 d1 d2 d3 d4 d5 search pd iref vdd vss
-Xstage1 inp inn midp midn nb1 pb1 vnw vdd vss stage1
+Xstage1 inp inn midp midn nb1 nbd pb1 vnw vdd vss stage1
 * routes
 Cw_route_midp midp vss 35f
 Cw_route_outp outp vss 20f

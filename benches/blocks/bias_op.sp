@@ -23,7 +23,7 @@ VWELL vnw well 0
 
 * bias and the blocks that consume its lines
 XBIAS iref pd nb1 pb1 nb2 nbd vsw vnw vpw hr vddb 0 bias
-XSTAGE1 cm cm midp midn nb1 pb1 well vdd ss1 stage1
+XSTAGE1 cm cm midp midn nb1 nbd pb1 well vdd ss1 stage1
 XSTAGE2 midp midn outp outn nb2 vpw hr vdd ss2 stage2
 XWELL_STAGE2 vpw vdd ss2 isolbox w=14.8u l=36.9u
 
