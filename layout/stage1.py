@@ -74,24 +74,28 @@ def draw(devices):
         gate_x[gate] = (terminals[1 - inner][0] + terminals[1 - inner][2]) / 2
     res_top = deg_high[3] + 1.0
 
-    # pmos well: bleeds facing down onto their pb1 channel, vdd rail, inductors facing up;
-    # the tail gate's start-up device closes the bleed row on the replica's side
+    # pmos well: bleeds facing down onto their pb1 channel, vdd rail, inductors facing up
     y_bleed = res_top + 2.0 + 0.6 + 0.4 + TRACK_PITCH + TRACK + CHANNEL_START + fw_bleed
-    start = Segment(devices["xmstart"], devices["xmstart"].ng, "pmos")
-    bleed_row = Row(drawing, bleeds + [start], grid(-row_width(bleeds) / 2), y_bleed, -1, "vdd")
+    bleed_row = Row(drawing, bleeds, grid(-row_width(bleeds) / 2), y_bleed, -1, "vdd")
     channel_bleed = channel(bleed_row.gate_edge(), -1, ["pb1", "tailgate"])
+    # The tail gate's start-up device stands in line with the bleeds but outside the midp
+    # trunk, so that no midp track runs over it and midp and midn stay alike.
+    start = Segment(devices["xmstart"], devices["xmstart"].ng, "pmos")
+    start_row = Row(drawing, [start], grid(mid_x + 1.5), y_bleed, -1, "vdd")
     y_inductor = y_bleed + 2 * RAIL_GAP + 1.0
     inductor_row = Row(drawing, inductors, grid(-row_width(inductors) / 2), y_inductor, +1, "vdd")
     channel_inductor = channel(inductor_row.gate_edge(), +1, ["gaten", "gatep"])
 
-    bleed_row.connect(sd_tracks(fw_bleed, ["midn", "nb1", "midp"], 0.8), channel_bleed)
+    bleed_row.connect(sd_tracks(fw_bleed, ["midn", "midp"], 0.8), channel_bleed)
+    start_row.connect(sd_tracks(fw_bleed, ["nb1"], 0.8), channel_bleed)
     inductor_row.connect(sd_tracks(fw_inductor, ["midn", "midp"], 0.8), channel_inductor)
 
-    pmos_left = min(bleed_row.x0, inductor_row.x0)
-    pmos_right = max(bleed_row.x1, inductor_row.x1)
+    # the well stays symmetric about the axis, as the rows inside it are
+    pmos_right = max(-bleed_row.x0, -inductor_row.x0, bleed_row.x1, inductor_row.x1, start_row.x1)
+    pmos_left = -pmos_right
     drawing.box("Metal1", pmos_left - 0.3, y_bleed + RAIL_GAP, pmos_right + 0.3, y_inductor - RAIL_GAP)
     drawing.label("Metal1", "vdd", pmos_left, y_bleed + RAIL_GAP, pmos_left + 1.0, y_inductor - RAIL_GAP)
-    for row in (bleed_row, inductor_row):
+    for row in (bleed_row, start_row, inductor_row):
         drawing.box("pSD", row.x0 - 0.18, row.y(-0.3), row.x1 + 0.18, row.y(row.fw + STRAP[1]))
 
     well_bottom = min(y for track in channel_bleed.values() for y in track) - 0.4 - 0.6
