@@ -39,6 +39,8 @@ fast     0.847 V   +1.78 dB   5.87 GHz   1.02 dB     2.29 GHz   -40.4 dB
 
 Stage1 runs at +1.8 to +2.7 dB, above the plan's -1 to 0 dB, because it carries part of the gain that stage2 cannot give at fast, and the inductor's expansion cancels most of the pair's compression. Its peaking sits near 2 GHz and holds the whole response flat against stage2's output pole. THD is ngspice's fourier over eight periods of midp - midn.
 
+The table is of commit b90c232, when a diode on the tail gate carried XRshift's current. That current now comes from XMshift, a sink on the DAC's nbd line, because the diode's current followed the input common mode (the note "Power at high input common mode"). XMstart, a pmos diode from nb1 to the tail gate, charges the gate at power-up and wake-up. The tails at 0.80 V moved by at most 0.4 percent at any corner, so the table was not run again.
+
 Stage2
 ------
 

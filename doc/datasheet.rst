@@ -10,7 +10,7 @@ The signal passes two stages. The first is an NMOS pair with split tails and an 
 
 The second stage is an NMOS pair with rppd loads and a small rppd degeneration (about 1 ohm, five pieces in parallel) between its split tails. It gives most of the gain and the output common mode that the slicer needs. Cross-coupled MIM capacitors cancel its gate-drain capacitance, so that the Miller term stays off midp. Nothing shapes its response beyond that, so its output pole, together with stage1's peaking, sets the band edge. The pair and its replica sit in an isolated p-well on the line vpw. At slow and cold the well is forward-biased by about 0.48 V against the pair's sources, which lowers the pair's gate-source voltage by about 60 mV and keeps the tails in saturation although midp sits lowest there.
 
-Every bias comes from one reference current through the bias block. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over process and temperature. The n-well of the inductors and bleeds sits on vnw, and a forward bias there lowers the inductors' threshold and lifts midp. Both well lines follow stage2's headroom. stage2 brings out hr, its replica's tail node, and the bias block compares it with a target, a PTAT current through rppd, about 40 mV above the tails' vdss at slow and cold. Where stage2 lacks headroom, at slow and at every temperature, the comparator drives both wells to their full forward bias, about 0.5 V on each, limited by a clamp. Where it has plenty, at fast and at every temperature, it takes both away, so midp sits lower and the stage2 pair keeps its threshold high, which is what its drain needs at the signal peak. At typical hr sits near the target, and the loop regulates it there with part of the bias (vpw 0.21 to 0.30 V). vpw is driven by a follower and vnw through a 2.5 kohm line, so the only slow node of the loop is the comparator's output.
+Every bias comes from one reference current through the bias block. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over process and temperature. In stage1 the current that lifts the replica's drain above the tail gate is sunk from the DAC's nbd line, so the tails do not follow the input common mode either. The n-well of the inductors and bleeds sits on vnw, and a forward bias there lowers the inductors' threshold and lifts midp. Both well lines follow stage2's headroom. stage2 brings out hr, its replica's tail node, and the bias block compares it with a target, a PTAT current through rppd, about 40 mV above the tails' vdss at slow and cold. Where stage2 lacks headroom, at slow and at every temperature, the comparator drives both wells to their full forward bias, about 0.5 V on each, limited by a clamp. Where it has plenty, at fast and at every temperature, it takes both away, so midp sits lower and the stage2 pair keeps its threshold high, which is what its drain needs at the signal peak. At typical hr sits near the target, and the loop regulates it there with part of the bias (vpw 0.21 to 0.30 V). vpw is driven by a follower and vnw through a 2.5 kohm line, so the only slow node of the loop is the comparator's output.
 
 The DAC steers 63 unit currents to midp or midn, so its differential current is (2 code - 63) units, and its common-mode part does not move with the code. A half-unit cell driven by search pulls the output down by half an LSB during the trim search.
 
@@ -61,41 +61,43 @@ The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passive
 Results
 -------
 
-All figures below come from one run, ``signoff run signoff/flurx.toml`` in ``make check`` of ``bash .ci/run`` at commit 18c6cdb, except where a row names another. The blocks column says what was simulated. "Three extracted" means that stage1, stage2 and the trim DAC came from their drawn layouts with their extracted wiring, while the termination and the bias block came from their schematics, with the estimated routes between blocks. Every whole-amplifier bench runs this way. signoff's own table labels every figure "on the schematic", which is wrong for these benches and for the model, and is kept as a tool row in signoff/pending. Mismatch rows use 20 fixed-seed samples a corner.
+All figures below come from one run, ``signoff run signoff/flurx.toml`` in ``make check`` of ``bash .ci/run`` at commit a9fa75b, except where a row names another. The blocks column says what was simulated. "Three extracted" means that stage1, stage2 and the trim DAC came from their drawn layouts with their extracted wiring, while the termination and the bias block came from their schematics, with the estimated routes between blocks. Every whole-amplifier bench runs this way. signoff's own table labels every figure "on the schematic", which is wrong for these benches and for the model, and is kept as a tool row in signoff/pending. Mismatch rows use 20 fixed-seed samples a corner.
 
-==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ===============  ===========
-figure                                      limit           typical      slow         fast         slow, bcs    fast, wcs    blocks           status
-==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ===============  ===========
-gain from the pins at 100 MHz               >= 12 dB        13.43        14.40        12.14        13.20        12.54        three extracted  met
--3 dB bandwidth                             >= 3 GHz        3.58         3.10         4.19         3.20         4.08         three extracted  met
-peaking above the 100 MHz gain              <= 1 dB         0.34         0.24         0.44         0.06         0.82         three extracted  met
-THD, 1 GHz, 150 mVppd at the pins           <= -28 dB       -35.5        -31.9        -36.6        -31.9        -30.5        three extracted  met
-THD at the trimmed code, worst of 20        <= -28 dB       -35.0        -31.6        -35.7                                  three extracted  met
-offset after trim, 20 samples               within 1.5 mV   -0.64, 0.64  -0.67, 0.53  -0.61, 0.77                            three extracted  met
-offset before trim, one sigma               printed         1.78 mV      1.73 mV      1.97 mV                                three extracted
-DAC span, smaller side, input-referred      >= 30 mV        39.5         33.3         47.7         32.0         48.4         three extracted  met
-noise, 10 MHz to 5 GHz, at 27 C and 105 C   <= 400 uVrms    193, 217                                                         three extracted  met
-supply power                                <= 11 mW        10.96                                                            three extracted  met
-settling after power-up, -20 C and 105 C    <= 20 ns        17.3, 18.2   15.1, 9.5    14.5, 13.4   13.9, 10.3   15.8, 18.0   three extracted  met
-smallest PAM4 eye, PRBS7, 150 mVppd         >= 100 mV       211          236          177          197          176          three extracted  met
-saturation margin, -20 C and 105 C          >= 0 mV                      12.1, 15.0   56.1, 37.7   2.5, 7.3                  three extracted  met
-model gain less transistors' at 1 GHz       within 1 dB     -0.05        -0.05        -0.03        -0.02        -0.04        model            met
-level separation mismatch ratio, PRBS13     >= 0.95         0.956        0.927        0.958        0.943        0.887        model            stretch
-level separation mismatch ratio, PRBS7      >= 0.95         0.954        0.921        0.962        0.941        0.889        three extracted  stretch
-current with pd high, -20 C and 105 C       <= 50 uA        0.03, 12.6   0.003, 2.7   0.21, 45.2   0.003, 2.7   0.21, 45.2   three extracted  met
-wake-up after pd falls, -20 C and 105 C     <= 20 ns        19.0, 17.8   15.0, 12.1   14.5, 13.1   15.4, 12.4   15.5, 17.7   three extracted  met
-offset shift over a pd cycle, 2 samples     within 0.1 mV                0.003 worst                                         three extracted  met
-==========================================  ==============  ===========  ===========  ===========  ===========  ===========  ===============  ===========
+========================================================  ==============  ===========  ===========  ===========  ===========  ===========  ===============  ===========
+figure                                                    limit           typical      slow         fast         slow, bcs    fast, wcs    blocks           status
+========================================================  ==============  ===========  ===========  ===========  ===========  ===========  ===============  ===========
+gain from the pins at 100 MHz                             >= 12 dB        13.43        14.41        12.15        13.19        12.54        three extracted  met
+-3 dB bandwidth                                           >= 3 GHz        3.58         3.09         4.18         3.21         4.07         three extracted  met
+peaking above the 100 MHz gain                            <= 1 dB         0.34         0.24         0.44         0.06         0.81         three extracted  met
+THD, 1 GHz, 150 mVppd at the pins                         <= -28 dB       -35.5        -31.9        -36.5        -31.9        -30.3        three extracted  met
+THD at the trimmed code, worst of 20                      <= -28 dB       -35.0        -31.4        -35.7                                  three extracted  met
+offset after trim, 20 samples                             within 1.5 mV   -1.03, 0.63  -0.82, 0.59  -1.27, 0.73                            three extracted  met
+offset before trim, one sigma                             printed         1.90 mV      1.90 mV      2.09 mV                                three extracted
+DAC span, smaller side, input-referred                    >= 30 mV        39.5         33.4         47.8         31.9         48.5         three extracted  met
+noise, 10 MHz to 5 GHz, at 27 C and 105 C                 <= 400 uVrms    193, 217                                                         three extracted  met
+supply power from vdd, reference included, 0.85 V input   <= 11 mW        10.96                                                            three extracted  met
+settling after power-up, -20 C and 105 C                  <= 20 ns        17.5, 18.1   15.3, 9.9    14.4, 13.4   13.8, 11.8   15.7, 18.0   three extracted  met
+smallest PAM4 eye, PRBS7, 150 mVppd                       >= 100 mV       212          236          178          197          177          three extracted  met
+saturation margin, -20 C and 105 C                        >= 0 mV                      13.1, 15.8   56.1, 46.7   3.0, 7.7                  three extracted  met
+model gain less transistors' at 1 GHz                     within 1 dB     -0.05        -0.05        -0.03        -0.02        -0.04        model            met
+level separation mismatch ratio, PRBS13                   >= 0.95         0.956        0.927        0.958        0.943        0.887        model            stretch
+level separation mismatch ratio, PRBS7                    >= 0.95         0.954        0.921        0.961        0.942        0.889        three extracted  stretch
+current with pd high, -20 C and 105 C                     <= 50 uA        0.03, 12.6   0.003, 2.7   0.21, 45.2   0.003, 2.7   0.21, 45.2   three extracted  met
+wake-up after pd falls, -20 C and 105 C                   <= 20 ns        19.0, 17.5   14.7, 13.1   14.5, 13.0   15.5, 13.7   15.3, 17.5   three extracted  met
+offset shift over a pd cycle, 2 samples                   within 0.1 mV                +0.0007                                             three extracted  met
+========================================================  ==============  ===========  ===========  ===========  ===========  ===========  ===============  ===========
+
+The power is the worse of 0.75 and 0.85 V input common mode, which is 0.85 V, and counts everything that vdd delivers, the reference branch included. From 0.75 to 0.85 V it rises from 10.95 to 10.96 mW.
 
 Saturation at slow over the whole temperature range is a row of its own (saturation_slow_temperature), the smaller of the margins at 0.75 and 0.85 V input common mode. At slow and slow with bcs passives every margin is set by a finger of stage2's tails. At fast a DAC unit sets it at -20 C and a device of stage1 at 105 C.
 
 =====================  =======  =======  =======  =======  =======  =======  =======
 slow, 1.14 V, wcs      -20 C    0 C      20 C     40 C     60 C     80 C     105 C
 =====================  =======  =======  =======  =======  =======  =======  =======
-saturation margin, mV  12.1     11.8     12.0     12.5     13.2     14.0     15.0
+saturation margin, mV  13.1     12.8     12.9     13.4     14.1     14.9     15.8
 =====================  =======  =======  =======  =======  =======  =======  =======
 
-The saturation rows other than slow at -20 C, the THD at the trimmed code, the transistors' level ratio, the passive crossings and the power-down rows are rows that the project adds to the specification. It also holds the slow corner at both ends of the input common-mode range (gain 14.48 and 14.34 dB, bandwidth 3.05 and 3.13 GHz, peaking 0.23 and 0.25 dB at 0.75 and 0.85 V), THD at ss, 1.14 V, 105 C (-35.3 dB) and at ff, 1.14 V, 105 C (-35.5 dB), and gain at ff, 1.26 V, -20 C (12.34 dB), all met in the same run. The bandwidth at typical meets the stretch row of 3.5 GHz. The thinnest margins are the saturation at slow_bcs and -20 C (2.5 mV), the wake-up at typical and -20 C (19.0 ns, with vnw the last node into its band), the power at typical (10.96 mW) and the bandwidth at slow and 0.75 V (3.05 GHz).
+The saturation rows other than slow at -20 C, the THD at the trimmed code, the transistors' level ratio, the passive crossings and the power-down rows are rows that the project adds to the specification. It also holds the slow corner at both ends of the input common-mode range (gain 14.44 and 14.38 dB, bandwidth 3.08 and 3.10 GHz, peaking 0.24 and 0.24 dB at 0.75 and 0.85 V), the power at typical at both ends of that range (10.95 and 10.96 mW at 0.75 and 0.85 V), THD at ss, 1.14 V, 105 C (-35.3 dB) and at ff, 1.14 V, 105 C (-35.4 dB), and gain at ff, 1.26 V, -20 C (12.34 dB), all met in the same run. The bandwidth at typical meets the stretch row of 3.5 GHz. The thinnest margins are the saturation at slow_bcs and -20 C (3.0 mV), the wake-up at typical and -20 C (19.0 ns, with vnw the last node into its band), the power at typical (10.96 mW at 0.85 V input common mode) and the bandwidth at slow and 0.75 V (3.08 GHz).
 
 At code 32 the operating levels are as follows, from the model bench's block runs of ``signoff run signoff/flurx.toml --release`` at commit 111be12, with stage1 extracted and stage2 at its earlier, wider sizes on its schematic. They were not run again with the three blocks extracted. The outputs sit at 0.79 V at typical, 0.81 V at slow and 0.74 V at fast, and midp/midn at 0.71, 0.63 and 0.83 V. The stage2 output pole lies at 3.9, 3.2 and 5.0 GHz. The well lines sit as follows (``signoff sim signoff/flurx.toml bias_op --corner C`` at commit 111be12).
 
@@ -133,7 +135,7 @@ Large-signal
 
 Both stages are differential pairs, so the gain falls and the outer PAM4 levels close in as the swing grows. Two curves show how far the input can go. The first is the gain of the fundamental of a 1 GHz sine, relative to the 1 GHz ac gain from the pins at the same operating point. The sine is set at the pins as the thd bench sets it, from the source to pin ratio of a 1 GHz ac run. The second is the level separation mismatch ratio (RLM) of the pam4 bench's 5 GBaud PRBS7 record, with its stimulus scaled to each swing. The PAM4 stimulus is not corrected for the termination, so at the 150 mVppd point the pins see 147 mVppd at typical, 154 at fast with wcs passives and 153 at slow. The code is 32, and the three drawn blocks are extracted.
 
-We run typical and fast_wcs (ff, 1.26 V, 105 C, wcs passives). fast_wcs is the worst corner because it has the lowest RLM at 150 mVppd in the results table (0.889, against 0.921 at slow and 0.941 at slow with bcs passives). Slow runs as well, because its gain is the largest and its compression might come first. It does not. Slow compresses by 1 dB at 273 mVppd and fast_wcs at 188 mVppd. The sweep reproduces the results table at 150 mVppd (RLM 0.954, 0.889 and 0.921).
+We run typical and fast_wcs (ff, 1.26 V, 105 C, wcs passives). fast_wcs is the worst corner because it has the lowest RLM at 150 mVppd in the results table (0.889, against 0.921 at slow and 0.942 at slow with bcs passives). Slow runs as well, because its gain is the largest and its compression might come first. It does not. Slow compresses by 1 dB at 273 mVppd and fast_wcs at 188 mVppd. The sweep reproduces the results table at 150 mVppd (RLM 0.954, 0.889 and 0.921).
 
 ============  =============  ==============  ==========  ============  =============  =========
 swing, mVppd  gain, typical  gain, fast_wcs  gain, slow  RLM, typical  RLM, fast_wcs  RLM, slow
@@ -183,13 +185,13 @@ What is kept in power-down:
 - Both outputs are pulled to vdd through stage2's loads, so outp and outn sit at the same level and the slicers see no differential signal.
 - The code pins keep their levels, and the trim code needs no reload. The trimmed offset after wake-up is the one before power-down (see below).
 
-Wake-up runs from pd falling through half its swing until every node of the powerup list, with vnw, vpw and pm, has settled into a band of 5 mV around its operating point. The current is what vdd delivers with pd high, the remainder of the reference branch included, read from the operating point before pd falls. Both come from the pd bench (benches/pd.sp), in ``make check`` of ``bash .ci/run`` at commit 18c6cdb, with stage1, stage2 and the DAC extracted. Entering power-down is not timed. The lines collapse within a few nanoseconds, and nothing downstream depends on how fast they do.
+Wake-up runs from pd falling through half its swing until every node of the powerup list, with vnw, vpw and pm, has settled into a band of 5 mV around its operating point. The current is what vdd delivers with pd high, the remainder of the reference branch included, read from the operating point before pd falls. Both come from the pd bench (benches/pd.sp), in ``make check`` of ``bash .ci/run`` at commit a9fa75b, with stage1, stage2 and the DAC extracted. Entering power-down is not timed. The lines collapse within a few nanoseconds, and nothing downstream depends on how fast they do.
 
 ==============================  =========  =========  =========  ==========  ==========  ========
 figure                          typical    slow       fast       slow, bcs   fast, wcs   limit
 ==============================  =========  =========  =========  ==========  ==========  ========
-wake-up at -20 C, ns            19.0       15.0       14.5       15.4        15.5        <= 20
-wake-up at 105 C, ns            17.8       12.1       13.1       12.4        17.7        <= 20
+wake-up at -20 C, ns            19.0       14.7       14.5       15.5        15.3        <= 20
+wake-up at 105 C, ns            17.5       13.1       13.0       13.7        17.5        <= 20
 current at -20 C, uA            0.03       0.003      0.21       0.003       0.21        <= 50
 current at 105 C, uA            12.6       2.7        45.2       2.7         45.2        <= 50
 ==============================  =========  =========  =========  ==========  ==========  ========
@@ -220,15 +222,15 @@ The span and the LSB below are input-referred, from the DAC span row of the same
 =================================  ========  ========  ========  ==========  ==========
 figure                             typical   slow      fast      slow, bcs   fast, wcs
 =================================  ========  ========  ========  ==========  ==========
-span, smaller side                 39.5 mV   33.3 mV   47.7 mV   32.0 mV     48.4 mV
-LSB at the input                   1.25 mV   1.06 mV   1.51 mV   1.01 mV     1.54 mV
+span, smaller side                 39.5 mV   33.4 mV   47.8 mV   31.9 mV     48.5 mV
+LSB at the input                   1.25 mV   1.06 mV   1.52 mV   1.01 mV     1.54 mV
 LSB at the output                  5.95 mV   5.72 mV   6.26 mV
 settling of the 31 to 32 step      7.5 ns    11.5 ns   4.7 ns
-offset after trim, 20 samples      -0.48 to  -0.27 to  -0.58 to
-                                   0.58 mV   0.50 mV   0.82 mV
+offset after trim, 20 samples      -1.03 to  -0.82 to  -1.27 to
+                                   0.63 mV   0.59 mV   0.73 mV
 =================================  ========  ========  ========  ==========  ==========
 
-The step from 31 to 32 moves every bit, so it is the slowest step of the code. On a tester each read therefore needs at least 12 ns of settling after the code or search changes, rounded up to 20 ns. The 21 reads of a trim then take 0.42 us of settling, and the test time is set by the tester's own DC measurement of each read. The residual after trim lies within half an LSB plus the DAC's nonlinearity. The worst of the 60 samples is 0.82 mV at fast, sample 15, against the 1.5 mV limit.
+The step from 31 to 32 moves every bit, so it is the slowest step of the code. On a tester each read therefore needs at least 12 ns of settling after the code or search changes, rounded up to 20 ns. The 21 reads of a trim then take 0.42 us of settling, and the test time is set by the tester's own DC measurement of each read. The residual after trim lies within half an LSB plus the DAC's nonlinearity. The worst of the 60 samples is -1.27 mV at fast, sample 4, against the 1.5 mV limit. Its MSB carry step is 1.4 times its other carry steps (8.72 mV against 6.0 to 6.3 mV at the output), so the search stops at code 31 with -1.27 mV, where code 32 would give +0.88 mV. The same sample is the worst at typical and slow.
 
 Model
 -----

@@ -162,3 +162,8 @@ The plan was reviewed before design work by readers who had only the specificati
      - The bandwidth at slow and 0.75 V carried no estimate of stage2's own wiring, and drawing stage2 would take it near 3 GHz.
      - Held. Drawn at its old sizes and extracted, stage2 took the bandwidth at slow and 0.75 V from 3.06 to 2.77 GHz, from its wiring and from the per-finger devices of the extraction (the note "Drawn stage2: bandwidth below 3 GHz at slow"). The pair went from 170 to 130 um, the neutralising capacitors from 8 to 6.5 um and the degeneration from about 5 to about 1 ohm. With stage1, stage2 and the DAC extracted the row gives 3.06 GHz at slow and 0.75 V, the gain at fast 12.14 dB and the peaking at fast with wcs passives 0.82 dB (make check at commit 56da814). doc/layout.rst compares stage2's extracted capacitance with the estimates that left preamp.spice.
      - ac at slow at 0.75 and 0.85 V input common mode (rows bandwidth_input_cm and peaking), with the three blocks extracted.
+   * - P1
+     - minor
+     - Power reached 11.0012 mW at 0.85 V input common mode, because stage1's tail-gate diode fed its lost current to the tails.
+     - A sink on nbd carries that current (note "Power at high input common mode").
+     - row power_input_cm.

@@ -25,16 +25,16 @@ Neutralisation on the same side
 
 stage2 cancels the Miller capacitance of its pair with two MIMs of about 100 fF that cross the pair, XCneutp from midp to outp and XCneutn from midn to outn. XMinp has its gate on midp and its drain on outn, so the current that XCneutp draws from midp is opposite to the one through the Cgd of XMinp. The patch connects each capacitor to the drain of the transistor on its own gate instead (midp to outn, midn to outp). This is an easy slip, because each capacitor looks as if it belongs to one transistor, and in the netlist it is one changed node name. The capacitors then sit in parallel with Cgd, and the gain of stage2 multiplies them on midp and midn.
 
-The gain at 100 MHz hardly moves, so the gain row does not see the fault. The locked bandwidth row does, because the bandwidth falls to about half at every corner and the peaking disappears. The ac bench takes about 2 s a run, and the row runs at the five corners.
+The gain at 100 MHz hardly moves, so the gain row does not see the fault. The locked bandwidth row does, because the bandwidth falls to 55 to 66 percent of its value at every corner and the peaking disappears (at most 0.01 dB). The ac bench takes about 2 s a run, and the row runs at the five corners.
 
 ==========  ========================  ===================
 corner      bandwidth, clean / fault  gain, clean / fault
 ==========  ========================  ===================
-typical     3.66 / 1.81 GHz           13.36 / 13.34 dB
-slow        3.28 / 1.49 GHz           14.03 / 14.00 dB
-fast        4.12 / 2.29 GHz           12.16 / 12.16 dB
-slow_bcs    3.37 / 1.75 GHz           12.99 / 12.97 dB
-fast_wcs    4.02 / 2.07 GHz           12.54 / 12.53 dB
+typical     3.58 / 2.14 GHz           13.43 / 13.42 dB
+slow        3.09 / 1.70 GHz           14.41 / 14.40 dB
+fast        4.18 / 2.74 GHz           12.15 / 12.14 dB
+slow_bcs    3.21 / 1.98 GHz           13.19 / 13.19 dB
+fast_wcs    4.07 / 2.51 GHz           12.54 / 12.54 dB
 ==========  ========================  ===================
 
 stage2 on stage1's bias line
@@ -42,16 +42,16 @@ stage2 on stage1's bias line
 
 The top level wires every block to its own bias line from the bias block. The patch gives stage2's instance nb1, stage1's line, in place of nb2, which is one changed name between two instance lines that look alike. stage2's replica then takes its current from nb1 together with stage1's replica, and nb2 is left unloaded.
 
-The model bench fits the model from its own block runs, which wire the leaf cells themselves, and compares it with the whole amplifier as cells/preamp.spice wires it. The slip therefore shows as disagreement between the model and the transistors at 1 GHz, and the locked model_gain row catches it at four of the five corners. The bandwidth row would fail too (1.67 GHz at typical, ``signoff sim signoff/flurx.toml ac`` with the patch on a copy of commit 4184c98, whose cells are the same), but the entry names the model row, because only the model bench compares the top level with its blocks. The figures come from the faults check of ``signoff run signoff/flurx.toml`` at commit e7be0fd.
+The model bench fits the model from its own block runs, which wire the leaf cells themselves, and compares it with the whole amplifier as cells/preamp.spice wires it. The slip therefore shows as disagreement between the model and the transistors at 1 GHz, and the locked model_gain row catches it at every corner. The bandwidth row failed too at commit 4184c98 (1.67 GHz at typical, ``signoff sim signoff/flurx.toml ac`` with the patch on a copy), but the entry names the model row, because only the model bench compares the top level with its blocks. The figures come from ``signoff sim signoff/flurx.toml model --corner C`` with the patch applied to a copy of commit a9fa75b, and the clean ones from the results table. The faults check of ``make check`` at that commit gave the same range, 3.0 to 12.7 dB. At commit e7be0fd, while a diode still carried stage1's shift current, the error was 0.89 to 1.94 dB, and fast_wcs escaped the row.
 
 ==========  ============================
 corner      gain_err_db, clean / fault
 ==========  ============================
-typical     -0.02 / 1.67 dB
-slow        -0.03 / 1.74 dB
-fast        -0.01 / 1.52 dB
-slow_bcs    -0.01 / 1.94 dB
-fast_wcs    -0.04 / 0.89 dB
+typical     -0.05 / 8.78 dB
+slow        -0.05 / 12.68 dB
+fast        -0.03 / 3.01 dB
+slow_bcs    -0.02 / 10.14 dB
+fast_wcs    -0.04 / 4.25 dB
 ==========  ============================
 
 The servo held at the wrong rail
@@ -69,7 +69,7 @@ slow_bcs    0.003 / 645 uA                         2.7 / 693 uA
 fast_wcs    0.21 / 1205 uA                         45.2 / 2221 uA
 ==========  =====================================  =====================================
 
-The figures come from the faults check of ``signoff run signoff/flurx.toml`` in ``make check`` of ``bash .ci/run`` at commit 18c6cdb, with stage1, stage2 and the DAC extracted.
+The figures come from ``signoff sim signoff/flurx.toml pd --corner C`` with the patch applied to a copy of commit a9fa75b, with stage1, stage2 and the DAC extracted. The faults check of ``make check`` at that commit gave the same range, 0.60 to 2.36 mA.
 
 Dummy gates on the input
 ------------------------
@@ -81,7 +81,7 @@ LVS catches it. netgen finds 9 nmos devices in the layout against 8 in the schem
 Runs
 ----
 
-The neutralisation and dummy faults were first run at commit b8e97b9, after ``make gds``, with the two commands in the table below, and both were caught. The bandwidth and gain figures above come from the logs of the first command in build/signoff/flurx/faults/, where clean-spec holds the clean project and neutralisation_same_side the patched copy. The LVS counts are from the second. The DRC result of the dummy fault is from ``signoff run -j 2 signoff/core.toml`` on a copy of the same commit with the patch applied and ``make gds`` run again.
+The neutralisation and dummy faults were first run at commit b8e97b9, after ``make gds``, with the two commands in the table below, and both were caught. The bandwidth and gain figures above are from ``make check`` in ``bash .ci/run`` at commit a9fa75b, the clean ones from its rows and the fault's from the logs of its faults check in build/signoff/flurx/faults/neutralisation_same_side. The LVS counts are from the second. The DRC result of the dummy fault is from ``signoff run -j 2 signoff/core.toml`` on a copy of the same commit with the patch applied and ``make gds`` run again.
 
 =====================================================  ===========  ========
 command                                                wall time    CPU time

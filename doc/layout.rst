@@ -6,7 +6,7 @@ Three blocks are drawn: the core (stage1), stage2 and the trim DAC. Each has its
 Core (stage1)
 -------------
 
-The drawn core is stage1: the input pair, its split tails and degeneration, the active-inductor loads with their gate resistors, the bleeds and the small replica that sets the tail gate. layout/stage1.py draws it with the kit's PCells, placed one at a time, and with its own wires, rectangle by rectangle. It reads every W, L, ng and resistor size from cells/stage1.spice when it runs, and splits each device into segments by dividing its ng, so a size change in the netlist needs only ``make gds`` again. The core is 68.16 um wide and 54.59 um tall, 3720.9 um2 (stage1.area_um2).
+The drawn core is stage1: the input pair, its split tails and degeneration, the active-inductor loads with their gate resistors, the bleeds and the small replica that sets the tail gate. layout/stage1.py draws it with the kit's PCells, placed one at a time, and with its own wires, rectangle by rectangle. It reads every W, L, ng and resistor size from cells/stage1.spice when it runs, and splits each device into segments by dividing its ng, so a size change in the netlist needs only ``make gds`` again. The core is 70.09 um wide and 56.59 um tall, 3966.4 um2 (stage1.area_um2).
 
 .. image:: layout_stage1.png
 
@@ -20,22 +20,25 @@ row                    devices, in order                               segment  
 =====================  ==============================================  ===================================  ================================
 shift resistor         XRshift, lying along the bottom edge            26 um by 1 um                        nb1 at the right, tailgate left
 lower tail row         XMtailp, XMtailn, XMtailn, XMtailp, replica     20 fingers of 5 um at L 0.3 um,      up, onto the bottom tie
-                       tail                                            replica tail 10
-tail gate channel      tailgate, and inp and inn for the replica pair
-upper tail row         XMtailn, XMtailp, XMtailp, XMtailn, then        20 fingers, replica pair 2 each,     down, onto the middle tie
-                       XMreplicap, XMreplican, XMdiode                 diode 1
+                       tail, XMshift                                   replica tail 10, XMshift 1 at
+                                                                       L 0.65 um
+tail gate channel      tailgate, nbd for XMshift, and inp and inn for
+                       the replica pair
+upper tail row         XMtailn, XMtailp, XMtailp, XMtailn, then        20 fingers, replica pair 2 each      down, onto the middle tie
+                       XMreplicap, XMreplican
 pair row               dummy, then ABBAABBA of XMpairp (A) and         8 fingers of 5 um at L 0.13 um,      up, dummies on the middle tie
                        XMpairn (B), then dummy                         dummies 1
 pair gate channel      inp, inn
 resistor row           XRgaten, XRdeg, XRgatep                         as in the netlist
-bleed row              XMbleedn, XMbleedp, XMbleedp, XMbleedn          6 fingers of 4.2 um                  down, gates onto pb1
+bleed row              XMbleedn, XMbleedp, XMbleedp, XMbleedn, and     6 fingers of 4.2 um, XMstart 1 at    down, gates onto pb1,
+                       XMstart apart at the right                      L 0.3 um                             XMstart's onto tailgate
 vdd rail               Metal1 between the two pmos rows
 inductor row           XMindn, XMindp, XMindp, XMindn                  15 fingers of 6 um                   up, gates onto gaten and gatep
 =====================  ==============================================  ===================================  ================================
 
-The three nmos rows sit in a ring of substrate ties on vss, with the pair on its top side. The two pmos rows sit in one n-well, inside a ring of well ties on vnw, so the well is biased apart from vdd as the schematic asks.
+The three nmos rows sit in a ring of substrate ties on vss, with the pair on its top side. The two pmos rows sit in one n-well, inside a ring of well ties on vnw, so the well is biased apart from vdd as the schematic asks. The well is symmetric about the core's axis, although only its right side holds XMstart.
 
-First metal carries the PCells' strips, the gate straps, the ties and the vdd rail. Each row has one second-metal track a net across its actives, and a via on every strip of that net. Third-metal trunks run vertically between the rows: two for srcp and two for srcn inside the width of the degeneration resistor, one each for midp and midn, for gatep and gaten at the outer ends of the gate resistors, and four over the replica for inp, inn, replica and nb1. The tailgate trunk rises from the left end of the shift resistor.
+First metal carries the PCells' strips, the gate straps, the ties and the vdd rail. Each row has one second-metal track a net across its actives, and a via on every strip of that net. Third-metal trunks run vertically between the rows: two for srcp and two for srcn inside the width of the degeneration resistor, one each for midp and midn, for gatep and gaten at the outer ends of the gate resistors, and four over the replica for inp, inn, replica and nb1. The tailgate trunk rises from the left end of the shift resistor. The nb1 and tailgate trunks go on up to the bleed row, where XMstart joins them. XMstart stands outside the midp trunk, so that no midp track runs over it.
 
 Ports
 ~~~~~
@@ -49,6 +52,7 @@ inp, inn   Metal2   left end of the pair's gate channel
 midp       Metal3   top edge, 2 um right of the degeneration resistor
 midn       Metal3   top edge, 2 um left of the degeneration resistor
 nb1        Metal2   drain track of the replica pair
+nbd        Metal2   XMshift's gate track in the tail gate channel
 pb1        Metal2   left end of the bleeds' gate channel
 vnw        Metal1   well ring, lower left corner
 vdd        Metal1   rail between the bleed and inductor rows
@@ -63,17 +67,17 @@ The pair is split into four devices a side in ABBAABBA, so both sides share one 
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
-The extraction is capacitance only. The netlist holds 407.3 fF of wiring in all (stage1.wiring_fF). The table gives the wiring that each net sees, each coupling counted on both of its nets, against the estimate that has left preamp.spice.
+The extraction is capacitance only. The netlist holds 422.0 fF of wiring in all (stage1.wiring_fF). The table gives the wiring that each net sees, each coupling counted on both of its nets, against the estimate that has left preamp.spice.
 
 =======  =========  ========  ========================================
 net      extracted  estimate  largest couplings
 =======  =========  ========  ========================================
-inp      18.1 fF    10 fF     vss 8.1, inn 3.1, srcp 2.3 fF
-inn      18.5 fF    10 fF     vss 9.0, inp 3.1, midp 2.2 fF
-midp     68.0 fF    15 fF     vdd 26.8, srcn 19.1, srcp 4.7 fF
-midn     68.0 fF    15 fF     vdd 28.1, srcp 20.0, srcn 4.4 fF
-gatep    16.9 fF    none      vnw 6.4, midp 3.5, gaten 2.5 fF
-gaten    16.8 fF    none      vnw 6.1, midn 3.1, gatep 2.5 fF
+inp      18.2 fF    10 fF     vss 8.1, inn 3.1, srcp 2.3 fF
+inn      18.6 fF    10 fF     vss 8.7, inp 3.1, midp 2.2 fF
+midp     68.2 fF    15 fF     vdd 26.8, srcn 19.0, srcp 4.7 fF
+midn     68.2 fF    15 fF     vdd 28.4, srcp 20.0, srcn 4.4 fF
+gatep    17.4 fF    none      vnw 7.1, midp 3.5, gaten 2.5 fF
+gaten    17.0 fF    none      vnw 6.9, midn 3.2, gatep 2.5 fF
 =======  =========  ========  ========================================
 
 midp and midn carry four to five times the estimate. Most of it is first metal inside the multi-finger devices, where every drain strip runs beside a source strip: to vdd in the bleeds and inductors, and to the pair's own sources. The midp and midn tracks lie at opposite edges of the actives, which keeps their coupling under 4 fF. With the first sizes the extracted core lost about 12 percent of the schematic's bandwidth and most of its peaking, and stage1 and stage2 were then tuned on the extraction itself (the design failure note on the extracted core's bandwidth). The table gives the ac bench with the final sizes.
@@ -93,19 +97,19 @@ Checks
 check                          result
 =============================  ==================================================================
 DRC, kit KLayout deck          no errors; density and antenna rules are not run for this cell
-LVS, Magic and netgen          25 devices and 9 ports match uniquely, after the fingers are merged
-                               and the dummies dropped
-extraction                     407.3 fF of wiring, no resistance
-saturation at slow, stage1_op  38.6 mV at 0.75 V input and 124.7 mV at 0.85 V, set by a tail
-                               finger (vds 0.156 V, vdss 0.117 V)
+LVS, Magic and netgen          17 devices and 10 ports match, after the fingers are merged and the
+                               dummies dropped
+extraction                     422.0 fF of wiring, no resistance
+saturation at slow, stage1_op  37.7 mV at 0.75 V input and 126.0 mV at 0.85 V, set by a tail
+                               finger (vds 0.155 V, vdss 0.118 V)
 =============================  ==================================================================
 
-stage1_op drives the extracted core with the real bias block, the DAC at code 32 and stage2 with its slicer load, and takes the margin over the 324 biased fingers of stage1 alone, leaving out the two shorted dummies. The margin equals the schematic's, as it must for a netlist that only adds capacitance. The whole ``signoff run signoff/core.toml`` takes 14.5 s of CPU (13.1 s user, 1.4 s system) and 5.3 s of wall time on eight cores.
+stage1_op drives the extracted core with the real bias block, the DAC at code 32 and stage2 with its slicer load, and takes the margin over the 323 biased fingers of stage1 alone, leaving out the two shorted dummies and XMstart, which carries under 1 uA once the tail gate has settled. The margin equals the schematic's, as it must for a netlist that only adds capacitance. The whole ``signoff run signoff/core.toml`` takes 14.5 s of CPU (13.1 s user, 1.4 s system) and 5.3 s of wall time on eight cores.
 
 Runs
 ~~~~
 
-The area, check results and saturation margins are from ``signoff run signoff/core.toml --release`` at commit 111be12, after ``make gds``, and the same figures came again from ``make check`` at commit 56da814, with stage1's gate resistors at 1.2 um, and the CPU time from the same command at commit 0c641f8, before the shift resistor was halved and its diode doubled for the tail gate's charge time. The wiring is from ``python3 -m flurx.wiring build/extracted/stage1.spice`` after ``signoff extract signoff/core.toml stage1`` at commit 111be12, where the per-net figures moved by under 0.2 fF against the 1.1 um resistors of commit b90c232. The ac figures are from the signoff run at commit 90ec096. ``make plot`` draws layout_stage1.png with layout/plot.py, and CI does not redraw it.
+The area, check results and saturation margins are from ``signoff run signoff/core.toml`` in ``make check`` of ``bash .ci/run`` at commit a9fa75b, with XMshift and XMstart drawn, and the CPU time from the same command at commit 0c641f8, before the shift resistor was halved and its diode doubled for the tail gate's charge time. The wiring is from ``python3 -m flurx.wiring build/extracted/stage1.spice`` after ``signoff extract signoff/core.toml stage1`` at commit a9fa75b. The ac figures are from the signoff run at commit 90ec096, before XMshift replaced the tail gate's diode. ``make plot`` draws layout_stage1.png with layout/plot.py, and CI does not redraw it.
 
 stage2
 ------

@@ -2,7 +2,7 @@
 
 flurx is a linear receive preamplifier for the 10 Gb/s PAM4 lanes (5 GBaud) of an optical-module retimer, built in IHP SG13G2 on sg13_lv devices. It takes a DC-coupled input at 0.75 to 0.85 V common mode, gives about 14 dB of gain and 3 GHz of bandwidth into a StrongARM slicer, and keeps its distortion low enough that the four PAM4 levels stay evenly spaced. A 6-bit trim DAC cancels the input offset, and its code is found once at production test. It runs from 1.14 to 1.26 V over -20 to 105 C.
 
-The first stage is an NMOS pair with split tails and an rppd degeneration resistor. Its loads are PMOS active inductors, each with an rppd gate resistor that carries no DC current. A PMOS bleed beside each inductor carries most of the pair's current, so the inductor stays near threshold and midp/midn sit high enough for the second stage. The inductors and bleeds sit in an n-well on vnw, which the bias block holds about 0.45 V below vdd at slow and cold, so the forward bias lifts midp where headroom binds. The second stage is a resistively loaded NMOS pair that supplies most of the gain, with about 1 ohm of degeneration between its split tails. Its pair and replica sit in an isolated p-well on vpw, which the bias block forward-biases by about 0.48 V at slow and cold, so their gate-source voltage falls by about 60 mV and the tails stay in saturation. Both well lines follow stage2's headroom. stage2 brings out hr, its replica's tail node, and a comparator in the bias block sets the wells from hr against a PTAT target about 40 mV above the tails' vdss: full forward bias wherever stage2 lacks headroom (slow, at every temperature), none where it has plenty (fast, where the stage2 pair needs its threshold to keep its drain clear of the gate at the signal peak), and in between it regulates hr onto the target. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over corners.
+The first stage is an NMOS pair with split tails and an rppd degeneration resistor. Its loads are PMOS active inductors, each with an rppd gate resistor that carries no DC current. A PMOS bleed beside each inductor carries most of the pair's current, so the inductor stays near threshold and midp/midn sit high enough for the second stage. The inductors and bleeds sit in an n-well on vnw, which the bias block holds about 0.45 V below vdd at slow and cold, so the forward bias lifts midp where headroom binds. The second stage is a resistively loaded NMOS pair that supplies most of the gain, with about 1 ohm of degeneration between its split tails. Its pair and replica sit in an isolated p-well on vpw, which the bias block forward-biases by about 0.48 V at slow and cold, so their gate-source voltage falls by about 60 mV and the tails stay in saturation. Both well lines follow stage2's headroom. stage2 brings out hr, its replica's tail node, and a comparator in the bias block sets the wells from hr against a PTAT target about 40 mV above the tails' vdss: full forward bias wherever stage2 lacks headroom (slow, at every temperature), none where it has plenty (fast, where the stage2 pair needs its threshold to keep its drain clear of the gate at the signal peak), and in between it regulates hr onto the target. Each stage's tails take their gate from a small replica of the stage, whose tail sits at the real tail's drain voltage, so the tail currents follow the reference over corners. In stage1 the current that lifts the replica's drain above the tail gate is sunk from the DAC's nbd line, so the tails do not follow the input common mode.
 
 ```
                          d5..d0, search
@@ -18,7 +18,7 @@ The first stage is an NMOS pair with split tails and an rppd degeneration resist
 |---|---|---|
 | termination | inp inn vss | two 50 ohm rppd legs, centre tap held by a 1 pF MIM |
 | bias | iref pd nb1 pb1 nb2 nbd vsw vnw vpw hr vdd vss | diode on the reference, PMOS master, one mirror per line, the well lines vnw and vpw with the headroom servo that reads hr, and the power-down switches with pd's inverter |
-| stage1 | inp inn midp midn nb1 pb1 vnw vdd vss | pair, split tails with their replica, degeneration, active inductors, bleeds; the drawn core |
+| stage1 | inp inn midp midn nb1 nbd pb1 vnw vdd vss | pair, split tails with their replica, degeneration, active inductors, bleeds; the drawn core |
 | stage2 | midp midn outp outn nb2 vpw hr vdd vss | pair and replica in an isolated p-well, split tails, small degeneration, neutralising MIMs, rppd loads; hr is the replica's tail node |
 | trim_dac | d0..d5 search midp midn nbd vsw vdd vss | binary-weighted unit sources, steering pairs, half-unit search cell, switch drivers |
 | preamp | inp inn outp outn d0..d5 search pd iref vdd vss | top level with the estimated routes between blocks, and the isolbox that stands for stage2's well junctions |
@@ -27,36 +27,36 @@ The bench sinks the reference current from vdd into iref. It is proportional to 
 
 ## Results
 
-doc/datasheet.rst is the datasheet: pins, interface, operating conditions, every figure at every corner, the trim procedure with its test time, the model and the plots. The table below is the same as the datasheet's, from `bash .ci/run` at commit 18c6cdb, whose `make check` ran `signoff run signoff/flurx.toml` on every row. The commits after it add the large-signal sweep, which CI does not run, and documents. The "blocks" column says what was simulated. "Three extracted" means that stage1, stage2 and the trim DAC came from their drawn layouts with their extracted wiring, and the termination and the bias block from their schematics, with the estimated routes between blocks in preamp.spice. The model rows come from the Verilog-A model. signoff's own table marks every figure "on the schematic", which is wrong for the three drawn blocks and for the model, and is listed in signoff/pending as a tool row. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives), fast (ff, 1.26 V, 105 C, bcs passives), and two passive crossings that the project adds, slow with bcs passives and fast with wcs passives.
+doc/datasheet.rst is the datasheet: pins, interface, operating conditions, every figure at every corner, the trim procedure with its test time, the model and the plots. The table below is the same as the datasheet's, from `bash .ci/run` at commit a9fa75b, whose `make check` ran `signoff run signoff/flurx.toml` on every row. The commits after it change documents only. The "blocks" column says what was simulated. "Three extracted" means that stage1, stage2 and the trim DAC came from their drawn layouts with their extracted wiring, and the termination and the bias block from their schematics, with the estimated routes between blocks in preamp.spice. The model rows come from the Verilog-A model. signoff's own table marks every figure "on the schematic", which is wrong for the three drawn blocks and for the model, and is listed in signoff/pending as a tool row. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives), fast (ff, 1.26 V, 105 C, bcs passives), and two passive crossings that the project adds, slow with bcs passives and fast with wcs passives.
 
 | row | limit | typical | slow | fast | slow, bcs | fast, wcs | blocks | status |
 |---|---|---|---|---|---|---|---|---|
-| gain from the input pins at 100 MHz | at least 12 dB | 13.43 | 14.40 | 12.14 | 13.20 | 12.54 | three extracted | met |
-| -3 dB bandwidth | at least 3 GHz | 3.58 | 3.10 | 4.19 | 3.20 | 4.08 | three extracted | met |
-| peaking | at most 1 dB | 0.34 | 0.24 | 0.44 | 0.06 | 0.82 | three extracted | met |
-| THD, 1 GHz, 150 mVppd at the pins | at most -28 dB | -35.5 | -31.9 | -36.6 | -31.9 | -30.5 | three extracted | met |
-| THD at the trimmed code, 20 samples (own row) | at most -28 dB | -35.0 worst | -31.6 worst | -35.7 worst | | | three extracted | met |
-| offset after trim, 20 samples | within 1.5 mV | -0.64 to 0.64 | -0.67 to 0.53 | -0.61 to 0.77 | | | three extracted | met |
-| offset before trim, one sigma of 20 samples | printed | 1.78 mV | 1.73 mV | 1.97 mV | | | three extracted | |
-| DAC span, smaller side | at least 30 mV | 39.5 | 33.3 | 47.7 | 32.0 | 48.4 | three extracted | met |
+| gain from the input pins at 100 MHz | at least 12 dB | 13.43 | 14.41 | 12.15 | 13.19 | 12.54 | three extracted | met |
+| -3 dB bandwidth | at least 3 GHz | 3.58 | 3.09 | 4.18 | 3.21 | 4.07 | three extracted | met |
+| peaking | at most 1 dB | 0.34 | 0.24 | 0.44 | 0.06 | 0.81 | three extracted | met |
+| THD, 1 GHz, 150 mVppd at the pins | at most -28 dB | -35.5 | -31.9 | -36.5 | -31.9 | -30.3 | three extracted | met |
+| THD at the trimmed code, 20 samples (own row) | at most -28 dB | -35.0 worst | -31.4 worst | -35.7 worst | | | three extracted | met |
+| offset after trim, 20 samples | within 1.5 mV | -1.03 to 0.63 | -0.82 to 0.59 | -1.27 to 0.73 | | | three extracted | met |
+| offset before trim, one sigma of 20 samples | printed | 1.90 mV | 1.90 mV | 2.09 mV | | | three extracted | |
+| DAC span, smaller side | at least 30 mV | 39.5 | 33.4 | 47.8 | 31.9 | 48.5 | three extracted | met |
 | input-referred noise, 10 MHz to 5 GHz | at most 400 uVrms | 193 (27 C), 217 (105 C) | | | | | three extracted | met |
-| supply power | at most 11 mW | 10.96 | | | | | three extracted | met |
-| saturation margin, smaller of 0.75 and 0.85 V input, -20 and 105 C | at least 0 mV | | 12.1, 15.0 | 56.1, 37.7 (own row) | 2.5, 7.3 (own row) | | three extracted | met |
-| settling after power-up, -20 and 105 C | at most 20 ns | 17.3, 18.2 | 15.1, 9.5 | 14.5, 13.4 | 13.9, 10.3 | 15.8, 18.0 | three extracted | met |
-| smallest PAM4 eye, 5 GBaud PRBS7 | at least 100 mV | 211 | 236 | 177 | 197 | 176 | three extracted | met |
+| supply power from vdd, reference branch included, worse of 0.75 and 0.85 V input | at most 11 mW | 10.96 (at 0.85 V) | | | | | three extracted | met |
+| saturation margin, smaller of 0.75 and 0.85 V input, -20 and 105 C | at least 0 mV | | 13.1, 15.8 | 56.1, 46.7 (own row) | 3.0, 7.7 (own row) | | three extracted | met |
+| settling after power-up, -20 and 105 C | at most 20 ns | 17.5, 18.1 | 15.3, 9.9 | 14.4, 13.4 | 13.8, 11.8 | 15.7, 18.0 | three extracted | met |
+| smallest PAM4 eye, 5 GBaud PRBS7 | at least 100 mV | 212 | 236 | 178 | 197 | 177 | three extracted | met |
 | model gain less the transistors' at 1 GHz | within 1 dB | -0.05 | -0.05 | -0.03 | -0.02 | -0.04 | model | met |
 | level separation mismatch ratio, PRBS13 (stretch) | at least 0.95 | 0.956 | 0.927 | 0.958 | 0.943 | 0.887 | model | missed at three corners, printed |
-| level separation mismatch ratio, PRBS7, transistors (stretch, own row) | at least 0.95 | 0.954 | 0.921 | 0.962 | 0.941 | 0.889 | three extracted | missed at three corners, printed |
+| level separation mismatch ratio, PRBS7, transistors (stretch, own row) | at least 0.95 | 0.954 | 0.921 | 0.961 | 0.942 | 0.889 | three extracted | missed at three corners, printed |
 | current with pd high, -20 and 105 C (own row) | at most 50 uA | 0.03, 12.6 | 0.003, 2.7 | 0.21, 45.2 | 0.003, 2.7 | 0.21, 45.2 | three extracted | met |
 | current with pd high at fast and 105 C (stretch, own row) | at most 10 uA | | | 45.2 | | | three extracted | missed, printed |
-| wake-up after pd falls, -20 and 105 C (own row) | at most 20 ns | 19.0, 17.8 | 15.0, 12.1 | 14.5, 13.1 | 15.4, 12.4 | 15.5, 17.7 | three extracted | met |
-| trimmed offset shift over a pd cycle, 2 samples (own row) | within 0.1 mV | | +0.001, +0.003 | | | | three extracted | met |
+| wake-up after pd falls, -20 and 105 C (own row) | at most 20 ns | 19.0, 17.5 | 14.7, 13.1 | 14.5, 13.0 | 15.5, 13.7 | 15.3, 17.5 | three extracted | met |
+| trimmed offset shift over a pd cycle, 2 samples (own row) | within 0.1 mV | | +0.0007, -0.0001 | | | | three extracted | met |
 
-Saturation at slow over temperature (own row saturation_slow_temperature, the smaller margin of 0.75 and 0.85 V input, same run): 12.1, 11.8, 12.0, 12.5, 13.2, 14.0 and 15.0 mV at -20, 0, 20, 40, 60, 80 and 105 C. Every margin at slow is set by a finger of stage2's tails.
+Saturation at slow over temperature (own row saturation_slow_temperature, the smaller margin of 0.75 and 0.85 V input, same run): 13.1, 12.8, 12.9, 13.4, 14.1, 14.9 and 15.8 mV at -20, 0, 20, 40, 60, 80 and 105 C. Every margin at slow is set by a finger of stage2's tails.
 
-The project's own rows add the slow corner at 0.75 and 0.85 V input common mode (gain 14.48 and 14.34 dB, bandwidth 3.05 and 3.13 GHz, peaking 0.23 and 0.25 dB), THD at ss, 1.14 V, 105 C (-35.3 dB) and at ff, 1.14 V, 105 C (-35.5 dB), and gain at ff, 1.26 V, -20 C (12.34 dB), all met. The stretch row for 3.5 GHz at typical is met at 3.58 GHz. The three planted faults of flurx.toml are caught in the same run (doc/faults.rst): the neutralisation slip, now drawn into stage2's layout, by the bandwidth row, the bias-line slip by the model row, and the servo's power-down switch on the wrong rail by the pd_current row. The layout faults are caught by LVS in the blocks' own configurations, and the open ring by layout/ring_tie.py.
+The project's own rows add the slow corner at 0.75 and 0.85 V input common mode (gain 14.44 and 14.38 dB, bandwidth 3.08 and 3.10 GHz, peaking 0.24 and 0.24 dB), the power at typical at 0.75 and 0.85 V (10.95 and 10.96 mW), THD at ss, 1.14 V, 105 C (-35.3 dB) and at ff, 1.14 V, 105 C (-35.4 dB), and gain at ff, 1.26 V, -20 C (12.34 dB), all met. The stretch row for 3.5 GHz at typical is met at 3.58 GHz. The three planted faults of flurx.toml are caught in the same run (doc/faults.rst): the neutralisation slip, now drawn into stage2's layout, by the bandwidth row, the bias-line slip by the model row, and the servo's power-down switch on the wrong rail by the pd_current row. The layout faults are caught by LVS in the blocks' own configurations, and the open ring by layout/ring_tie.py.
 
-Every row of the specification is met. The thinnest margins are the saturation at slow_bcs and -20 C (2.5 mV, a finger of stage2's tails), the wake-up at typical and -20 C (19.0 ns, vnw last), the power at typical (10.96 mW), and the bandwidth at slow and 0.75 V (3.05 GHz). The plan's own targets missed inside the limits are the settling after power-up (18.2 ns against 17 ns), the power at typical (10.96 against 10.6 mW), the power-down current at fast (45.2 against 10 uA), the gain at fast (12.14 against 12.3 dB), the peaking at fast with wcs passives (0.82 against 0.8 dB), the bandwidth at slow and 0.75 V (3.05 against 3.1 GHz), and the DAC span at slow with bcs passives (32.0 against 33 mV). The level separation mismatch ratio, a stretch row that gates nothing, is below 0.95 at three corners on the model and on the transistors. doc/crossings.rst gives the crossings of the specification's ranges.
+Every row of the specification is met. The thinnest margins are the saturation at slow_bcs and -20 C (3.0 mV, a finger of stage2's tails), the wake-up at typical and -20 C (19.0 ns, vnw last), the power at typical (10.96 mW at 0.85 V input common mode), and the bandwidth at slow and 0.75 V (3.08 GHz). The plan's own targets missed inside the limits are the settling after power-up (18.1 ns against 17 ns), the power at typical (10.96 against 10.6 mW), the power-down current at fast (45.2 against 10 uA), the gain at fast (12.15 against 12.3 dB), the peaking at fast with wcs passives (0.81 against 0.8 dB), the bandwidth at slow and 0.75 V (3.08 against 3.1 GHz), and the DAC span at slow with bcs passives (31.9 against 33 mV). The level separation mismatch ratio, a stretch row that gates nothing, is below 0.95 at three corners on the model and on the transistors. doc/crossings.rst gives the crossings of the specification's ranges.
 
 What is not met is listed in signoff/pending, which `make check` prints after the run. The same `make check` ends in SIGNOFF PASS for core, flurx, stage2 and trim_dac. The pending list holds the three unmet stretch rows and the two tool rows, none of which is a row of the locked limits.
 
@@ -126,7 +126,7 @@ CPU time of one run at typical with the three blocks extracted, from `signoff si
 
 pam4 steps by 5 ps and powerup by 20 ps, and powerup saves only the nodes that its figures read. The eye and its level ratio moved by at most 0.13 mV and 1.1e-4, and the settling times by at most 1.5 ps, against a 1 ps and a 5 ps step (commit d5a4431). The THD transients step by 4 ps, which moved THD at fast_wcs and 1.14 V by 0.005 dB against 2 ps at about half the CPU, and the transient decks and the trim circuit solve with KLU, which took a fifth off a thd run with identical figures. KLU is not used for the noise bench, where it fails. They settle 5 ns and read the last 4 periods of a 9 ns run, where they read 8 periods of a 13 ns run before: at fast_wcs and 1.14 V THD moved by 0.003 dB, to the worse side, and by at most 0.006 dB for other windows. The trim bench trims each sample once and reads THD at its code in the same process, with the pins' swing taken from the THD transient, where the trim and thd_trim rows had trimmed each sample twice and run a second transient for the pins.
 
-The whole CI run has an aim of 20 minutes on 8 cores. Three attempts brought it there, each recorded with its run. At commit 56da814, after the pam4 and powerup steps (commit d5a4431) and the 4 ps THD step with KLU, `make check` took 30 min 20 s of wall time and 197 min of CPU, alone on the machine, over the aim, with the thd_trim row alone at about 76 min of CPU for its 60 samples and the trim row at about 18 min. With the trim bench above, `bash .ci/run` in a fresh clone at commit bb01ad1, with ../shared beside it and alone on the machine, took 18 min 51 s of wall time and 115 min of CPU (6849 s user, 69 s system), the installs and the tests included, and passed; its `signoff run signoff/flurx.toml` took 824 s for its rows and 238 s for its faults. The power-down mode took it over the aim again. `bash .ci/run` in a fresh clone at commit d3dcd21, with ../shared beside it and alone on the machine, took 22 min 59 s of wall time and 132 min of CPU (7882 s user, 69 s system) and passed. Its `signoff run signoff/flurx.toml` took 878 s for its rows and 417 s for its faults. The rows grew by the pd bench at ten conditions and the pd_cycle bench. The faults grew more. In that run signoff ran each fault's benches two at a time, the pd fault's ten runs in 135 s and the model fault's five model benches of about 130 s each in three rounds, 413 s, where the faults took 238 s at bb01ad1. A model bench alone, with the three blocks extracted, took 126.9 s of CPU at typical at commit d3dcd21 and 117.5 s at commit a97682f, run side by side, the difference being the power-down figures of the fit and the pd pins of the block runs. No new attempt was made, and the aim stays on the pending list as ci_time.
+The whole CI run has an aim of 20 minutes on 8 cores. Three attempts brought it there, each recorded with its run. At commit 56da814, after the pam4 and powerup steps (commit d5a4431) and the 4 ps THD step with KLU, `make check` took 30 min 20 s of wall time and 197 min of CPU, alone on the machine, over the aim, with the thd_trim row alone at about 76 min of CPU for its 60 samples and the trim row at about 18 min. With the trim bench above, `bash .ci/run` in a fresh clone at commit bb01ad1, with ../shared beside it and alone on the machine, took 18 min 51 s of wall time and 115 min of CPU (6849 s user, 69 s system), the installs and the tests included, and passed; its `signoff run signoff/flurx.toml` took 824 s for its rows and 238 s for its faults. The power-down mode took it over the aim again. `bash .ci/run` in a fresh clone at commit d3dcd21, with ../shared beside it and alone on the machine, took 22 min 59 s of wall time and 132 min of CPU (7882 s user, 69 s system) and passed. Its `signoff run signoff/flurx.toml` took 878 s for its rows and 417 s for its faults. The rows grew by the pd bench at ten conditions and the pd_cycle bench. The faults grew more. In that run signoff ran each fault's benches two at a time, the pd fault's ten runs in 135 s and the model fault's five model benches of about 130 s each in three rounds, 413 s, where the faults took 238 s at bb01ad1. A model bench alone, with the three blocks extracted, took 126.9 s of CPU at typical at commit d3dcd21 and 117.5 s at commit a97682f, run side by side, the difference being the power-down figures of the fit and the pd pins of the block runs. No new attempt was made, and the aim stays on the pending list as ci_time. At commit a9fa75b, with the power row held at both ends of the input common-mode range, `bash .ci/run` in a fresh clone with ../shared beside it took 35 min 59 s of wall time, with nothing else running on the machine but short drawings and extractions. Its rows took 1388 s and its faults 645 s. The rows had gained two powerup runs, which do not explain the difference, and no cause was looked for.
 
 The power-down cycle bench (`python3 -m flurx.pd_cycle_bench`) trims each sample as the trim bench does, in one ngspice process, and then runs one transient from the trimmed operating point. pd rises at 1 ns, stays high for 100 ns and falls in 100 ps. The bench fails unless nb1, nb2, nbd and vsw are within 20 mV of vss and pb1 within 20 mV of vdd when pd starts to fall, so that every line has collapsed. The offset is read again 20 ns after pd's fall through half its swing, which is the wake-up limit and the first moment at which the slicers may rely on the trim again. A wake-up that is still moving then shows in the shift, which is printed as pd_offset_shift_mv (after less before, input-referred through the DC gain of the trim). A second read 40 ns after the fall is printed as a note, so that a lasting shift can be told from an unfinished wake-up. The reference in benches/trim_circuit.spice stops while pd is high, as in the fixture, and the bench gives pd its waveform by alter. With pd low, and iref more than 100 mV below vdd, it is exactly the former reference, so the trim figures are unchanged.
 
