@@ -141,13 +141,13 @@ We run typical and fast_wcs (ff, 1.26 V, 105 C, wcs passives). fast_wcs is the w
 swing, mVppd  gain, typical  gain, fast_wcs  gain, slow  RLM, typical  RLM, fast_wcs  RLM, slow
 ============  =============  ==============  ==========  ============  =============  =========
 50            -0.02 dB       -0.07 dB        -0.03 dB    0.999         0.988          0.995
-75            -0.04 dB       -0.15 dB        -0.06 dB    0.988         0.969          0.980
+75            -0.04 dB       -0.16 dB        -0.06 dB    0.988         0.969          0.980
 100           -0.08 dB       -0.28 dB        -0.11 dB    0.977         0.946          0.962
-125           -0.12 dB       -0.44 dB        -0.18 dB    0.970         0.923          0.948
+125           -0.12 dB       -0.45 dB        -0.18 dB    0.970         0.923          0.948
 150           -0.17 dB       -0.64 dB        -0.26 dB    0.954         0.889          0.921
-200           -0.31 dB       -1.11 dB        -0.48 dB    0.921         0.814          0.864
-250           -0.49 dB       -1.63 dB        -0.79 dB    0.876         0.728          0.793
-300           -0.73 dB       -2.16 dB        -1.25 dB    0.830         0.632          0.712
+200           -0.31 dB       -1.12 dB        -0.47 dB    0.921         0.814          0.863
+250           -0.49 dB       -1.64 dB        -0.79 dB    0.876         0.716          0.791
+300           -0.73 dB       -2.17 dB        -1.25 dB    0.829         0.632          0.711
 ============  =============  ==============  ==========  ============  =============  =========
 
 The linear input range is given by the swing at which RLM falls to 0.95 and the swing at which the gain has fallen by 1 dB, whichever is smaller. Both are interpolated linearly between the points above.
@@ -155,20 +155,20 @@ The linear input range is given by the swing at which RLM falls to 0.95 and the 
 ========  ======================  ====================  ==================
 corner    RLM falls to 0.95       gain down by 1 dB     linear input range
 ========  ======================  ====================  ==================
-typical   157 mVppd               not within 300 mVppd  157 mVppd
+typical   156 mVppd               not within 300 mVppd  156 mVppd
 fast_wcs  96 mVppd                188 mVppd             96 mVppd
 slow      122 mVppd               273 mVppd             122 mVppd
 ========  ======================  ====================  ==================
 
-At typical the gain never falls by 1 dB inside the sweep. It is 0.73 dB down at 300 mVppd, and we do not extrapolate beyond that. RLM sets the range at every corner, well before the gain has fallen by 1 dB. At fast_wcs and slow the range ends below the 150 mVppd of the operating conditions (96 and 122 mVppd), as the missed stretch row of RLM in the results table shows. At slow the PAM4 eye closes at 300 mVppd (158 mV at 250 mVppd, -96 mV at 300 mVppd), while its RLM is still 0.712.
+At typical the gain never falls by 1 dB inside the sweep. It is 0.73 dB down at 300 mVppd, and we do not extrapolate beyond that. RLM sets the range at every corner, well before the gain has fallen by 1 dB. At fast_wcs and slow the range ends below the 150 mVppd of the operating conditions (96 and 122 mVppd), as the missed stretch row of RLM in the results table shows. At slow the PAM4 eye closes at 300 mVppd (157 mV at 250 mVppd, -99 mV at 300 mVppd), while its RLM is still 0.711.
 
 .. image:: plots/gain_compression.png
 
-Gain of the 1 GHz fundamental against the 1 GHz ac gain, at typical, fast_wcs and slow. The crosses mark the 1 dB points. From ``python3 -m flurx.large_signal``, the last step of ``make plots`` after its three ``signoff extract`` runs, at commit 83550cd. The run's own summary (Large-signal sweep, beside the plots) gives the swing at the pins of every point.
+Gain of the 1 GHz fundamental against the 1 GHz ac gain, at typical, fast_wcs and slow. The crosses mark the 1 dB points. From ``python3 -m flurx.large_signal``, the last step of ``make plots`` after its three ``signoff extract`` runs, at commit a9fa75b. The run's own summary (Large-signal sweep, beside the plots) gives the swing at the pins of every point.
 
 .. image:: plots/rlm.png
 
-RLM of the 5 GBaud PRBS7 record at typical, fast_wcs and slow, with the crosses at 0.95. From the same run of ``python3 -m flurx.large_signal`` at commit 83550cd.
+RLM of the 5 GBaud PRBS7 record at typical, fast_wcs and slow, with the crosses at 0.95. From the same run of ``python3 -m flurx.large_signal`` at commit a9fa75b.
 
 Modes
 -----
@@ -198,9 +198,9 @@ current at 105 C, uA            12.6       2.7        45.2       2.7         45.
 
 The current in power-down is the leakage of stage1's and stage2's tails and pairs, whose gates sit at vss while the loads hold the drains near vdd. It rises steeply with temperature. At fast and 105 C it is 45.2 uA, inside the 50 uA limit and over the 10 uA target, which would need the tails' leakage cut by a device in the signal path.
 
-Typical at -20 C is the slowest case, also off its corner's supply and with mismatch: 19.01 ns at 1.14 V and 18.74 ns at 1.26 V, and 18.93 to 19.32 ns over six mismatch samples (``signoff sim signoff/flurx.toml pd --corner typical --at temp=-20`` with ``--at vdd=1.14,1.26`` and with ``--samples 6``, at commit 83550cd, three blocks extracted). At fast with wcs passives and 105 C the six samples give 16.89 to 17.84 ns. At typical the last node is vnw or vpw, because the headroom servo regulates there. While stage1's tails start, hr reads high and the servo first takes the wells' forward bias away, then restores it once hr is valid. As pd falls, a capacitor from a buffered copy of pd drops pm to where the supply ramp leaves it at power-up, and another lifts iref, so the lines start at once.
+Typical at -20 C is the slowest case, also off its corner's supply and with mismatch: 19.02 ns at 1.14 V and 18.74 ns at 1.26 V, and 18.92 to 19.41 ns over six mismatch samples (``signoff sim signoff/flurx.toml pd --corner typical --at temp=-20`` with ``--at vdd=1.14,1.26`` and with ``--samples 6``, at commit a9fa75b, three blocks extracted). At fast with wcs passives and 105 C the six samples give 16.74 to 17.72 ns. At typical the last node is vnw or vpw, because the headroom servo regulates there. While stage1's tails start, hr reads high and the servo first takes the wells' forward bias away, then restores it once hr is valid. As pd falls, a capacitor from a buffered copy of pd drops pm to where the supply ramp leaves it at power-up, and another lifts iref, so the lines start at once.
 
-The trimmed offset survives a power-down cycle. The pd_cycle bench trims a mismatch sample, holds pd high for 100 ns from the trimmed operating point, and reads the input-referred offset again 20 ns after pd falls, at the wake-up limit. Over 20 samples the offset moved by -0.0029 to +0.0031 mV at slow and by -0.0029 to +0.0022 mV at typical, against the 0.1 mV that the row allows (``make pd-cycle CORNER=slow SAMPLES=20`` and ``CORNER=typical`` at commit 18c6cdb, three blocks extracted). CI runs the row at slow on two samples.
+The trimmed offset survives a power-down cycle. The pd_cycle bench trims a mismatch sample, holds pd high for 100 ns from the trimmed operating point, and reads the input-referred offset again 20 ns after pd falls, at the wake-up limit. Over 20 samples the offset moved by -0.0028 to +0.0074 mV at slow and by -0.0018 to +0.0035 mV at typical, against the 0.1 mV that the row allows (``make pd-cycle CORNER=slow SAMPLES=20`` and ``CORNER=typical`` at commit a9fa75b, three blocks extracted). CI runs the row at slow on two samples.
 
 Trim procedure
 --------------
@@ -261,7 +261,7 @@ With the three blocks extracted the model's gain at 1 GHz agrees with the transi
 Plots
 -----
 
-The plots are drawn by ``make plots`` (flurx/datasheet_plots.py) from fresh runs of the extracted blocks. doc/plots/README.rst lists the figures that each run read and the commit it ran at. The curves below were drawn before stage2 and the DAC were drawn, with stage1 extracted alone, and have not been redrawn since. The large-signal curves come from flurx/large_signal.py in the same target and are shown under Large-signal.
+The plots are drawn by ``make plots`` (flurx/datasheet_plots.py) from fresh runs of the extracted blocks. doc/plots/README.rst lists the figures that each run read and the commit it ran at. The curves below were drawn at commit a9fa75b with the three blocks extracted. The large-signal curves come from flurx/large_signal.py in the same target and are shown under Large-signal.
 
 .. image:: plots/frequency_response.png
 

@@ -130,7 +130,7 @@ The whole CI run has an aim of 20 minutes on 8 cores. Three attempts brought it 
 
 The power-down cycle bench (`python3 -m flurx.pd_cycle_bench`) trims each sample as the trim bench does, in one ngspice process, and then runs one transient from the trimmed operating point. pd rises at 1 ns, stays high for 100 ns and falls in 100 ps. The bench fails unless nb1, nb2, nbd and vsw are within 20 mV of vss and pb1 within 20 mV of vdd when pd starts to fall, so that every line has collapsed. The offset is read again 20 ns after pd's fall through half its swing, which is the wake-up limit and the first moment at which the slicers may rely on the trim again. A wake-up that is still moving then shows in the shift, which is printed as pd_offset_shift_mv (after less before, input-referred through the DC gain of the trim). A second read 40 ns after the fall is printed as a note, so that a lasting shift can be told from an unfinished wake-up. The reference in benches/trim_circuit.spice stops while pd is high, as in the fixture, and the bench gives pd its waveform by alter. With pd low, and iref more than 100 mV below vdd, it is exactly the former reference, so the trim figures are unchanged.
 
-`make pd-cycle CORNER=slow SAMPLES=20` at commit eed52af, two runs at a time, took 19 min 42 s of CPU (59.1 s a run, extraction included). That was the first cut of the power-down mode, whose wake-up took 22.3 ns at slow, and one sample of 20 missed the limit (+0.147 mV at 20 ns, within 0.04 uV at 40 ns). With the wake-up of commit 19a3681, `make pd-cycle CORNER=slow SAMPLES=20` and `make pd-cycle CORNER=typical SAMPLES=20` at commit 18c6cdb give shifts from -0.0029 to +0.0031 mV at slow and from -0.0029 to +0.0022 mV at typical, with the three blocks extracted, all 40 samples inside the limit by a factor of 30. The row stays at slow on two samples.
+`make pd-cycle CORNER=slow SAMPLES=20` at commit eed52af, two runs at a time, took 19 min 42 s of CPU (59.1 s a run, extraction included). That was the first cut of the power-down mode, whose wake-up took 22.3 ns at slow, and one sample of 20 missed the limit (+0.147 mV at 20 ns, within 0.04 uV at 40 ns). With the wake-up of commit 19a3681, `make pd-cycle CORNER=slow SAMPLES=20 JOBS=4` and `make pd-cycle CORNER=typical SAMPLES=20 JOBS=4` at commit a9fa75b give shifts from -0.0028 to +0.0074 mV at slow and from -0.0018 to +0.0035 mV at typical, with the three blocks extracted, all 40 samples inside the limit by a factor of 13. The row stays at slow on two samples.
 
 The block benches in benches/blocks/ (stage1_ac, stage1_thd, stage2_ac, stage2_thd, bias_op, dac_dc, midp_caps, noise_terms, code_step) are for design work. No row uses them, so `signoff run` skips them, and they run with `signoff sim signoff/flurx.toml BENCH --corner CORNER`. midp_caps, stage2_ac and dac_dc probe devices by name, which the extracted blocks do not keep, and need `--schematic`. bias_op loads every line with the real stage1, stage2 and DAC, and stage2_ac and stage2_thd take nb2 and vpw from the bias block. Their figures are in doc/blocks.rst, and those of code_step, the output's settling after the trim code crosses the MSB, in the datasheet's trim section.
 
