@@ -89,6 +89,8 @@ offset shift over a pd cycle, 2 samples                   within 0.1 mV         
 
 The power is the worse of 0.75 and 0.85 V input common mode, which is 0.85 V, and counts everything that vdd delivers, the reference branch included. From 0.75 to 0.85 V it rises from 10.95 to 10.96 mW.
 
+The settling row comes from the powerup bench, whose reference rises to its full value in 1 ns with the supply and is not limited by its headroom below vdd, so the settling figures hold for that start-up of the reference.
+
 Saturation at slow over the whole temperature range is a row of its own (saturation_slow_temperature), the smaller of the margins at 0.75 and 0.85 V input common mode. At slow and slow with bcs passives every margin is set by a finger of stage2's tails. At fast a DAC unit sets it at -20 C and a device of stage1 at 105 C.
 
 =====================  =======  =======  =======  =======  =======  =======  =======
@@ -175,7 +177,7 @@ Modes
 
 flurx has two modes, set by pd. With pd low it amplifies as described above. With pd high it is powered down: a retimer sets pd on the lanes that it does not use.
 
-pd is a static CMOS input with its inverter in the bias block, and it draws no current once settled. The chip's bias generator must switch the lane's reference branch off with the same pd, so that no current flows into iref while the lane is down. The benches model that branch as a current that stops while pd is high and cannot lift iref above vdd.
+pd is a static CMOS input with its inverter in the bias block, and it draws no current once settled. The chip's bias generator must switch the lane's reference branch off with the same pd, so that no current flows into iref while the lane is down. The fixture (benches/fixture.spice), which the ac, noise, op, thd and pam4 benches include, the pd bench and the trim circuit model that branch as a current that stops while pd is high and cannot lift iref above vdd.
 
 In power-down the bias block collapses every line. The reference diode and the pmos master are cut, nb1, nb2, nbd and the DAC's switch level go to vss, pb1 goes to vdd, and the headroom servo's output is held at vss, so the p-well follower and the n-well sink are off and vpw sits at vss. The switches sit on the bias lines only. Nothing is added to the signal path, and every row in Results is met with them in place.
 
